@@ -5,26 +5,45 @@
 PYTHON_BASE ?= python3.11
 VENV        := .venv
 PYTHON      := $(VENV)/bin/python
-MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LEWTAU      := $(PYTHON) -m lewtau
+KIT         := $(PDK_ROOT)/sky130A
+MODELS      := $(KIT)/libs.tech/combined/sky130.lib.spice
+MAGICRC     := $(KIT)/libs.tech/magic/sky130A.magicrc
 SIGNOFF     := signoff
 CONFIG      := signoff/ring.toml
 
-LEAVES      := delay_cell
-LEAF_GDS    := $(LEAVES:%=build/gds/%.gds) build/gds/bias.gds
+LEAVES      := delay_cell bias
+LEAF_GDS    := $(LEAVES:%=build/gds/%.gds)
 LEAF_SPICE  := $(LEAVES:%=cells/%.spice)
 
 RINGS       := 2 3 4 5 6
 RING_SPICE  := $(RINGS:%=cells/ring_core_%.spice)
 RING_BUILT  := $(RINGS:%=build/cells/ring_core_%.spice)
-RING_INPUTS := designs/delay_cell.toml lewtau/netlist.py lewtau/ring.py lewtau/templates/ring_core.spice.j2
 
-.PHONY: all venv size size-bias netlists layouts rebuilt extract study power-up predict check test signoff pending clean
+SCHEMATIC   := lewtau/files.py lewtau/schematic/__init__.py
+SIZING      := lewtau/spice.py lewtau/kit.py lewtau/ring.py lewtau/analysis/__init__.py lewtau/sizing/resistors.py \
+               lewtau/schematic/delay_cell.py lewtau/templates/delay_cell.spice.j2 $(SCHEMATIC)
+RING_INPUTS := designs/delay_cell.toml lewtau/netlist/ring_core.py lewtau/schematic/ring_core.py \
+               lewtau/schematic/delay_cell.py lewtau/templates/ring_core.spice.j2 $(SCHEMATIC)
+LAYOUT      := lewtau/layout/magic.py lewtau/layout/subckt.py lewtau/layout/router.py lewtau/layout/groups.py
+
+# A cell name in a command is written with hyphens: delay_cell is delay-cell.
+command_name = $(subst _,-,$(1))
+
+.PHONY: all kit venv size size-bias netlists layouts rebuilt extract study power-up predict check test signoff \
+        pending clean
 
 all: venv netlists layouts
+	@echo "make: built the virtual environment $(VENV), the netlists $(LEAF_SPICE) $(RING_SPICE) and the layouts $(LEAF_GDS)"
 
 # ------------------------------------------------------------------------------
-# Environment
+# Kit and environment
 # ------------------------------------------------------------------------------
+
+kit:
+	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set; it must name the folder that holds sky130A"; exit 1; }
+	@test -f "$(MODELS)" || { echo "make: $(MODELS) does not exist; PDK_ROOT must hold sky130A with libs.tech/combined"; exit 1; }
+	@test -f "$(MAGICRC)" || { echo "make: $(MAGICRC) does not exist; PDK_ROOT must hold sky130A with its Magic set-up"; exit 1; }
 
 venv: $(VENV)/.installed
 
@@ -35,66 +54,60 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 # ------------------------------------------------------------------------------
-# Sizing, netlists and layouts
+# Sizing
 # ------------------------------------------------------------------------------
 
-size: venv
-	$(PYTHON) -m lewtau size designs/delay_cell.start.toml designs/delay_cell.toml --folder build/sizing
+size: venv | kit
+	$(LEWTAU) size delay-cell designs/delay_cell.start.toml designs/delay_cell.toml --folder build/sizing
 
-build/designs/delay_cell.toml: designs/delay_cell.start.toml lewtau/sizing.py lewtau/netlist.py lewtau/analysis/__init__.py \
-		lewtau/spice.py lewtau/kit.py | venv
-	mkdir -p build/designs
-	$(PYTHON) -m lewtau size $< $@ --folder build/sizing
+size-bias: venv | kit
+	$(LEWTAU) size bias --output designs/bias.toml --folder build/bias/sizing
 
-build/cells/%.spice: designs/%.toml lewtau/netlist.py lewtau/templates/%.spice.j2 | venv
-	$(PYTHON) -m lewtau netlist $< $@
+build/designs/delay_cell.toml: designs/delay_cell.start.toml lewtau/sizing/delay_cell.py $(SIZING) | venv kit
+	$(LEWTAU) size delay-cell $< $@ --folder build/sizing
+
+build/designs/bias.toml: designs/delay_cell.toml cells/delay_cell.spice lewtau/sizing/bias.py lewtau/measure/bias.py \
+		lewtau/measure/waveform.py lewtau/schematic/bias.py lewtau/templates/bias.spice.j2 $(SIZING) | venv kit
+	$(LEWTAU) size bias --output $@ --folder build/bias/sizing
+
+# ------------------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------------------
+
+netlists: venv $(LEAF_SPICE) $(RING_SPICE)
+
+LEAF_INPUTS = designs/%.toml lewtau/netlist/%.py lewtau/schematic/%.py lewtau/templates/%.spice.j2 $(SCHEMATIC)
+
+cells/%.spice: $(LEAF_INPUTS) | venv
+	$(LEWTAU) netlist $(call command_name,$*) $< $@
+
+build/cells/%.spice: $(LEAF_INPUTS) | venv
+	$(LEWTAU) netlist $(call command_name,$*) $< $@
 
 cells/ring_core_%.spice: $(RING_INPUTS) | venv
-	$(PYTHON) -m lewtau ring netlist designs/delay_cell.toml $* $@
+	$(LEWTAU) netlist ring-core designs/delay_cell.toml $* $@
 
 build/cells/ring_core_%.spice: $(RING_INPUTS) | venv
-	$(PYTHON) -m lewtau ring netlist designs/delay_cell.toml $* $@
+	$(LEWTAU) netlist ring-core designs/delay_cell.toml $* $@
 
-size-bias: venv
-	$(PYTHON) -m lewtau bias size --output designs/bias.toml --folder build/bias/sizing
+rebuilt: build/designs/delay_cell.toml build/cells/delay_cell.spice $(RING_BUILT) build/designs/bias.toml \
+         build/cells/bias.spice
 
-BIAS_INPUTS := designs/delay_cell.toml lewtau/bias.py lewtau/sizing.py lewtau/netlist.py lewtau/analysis/__init__.py \
-               lewtau/spice.py lewtau/kit.py
-
-build/designs/bias.toml: $(BIAS_INPUTS) | venv
-	mkdir -p build/designs
-	$(PYTHON) -m lewtau bias size --output $@ --folder build/bias/sizing
-
-cells/bias.spice: designs/bias.toml lewtau/bias.py lewtau/templates/bias.spice.j2 | venv
-	$(PYTHON) -m lewtau bias netlist --design $< --output $@
-
-build/cells/bias.spice: designs/bias.toml lewtau/bias.py lewtau/templates/bias.spice.j2 | venv
-	mkdir -p build/cells
-	$(PYTHON) -m lewtau bias netlist --design $< --output $@
-
-rebuilt: build/designs/delay_cell.toml build/cells/delay_cell.spice $(RING_BUILT) build/designs/bias.toml build/cells/bias.spice
-
-netlists: venv $(LEAF_SPICE) $(RING_SPICE) cells/bias.spice
-
-cells/%.spice: designs/%.toml lewtau/netlist.py lewtau/templates/%.spice.j2 | venv
-	$(PYTHON) -m lewtau netlist $< $@
+# ------------------------------------------------------------------------------
+# Layouts
+# ------------------------------------------------------------------------------
 
 layouts: venv $(LEAF_GDS)
 
-build/gds/bias.gds: designs/bias.toml cells/bias.spice lewtau/bias.py lewtau/templates/bias.spice.j2 \
-		lewtau/layout/bias.py lewtau/layout/magic.py | venv
+# The old GDS is removed first, so that a Magic run that fails never leaves
+# a stale layout behind a target that looks built.
+build/gds/%.gds: designs/%.toml cells/%.spice lewtau/layout/%.py $(LAYOUT) $(SCHEMATIC) | venv kit
+	rm -f $@
 	mkdir -p build/mag build/gds
-	$(PYTHON) -m lewtau layout-bias designs/bias.toml build/mag/bias.tcl --gds $@
-	cd build/mag && magic -dnull -noconsole -rcfile $(MAGICRC) bias.tcl < /dev/null > bias.magic.log 2>&1 \
-		|| { tail -40 bias.magic.log; exit 1; }
-	test -s $@ || { tail -40 build/mag/bias.magic.log; echo "magic wrote no $@"; exit 1; }
-
-build/gds/%.gds: designs/%.toml lewtau/layout/leaf.py lewtau/layout/magic.py | venv
-	mkdir -p build/mag build/gds
-	$(PYTHON) -m lewtau layout $< build/mag/$*.tcl --gds $@
+	$(LEWTAU) layout $(call command_name,$*) $< build/mag/$*.tcl --gds $@
 	cd build/mag && magic -dnull -noconsole -rcfile $(MAGICRC) $*.tcl < /dev/null > $*.magic.log 2>&1 \
-		|| { tail -40 $*.magic.log; exit 1; }
-	test -s $@ || { tail -40 build/mag/$*.magic.log; echo "magic wrote no $@"; exit 1; }
+		|| { tail -40 $*.magic.log; echo "make: magic failed on build/mag/$*.tcl"; exit 1; }
+	test -s $@ || { tail -40 build/mag/$*.magic.log; echo "make: magic wrote no $@ (see build/mag/$*.magic.log)"; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Studies
@@ -103,21 +116,21 @@ build/gds/%.gds: designs/%.toml lewtau/layout/leaf.py lewtau/layout/magic.py | v
 extract: netlists layouts
 	$(SIGNOFF) extract $(CONFIG) delay_cell
 
-study: extract netlists
-	$(PYTHON) -m lewtau study ring4-ideal-tail --folder build/study/ring4_ideal_tail
-	$(PYTHON) -m lewtau bias study --folder build/study/bias
+study: extract netlists | kit
+	$(LEWTAU) study ring4-ideal-tail --folder build/study/ring4_ideal_tail
+	$(LEWTAU) study bias --folder build/study/bias
 
-power-up: netlists
-	$(PYTHON) -m lewtau bias study --only power-up --seeds 30 --folder build/study/power_up_30
+power-up: netlists | kit
+	$(LEWTAU) study bias --only power-up --seeds 30 --folder build/study/power_up_30
 
-predict: venv netlists
-	$(PYTHON) -m lewtau predict --folder build/predict/cs_stage
+predict: venv netlists | kit
+	$(LEWTAU) predict --folder build/predict/cs_stage
 
 # ------------------------------------------------------------------------------
 # Checks
 # ------------------------------------------------------------------------------
 
-test: venv
+test: venv | kit
 	$(PYTHON) -m pytest -q
 
 signoff: netlists layouts rebuilt

@@ -158,7 +158,7 @@ besides the supply and the test source, as listed below.
      - next gate on the output
 
 The gate is biased at 0.69 V through xrs, which puts the output at 0.67 V and
-gm RL' at 16.1 at tt. lewtau.predict reads the operating point of the same
+gm RL' at 16.1 at tt. lewtau.study.predict reads the operating point of the same
 netlist with lewtau.spice.operating_point, the source resistance from a copy of
 xrs with 10 mV across it (xrs carries no DC current in the stage), and the
 resistors' parasitic capacitances from ngspice. The .ac run measures the
@@ -192,8 +192,8 @@ fails when one is missed.
 4.3 Result
 ----------
 
-The table below was printed on 2026-12-25 by ``.venv/bin/python -m
-lewtau.predict`` (the entry that ``make predict`` calls), at tt, 27 C, 1.8 V,
+The table below was printed on 2026-12-25 by ``lewtau predict`` (the
+entry that ``make predict`` calls), at tt, 27 C, 1.8 V,
 with ngspice 45. Errors are predicted over simulated, less one.
 
 .. list-table::

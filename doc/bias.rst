@@ -86,9 +86,10 @@ R_REF from the design file.
 2 Sizing
 ========
 
-``lewtau bias size`` writes designs/bias.toml from ngspice runs, and
-``lewtau bias netlist`` writes cells/bias.spice from it. The device sizes
-other than the resistors and capacitors are held in lewtau.bias. The sizing
+``lewtau size bias`` (``make size-bias``) writes designs/bias.toml from
+ngspice runs, and ``lewtau netlist bias`` writes cells/bias.spice from it. The
+device sizes other than the resistors and capacitors are held in
+lewtau.sizing.bias. The sizing
 steps are listed below.
 
 1. R_L is taken from designs/delay_cell.toml, and res_xhigh_po and
@@ -113,7 +114,7 @@ current shows V(B) above V(A) for a few nanoseconds while the PNPs are off,
 which is positive feedback, and the first power-up runs settled into a
 relaxation between the start-up and the core at ss, -40 C.
 
-The resistors and capacitors of the ``lewtau bias size`` run of 2026-12-25
+The resistors and capacitors of the ``lewtau size bias`` run of 2026-12-25
 are listed below. Each resistor is one res_xhigh_po piece in series with the
 given number of res_high_po segments, all 0.69 um wide.
 
@@ -329,7 +330,7 @@ with the reason.
    * - XMIP, XMIN
      - flag inverter, one device off and one in triode while BGOOD is high
 
-The results of ``lewtau bias study --folder build/study/bias`` on 2026-12-25
+The results of ``lewtau study bias --folder build/study/bias`` on 2026-12-25
 are summarized below. Every point met every bound.
 
 .. list-table::
@@ -445,7 +446,7 @@ benches/study/power_up.sp ramps VDD from 0 V in 1 us to 1.62 V or 1.98 V at
 -40 C and 125 C with the kit's tt mismatch models and fixed seeds, and runs to
 10 us. Each run must end with the branch current within its bounds, VBN
 within its bounds, BGOOD above 0.9 VDD over the last 3 us, and VREF and VBN
-moving by less than 10 mV over the last 3 us. ``lewtau bias study`` runs
+moving by less than 10 mV over the last 3 us. ``lewtau study bias`` runs
 seeds 1 to 5, and ``--seeds 30`` the full set.
 
 In the run of section 3, 18 of the 20 runs reached the working point, with
@@ -461,7 +462,7 @@ in the delta-VBE branch. Over the five seeds VDD - V_REF spreads from 265 mV to
 40 um square for 60 degrees, and this item stands open
 (lewtau:study:power_up).
 
-``make power-up`` (``lewtau bias study --only power-up --seeds 30``,
+``make power-up`` (``lewtau study bias --only power-up --seeds 30``,
 2026-12-25) ran all 120 runs. Every run at 125 C reached the working point.
 At -40 C, 8 of the 60 runs failed, from seeds 3, 6, 12, 19 and 29, as listed
 below. Each failing seed stands as a listed miss in signoff/pending.

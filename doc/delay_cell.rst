@@ -43,7 +43,7 @@ The ports are given in the table below, in the order of the subcircuit.
 2 Sizing
 ========
 
-``make size`` runs lewtau.sizing on real ngspice operating points. The tail
+``make size`` runs lewtau.sizing.delay_cell on real ngspice operating points. The tail
 current is 35 uA and R_L is 0.4 V / I_T. The res_high_po share of R_L is chosen
 from the kit's stated body coefficients so that the load drifts least over
 -40 C to 125 C under both readings of the res_xhigh_po model (section 4). The
@@ -217,7 +217,7 @@ as an open item (lewtau:study:resistor_tc).
 5 Layout
 ========
 
-lewtau.layout.leaf writes a Magic script that draws every device with the
+lewtau.layout.delay_cell writes a Magic script that draws every device with the
 kit's generators, and Magic writes build/gds/delay_cell.gds. The cell is
 29.55 um by 16.2 um (478.7 um2). The pair is a common-centroid group of A B over
 B A with a dummy at both ends of each row, inside its own p+ guard ring tied to

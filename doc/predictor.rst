@@ -187,7 +187,7 @@ tests only, never by the proof table.
 
 lewtau.netlist writes cells/ring_core_N.spice for N = 2 to 6 from the template
 lewtau/templates/ring_core.spice.j2 and the design file, with
-``lewtau ring netlist designs/delay_cell.toml N cells/ring_core_N.spice``. The
+``lewtau netlist ring-core designs/delay_cell.toml N cells/ring_core_N.spice``. The
 subcircuit ring_core_N holds N delay cells X1 to XN. Stage k takes the outputs
 of stage k - 1, and X1 takes PN on INN and NN on INP, which is the crossed
 feedback. Each cell is a separate instance. The bias and the output buffer
@@ -231,8 +231,8 @@ benches/study/ring_ideal_tail.sp wraps a ring core in a study bench that is
 never signed off. VBN comes from a diode-connected copy of the tail and switch
 fed by an ideal current of 0.4 V over the corner's R_L, the ring cells have a
 supply of their own, and a 1 ns current pulse on P1 launches the ring.
-lewtau.predict takes the stage from the operating point of
-cells/delay_cell.spice (lewtau.sizing.predict), declares every prediction,
+lewtau.study.predict takes the stage from the operating point of
+cells/delay_cell.spice (lewtau.sizing.delay_cell.predict), declares every prediction,
 and only then runs the schematic rings, each in its own folder with one ngspice
 thread and at most three at once. A run lasts 20 small-signal periods (20
 times 2 pi tau for ring2) at 200 print steps a period, and the frequency is

@@ -8,33 +8,72 @@ import sys
 
 from lewtau import LewtauError
 
-# command name, module, help
-COMMANDS = [
-    ("netlist", "lewtau.netlist", "write a leaf subcircuit from its design file"),
-    ("layout", "lewtau.layout.leaf", "write the Magic script of the delay cell layout"),
-    ("layout-bias", "lewtau.layout.bias", "write the Magic script of the bias cell layout"),
-    ("size", "lewtau.sizing", "size the delay cell from ngspice operating points"),
-    ("study", "lewtau.study", "run an own study bench and print its figures"),
-    ("predict", "lewtau.predict", "print the predictor tables against ngspice"),
-    ("ring", "lewtau.ring", "ring predictions and ring netlists for N = 2 to 6"),
-    ("bias", "lewtau.bias", "size and netlist the bias cell"),
-]
+# ------------------------------------------------------------------------------
+# Commands
+# ------------------------------------------------------------------------------
+
+# Each step has one command and each cell one subcommand of it. An entry is
+# "module" for its main(argv) or "module:function".
+COMMANDS = {
+    "size": ("size a cell from ngspice operating points into its design file", {
+        "delay-cell":       ("lewtau.sizing.delay_cell", "size the delay cell from its start values"),
+        "bias":             ("lewtau.sizing.bias", "size the bias cell against the sized delay cell"),
+    }),
+    "netlist": ("write a subcircuit from its design file", {
+        "delay-cell":       ("lewtau.netlist.delay_cell", "write cells/delay_cell.spice"),
+        "ring-core":        ("lewtau.netlist.ring_core", "write cells/ring_core_N.spice for N = 2 to 6"),
+        "bias":             ("lewtau.netlist.bias", "write cells/bias.spice"),
+    }),
+    "layout": ("write the Magic script of a cell layout", {
+        "delay-cell":       ("lewtau.layout.delay_cell", "write the delay cell script"),
+        "bias":             ("lewtau.layout.bias", "write the bias cell script"),
+    }),
+    "ring": ("ring predictions for N = 2 to 6", {
+        "predict":          ("lewtau.study.predict:declare", "print the declared predictions at a corner"),
+        "factor":           ("lewtau.ring", "print the large-signal factor F(m)"),
+    }),
+    "study": ("run an own study and print its table", {
+        "ring4-ideal-tail": ("lewtau.study.delay_cell", "extracted delay cells in a ring with an ideal tail"),
+        "capacitance":      ("lewtau.study.capacitance", "operating-point capacitances against Y parameters"),
+        "bias":             ("lewtau.study.bias", "bias operating points, loops, power-up and replica offset"),
+    }),
+    "predict": ("print the predictor proof tables against ngspice", "lewtau.study.predict"),
+}
+
+
+def entry(target):
+    module, _, function = target.partition(":")
+    return getattr(importlib.import_module(module), function or "main")
+
+
+def parser_of(commands):
+    parser = argparse.ArgumentParser(prog="lewtau", description="Sizing tool and ring compiler for differential "
+                                                                "ring oscillators on SKY130.")
+    steps = parser.add_subparsers(dest="command", required=True, metavar="command")
+    for name, (text, cells) in commands.items():
+        step = steps.add_parser(name, help=text, description=text, add_help=isinstance(cells, dict))
+        if isinstance(cells, dict):
+            subcommands = step.add_subparsers(dest="cell", required=True, metavar="cell")
+            for cell, (_, cell_text) in cells.items():
+                subcommands.add_parser(cell, help=cell_text, add_help=False)
+    return parser
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
-    modules = {name: module for name, module, _ in COMMANDS}
-    if not argv or argv[0] not in modules:
-        parser = argparse.ArgumentParser(prog="lewtau")
-        commands = parser.add_subparsers(dest="command", required=True)
-        for name, _, text in COMMANDS:
-            commands.add_parser(name, help=text, add_help=False)
-        parser.parse_args(argv[:1])
+    command = COMMANDS.get(argv[0]) if argv else None
+    cells = command[1] if command else None
+    if command is None or (isinstance(cells, dict) and (len(argv) < 2 or argv[1] not in cells)):
+        parser_of(COMMANDS).parse_args(argv[:2] or ["--help"])
         return 2
 
+    target, rest = (cells[argv[1]][0], argv[2:]) if isinstance(cells, dict) else (cells, argv[1:])
     try:
-        return importlib.import_module(modules[argv[0]]).main(argv[1:]) or 0
+        return entry(target)(rest) or 0
     except LewtauError as error:
+        print(f"lewtau: error: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
         print(f"lewtau: error: {error}", file=sys.stderr)
         return 1
 

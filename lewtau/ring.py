@@ -7,15 +7,15 @@ import cmath
 import functools
 import math
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 from scipy.integrate import quad, solve_ivp
 from scipy.optimize import brentq
 
-from lewtau import LewtauError, analysis, kit, netlist, sizing
+from lewtau import LewtauError, analysis
+from lewtau.schematic.ring_core import RING_STAGES, ring_stages
 
-STAGES = tuple(netlist.RING_STAGES)
+STAGES = tuple(RING_STAGES)
 
 OSCILLATES      = "oscillates"
 DOES_NOT        = "does not oscillate"
@@ -36,7 +36,7 @@ MODEL_SETTLE    = 1e-7
 # ------------------------------------------------------------------------------
 
 def _one_pole_ring(stages):
-    stages = netlist.ring_stages(stages)
+    stages = ring_stages(stages)
     if stages < 3:
         raise LewtauError(f"a ring of {stages} one-pole stages has no finite oscillation frequency")
     return stages
@@ -61,7 +61,7 @@ def small_signal_frequency(tau, stages):
 
 def margin(gain, stages):
     """Gain margin m = gm RL' cos(pi / N), zero for two stages."""
-    stages = netlist.ring_stages(stages)
+    stages = ring_stages(stages)
     return 0.0 if stages == 2 else gain * math.cos(math.pi / stages)
 
 
@@ -105,7 +105,7 @@ class RingStage:
 
     @classmethod
     def from_stage(cls, stage):
-        """From the lewtau.sizing Stage of one half circuit."""
+        """From the sizing Stage of one half circuit."""
         if stage.c_dg is None:
             raise LewtauError("the stage has no Cdg, so the zero of the ring node is unknown")
         return cls(gm=stage.gm, gds=stage.gds, r_load=stage.r_load, r_xhigh=stage.r_xhigh,
@@ -121,7 +121,7 @@ class RingStage:
 
     def tau(self, stages):
         """Per-node time constant RL' (C_N + 2 cos(pi / 2N) Cgd)."""
-        return analysis.ring_tau(self.rl, self.c_node, self.c_gd, netlist.ring_stages(stages))
+        return analysis.ring_tau(self.rl, self.c_node, self.c_gd, ring_stages(stages))
 
     def load_admittance(self, s):
         """ro and the series load with its junction capacitor, seen from the node."""
@@ -157,7 +157,7 @@ class PhaseSolution:
 
 def phase_solution(stage, stages):
     """w with N arg h(jw) = -pi and the loop gain |h|^N there, or None without a crossing."""
-    stages = netlist.ring_stages(stages)
+    stages = ring_stages(stages)
     pole = 1 / stage.tau(stages)
     target = -math.pi / stages
     omegas = pole * np.logspace(*SWEEP_DECADES, SWEEP_POINTS)
@@ -284,7 +284,7 @@ class Prediction:
 
 def predict(stage, stages):
     """Prediction of a ring of N identical stages from one RingStage."""
-    stages = netlist.ring_stages(stages)
+    stages = ring_stages(stages)
     tau = stage.tau(stages)
     gain_margin = margin(stage.gain, stages)
     solution = phase_solution(stage, stages)
@@ -337,29 +337,10 @@ def factor_table(margins):
 # ------------------------------------------------------------------------------
 
 def main(argv):
-    parser = argparse.ArgumentParser(prog="lewtau ring")
-    commands = parser.add_subparsers(dest="command", required=True)
-    core = commands.add_parser("netlist", help="write cells/ring_core_N.spice")
-    core.add_argument("design")
-    core.add_argument("stages")
-    core.add_argument("output")
-    table = commands.add_parser("predict", help="print the ring predictions at a corner")
-    table.add_argument("--design", default="designs/delay_cell.toml")
-    table.add_argument("--corner", default="tt")
-    table.add_argument("--folder", default="build/ring/predict")
-    factors = commands.add_parser("factor", help="print the large-signal factor F(m)")
-    factors.add_argument("margins", nargs="+", type=float)
+    parser = argparse.ArgumentParser(prog="lewtau ring factor",
+                                     description="Print the large-signal factor F(m) of the tanh ring model.")
+    parser.add_argument("margins", nargs="+", type=float,
+                        help="gain margins m = gm RL' cos(pi / N) at which F(m) is printed")
     arguments = parser.parse_args(argv)
-
-    if arguments.command == "netlist":
-        netlist.write_ring_core(arguments.design, arguments.stages, arguments.output)
-        return 0
-    if arguments.command == "factor":
-        print(factor_table(arguments.margins))
-        return 0
-
-    stage, _ = sizing.predict(netlist.read_design(arguments.design), kit.corner(arguments.corner),
-                              Path(arguments.folder))
-    ring_stage = RingStage.from_stage(stage)
-    print(prediction_table([predict(ring_stage, stages) for stages in STAGES]))
+    print(factor_table(arguments.margins))
     return 0

@@ -9,7 +9,7 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from lewtau import LewtauError
+from lewtau import LewtauError, files
 from lewtau import kit as pdk
 
 NGSPICE = "ngspice"
@@ -43,8 +43,7 @@ VALUES = ("gm", "gds", "gmbs", "id", "vgs", "vds", "vbs", "vth", "vdsat",
 
 def run(deck, folder, name="deck", expect=()):
     """Run one deck in batch mode in its own folder and return the log."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    folder = files.folder(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck if deck.endswith("\n") else deck + "\n")
     (folder / ".spiceinit").write_text(SPICEINIT)

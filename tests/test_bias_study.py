@@ -9,7 +9,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lewtau import LewtauError, bias, bias_study, netlist, spice
+from lewtau import LewtauError, files, spice
+from lewtau.measure import bias as bench
+from lewtau.measure.waveform import phase_margin, read_wrdata
+from lewtau.study import bias as study
+from lewtau.study import misses
 
 CASES = Path("tests/cases")
 
@@ -19,9 +23,9 @@ def stored():
     conditions = tomllib.loads((CASES / "bias_op_tt.toml").read_text())
     text = (CASES / "bias_op_tt.spice").read_text()
     records = spice.records((CASES / "bias_op_tt.txt").read_text())
-    result = bias_study.values(records, text)
+    result = bench.values(records, text)
     design = {"mirror": {"branch_fingers": conditions["branch_fingers"]}}
-    row = bias_study.figures(result, design, conditions["temp"], conditions["vdd"])
+    row = bench.figures(result, design, conditions["temp"], conditions["vdd"])
     return conditions, result, row
 
 
@@ -56,13 +60,13 @@ def test_swing_reference_and_margins(stored):
     assert row["swing"] == pytest.approx(conditions["vdd"] - result["nodes"]["vref"])
     vds, vdsat, _ = result["devices"][row["worst_device"]]
     assert row["worst_margin"] == pytest.approx(vds - vdsat)
-    assert row["worst_device"] not in bias.EXEMPT
-    assert row["worst_margin"] == min(value for name, value in row["margins"].items() if name not in bias.EXEMPT)
+    assert row["worst_device"] not in bench.EXEMPT
+    assert row["worst_margin"] == min(value for name, value in row["margins"].items() if name not in bench.EXEMPT)
 
 
 def test_stored_point_meets_its_bounds(stored):
     _, _, row = stored
-    assert bias_study.op_failures(dict(row, vdd=1.8)) == []
+    assert bench.op_failures(dict(row, vdd=1.8)) == []
 
 
 def test_garbled_log_fails(stored):
@@ -81,14 +85,14 @@ def test_missing_value_fails(stored):
     text = (CASES / "bias_op_tt.txt").read_text()
     cut = "\n".join(line for line in text.splitlines() if not line.startswith("v(x1.e2)"))
     with pytest.raises(LewtauError, match="no value for v\\(x1.e2\\)"):
-        bias_study.values(spice.records(cut), (CASES / "bias_op_tt.spice").read_text())
+        bench.values(spice.records(cut), (CASES / "bias_op_tt.spice").read_text())
 
 
 def test_spurious_state_fails(stored):
     _, result, _ = stored
     broken = {**result, "nodes": dict(result["nodes"], vref=-0.7)}
     with pytest.raises(LewtauError, match="spurious"):
-        bias_study.figures(broken, {"mirror": {"branch_fingers": 4}}, 27.0, 1.8)
+        bench.figures(broken, {"mirror": {"branch_fingers": 4}}, 27.0, 1.8)
 
 
 # ------------------------------------------------------------------------------
@@ -96,43 +100,43 @@ def test_spurious_state_fails(stored):
 # ------------------------------------------------------------------------------
 
 def test_margin_just_under_the_bound_fails():
-    assert bias_study.op_failures(good_row(worst_margin=0.151)) == []
-    found = bias_study.op_failures(good_row(worst_margin=0.149))
+    assert bench.op_failures(good_row(worst_margin=0.151)) == []
+    found = bench.op_failures(good_row(worst_margin=0.149))
     assert len(found) == 1 and "xmra margin 0.149" in found[0]
 
 
 def test_core_current_bounds_both_sides():
-    low, high = bias_study.BRANCH_UA
-    assert bias_study.op_failures(good_row(branch_ua=low + 0.01)) == []
-    assert bias_study.op_failures(good_row(branch_ua=low - 0.01))
-    assert bias_study.op_failures(good_row(branch_ua=high + 0.01))
-    assert bias_study.op_failures(good_row(ptat_ratio=0.05))
+    low, high = bench.BRANCH_UA
+    assert bench.op_failures(good_row(branch_ua=low + 0.01)) == []
+    assert bench.op_failures(good_row(branch_ua=low - 0.01))
+    assert bench.op_failures(good_row(branch_ua=high + 0.01))
+    assert bench.op_failures(good_row(ptat_ratio=0.05))
 
 
 def test_false_state_fails():
-    found = bias_study.op_failures(good_row(branch_ua=1.0, ptat_ua=0.01, ptat_ratio=0.02, bgood=0.0))
+    found = bench.op_failures(good_row(branch_ua=1.0, ptat_ua=0.01, ptat_ratio=0.02, bgood=0.0))
     assert any("branch_ua" in item for item in found)
     assert any("BGOOD" in item for item in found)
 
 
 def test_swapped_drain_fails_unless_exempt():
     with pytest.raises(LewtauError, match="swapped"):
-        bias_study.margins({"xmra": (-0.01, 0.1, 1e-6)})
-    assert bias_study.margins({"xmip": (-0.01, 0.1, 0.0)})["xmip"] == pytest.approx(-0.11)
+        bench.margins({"xmra": (-0.01, 0.1, 1e-6)})
+    assert bench.margins({"xmip": (-0.01, 0.1, 0.0)})["xmip"] == pytest.approx(-0.11)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_picks_the_lowest_in_either_order(order):
     rows = [{"corner": "ss", "margin": 0.21}, {"corner": "ff", "margin": 0.17}][::order]
-    assert bias_study.worst(rows, "margin")["corner"] == "ff"
-    assert bias_study.worst(rows, "margin", lowest=False)["corner"] == "ss"
+    assert bench.worst(rows, "margin")["corner"] == "ff"
+    assert bench.worst(rows, "margin", lowest=False)["corner"] == "ss"
 
 
 def test_worst_refuses_missing_values():
     with pytest.raises(LewtauError):
-        bias_study.worst([], "margin")
+        bench.worst([], "margin")
     with pytest.raises(LewtauError, match="missing"):
-        bias_study.worst([{"margin": 0.2}, {"margin": math.nan}], "margin")
+        bench.worst([{"margin": 0.2}, {"margin": math.nan}], "margin")
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -140,19 +144,19 @@ def test_agreement_finds_the_largest_difference(order):
     first = {"a": 0.70, "b": 0.71, "vbn": 0.86}
     second = {"a": 0.7004, "b": 0.7108, "vbn": 0.86}
     pair = (first, second)[::order]
-    share, difference, node = bias_study.agreement(*pair)
+    share, difference, node = study.agreement(*pair)
     assert node == "b" and difference == pytest.approx(0.8e-3) and share < 1
-    share, _, node = bias_study.agreement(first, dict(second, a=0.7012))
+    share, _, node = study.agreement(first, dict(second, a=0.7012))
     assert node == "a" and share > 1
 
 
 def test_agreement_refuses_different_nodes():
     with pytest.raises(LewtauError, match="same nodes"):
-        bias_study.agreement({"a": 1.0}, {"b": 1.0})
+        study.agreement({"a": 1.0}, {"b": 1.0})
 
 
 def test_logic_nodes_get_their_own_tolerance():
-    share, _, node = bias_study.agreement({"kx": 1.000, "a": 0.7}, {"kx": 1.015, "a": 0.7})
+    share, _, node = study.agreement({"kx": 1.000, "a": 0.7}, {"kx": 1.015, "a": 0.7})
     assert node == "kx" and share < 1
 
 
@@ -165,16 +169,16 @@ def loop_row(margin):
 
 
 def test_phase_margin_just_under_target_fails():
-    assert bias_study.loop_failures(loop_row(60.1)) == []
-    found = bias_study.loop_failures(loop_row(59.9))
+    assert bench.loop_failures(loop_row(60.1)) == []
+    found = bench.loop_failures(loop_row(59.9))
     assert len(found) == 1 and "no reason" in found[0]
-    assert "under" in bias_study.loop_failures(loop_row(44.9))[0]
+    assert "under" in bench.loop_failures(loop_row(44.9))[0]
 
 
 def test_written_reason_covers_a_miss(monkeypatch):
-    monkeypatch.setitem(bias_study.MISS_REASONS, ("replica", "fs"), "stated reason")
-    assert bias_study.loop_failures(loop_row(55.0)) == []
-    assert bias_study.loop_failures(loop_row(44.0))
+    monkeypatch.setitem(bench.MISS_REASONS, ("replica", "fs"), "stated reason")
+    assert bench.loop_failures(loop_row(55.0)) == []
+    assert bench.loop_failures(loop_row(44.0))
 
 
 def test_loop_data_from_wrdata(tmp_path):
@@ -182,9 +186,8 @@ def test_loop_data_from_wrdata(tmp_path):
     values = 300.0 / ((1 + 1j * frequencies / 2e4) * (1 + 1j * frequencies / 2e7))
     path = tmp_path / "loop.dat"
     np.savetxt(path, np.column_stack([frequencies, values.real, frequencies, values.imag]))
-    from lewtau import study
-    frequency, (real, imaginary) = study.read_wrdata(path, 2)
-    unity, margin = bias.phase_margin(frequency, real + 1j * imaginary)
+    frequency, (real, imaginary) = read_wrdata(path, 2)
+    unity, margin = phase_margin(frequency, real + 1j * imaginary)
     a, b = 1 / 2e4 ** 2 + 1 / 2e7 ** 2, 1 / (2e4 * 2e7) ** 2
     expected = math.sqrt((-a + math.sqrt(a * a + 4 * b * (300.0 ** 2 - 1))) / (2 * b))
     assert unity == pytest.approx(expected, rel=1e-2)
@@ -192,24 +195,23 @@ def test_loop_data_from_wrdata(tmp_path):
 
 
 def test_garbled_loop_data_fails(tmp_path):
-    from lewtau import study
     path = tmp_path / "loop.dat"
     path.write_text("1e3 2.0 1e3 0.1\n1e4 nonsense 1e4 0.2\n")
     with pytest.raises(LewtauError, match="garbled"):
-        study.read_wrdata(path, 2)
+        read_wrdata(path, 2)
     with pytest.raises(LewtauError, match="does not exist"):
-        study.read_wrdata(tmp_path / "absent.dat", 2)
+        read_wrdata(tmp_path / "absent.dat", 2)
 
 
 def test_loop_operating_point_is_checked():
     good = {"v(vbnv)": 0.86, "v(vbni)": 0.86, "v(bgv)": 1.8, "v(bgi)": 1.8}
-    bias_study.check_loop_op(good, 1.8)
+    bench.check_loop_op(good, 1.8)
     with pytest.raises(LewtauError, match="not at its working point"):
-        bias_study.check_loop_op(dict(good, **{"v(bgi)": 0.1}), 1.8)
+        bench.check_loop_op(dict(good, **{"v(bgi)": 0.1}), 1.8)
     with pytest.raises(LewtauError, match="no operating point"):
-        bias_study.check_loop_op({}, 1.8)
+        bench.check_loop_op({}, 1.8)
     with pytest.raises(LewtauError, match="outside the rails"):
-        bias_study.check_loop_op(dict(good, **{"v(xv.a)": -30.0}), 1.8)
+        bench.check_loop_op(dict(good, **{"v(xv.a)": -30.0}), 1.8)
 
 
 # ------------------------------------------------------------------------------
@@ -223,13 +225,13 @@ def power_row(**changes):
 
 
 def test_power_up_bounds():
-    assert bias_study.power_failures(power_row()) == []
-    assert bias_study.power_failures(power_row(bgood_low=0.9 * 1.62 - 1e-3))
-    assert bias_study.power_failures(power_row(bgood_low=0.9 * 1.62 + 1e-3)) == []
-    assert bias_study.power_failures(power_row(branch_ua=1.0))
-    assert bias_study.power_failures(power_row(vbn=0.02))
-    assert bias_study.power_failures(power_row(wander=0.0101))
-    assert bias_study.power_failures(power_row(wander=0.0099)) == []
+    assert bench.power_failures(power_row()) == []
+    assert bench.power_failures(power_row(bgood_low=0.9 * 1.62 - 1e-3))
+    assert bench.power_failures(power_row(bgood_low=0.9 * 1.62 + 1e-3)) == []
+    assert bench.power_failures(power_row(branch_ua=1.0))
+    assert bench.power_failures(power_row(vbn=0.02))
+    assert bench.power_failures(power_row(wander=0.0101))
+    assert bench.power_failures(power_row(wander=0.0099)) == []
 
 
 def records(outn, vdd=1.8):
@@ -237,31 +239,31 @@ def records(outn, vdd=1.8):
 
 
 def test_swing_error_by_hand():
-    row = bias_study.replica_figures(records(1.8 - 0.41), "tt", 1.8)
+    row = bench.replica_figures(records(1.8 - 0.41), "tt", 1.8)
     assert row["swing"] == pytest.approx(0.41)
     assert row["error"] == pytest.approx(0.41 / 0.4 - 1)
 
 
 def test_swing_error_just_past_five_percent_fails():
-    assert bias_study.replica_failures(bias_study.replica_figures(records(1.8 - 0.4199), "tt", 1.8)) == []
-    assert bias_study.replica_failures(bias_study.replica_figures(records(1.8 - 0.4201), "tt", 1.8))
-    assert bias_study.replica_failures(bias_study.replica_figures(records(1.8 - 0.3799), "tt", 1.8))
+    assert bench.replica_failures(bench.replica_figures(records(1.8 - 0.4199), "tt", 1.8)) == []
+    assert bench.replica_failures(bench.replica_figures(records(1.8 - 0.4201), "tt", 1.8))
+    assert bench.replica_failures(bench.replica_figures(records(1.8 - 0.3799), "tt", 1.8))
 
 
 def test_replica_records_must_be_complete_and_in_range():
     broken = records(1.4)
     del broken["v(vref)"]
     with pytest.raises(LewtauError, match="no value"):
-        bias_study.replica_figures(broken, "tt", 1.8)
+        bench.replica_figures(broken, "tt", 1.8)
     with pytest.raises(LewtauError, match="outside the rails"):
-        bias_study.replica_figures(records(-1.0), "tt", 1.8)
+        bench.replica_figures(records(-1.0), "tt", 1.8)
 
 
 def test_deck_fields_must_all_fill(tmp_path):
     deck = tmp_path / "deck.sp"
     deck.write_text("title\n${models}\n${missing}\n")
     with pytest.raises(LewtauError, match="cannot be filled"):
-        bias_study.fill(deck, {"models": ""})
+        bench.fill(deck, {"models": ""})
 
 
 # ------------------------------------------------------------------------------
@@ -269,34 +271,34 @@ def test_deck_fields_must_all_fill(tmp_path):
 # ------------------------------------------------------------------------------
 
 def test_case_name_of_a_power_up_failure():
-    assert bias_study.case_name("seed 3 at -40 C 1.62 V: BGOOD toggles") == "bias_power_up_seed3_m40"
-    assert bias_study.case_name("seed 12 at 125 C 1.98 V: x") == "bias_power_up_seed12_p125"
-    assert bias_study.case_name("replica offset at tt: x") is None
+    assert study.case_name("seed 3 at -40 C 1.62 V: BGOOD toggles") == "bias_power_up_seed3_m40"
+    assert study.case_name("seed 12 at 125 C 1.98 V: x") == "bias_power_up_seed12_p125"
+    assert study.case_name("replica offset at tt: x") is None
 
 
 def test_listed_miss_does_not_fail_and_a_new_one_does():
     failures = ["seed 3 at -40 C 1.62 V: BGOOD toggles", "seed 4 at -40 C 1.62 V: BGOOD toggles"]
     cases = {"bias_power_up_seed3_m40", "bias_power_up_seed4_m40"}
-    new, listed = bias_study.sort_failures(failures, {"bias_power_up_seed3_m40"}, cases)
+    new, listed = misses.sort_failures(failures, {"bias_power_up_seed3_m40"}, cases, study.case_name)
     assert listed == failures[:1] and new == failures[1:]
 
 
 def test_listed_miss_that_passes_fails():
-    new, listed = bias_study.sort_failures([], {"bias_power_up_seed3_m40"}, {"bias_power_up_seed3_m40"})
+    new, listed = misses.sort_failures([], {"bias_power_up_seed3_m40"}, {"bias_power_up_seed3_m40"}, study.case_name)
     assert listed == [] and "now passes" in new[0]
 
 
 def test_listed_miss_not_run_is_left_alone():
-    new, listed = bias_study.sort_failures([], {"bias_power_up_seed3_m40"}, set())
+    new, listed = misses.sort_failures([], {"bias_power_up_seed3_m40"}, set(), study.case_name)
     assert new == [] and listed == []
 
 
 def test_pending_list_rows(tmp_path):
     path = tmp_path / "pending"
     path.write_text("lewtau:miss:*       group\nlewtau:miss:abc     a case\nring:spec:area      x\n")
-    assert bias_study.listed_misses(path) == {"abc"}
+    assert misses.listed_misses(path) == {"abc"}
     with pytest.raises(LewtauError, match="does not exist"):
-        bias_study.listed_misses(tmp_path / "absent")
+        misses.listed_misses(tmp_path / "absent")
 
 
 # Failing power-up runs of make power-up, each a listed miss lewtau:miss:bias_power_up_seedN_m40
@@ -307,6 +309,6 @@ COLD_MISSES = [(3, 1.62), (3, 1.98), (6, 1.98), (12, 1.98), (19, 1.62), (19, 1.9
                    "does not reach the working point at -40 C with these mismatch seeds")
 @pytest.mark.parametrize("seed, vdd", COLD_MISSES)
 def test_power_up_cold_misses(tmp_path, seed, vdd):
-    design = netlist.read_design("designs/bias.toml")
-    row = bias_study.power_run(design, seed, -40.0, vdd, tmp_path)
-    assert bias_study.power_failures(row) == []
+    design = files.read_design("designs/bias.toml")
+    row = bench.power_run(design, seed, -40.0, vdd, tmp_path)
+    assert bench.power_failures(row) == []

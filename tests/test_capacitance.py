@@ -5,7 +5,8 @@
 import pytest
 
 from lewtau import LewtauError
-from lewtau import capacitance, kit
+from lewtau import kit
+from lewtau.study import capacitance
 
 
 @pytest.fixture(scope="module")

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from lewtau import LewtauError, analysis, kit, predict
+from lewtau import LewtauError, analysis, kit
+from lewtau.study import predict
 
 CASES = Path(__file__).parent / "cases"
 

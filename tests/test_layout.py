@@ -9,8 +9,8 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from lewtau import LewtauError, netlist
-from lewtau.layout import leaf
+from lewtau import LewtauError, files
+from lewtau.layout import delay_cell as leaf
 
 DESIGN = "designs/delay_cell.toml"
 PORTS = ["VDD", "VSS", "EN", "VBN", "INP", "INN", "OUTP", "OUTN"]
@@ -20,7 +20,7 @@ PIN_LAYERS = {(68, 20), (68, 5), (69, 20), (69, 5), (68, 16), (69, 16)}
 
 
 def write_design(tmp_path, **changes):
-    design = netlist.read_design(DESIGN)
+    design = files.read_design(DESIGN)
     for key, value in changes.items():
         section, name = key.split("__")
         design[section][name] = value
@@ -40,7 +40,7 @@ def test_script_uses_kit_generators(tmp_path):
     leaf.write_delay_cell(DESIGN, script, tmp_path / "delay_cell.gds")
     text = script.read_text()
     assert "sky130::${kind}_draw" in text and "sky130::subconn_guard_draw" in text
-    design = netlist.read_design(DESIGN)
+    design = files.read_design(DESIGN)
     for kind, size in (("sky130_fd_pr__nfet_01v8", f"w {design['pair']['finger_w']} l {design['pair']['l']}"),
                        ("sky130_fd_pr__res_xhigh_po_0p69", f"l {design['load']['xhigh_l']}"),
                        ("sky130_fd_pr__res_high_po_0p69", f"l {design['load']['high_l']}"),

@@ -11,8 +11,8 @@ import klayout.db as kdb
 import pytest
 
 from lewtau import LewtauError
-from lewtau import bias as netlister
-from lewtau.layout import bias
+from lewtau.layout import bias, groups, magic, subckt
+from lewtau.netlist import bias as netlister
 
 DESIGN = "designs/bias.toml"
 SCHEMATIC = "cells/bias.spice"
@@ -36,7 +36,7 @@ def parameters(line):
 
 def kit_name(model, device):
     if model.endswith("_po"):
-        return f"{model}_{bias.RES_WIDTHS[float(device.params['w'])]}"
+        return f"{model}_{magic.RES_WIDTHS[float(device.params['w'])]}"
     return model
 
 
@@ -46,16 +46,16 @@ def test_script_uses_kit_generators(written):
     assert "sky130::${kind}_draw" in text and "sky130::subconn_guard_draw" in text
     lines = [line for line in text.splitlines() if line.startswith(("device ", "fixed "))]
 
-    _, _, devices = bias.read_subckt(SCHEMATIC)
+    _, _, devices = subckt.read_subckt(SCHEMATIC)
     for device in devices:
         kind = kit_name(device.model, device)
         drawn = [line for line in lines if f" {kind} " in line or line.endswith(f" {kind}")]
         assert drawn, kind
-        if device.model == bias.PNP:
+        if device.model == groups.PNP:
             continue
         nf = int(float(device.params.get("nf", 1)))
-        w = bias.size(float(device.params["w"]) / nf)
-        l = bias.size(float(device.params["l"]))
+        w = magic.size(float(device.params["w"]) / nf)
+        l = magic.size(float(device.params["l"]))
         sizes = [parameters(line) for line in drawn]
         assert any(s.get("l") == l and s.get("w") == w for s in sizes), device.name
 
@@ -67,13 +67,13 @@ def test_pnp_array_is_three_by_three_with_the_unit_in_the_centre(written):
     xs = sorted({float(x) for _, x, _ in places})
     ys = sorted({float(y) for _, _, y in places})
     assert len(xs) == 3 and len(ys) == 3
-    assert xs[1] - xs[0] == pytest.approx(bias.PNP_PITCH) and xs[2] - xs[1] == pytest.approx(bias.PNP_PITCH)
-    assert ys[1] - ys[0] == pytest.approx(bias.PNP_PITCH) and ys[2] - ys[1] == pytest.approx(bias.PNP_PITCH)
+    assert xs[1] - xs[0] == pytest.approx(groups.PNP_PITCH) and xs[2] - xs[1] == pytest.approx(groups.PNP_PITCH)
+    assert ys[1] - ys[0] == pytest.approx(groups.PNP_PITCH) and ys[2] - ys[1] == pytest.approx(groups.PNP_PITCH)
 
-    _, _, devices = bias.read_subckt(SCHEMATIC)
+    _, _, devices = subckt.read_subckt(SCHEMATIC)
     emitters = {}
     for device in devices:
-        if device.model == bias.PNP:
+        if device.model == groups.PNP:
             emitters.setdefault(device.nets[2], []).append(device.name.lower())
     unit = next(names[0] for names in emitters.values() if len(names) == 1)
     centre = [name for name, x, y in places if float(x) == xs[1] and float(y) == ys[1]]
@@ -104,7 +104,7 @@ def changed_design(tmp_path, section, key, value):
 def test_sizes_follow_the_design(written, tmp_path):
     _, original, _ = written
     design = changed_design(tmp_path, "mirror", "l", 0.6)
-    schematic = netlister.write_cell(design, tmp_path / "bias.spice")
+    schematic = netlister.write(design, tmp_path / "bias.spice")
     script = tmp_path / "bias.tcl"
     bias.write_bias(design, schematic, script, tmp_path / "bias.gds")
 

@@ -6,7 +6,9 @@ import re
 
 import pytest
 
-from lewtau import LewtauError, netlist
+from lewtau import LewtauError, files
+from lewtau.netlist import delay_cell as netlist
+from lewtau.schematic import delay_cell as schematic
 
 from cards import instances
 
@@ -16,8 +18,8 @@ DESIGN = "designs/delay_cell.toml"
 @pytest.fixture(scope="module")
 def rendered(tmp_path_factory):
     path = tmp_path_factory.mktemp("netlist") / "delay_cell.spice"
-    netlist.write_delay_cell(DESIGN, path)
-    return path.read_text(), netlist.read_design(DESIGN)
+    netlist.write(DESIGN, path)
+    return path.read_text(), files.read_design(DESIGN)
 
 
 def test_committed_cell_equals_generator(rendered):
@@ -65,23 +67,23 @@ def test_no_multiplier_on_instances(rendered):
 
 
 @pytest.mark.parametrize("edit, message", [
-    (lambda design: design["pair"].pop("l"), "lacks l"),
+    (lambda design: design["pair"].pop("l"), "has no l in \\[pair\\]"),
     (lambda design: design.pop("cap"), "no \\[cap\\]"),
     (lambda design: design["load"].update(high_l=-1.0), "positive"),
     (lambda design: design["pair"].update(fingers=3), "even"),
     (lambda design: design["tail"].update(w="4"), "positive number"),
 ])
 def test_bad_design_writes_nothing(tmp_path, edit, message):
-    design = netlist.read_design(DESIGN)
+    design = files.read_design(DESIGN)
     edit(design)
     with pytest.raises(LewtauError, match=message):
-        netlist.delay_cell_context(design)
+        schematic.context(design)
 
 
 def test_missing_design_is_an_error(tmp_path):
     output = tmp_path / "out.spice"
     with pytest.raises(LewtauError, match="does not exist"):
-        netlist.write_delay_cell(tmp_path / "absent.toml", output)
+        netlist.write(tmp_path / "absent.toml", output)
     assert not output.exists()
 
 
@@ -89,4 +91,4 @@ def test_garbled_design_is_an_error(tmp_path):
     path = tmp_path / "garbled.toml"
     path.write_text("[pair\nfinger_w = 2\n")
     with pytest.raises(LewtauError, match="not valid TOML"):
-        netlist.read_design(path)
+        files.read_design(path)

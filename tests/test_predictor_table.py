@@ -9,7 +9,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lewtau import LewtauError, kit, netlist, predict, ring, study
+from lewtau import LewtauError, files, kit, ring
+from lewtau.measure import waveform
+from lewtau.schematic.ring_core import RING_STAGES, ring_stages
+from lewtau.study import delay_cell as study
+from lewtau.study import predict
 
 CASES = Path(__file__).parent / "cases"
 I_T = 35e-6
@@ -235,7 +239,7 @@ def broken_cell(folder, edit):
 
 
 def live_job(live, folder, cell, stages=2):
-    design = netlist.read_design(predict.RING_DESIGN)
+    design = files.read_design(predict.RING_DESIGN)
     header = study.ring_header(kit.corner("tt"), design, live.tail_current)
     row = next(row for row in live.rows if row.prediction.stages == stages)
     step, stop = predict.run_length(row.prediction)

@@ -8,7 +8,9 @@ from pathlib import Path
 
 import pytest
 
-from lewtau import LewtauError, analysis, sizing
+from lewtau import LewtauError, analysis
+from lewtau.sizing import delay_cell as sizing
+from lewtau.sizing import resistors
 
 CASES = Path(__file__).parent / "cases"
 
@@ -72,11 +74,11 @@ def test_bad_record_fails(stage, field, value, message):
 # ------------------------------------------------------------------------------
 
 LINEAR = {
-    "xhigh_body": sizing.Coefficient(-2e-3, 0.0, 27.0),
-    "xhigh_head": sizing.Coefficient(0.0, 0.0, 27.0),
-    "high_body": sizing.Coefficient(0.5e-3, 0.0, 27.0),
+    "xhigh_body": resistors.Coefficient(-2e-3, 0.0, 27.0),
+    "xhigh_head": resistors.Coefficient(0.0, 0.0, 27.0),
+    "high_body": resistors.Coefficient(0.5e-3, 0.0, 27.0),
 }
-NO_HEAD = sizing.LinearFit(0.0, 1000.0)
+NO_HEAD = resistors.LinearFit(0.0, 1000.0)
 
 
 def test_load_drift_by_hand():
@@ -94,22 +96,22 @@ def test_share_balances_the_two_readings():
 
 def test_share_follows_the_larger_coefficient():
     # Swapping which resistor drifts more moves the share the other way.
-    strong = dict(LINEAR, high_body=sizing.Coefficient(2e-3, 0.0, 27.0))
+    strong = dict(LINEAR, high_body=resistors.Coefficient(2e-3, 0.0, 27.0))
     assert sizing.choose_share(10e3, NO_HEAD, NO_HEAD, strong) < sizing.choose_share(10e3, NO_HEAD, NO_HEAD, LINEAR)
 
 
 def test_fit_line_and_errors():
-    fit = sizing.fit_line((4.0, 16.0), (9000.0, 33000.0))
+    fit = resistors.fit_line((4.0, 16.0), (9000.0, 33000.0))
     assert (fit.head, fit.per_um) == (1000.0, 2000.0)
     assert fit.length(5000.0) == 2.0
     with pytest.raises(LewtauError):
-        sizing.fit_line((4.0, 4.0), (9000.0, 33000.0))
+        resistors.fit_line((4.0, 4.0), (9000.0, 33000.0))
     with pytest.raises(LewtauError):
-        sizing.fit_line((4.0, 16.0), (33000.0, 9000.0))
+        resistors.fit_line((4.0, 16.0), (33000.0, 9000.0))
 
 
 def test_stated_coefficients_of_the_kit():
-    coefficients = sizing.stated_coefficients()
+    coefficients = resistors.stated_coefficients()
     # res_xhigh_po: tc1 = -1.47e-3 - 5e-7 rs at rs = 2000 Ohm/sq
     assert coefficients["xhigh_body"].tc1 == pytest.approx(-2.47e-3)
     assert coefficients["high_body"].tc1 == pytest.approx(0.514e-3)
@@ -117,13 +119,13 @@ def test_stated_coefficients_of_the_kit():
 
 def test_stated_coefficients_nokit():
     with pytest.raises(LewtauError, match="nokit"):
-        sizing.stated_coefficients("nokit")
+        resistors.stated_coefficients("nokit")
 
 
 @pytest.mark.parametrize("text", ["rs*", "unknown_name + 1", "open(1)"])
 def test_evaluate_refuses(text):
     with pytest.raises(LewtauError):
-        sizing.evaluate(text, {"rs": 1.0})
+        resistors.evaluate(text, {"rs": 1.0})
 
 
 # ------------------------------------------------------------------------------

@@ -5,7 +5,9 @@
 import numpy as np
 import pytest
 
-from lewtau import LewtauError, study
+from lewtau import LewtauError
+from lewtau.measure import waveform
+from lewtau.study import delay_cell as study
 
 
 def write(path, time, *signals):
@@ -23,67 +25,67 @@ def sine():
 
 
 def test_frequency_of_a_sine(sine):
-    frequency, (start, end) = study.oscillation(*sine)
+    frequency, (start, end) = waveform.oscillation(*sine)
     assert frequency == pytest.approx(100e6, rel=1e-5)
     assert end - start == pytest.approx(50e-9, rel=1e-5)
 
 
 def test_crossings_are_interpolated():
     time = np.array([0.0, 1.0, 2.0])
-    assert study.rising_crossings(time, np.array([-1.0, 3.0, 4.0])) == pytest.approx([0.25])
-    assert len(study.rising_crossings(time, np.array([1.0, -1.0, -2.0]))) == 0
+    assert waveform.rising_crossings(time, np.array([-1.0, 3.0, 4.0])) == pytest.approx([0.25])
+    assert len(waveform.rising_crossings(time, np.array([1.0, -1.0, -2.0]))) == 0
 
 
 def test_too_few_periods_is_no_oscillation(sine):
     time, signal = sine
     short = time < 45e-9
     with pytest.raises(LewtauError, match="no oscillation"):
-        study.oscillation(time[short], signal[short])
+        waveform.oscillation(time[short], signal[short])
 
 
 def test_flat_signal_is_no_oscillation():
     time = np.linspace(0, 100e-9, 1001)
     with pytest.raises(LewtauError, match="no oscillation"):
-        study.oscillation(time, np.full_like(time, 1e-3))
+        waveform.oscillation(time, np.full_like(time, 1e-3))
 
 
 def test_window_mean_and_swing(sine):
     time, signal = sine
-    _, window = study.oscillation(time, signal)
-    assert study.window_mean(time, 1.5 + signal, window) == pytest.approx(1.5, abs=1e-5)
-    assert study.window_swing(time, 1.5 + signal, window) == pytest.approx(0.6, rel=1e-4)
+    _, window = waveform.oscillation(time, signal)
+    assert waveform.window_mean(time, 1.5 + signal, window) == pytest.approx(1.5, abs=1e-5)
+    assert waveform.window_swing(time, 1.5 + signal, window) == pytest.approx(0.6, rel=1e-4)
 
 
 def test_window_without_points_fails():
     time = np.linspace(0, 1, 11)
     with pytest.raises(LewtauError, match="fewer than two"):
-        study.window_mean(time, time, (0.31, 0.35))
+        waveform.window_mean(time, time, (0.31, 0.35))
 
 
 def test_read_wrdata(tmp_path, sine):
     time, signal = sine
     path = write(tmp_path / "ring.dat", time, signal, -signal)
-    read_time, (first, second) = study.read_wrdata(path, 2)
+    read_time, (first, second) = waveform.read_wrdata(path, 2)
     assert read_time == pytest.approx(time)
     assert second == pytest.approx(-signal)
 
 
 def test_read_wrdata_missing(tmp_path):
     with pytest.raises(LewtauError, match="does not exist"):
-        study.read_wrdata(tmp_path / "absent.dat", 1)
+        waveform.read_wrdata(tmp_path / "absent.dat", 1)
 
 
 def test_read_wrdata_garbled(tmp_path):
     path = tmp_path / "ring.dat"
     path.write_text("0 1\n1e-9 not-a-number\n")
     with pytest.raises(LewtauError, match="garbled"):
-        study.read_wrdata(path, 1)
+        waveform.read_wrdata(path, 1)
 
 
 def test_read_wrdata_wrong_columns(tmp_path, sine):
     path = write(tmp_path / "ring.dat", sine[0], sine[1])
     with pytest.raises(LewtauError, match="columns"):
-        study.read_wrdata(path, 2)
+        waveform.read_wrdata(path, 2)
 
 
 def test_read_wrdata_not_finite(tmp_path, sine):
@@ -91,7 +93,7 @@ def test_read_wrdata_not_finite(tmp_path, sine):
     signal = signal.copy()
     signal[5] = np.nan
     with pytest.raises(LewtauError, match="not finite"):
-        study.read_wrdata(write(tmp_path / "ring.dat", time, signal), 1)
+        waveform.read_wrdata(write(tmp_path / "ring.dat", time, signal), 1)
 
 
 def test_read_wrdata_time_must_rise(tmp_path, sine):
@@ -99,7 +101,7 @@ def test_read_wrdata_time_must_rise(tmp_path, sine):
     time = time.copy()
     time[10] = time[9]
     with pytest.raises(LewtauError, match="does not rise"):
-        study.read_wrdata(write(tmp_path / "ring.dat", time, signal), 1)
+        waveform.read_wrdata(write(tmp_path / "ring.dat", time, signal), 1)
 
 
 def test_ring_table_error_sign():

@@ -2,7 +2,7 @@ Bias cell operating point from nodesets at 0 V or at the working point
 * ==============================================================================
 * bias_op.sp    bias operating point, margins and core current
 * ==============================================================================
-* lewtau.bias_study fills the fields marked with a dollar sign before each run:
+* lewtau.measure.bias fills the fields marked with a dollar sign before each run:
 * the kit's model lines, temperature, supply, the bias subcircuit, nodesets,
 * the device values to save and the record lines to print.
 *

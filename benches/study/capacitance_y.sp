@@ -2,7 +2,7 @@ Y-parameter capacitances of the delay cell pair device
 * ==============================================================================
 * capacitance_y.sp    device capacitances from Y parameters
 * ==============================================================================
-* The fields marked with a dollar sign are filled by lewtau.capacitance before
+* The fields marked with a dollar sign are filled by lewtau.study.capacitance before
 * each run (the kit's model lines, temperature, bias, device card and the two
 * frequencies).
 

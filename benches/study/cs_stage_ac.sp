@@ -2,7 +2,7 @@ Common-source proof stage, ac response
 * ==============================================================================
 * cs_stage_ac.sp    common-source stage for the predictor proof
 * ==============================================================================
-* The fields marked with a dollar sign are filled by lewtau.predict (the kit's
+* The fields marked with a dollar sign are filled by lewtau.study.predict (the kit's
 * model lines with .temp, and the supply). The lines after the title and up to
 * .control are also the circuit of its .op, which reads the devices xm1 and
 * xnext and the resistors xrs and xrl by name.

@@ -2,7 +2,7 @@ Bias loop gain by double injection at the break of one loop
 * ==============================================================================
 * loop_stability.sp    core and replica loop gain and phase margin
 * ==============================================================================
-* lewtau.bias_study fills the fields marked with a dollar sign before each run:
+* lewtau.measure.bias fills the fields marked with a dollar sign before each run:
 * the kit's model lines, temperature, supply, the bias subcircuit with the break
 * of one loop brought out as two ports, the delay cells that load VBN, and the
 * nodesets at the stored working point.

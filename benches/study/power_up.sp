@@ -2,7 +2,7 @@ Bias cell power-up from a 1 us supply ramp with the kit's mismatch models
 * ==============================================================================
 * power_up.sp    bias start-up from 0 V with a fixed mismatch seed
 * ==============================================================================
-* lewtau.bias_study fills the fields marked with a dollar sign before each run:
+* lewtau.measure.bias fills the fields marked with a dollar sign before each run:
 * the kit's mismatch model lines, the seed, temperature, final supply, the bias
 * subcircuit, the nodesets at 0 V, the device values to save and the records.
 * The supply rises from 0 V in 1 us and holds; the records are the values at

@@ -2,7 +2,7 @@ Swing of a delay cell biased by VBN from the bias cell
 * ==============================================================================
 * replica_offset.sp    I_T R_L of a steered delay cell against 0.4 V
 * ==============================================================================
-* lewtau.bias_study fills the fields marked with a dollar sign before each run:
+* lewtau.measure.bias fills the fields marked with a dollar sign before each run:
 * the kit's model lines, temperature, supply, the bias subcircuit, the delay
 * cell and the nodesets at the stored working point. INP sits at VDD and INN
 * far below it, so the whole tail current flows in the OUTN load and

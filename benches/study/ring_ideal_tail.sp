@@ -2,7 +2,7 @@ Ring core of N delay cells, ideal tail reference
 * ==============================================================================
 * ring_ideal_tail.sp    N-stage ring core, ideal tail reference
 * ==============================================================================
-* Study only, never signed off. lewtau.predict writes header.spice (models,
+* Study only, never signed off. lewtau.study.predict writes header.spice (models,
 * .temp, vdd, itail and the tail sizes), delay_cell.spice and the ring core
 * into the run folder and fills the fields marked with a dollar sign: the core
 * file and subcircuit, its stage outputs, the probes and the run length.

@@ -5,6 +5,8 @@
 import os
 from pathlib import Path
 
+from lewtau import files
+
 GRID          = 0.005
 
 # ------------------------------------------------------------------------------
@@ -154,6 +156,5 @@ def write_script(script_path, gds_path, render):
     script_path = Path(script_path)
     gds = os.path.relpath(Path(gds_path).resolve(), script_path.resolve().parent)
     text = render(Path(gds).as_posix())
-    script_path.parent.mkdir(parents=True, exist_ok=True)
-    Path(gds_path).parent.mkdir(parents=True, exist_ok=True)
-    script_path.write_text(text)
+    files.folder(Path(gds_path).parent)
+    files.write_text(script_path, text)

@@ -1,20 +1,19 @@
 # ==============================================================================
-# bias_study.py    bias cell studies and their measurements
+# bias.py    bias cell benches and their figures
 # ==============================================================================
 
-import argparse
 import dataclasses
-import datetime
 import math
-import re
 import shutil
 import string
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from lewtau import LewtauError, bias, kit, netlist, spice, study
+from lewtau import LewtauError, kit, spice
+from lewtau.measure import waveform
+from lewtau.schematic import bias as schematic
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches" / "study"
 OP_DECK = BENCHES / "bias_op.sp"
 LOOP_DECK = BENCHES / "loop_stability.sp"
@@ -22,18 +21,41 @@ POWER_DECK = BENCHES / "power_up.sp"
 REPLICA_DECK = BENCHES / "replica_offset.sp"
 DELAY_CELL = ROOT / "cells" / "delay_cell.spice"
 
+
 # ------------------------------------------------------------------------------
-# Bounds
+# Points and bounds
 # ------------------------------------------------------------------------------
+
+SWING_V            = 0.4
+MARGIN_V           = 0.15
+PHASE_TARGET_DEG   = 60.0
+
+TEMPERATURES_C = (-40.0, 27.0, 125.0)
+SUPPLIES_V     = (1.62, 1.98)
+CORNERS        = ("tt", "ss", "ff", "sf", "fs")
+
+BOLTZMANN_Q = 8.617333e-5
+
+# Devices that are switches, logic or comparators, with the reason
+EXEMPT = {
+    "xmrs":   "replica enable switch, gate at VDD, in triode by design",
+    "xmka":   "comparator pair, one side cut off in either state",
+    "xmkb":   "comparator pair, one side cut off in either state",
+    "xmkna":  "comparator mirror, follows the cut-off side",
+    "xmknb0": "comparator output, at a rail in either state",
+    "xmknb1": "comparator output, at a rail in either state",
+    "xmgd":   "release switch, at a rail in either state",
+    "xmlk":   "start-up pull-up, off or in triode once released",
+    "xmsu":   "start-up injector, off once released",
+    "xmip":   "flag inverter, off while BGOOD is high",
+    "xmin":   "flag inverter, in triode while BGOOD is high",
+}
 
 BRANCH_UA       = (3.5, 7.5)
 PTAT_UA         = (1.4, 4.0)
 PTAT_RATIO      = (1.1, 1.45)
 VBN_V           = (0.70, 1.10)
 BGOOD_FRACTION  = 0.9
-AGREE_V         = 1e-3
-AGREE_LOGIC_V   = 20e-3
-LOGIC_NODES     = ("ka", "kx", "ks", "st", "bgood")
 SWING_ERROR     = 0.05
 PHASE_FLOOR_DEG = 45.0
 RAIL_V          = 0.1
@@ -61,16 +83,32 @@ LOOPS = {
 }
 
 
+def thermal_voltage(temp_c):
+    return BOLTZMANN_Q * (temp_c + 273.15)
+
+def working_point_key(temp, vdd):
+    return f"tt_{'m' if temp < 0 else 'p'}{abs(int(temp))}_{int(round(vdd * 100))}"
+
+def working_point(design, temp, vdd):
+    """Stored node voltages of tt at the temperature and supply, for nodesets."""
+    key = working_point_key(temp, vdd)
+    table = design.get("working_point", {}).get(key)
+    if not table:
+        raise LewtauError(f"bias design holds no working point {key}; run lewtau bias size")
+    return {name: float(value) for name, value in table.items()}
+
+def resistances(design):
+    return {name: design["resistors"][name]["ohms"] for name in (*schematic.RESISTORS, *schematic.SENSE)}
+
+
 def point_corner(name, temp, vdd):
     return dataclasses.replace(kit.corner(name), temp=float(temp), vdd=float(vdd))
-
 
 def fill(deck, fields):
     try:
         return string.Template(Path(deck).read_text()).substitute(fields)
     except (KeyError, ValueError) as error:
         raise LewtauError(f"{deck} has a field that cannot be filled: {error}") from error
-
 
 def within(value, bounds):
     low, high = bounds
@@ -85,10 +123,8 @@ def inner(device, model):
     kind = "q" if "pnp" in model else "m"
     return f"@{kind}.{device}.{kind}{model}"
 
-
 def device_names(text, prefix="x1"):
-    return [(f"{prefix}.{name}", model) for name, model in bias.devices(text)]
-
+    return [(f"{prefix}.{name}", model) for name, model in schematic.devices(text)]
 
 def saves_and_prints(text, prefix="x1", nets=None, extra=(), indexed=True):
     """save and print lines of the nodes, MOSFET values and PNP emitter currents."""
@@ -99,7 +135,7 @@ def saves_and_prints(text, prefix="x1", nets=None, extra=(), indexed=True):
             saves.append(f"{inner(device, model)}[{key}]")
     for unit in ["xqa", *[f"xqb{index}" for index in range(8)]]:
         saves.append(f"{inner(f'{prefix}.{unit}', 'sky130_fd_pr__pnp_05v5_w3p40l3p40')}[ie]")
-    nets = bias.nodes(text) if nets is None else nets
+    nets = schematic.nodes(text) if nets is None else nets
     prints.append(f"print i(vdd){index}")
     for net in nets:
         prints.append(f"print v({port_name(net, prefix)}){index}")
@@ -107,24 +143,20 @@ def saves_and_prints(text, prefix="x1", nets=None, extra=(), indexed=True):
     prints += [f"print {name}" for name in extra]
     return " ".join(saves), "\n".join(prints)
 
-
 def port_name(net, prefix="x1"):
     return net.lower() if net.upper() in ("VBN", "VREF", "BGOOD") else f"{prefix}.{net.lower()}"
 
-
 def zero_nodeset(text, prefix="x1"):
-    return ".nodeset " + " ".join(f"v({port_name(net, prefix)})=0" for net in bias.nodes(text))
-
+    return ".nodeset " + " ".join(f"v({port_name(net, prefix)})=0" for net in schematic.nodes(text))
 
 def stored_nodeset(design, temp, vdd, names):
     """.nodeset of the stored working point; names maps each stored net to deck nodes."""
-    point = bias.working_point(design, temp, vdd)
+    point = working_point(design, temp, vdd)
     entries = []
     for net, value in point.items():
         for node in names(net):
             entries.append(f"v({node})={value:.5f}")
     return ".nodeset " + " ".join(entries)
-
 
 def cell_nodeset(cells, vdd):
     """Rough nodesets of steered delay cells: (instance, OUTP node, OUTN node)."""
@@ -150,7 +182,7 @@ def values(records, text, prefix="x1"):
         raise LewtauError(f"ngspice printed no value for {key}")
 
     result = {"nodes": {}, "devices": {}, "pnp": {}, "supply": get("i(vdd)")}
-    for net in bias.nodes(text):
+    for net in schematic.nodes(text):
         result["nodes"][net.lower()] = get(f"v({port_name(net, prefix)})")
     for device, model in device_names(text, prefix):
         name = device.split(".", 1)[1]
@@ -159,16 +191,14 @@ def values(records, text, prefix="x1"):
         result["pnp"][unit] = get(f"{inner(f'{prefix}.{unit}', 'sky130_fd_pr__pnp_05v5_w3p40l3p40')}[ie]")
     return result
 
-
 def margins(devices):
     """VDS - VDSAT of every MOSFET, both in the device's own polarity."""
     found = {}
     for name, (vds, vdsat, _) in devices.items():
-        if vds < -1e-3 and name not in bias.EXEMPT:
+        if vds < -1e-3 and name not in EXEMPT:
             raise LewtauError(f"{name} runs with source and drain swapped (VDS = {vds:.3g} V)")
         found[name] = vds - vdsat
     return found
-
 
 def worst(rows, key, lowest=True):
     """The row with the lowest (or highest) value of key; ties keep the first."""
@@ -183,7 +213,6 @@ def worst(rows, key, lowest=True):
             pick = row
     return pick
 
-
 def figures(result, design, temp, vdd):
     """The reported figures of one bias operating point."""
     nodes = result["nodes"]
@@ -197,12 +226,12 @@ def figures(result, design, temp, vdd):
     ptat = sum(result["pnp"][f"xqb{index}"] for index in range(8))
     delta = nodes["b"] - nodes["e2"]
     found = margins(devices)
-    checked = {name: value for name, value in found.items() if name not in bias.EXEMPT}
+    checked = {name: value for name, value in found.items() if name not in EXEMPT}
     low = min(checked, key=checked.get)
     return {
         "branch_ua": branch * 1e6,
         "ptat_ua": ptat * 1e6,
-        "ptat_ratio": delta / (bias.thermal_voltage(temp) * math.log(8)),
+        "ptat_ratio": delta / (thermal_voltage(temp) * math.log(8)),
         "swing": vdd - nodes["vref"],
         "vbn": nodes["vbn"],
         "bgood": nodes["bgood"],
@@ -212,7 +241,6 @@ def figures(result, design, temp, vdd):
         "worst_margin": checked[low],
         "worst_device": low,
     }
-
 
 def budget(devices, design):
     """Supply current by block, uA, as architecture section 6 splits it."""
@@ -225,12 +253,11 @@ def budget(devices, design):
         "startup_and_flag": total(["xmps", "xmpk", "xmlk", "xmsu", "xmip"]),
     }
 
-
 def op_failures(row):
     """Bound failures of one operating point row."""
     found = []
-    if row["worst_margin"] < bias.MARGIN_V:
-        found.append(f"{row['worst_device']} margin {row['worst_margin']:.3f} V < {bias.MARGIN_V} V")
+    if row["worst_margin"] < MARGIN_V:
+        found.append(f"{row['worst_device']} margin {row['worst_margin']:.3f} V < {MARGIN_V} V")
     for key, bounds, unit, scale in (("branch_ua", BRANCH_UA, "uA", 1), ("ptat_ua", PTAT_UA, "uA", 1),
                                      ("ptat_ratio", PTAT_RATIO, "", 1), ("vbn", VBN_V, "V", 1)):
         if not within(row[key], bounds):
@@ -247,10 +274,9 @@ def op_failures(row):
 def cell_text(design, folder, probes=()):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    text = bias.render(design, probes)
+    text = schematic.render(design, probes)
     (folder / "bias.spice").write_text(text)
     return text
-
 
 def op_run(design, corner_name, temp, vdd, mode, folder):
     """One bias_op.sp run; mode 0 sweeps the supply from 0 V, mode 1 starts at the working point."""
@@ -285,25 +311,20 @@ def op_run(design, corner_name, temp, vdd, mode, folder):
                 "pnp": result["pnp"]})
     return row
 
-
 def _op_job(arguments):
     return op_run(*arguments)
-
 
 def _map(function, jobs, items):
     with ProcessPoolExecutor(max_workers=max(1, min(jobs, JOBS))) as pool:
         return list(pool.map(function, items))
 
-
 def points():
-    return [(corner, temp, vdd) for corner in bias.CORNERS for temp in bias.TEMPERATURES_C for vdd in bias.SUPPLIES_V]
-
+    return [(corner, temp, vdd) for corner in CORNERS for temp in TEMPERATURES_C for vdd in SUPPLIES_V]
 
 def tt_sweep(design, folder, jobs=JOBS):
     folder = Path(folder)
-    items = [(design, "tt", temp, 1.8, 0, folder / f"t{temp:g}") for temp in bias.TEMPERATURES_C]
+    items = [(design, "tt", temp, 1.8, 0, folder / f"t{temp:g}") for temp in TEMPERATURES_C]
     return _map(_op_job, jobs, items)
-
 
 def margin_sweep(design, folder, jobs=JOBS, store=False):
     """Mode 0 runs at every corner, temperature and supply; store keys the tt rows for nodesets."""
@@ -312,20 +333,18 @@ def margin_sweep(design, folder, jobs=JOBS, store=False):
     if store:
         extra = [(27.0, 1.8), (-40.0, 1.62), (125.0, 1.98), (125.0, 1.62), (-40.0, 1.98)]
         items += [(design, "tt", temp, vdd, 0, folder / f"tt_{temp:g}_{vdd:g}") for temp, vdd in extra
-                  if (temp, vdd) not in [(t, v) for t in bias.TEMPERATURES_C for v in bias.SUPPLIES_V]]
+                  if (temp, vdd) not in [(t, v) for t in TEMPERATURES_C for v in SUPPLIES_V]]
     rows = _map(_op_job, jobs, items)
     if store:
         for row in rows:
             if row["corner"] == "tt":
-                row["key"] = bias.working_point_key(row["temp"], row["vdd"])
+                row["key"] = working_point_key(row["temp"], row["vdd"])
     return rows
-
 
 def loop_points(design, folder, jobs=JOBS):
     """Operating points with full device records at the loop corners, for the estimates."""
-    items = [(design, name, Path(folder) / name) for name in bias.CORNERS]
+    items = [(design, name, Path(folder) / name) for name in CORNERS]
     return _map(_loop_point_job, jobs, items)
-
 
 def _loop_point_job(arguments):
     design, name, folder = arguments
@@ -340,26 +359,7 @@ def _loop_point_job(arguments):
     currents = {"qa": row["pnp"]["xqa"], "qb": sum(row["pnp"][f"xqb{index}"] for index in range(8))}
     drop = corner.vdd - row["nodes"]["vrp"]
     return {"corner": name, "temp": corner.temp, "op": point, "currents": currents,
-            "resistors": bias.resistances(design), "r_replica": drop / point.devices["x1.xmrt0"].id}
-
-
-# ------------------------------------------------------------------------------
-# Operating point study
-# ------------------------------------------------------------------------------
-
-def agreement(first, second):
-    """Largest node difference between two operating points, as a fraction of
-    its tolerance, with the difference and the node."""
-    common = sorted(set(first) & set(second))
-    if not common or set(first) != set(second):
-        raise LewtauError("the two operating points do not hold the same nodes")
-
-    def share(net):
-        return abs(first[net] - second[net]) / (AGREE_LOGIC_V if net in LOGIC_NODES else AGREE_V)
-
-    node = max(common, key=share)
-    return share(node), abs(first[node] - second[node]), node
-
+            "resistors": resistances(design), "r_replica": drop / point.devices["x1.xmrt0"].id}
 
 def collect(items, runs, label, failures_of):
     """Rows of the completed runs, and every failure named after its run."""
@@ -374,55 +374,8 @@ def collect(items, runs, label, failures_of):
     return rows, failures
 
 
-def op_study(design, folder, jobs=JOBS):
-    folder = Path(folder)
-    items = []
-    for corner, temp, vdd in points():
-        for mode in (0, 1):
-            items.append((design, corner, temp, vdd, mode, folder / f"{corner}_{temp:g}_{vdd:g}_{mode}"))
-    runs = _map(_op_safe_job, jobs, items)
-    rows, failures = [], []
-    for index in range(0, len(runs), 2):
-        (corner, temp, vdd) = items[index][1:4]
-        label = f"{corner} {temp:g} C {vdd} V"
-        zero, stored = runs[index], runs[index + 1]
-        broken = [run for run in (zero, stored) if isinstance(run, str)]
-        if broken:
-            failures += [f"{label}: {message}" for message in broken]
-            continue
-        share, difference, node = agreement(zero["nodes"], stored["nodes"])
-        row = dict(zero, agree_mv=difference * 1e3, agree_node=node)
-        problems = op_failures(row)
-        if share > 1:
-            problems.append(f"nodesets at 0 V and at the working point disagree by {difference * 1e3:.2f} mV "
-                            f"at {node}")
-        failures += [f"{label}: {problem}" for problem in problems]
-        rows.append(row)
-    return rows, failures
-
-
-def _op_safe_job(arguments):
-    try:
-        return op_run(*arguments)
-    except LewtauError as error:
-        return str(error)
-
-
-def op_table(rows):
-    lines = [f"{'corner':<7}{'T C':>6}{'VDD':>6}{'branch uA':>11}{'PTAT uA':>9}{'dVBE/VT ln8':>12}"
-             f"{'swing mV':>10}{'VBN V':>7}{'BGOOD':>7}{'supply uA':>11}{'worst margin':>14}  device"
-             f"{'agree mV':>10}  at"]
-    for row in rows:
-        lines.append(f"{row['corner']:<7}{row['temp']:>6g}{row['vdd']:>6.2f}{row['branch_ua']:>11.2f}"
-                     f"{row['ptat_ua']:>9.2f}{row['ptat_ratio']:>12.3f}{row['swing'] * 1e3:>10.1f}"
-                     f"{row['vbn']:>7.3f}{row['bgood']:>7.2f}{row['supply_ua']:>11.1f}"
-                     f"{row['worst_margin']:>14.3f}  {row['worst_device']:<8}{row['agree_mv']:>8.3f}  "
-                     f"{row['agree_node']}")
-    return "\n".join(lines)
-
-
 # ------------------------------------------------------------------------------
-# Loop study
+# Loop runs
 # ------------------------------------------------------------------------------
 
 def loop_run(design, loop, corner_name, folder):
@@ -463,12 +416,11 @@ def loop_run(design, loop, corner_name, folder):
     log = spice.run(deck, folder, "loop", expect=(spice.BEGIN, spice.END))
     records = spice.records(log)
     check_loop_op(records, vdd)
-    frequency, (real, imaginary) = study.read_wrdata(folder / "loop.dat", 2)
+    frequency, (real, imaginary) = waveform.read_wrdata(folder / "loop.dat", 2)
     gain = real + 1j * imaginary
-    unity, margin = bias.phase_margin(frequency, gain)
+    unity, margin = waveform.phase_margin(frequency, gain)
     return {"loop": loop, "corner": corner_name, "dc_gain_db": 20 * math.log10(abs(gain[0])),
             "unity_mhz": unity / 1e6, "phase_margin": margin}
-
 
 def check_loop_op(records, vdd):
     """Both copies of the bias must sit at a working point before the .ac."""
@@ -484,17 +436,15 @@ def check_loop_op(records, vdd):
         if not -RAIL_V <= value <= vdd + RAIL_V:
             raise LewtauError(f"{key} is {value:.4g} V, outside the rails, before the .ac")
 
-
 def loop_failures(row):
     found = []
     reason = MISS_REASONS.get((row["loop"], row["corner"]))
     if row["phase_margin"] < PHASE_FLOOR_DEG:
         found.append(f"phase margin {row['phase_margin']:.1f} degrees is under {PHASE_FLOOR_DEG}")
-    elif row["phase_margin"] < bias.PHASE_TARGET_DEG and reason is None:
-        found.append(f"phase margin {row['phase_margin']:.1f} degrees misses {bias.PHASE_TARGET_DEG} "
+    elif row["phase_margin"] < PHASE_TARGET_DEG and reason is None:
+        found.append(f"phase margin {row['phase_margin']:.1f} degrees misses {PHASE_TARGET_DEG} "
                      "with no reason written down")
     return found
-
 
 def _loop_job(arguments):
     try:
@@ -502,26 +452,14 @@ def _loop_job(arguments):
     except LewtauError as error:
         return str(error)
 
-
 def loop_study(design, folder, jobs=JOBS, loops=tuple(LOOPS)):
-    items = [(design, loop, corner, Path(folder) / f"{loop}_{corner}") for loop in loops for corner in bias.CORNERS]
+    items = [(design, loop, corner, Path(folder) / f"{loop}_{corner}") for loop in loops for corner in CORNERS]
     runs = _map(_loop_job, jobs, items)
     return collect(items, runs, lambda item: f"{item[1]} loop at {item[2]}", loop_failures)
 
 
-def loop_table(rows):
-    lines = [f"{'loop':<9}{'corner':<7}{'DC gain dB':>11}{'unity MHz':>11}{'phase margin':>14}  note"]
-    for row in rows:
-        note = MISS_REASONS.get((row["loop"], row["corner"]), "")
-        if row["phase_margin"] >= bias.PHASE_TARGET_DEG:
-            note = ""
-        lines.append(f"{row['loop']:<9}{row['corner']:<7}{row['dc_gain_db']:>11.1f}{row['unity_mhz']:>11.2f}"
-                     f"{row['phase_margin']:>14.1f}  {note}")
-    return "\n".join(lines)
-
-
 # ------------------------------------------------------------------------------
-# Power-up study
+# Power-up runs
 # ------------------------------------------------------------------------------
 
 def power_run(design, seed, temp, vdd, folder):
@@ -547,7 +485,6 @@ def power_run(design, seed, temp, vdd, folder):
                 "wander": max(records["vref_high"] - records["vref_low"], records["vbn_high"] - records["vbn_low"])})
     return row
 
-
 def power_failures(row):
     found = []
     if not within(row["branch_ua"], BRANCH_UA):
@@ -560,33 +497,21 @@ def power_failures(row):
         found.append(f"VREF or VBN still moves {row['wander'] * 1e3:.1f} mV in the last {POWER_LATE_S * 1e6:g} us")
     return found
 
-
 def _power_job(arguments):
     try:
         return power_run(*arguments)
     except LewtauError as error:
         return str(error)
 
-
 def power_study(design, folder, jobs=JOBS, seeds=SEEDS):
     items = [(design, seed, temp, vdd, Path(folder) / f"s{seed}_{temp:g}_{vdd:g}")
-             for seed in range(1, seeds + 1) for temp in POWER_TEMPS_C for vdd in bias.SUPPLIES_V]
+             for seed in range(1, seeds + 1) for temp in POWER_TEMPS_C for vdd in SUPPLIES_V]
     runs = _map(_power_job, jobs, items)
     return collect(items, runs, lambda item: f"seed {item[1]} at {item[2]:g} C {item[3]} V", power_failures)
 
 
-def power_table(rows):
-    lines = [f"{'seed':>5}{'T C':>6}{'VDD':>6}{'branch uA':>11}{'swing mV':>10}{'VBN V':>7}{'BGOOD min V':>13}"
-             f"{'wander mV':>11}{'BGOOD rise us':>15}"]
-    for row in rows:
-        lines.append(f"{row['seed']:>5}{row['temp']:>6g}{row['vdd']:>6.2f}{row['branch_ua']:>11.2f}"
-                     f"{row['swing'] * 1e3:>10.1f}{row['vbn']:>7.3f}{row['bgood_low']:>13.3f}"
-                     f"{row['wander'] * 1e3:>11.1f}{row['bgood_rise_us']:>15.2f}")
-    return "\n".join(lines)
-
-
 # ------------------------------------------------------------------------------
-# Replica offset study
+# Replica offset runs
 # ------------------------------------------------------------------------------
 
 def replica_run(design, corner_name, folder):
@@ -607,7 +532,6 @@ def replica_run(design, corner_name, folder):
     records = spice.records(spice.run(deck, folder, "replica", expect=(spice.BEGIN, spice.END)))
     return replica_figures(records, corner_name, vdd)
 
-
 def replica_figures(records, corner_name, vdd):
     for key in ("v(outp)", "v(outn)", "v(vbn)", "v(vref)", "v(bgood)"):
         if key not in records:
@@ -616,18 +540,16 @@ def replica_figures(records, corner_name, vdd):
             raise LewtauError(f"{key} is {records[key]:.4g} V, outside the rails")
     swing = vdd - records["v(outn)"]
     return {"corner": corner_name, "vdd": vdd, "swing": swing, "reference": vdd - records["v(vref)"],
-            "vbn": records["v(vbn)"], "bgood": records["v(bgood)"], "error": swing / bias.SWING_V - 1}
-
+            "vbn": records["v(vbn)"], "bgood": records["v(bgood)"], "error": swing / SWING_V - 1}
 
 def replica_failures(row):
     found = []
     if abs(row["error"]) > SWING_ERROR:
         found.append(f"swing {row['swing'] * 1e3:.1f} mV is {row['error'] * 100:+.1f}% from "
-                     f"{bias.SWING_V * 1e3:.0f} mV, over {SWING_ERROR * 100:.0f}%")
+                     f"{SWING_V * 1e3:.0f} mV, over {SWING_ERROR * 100:.0f}%")
     if row["bgood"] < BGOOD_FRACTION * row["vdd"]:
         found.append(f"BGOOD {row['bgood']:.3f} V is not high")
     return found
-
 
 def _replica_job(arguments):
     try:
@@ -635,115 +557,7 @@ def _replica_job(arguments):
     except LewtauError as error:
         return str(error)
 
-
 def replica_study(design, folder, jobs=JOBS):
-    items = [(design, corner, Path(folder) / corner) for corner in bias.CORNERS]
+    items = [(design, corner, Path(folder) / corner) for corner in CORNERS]
     runs = _map(_replica_job, jobs, items)
     return collect(items, runs, lambda item: f"replica offset at {item[1]}", replica_failures)
-
-
-def replica_table(rows):
-    lines = [f"{'corner':<7}{'VDD':>6}{'I_T R_L mV':>12}{'VDD - VREF mV':>15}{'error %':>9}{'VBN V':>7}"]
-    for row in rows:
-        lines.append(f"{row['corner']:<7}{row['vdd']:>6.2f}{row['swing'] * 1e3:>12.1f}{row['reference'] * 1e3:>15.1f}"
-                     f"{row['error'] * 100:>9.2f}{row['vbn']:>7.3f}")
-    return "\n".join(lines)
-
-
-# ------------------------------------------------------------------------------
-# Entry
-# ------------------------------------------------------------------------------
-
-STUDIES = ("op", "loop", "power-up", "replica")
-PENDING = Path("signoff/pending")
-MISS_PREFIX = "lewtau:miss:"
-
-
-def case_name(failure):
-    """Name of the case of a power-up failure, as its lewtau:miss row names it."""
-    found = re.match(r"^seed (\d+) at (-?\d+) C ", failure)
-    if not found:
-        return None
-    temp = int(found[2])
-    return f"bias_power_up_seed{found[1]}_{'m' if temp < 0 else 'p'}{abs(temp)}"
-
-
-def listed_misses(path=PENDING):
-    """Case names of the lewtau:miss rows of the pending list."""
-    path = Path(path)
-    if not path.is_file():
-        raise LewtauError(f"pending list {path} does not exist")
-    names = set()
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words and words[0].startswith(MISS_PREFIX) and words[0] != f"{MISS_PREFIX}*":
-            names.add(words[0][len(MISS_PREFIX):])
-    return names
-
-
-def sort_failures(failures, misses, cases_run):
-    """Split failures into new ones and listed misses.
-
-    A listed case that was run and no longer fails is itself a failure, so the
-    row is dropped once the case is met.
-    """
-    new, listed = [], []
-    for failure in failures:
-        (listed if case_name(failure) in misses else new).append(failure)
-    failing = {case_name(failure) for failure in listed}
-    for case in sorted((misses & cases_run) - failing):
-        new.append(f"listed miss {case} now passes: drop its lewtau:miss row")
-    return new, listed
-
-
-def main(argv):
-    parser = argparse.ArgumentParser(prog="lewtau bias study")
-    parser.add_argument("--folder", default="build/study/bias")
-    parser.add_argument("--design", default=str(bias.DESIGN))
-    parser.add_argument("--seeds", type=int, default=SEEDS)
-    parser.add_argument("--jobs", type=int, default=JOBS)
-    parser.add_argument("--only", choices=STUDIES, action="append")
-    parser.add_argument("--pending", default=str(PENDING), help="pending list whose lewtau:miss rows are listed misses")
-    arguments = parser.parse_args(argv)
-    if arguments.seeds < 1:
-        parser.error("--seeds must be 1 or more")
-    design = netlist.read_design(arguments.design)
-    folder = Path(arguments.folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    jobs = max(1, min(arguments.jobs, JOBS))
-    chosen = arguments.only or list(STUDIES)
-
-    runs = {
-        "op": (op_study, op_table, "bias_op"),
-        "loop": (loop_study, loop_table, "loop_stability"),
-        "power-up": (lambda d, f, j: power_study(d, f, j, arguments.seeds), power_table, "power_up"),
-        "replica": (replica_study, replica_table, "replica_offset"),
-    }
-    misses = listed_misses(arguments.pending)
-    failures = []
-    stamp = datetime.date.today().isoformat()
-    for name in chosen:
-        function, table, label = runs[name]
-        rows, found = function(design, folder / label, jobs)
-        text = table(rows) if rows else "no completed runs"
-        command = " ".join(["lewtau bias study", *argv])
-        header = f"{label} ({stamp}, {command}, {len(rows)} runs completed)"
-        print(header)
-        print(text)
-        print()
-        (folder / f"{label}.txt").write_text(header + "\n" + text + "\n" + "".join(f"FAIL {f}\n" for f in found))
-        failures += found
-    cases_run = set()
-    if "power-up" in chosen:
-        cases_run = {case_name(f"seed {seed} at {temp:g} C ")
-                     for seed in range(1, arguments.seeds + 1) for temp in POWER_TEMPS_C}
-    failures, listed = sort_failures(failures, misses, cases_run)
-    for failure in listed:
-        print(f"MISS listed in {arguments.pending}: {failure}")
-    if failures:
-        for failure in failures:
-            print(f"FAIL {failure}")
-        print(f"lewtau bias study: {len(failures)} failures")
-        return 1
-    print(f"lewtau bias study: every bound met but {len(listed)} listed misses")
-    return 0

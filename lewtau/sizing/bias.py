@@ -1,5 +1,5 @@
 # ==============================================================================
-# bias.py    bias cell sizing, netlist and design file
+# bias.py    bias cell sizing and its design file
 # ==============================================================================
 
 import argparse
@@ -11,25 +11,27 @@ from pathlib import Path
 
 import numpy as np
 
-from lewtau import LewtauError, analysis, kit, netlist, sizing, spice
+from lewtau import LewtauError, analysis, files, kit, spice
+from lewtau.measure import bias as bench
+from lewtau.measure.bias import CORNERS, MARGIN_V, SWING_V, thermal_voltage
+from lewtau.measure.waveform import phase_margin
+from lewtau.schematic import snap
+from lewtau.sizing.resistors import fit_line
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 DESIGN = ROOT / "designs" / "bias.toml"
-CELL = ROOT / "cells" / "bias.spice"
 DELAY_DESIGN = ROOT / "designs" / "delay_cell.toml"
+
 
 # ------------------------------------------------------------------------------
 # Targets
 # ------------------------------------------------------------------------------
 
-SWING_V            = 0.4
 BRANCH_A           = 5e-6
 R1_LOADS           = 2.0
 SLOPE_START        = 10.5
 TAP_FRACTION       = 12 / 21
 SENSE_FRACTION     = 0.75
-MARGIN_V           = 0.15
-PHASE_TARGET_DEG   = 60.0
 PHASE_SIZING_DEG   = 63.0
 ESTIMATE_START_DEG = 70.0
 SEGMENT_UM         = 40.0
@@ -43,30 +45,9 @@ SWING_TOLERANCE    = 0.5e-3
 CURRENT_TOLERANCE  = 0.01
 ITERATIONS         = 12
 
-TEMPERATURES_C = (-40.0, 27.0, 125.0)
-SUPPLIES_V     = (1.62, 1.98)
-CORNERS        = ("tt", "ss", "ff", "sf", "fs")
-
-BOLTZMANN_Q = 8.617333e-5
-
 # Zero-bias emitter capacitance of one pnp_05v5 W3p40L3p40 unit, from the kit's card
 PNP_CJE_F     = 7.4079e-16 * 3.4 * 3.4 + 9.88e-17 * 4 * 3.4
 FORWARD_SCALE = 1.3
-
-# Devices that are switches, logic or comparators, with the reason
-EXEMPT = {
-    "xmrs":   "replica enable switch, gate at VDD, in triode by design",
-    "xmka":   "comparator pair, one side cut off in either state",
-    "xmkb":   "comparator pair, one side cut off in either state",
-    "xmkna":  "comparator mirror, follows the cut-off side",
-    "xmknb0": "comparator output, at a rail in either state",
-    "xmknb1": "comparator output, at a rail in either state",
-    "xmgd":   "release switch, at a rail in either state",
-    "xmlk":   "start-up pull-up, off or in triode once released",
-    "xmsu":   "start-up injector, off once released",
-    "xmip":   "flag inverter, off while BGOOD is high",
-    "xmin":   "flag inverter, in triode while BGOOD is high",
-}
 
 # Device sizes that the sizing keeps; resistors and capacitors are added to them
 START = {
@@ -82,28 +63,6 @@ START = {
                     "inject_w": 0.42, "inject_l": 4.0, "flag_pw": 0.84, "flag_nw": 0.42, "flag_l": 0.15},
 }
 
-# Resistor names, ends and instance prefixes; "sense" pieces are res_xhigh_po alone
-RESISTORS = {
-    "r1":           ("B", "E2", "XR1"),
-    "r2a_top":      ("A", "TA", "XR2AT"),
-    "r2a_bottom":   ("TA", "VSS", "XR2AB"),
-    "r2b_top":      ("B", "TB", "XR2BT"),
-    "r2b_bottom":   ("TB", "VSS", "XR2BB"),
-    "r_ref":        ("VDD", "VREF", "XRR"),
-}
-SENSE = {
-    "sense_top":    ("SENSE", "TS", "XRST"),
-    "sense_bottom": ("TS", "VSS", "XRSB"),
-}
-
-
-def snap(value, grid=0.01):
-    return round(round(value / grid) * grid, 6)
-
-
-def thermal_voltage(temp_c):
-    return BOLTZMANN_Q * (temp_c + 273.15)
-
 
 # ------------------------------------------------------------------------------
 # Resistors and capacitors
@@ -116,8 +75,7 @@ def fit_resistor(kind, width, corner, folder, lengths=(8.0, 32.0)):
         circuit.append(f"V{index} n{index} 0 0.2")
         circuit.append(f"XR{index} n{index} 0 0 sky130_fd_pr__res_{kind}_po W={width} L={length}")
     point = spice.operating_point("\n".join(circuit), corner, [], folder)
-    return sizing.fit_line(lengths, [0.2 / abs(point.currents[f"v{index}"]) for index in range(len(lengths))])
-
+    return fit_line(lengths, [0.2 / abs(point.currents[f"v{index}"]) for index in range(len(lengths))])
 
 def fit_mim(corner, folder, sides=(10.0, 20.0)):
     """(area, edge) coefficients of cap_mim_m3_1 in F/um2 and F/um, from ngspice."""
@@ -134,11 +92,9 @@ def fit_mim(corner, folder, sides=(10.0, 20.0)):
         raise LewtauError(f"MiM fit gave area {area:.3e} F/um2 and edge {edge:.3e} F/um")
     return area, edge
 
-
 def mim_side(capacitance, area, edge):
     """Side of a square MiM of the given capacitance."""
     return snap((-4 * edge + math.sqrt(16 * edge ** 2 + 4 * area * capacitance)) / (2 * area))
-
 
 def compound(ohms, fits, share):
     """res_xhigh_po and res_high_po segments of one resistor, lengths in um."""
@@ -153,174 +109,8 @@ def compound(ohms, fits, share):
         "segments": segments,
     }
 
-
 def sense_piece(ohms, fit):
     return {"ohms": ohms, "xhigh_w": SENSE_WIDTH_UM, "xhigh_l": snap(fit.length(ohms)), "segments": 0}
-
-
-def resistor_lines(name, first, last, prefix, values):
-    """Instance lines of one resistor from its design entry."""
-    if values["segments"] == 0:
-        return [f"{prefix} {first} {last} VSS sky130_fd_pr__res_xhigh_po "
-                f"W={values['xhigh_w']} L={values['xhigh_l']}"]
-    nodes = [f"{prefix[1:]}_{index}" for index in range(values["segments"])] + [last]
-    lines = [f"{prefix}X {first} {nodes[0]} VSS sky130_fd_pr__res_xhigh_po W={values['xhigh_w']} L={values['xhigh_l']}"]
-    for index in range(values["segments"]):
-        lines.append(f"{prefix}H{index} {nodes[index]} {nodes[index + 1]} VSS sky130_fd_pr__res_high_po "
-                     f"W={values['high_w']} L={values['high_l']}")
-    return lines
-
-
-# ------------------------------------------------------------------------------
-# Netlist
-# ------------------------------------------------------------------------------
-
-def _positive(design, section, keys):
-    if section not in design:
-        raise LewtauError(f"bias design has no [{section}] section")
-    values = dict(design[section])
-    for key in keys:
-        value = values.get(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
-            raise LewtauError(f"[{section}] {key} must be a positive number, not {value!r}")
-    return values
-
-
-def _whole(values, section, keys):
-    for key in keys:
-        if int(values[key]) != values[key]:
-            raise LewtauError(f"[{section}] {key} must be a whole number, not {values[key]!r}")
-        values[key] = int(values[key])
-
-
-def context(design, probes=()):
-    """Template context of the bias cell; probes names the ports of a study variant."""
-    mirror = _positive(design, "mirror", ["w", "l", "small_w", "small_l", "branch_fingers", "diode_fingers",
-                                          "tail_fingers"])
-    _whole(mirror, "mirror", ["branch_fingers", "diode_fingers", "tail_fingers"])
-    mirror["diffusion"] = netlist.diffusion(mirror["w"])
-    mirror["small_diffusion"] = netlist.diffusion(mirror["small_w"])
-    core_amp = _positive(design, "core_amp", ["pair_w", "pair_l", "pair_ratio", "load_w", "load_l", "output_fingers"])
-    _whole(core_amp, "core_amp", ["output_fingers"])
-    core_amp["pair_b_w"] = snap(core_amp["pair_w"] * core_amp["pair_ratio"])
-    core_amp["pair_b_diffusion"] = netlist.diffusion(core_amp["pair_b_w"])
-    core_amp["pair_diffusion"] = netlist.diffusion(core_amp["pair_w"])
-    core_amp["load_diffusion"] = netlist.diffusion(core_amp["load_w"])
-    nbias = _positive(design, "nbias", ["w", "l", "diode_fingers", "ref_fingers", "tail_fingers"])
-    _whole(nbias, "nbias", ["diode_fingers", "ref_fingers", "tail_fingers"])
-    nbias["diffusion"] = netlist.diffusion(nbias["w"])
-    replica = _positive(design, "replica", ["pair_w", "pair_l", "tail_w", "tail_l", "tail_series", "switch_w",
-                                            "switch_l", "loads"])
-    _whole(replica, "replica", ["loads", "tail_series"])
-    replica["tail_nodes"] = ["RT", *[f"RT{finger}" for finger in range(1, replica["tail_series"])], "RSW"]
-    for part in ("pair", "tail", "switch"):
-        replica[f"{part}_diffusion"] = netlist.diffusion(replica[f"{part}_w"])
-    replica["nodes"] = ["VDD", *[f"RL{unit}" for unit in range(1, replica["loads"])], "VRP"]
-    replica_amp = _positive(design, "replica_amp", ["pair_w", "pair_l", "load_w", "load_l", "mirror_w", "mirror_l"])
-    for part in ("pair", "load", "mirror"):
-        replica_amp[f"{part}_diffusion"] = netlist.diffusion(replica_amp[f"{part}_w"])
-    startup = _positive(design, "startup", list(START["startup"]))
-    for part in ("pair", "tail", "mirror", "release", "leak", "inject"):
-        startup[f"{part}_diffusion"] = netlist.diffusion(startup[f"{part}_w"])
-    startup["flag_pdiffusion"] = netlist.diffusion(startup["flag_pw"])
-    startup["flag_ndiffusion"] = netlist.diffusion(startup["flag_nw"])
-    load = _positive(design, "load", ["xhigh_w", "xhigh_l", "high_w", "high_l"])
-
-    if "resistors" not in design:
-        raise LewtauError("bias design has no [resistors] section")
-    resistors = []
-    for name, (first, last, prefix) in RESISTORS.items():
-        values = design["resistors"].get(name)
-        if values is None:
-            raise LewtauError(f"bias design has no [resistors.{name}]")
-        _positive({name: values}, name, ["xhigh_w", "xhigh_l", "high_w", "high_l", "segments"])
-        _whole(values, name, ["segments"])
-        resistors.append({"name": name, "pieces": resistor_lines(name, first, last, prefix, values)})
-    sense = []
-    for name, (first, last, prefix) in SENSE.items():
-        values = design["resistors"].get(name)
-        if values is None:
-            raise LewtauError(f"bias design has no [resistors.{name}]")
-        _positive({name: values}, name, ["xhigh_w", "xhigh_l"])
-        sense += resistor_lines(name, first, last, prefix, dict(values, segments=0))
-
-    caps = {}
-    for name in ("x1", "vbn", "a"):
-        caps[name] = _positive(design.get("caps", {}), name, ["w", "l"])
-
-    unknown = set(probes) - {"X1", "X1L", "VBNA"}
-    if unknown:
-        raise LewtauError(f"unknown probe ports {sorted(unknown)}")
-    return {
-        "mirror": mirror, "core_amp": core_amp, "nbias": nbias, "replica": replica,
-        "replica_amp": replica_amp, "startup": startup, "load": load, "resistors": resistors,
-        "sense": sense, "caps": caps, "probes": list(probes),
-        "x1_load": "X1L" if "X1L" in probes else "X1",
-        "vbn_drive": "VBNA" if "VBNA" in probes else "VBN",
-    }
-
-
-def render(design, probes=()):
-    text = netlist.render("bias.spice.j2", context(design, probes))
-    if probes:
-        text = text.replace(".subckt bias ", ".subckt bias_probe ").replace(".ends bias", ".ends bias_probe")
-    return text
-
-
-def write_cell(design_path=DESIGN, output_path=CELL):
-    text = render(netlist.read_design(design_path))
-    output_path = Path(output_path)
-    output_path.parent.mkdir(parents=True, exist_ok=True)
-    output_path.write_text(text)
-    return output_path
-
-
-def devices(text):
-    """(instance, model) of every MOSFET in a rendered cell."""
-    found = []
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].startswith("XM"):
-            model = next(word for word in words if word.startswith("sky130_fd_pr__"))
-            found.append((words[0].lower(), model))
-    return found
-
-
-def nodes(text):
-    """Nets of the subcircuit body, ports VDD and VSS left out."""
-    found = set()
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0][0] in "X" and not line.startswith(".subckt"):
-            found.update(word for word in words[1:] if "=" not in word and not word.startswith("sky130_fd_pr__"))
-    return sorted(found - {"VDD", "VSS"})
-
-
-# ------------------------------------------------------------------------------
-# Design file
-# ------------------------------------------------------------------------------
-
-def design_text(design):
-    sections = []
-    for name, values in design.items():
-        if all(isinstance(value, dict) for value in values.values()):
-            sections += [(f"{name}.{inner}", table) for inner, table in values.items()]
-        else:
-            sections.append((name, values))
-    return netlist.design_text("bias.toml", "sized bias cell", "lewtau.bias (lewtau bias size)", sections)
-
-
-def working_point_key(temp, vdd):
-    return f"tt_{'m' if temp < 0 else 'p'}{abs(int(temp))}_{int(round(vdd * 100))}"
-
-
-def working_point(design, temp, vdd):
-    """Stored node voltages of tt at the temperature and supply, for nodesets."""
-    key = working_point_key(temp, vdd)
-    table = design.get("working_point", {}).get(key)
-    if not table:
-        raise LewtauError(f"bias design holds no working point {key}; run lewtau bias size")
-    return {name: float(value) for name, value in table.items()}
 
 
 # ------------------------------------------------------------------------------
@@ -350,38 +140,8 @@ class LoopEstimate:
         near, far = self.stage.response().poles()
         return abs(near) / (2 * math.pi), abs(far) / (2 * math.pi), self.mirror / (2 * math.pi)
 
-
-def phase_margin(frequencies, values):
-    """(unity-gain frequency, phase margin) of a loop gain sampled in frequency.
-
-    The loop gain is positive at DC for negative feedback, so the margin is
-    180 degrees plus its unwrapped phase where its magnitude falls through 1.
-    """
-    frequencies = np.asarray(frequencies, dtype=float)
-    values = np.asarray(values, dtype=complex)
-    if len(frequencies) < 2 or len(values) != len(frequencies) or not np.all(np.isfinite(values)):
-        raise LewtauError("loop gain data are missing, short or not finite")
-    if np.any(np.diff(frequencies) <= 0):
-        raise LewtauError("loop gain frequencies do not rise")
-    if values[0].real <= 0:
-        raise LewtauError(f"loop gain at {frequencies[0]:.3g} Hz is {values[0]:.3g}, not positive: "
-                          "the loop is broken or of the wrong sign")
-    magnitude = np.abs(values)
-    phase = np.degrees(np.unwrap(np.angle(values)))
-    crossing = np.where((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
-    if len(crossing) == 0:
-        raise LewtauError(f"loop gain never falls through 1 (from {magnitude[0]:.3g} to {magnitude[-1]:.3g})")
-    index = crossing[0]
-    fraction = math.log(magnitude[index]) / (math.log(magnitude[index]) - math.log(magnitude[index + 1]))
-    log_f = math.log(frequencies[index]) + fraction * (math.log(frequencies[index + 1]) - math.log(frequencies[index]))
-    unity = math.exp(log_f)
-    margin = 180 + phase[index] + fraction * (phase[index + 1] - phase[index])
-    return unity, margin
-
-
 def _sum(point, names, key):
     return sum(getattr(point.devices[name], key) for name in names)
-
 
 def replica_estimate(point, design, r_load, c_mim):
     """Replica loop: amplifier into VBN, replica tail into 4 R_L."""
@@ -399,7 +159,6 @@ def replica_estimate(point, design, r_load, c_mim):
     mirror = d["x1.xmrpa"].gm / c_mirror
     gain = d["x1.xmra"].gm / g_out * stage.gain
     return LoopEstimate("replica", gain, stage, mirror)
-
 
 def core_estimate(point, design, resistors, currents, temp, c_mim):
     """Core loop: amplifier into X1, output device into the mirror diode, core into the taps."""
@@ -434,17 +193,12 @@ def core_estimate(point, design, resistors, currents, temp, c_mim):
 # ------------------------------------------------------------------------------
 
 def delay_cell(path=DELAY_DESIGN):
-    design = netlist.read_design(path)
+    design = files.read_design(path)
     for section, keys in (("load", ["xhigh_w", "xhigh_l", "high_w", "high_l"]), ("tail", ["w", "l"]),
                           ("prediction", ["share_high"])):
         if section not in design or any(key not in design[section] for key in keys):
             raise LewtauError(f"{path} lacks [{section}] {', '.join(keys)}")
     return design
-
-
-def resistances(design):
-    return {name: design["resistors"][name]["ohms"] for name in (*RESISTORS, *SENSE)}
-
 
 def assemble(fits, share, load, r1, slope, r_ref, sizes, caps):
     """Design dictionary from the resistor values, device sizes and capacitors."""
@@ -465,11 +219,8 @@ def assemble(fits, share, load, r1, slope, r_ref, sizes, caps):
     design["caps"] = copy.deepcopy(caps)
     return design
 
-
 def size(folder, jobs=3, log=print):
     """Size the bias cell and return its design dictionary."""
-    from lewtau import bias_study
-
     folder = Path(folder).resolve()
     typical = kit.corner("tt")
     delay = delay_cell()
@@ -498,7 +249,7 @@ def size(folder, jobs=3, log=print):
     history = []
     for step in range(ITERATIONS):
         design = assemble(fits, share, load, r1, slope, r_ref, START, caps)
-        rows = bias_study.tt_sweep(design, folder / f"flat{step}", jobs)
+        rows = bench.tt_sweep(design, folder / f"flat{step}", jobs)
         swing = {row["temp"]: row["swing"] for row in rows}
         tilt = swing[125.0] - swing[-40.0]
         log(f"R1 {r1 / 1e3:.2f} kOhm, R2/R1 {slope:.4f}, R_REF {r_ref / 1e3:.2f} kOhm: swing "
@@ -524,24 +275,24 @@ def size(folder, jobs=3, log=print):
     for step in range(ITERATIONS):
         design = assemble(fits, share, load, r1, slope, r_ref, START, caps)
         design["working_point"] = {bias_key(row): row["nodes"] for row in rows}
-        cell = bias_study.replica_run(design, "tt", folder / f"replica{step}")
+        cell = bench.replica_run(design, "tt", folder / f"replica{step}")
         log(f"R_REF {r_ref / 1e3:.2f} kOhm: delay cell swing {cell['swing'] * 1e3:.2f} mV, "
             f"VDD - VREF {cell['reference'] * 1e3:.2f} mV")
         if abs(cell["swing"] - SWING_V) < SWING_TOLERANCE:
             break
         r_ref *= SWING_V / cell["swing"]
-        rows = bias_study.tt_sweep(design, folder / f"replica{step}" / "sweep", jobs)
+        rows = bench.tt_sweep(design, folder / f"replica{step}" / "sweep", jobs)
     else:
         raise LewtauError(f"the delay cell swing did not settle at {SWING_V} V in {ITERATIONS} steps")
     design = assemble(fits, share, load, r1, slope, r_ref, START, caps)
 
     # working points for the nodesets of the loop runs, with the start capacitors
-    table = bias_study.margin_sweep(design, folder / "points", jobs, store=True)
+    table = bench.margin_sweep(design, folder / "points", jobs, store=True)
     design["working_point"] = {row["key"]: row["nodes"] for row in table if row.get("key")}
 
     # Compensation capacitors: the OCT poles give the start, the loop study the
     # size. The estimate leaves out the PNP nodes and the amplifier tails.
-    points = bias_study.loop_points(design, folder / "loops", jobs)
+    points = bench.loop_points(design, folder / "loops", jobs)
     for name, key in (("core", "x1"), ("replica", "vbn")):
         side = 5.0
         while min(estimate_loop(name, point, design, area * side ** 2 + 4 * edge * side).margin()[1]
@@ -554,7 +305,7 @@ def size(folder, jobs=3, log=print):
         def margin(trial):
             if trial not in measured:
                 design["caps"][key] = {"w": trial, "l": trial}
-                rows, failures = bias_study.loop_study(design, folder / f"{name}_{trial:g}", jobs, loops=(name,))
+                rows, failures = bench.loop_study(design, folder / f"{name}_{trial:g}", jobs, loops=(name,))
                 if failures and not rows:
                     raise LewtauError(f"{name} loop runs failed: {failures[0]}")
                 measured[trial] = min(row["phase_margin"] for row in rows) if len(rows) == len(CORNERS) \
@@ -572,19 +323,19 @@ def size(folder, jobs=3, log=print):
         log(f"{name} loop: MiM {side} um square")
 
     # headroom at every corner, temperature and supply, and the working points
-    table = bias_study.margin_sweep(design, folder / "headroom", jobs, store=True)
+    table = bench.margin_sweep(design, folder / "headroom", jobs, store=True)
     failures = [row for row in table if row["worst_margin"] < MARGIN_V]
     if failures:
         row = failures[0]
         raise LewtauError(f"{row['worst_device']} keeps {row['worst_margin']:.3f} V over saturation at "
                           f"{row['corner']}, {row['temp']:g} C, {row['vdd']} V")
 
-    rows = bias_study.tt_sweep(design, folder / "report", jobs)
+    rows = bench.tt_sweep(design, folder / "report", jobs)
     design["working_point"] = {row["key"]: row["nodes"] for row in table if row.get("key")}
-    loops, failures = bias_study.loop_study(design, folder / "report_loops", jobs)
+    loops, failures = bench.loop_study(design, folder / "report_loops", jobs)
     if failures:
         raise LewtauError(f"loop study after sizing: {failures[0]}")
-    cell = bias_study.replica_run(design, "tt", folder / "report_replica")
+    cell = bench.replica_run(design, "tt", folder / "report_replica")
     report = prediction(design, points, r_load, area, edge, rows, table)
     report["cell_swing_mv"] = cell["swing"] * 1e3
     for loop in ("core", "replica"):
@@ -595,16 +346,13 @@ def size(folder, jobs=3, log=print):
     design["prediction"] = report
     return design
 
-
 def bias_key(row):
-    return working_point_key(row["temp"], row["vdd"])
-
+    return bench.working_point_key(row["temp"], row["vdd"])
 
 def estimate_loop(name, point, design, c_mim):
     if name == "replica":
         return replica_estimate(point["op"], design, point["r_replica"], c_mim)
     return core_estimate(point["op"], design, point["resistors"], point["currents"], point["temp"], c_mim)
-
 
 def prediction(design, points, r_load, area, edge, rows, table):
     typical = next(point for point in points if point["corner"] == "tt")
@@ -653,33 +401,32 @@ def prediction(design, points, r_load, area, edge, rows, table):
 
 
 # ------------------------------------------------------------------------------
+# Design file
+# ------------------------------------------------------------------------------
+
+def design_text(design):
+    sections = []
+    for name, values in design.items():
+        if all(isinstance(value, dict) for value in values.values()):
+            sections += [(f"{name}.{inner}", table) for inner, table in values.items()]
+        else:
+            sections.append((name, values))
+    return files.design_text("bias.toml", "sized bias cell", "lewtau.sizing (make size-bias)", sections)
+
+
+# ------------------------------------------------------------------------------
 # Entry
 # ------------------------------------------------------------------------------
 
 def main(argv):
-    parser = argparse.ArgumentParser(prog="lewtau bias")
-    commands = parser.add_subparsers(dest="command", required=True)
-    sizing_parser = commands.add_parser("size", help="size the bias cell into its design file")
-    sizing_parser.add_argument("--output", default=str(DESIGN))
-    sizing_parser.add_argument("--folder", default="build/bias/sizing")
-    sizing_parser.add_argument("--jobs", type=int, default=3)
-    netlist_parser = commands.add_parser("netlist", help="write the bias subcircuit from its design file")
-    netlist_parser.add_argument("--design", default=str(DESIGN))
-    netlist_parser.add_argument("--output", default=str(CELL))
-    commands.add_parser("study", help="run the bias studies", add_help=False)
-    arguments, rest = parser.parse_known_args(argv)
-
-    if arguments.command == "size":
-        if rest:
-            parser.error(f"unrecognized arguments: {' '.join(rest)}")
-        design = size(arguments.folder, min(arguments.jobs, 3))
-        Path(arguments.output).write_text(design_text(design))
-        print(f"wrote {arguments.output}")
-        return 0
-    if arguments.command == "netlist":
-        if rest:
-            parser.error(f"unrecognized arguments: {' '.join(rest)}")
-        write_cell(arguments.design, arguments.output)
-        return 0
-    from lewtau import bias_study
-    return bias_study.main(rest)
+    parser = argparse.ArgumentParser(prog="lewtau size bias", formatter_class=argparse.ArgumentDefaultsHelpFormatter,
+                                     description="Size the bias cell at tt and check it at every corner, "
+                                                 "temperature and supply; reads designs/delay_cell.toml.")
+    parser.add_argument("--output", default=str(DESIGN), help="sized design file to write")
+    parser.add_argument("--folder", default="build/bias/sizing", help="run folder of the ngspice runs")
+    parser.add_argument("--jobs", type=int, default=bench.JOBS, help=f"parallel ngspice runs, at most {bench.JOBS}")
+    arguments = parser.parse_args(argv)
+    design = size(arguments.folder, min(arguments.jobs, bench.JOBS))
+    files.write_text(arguments.output, design_text(design))
+    print(f"wrote {arguments.output}")
+    return 0

@@ -7,18 +7,20 @@ import math
 import re
 import shutil
 import string
-import sys
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from lewtau import LewtauError, analysis, netlist, ring, sizing, study
+from lewtau import LewtauError, analysis, files, ring, spice
 from lewtau import kit as pdk
-from lewtau import spice
+from lewtau.measure.waveform import read_wrdata, rising_crossings, window_mean
+from lewtau.schematic.ring_core import ring_stages
+from lewtau.sizing import delay_cell as sizing
+from lewtau.study.delay_cell import ring_header
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "study" / "cs_stage_ac.sp"
 FOLDER = ROOT / "build" / "predict" / "cs_stage"
 
@@ -328,7 +330,7 @@ class RingRun:
 
 
 def ring_deck(stages, step, stop):
-    stages = netlist.ring_stages(stages)
+    stages = ring_stages(stages)
     outputs = [f"{side}{index}" for index in range(1, stages + 1) for side in "PN"]
     fields = {
         "core_file": f"ring_core_{stages}.spice",
@@ -352,7 +354,7 @@ def run_length(prediction):
 
 def _frequency(time, signal, periods, skip=0):
     """Frequency over the last whole periods, leaving out the last skip of them."""
-    crossings = study.rising_crossings(time, signal)
+    crossings = rising_crossings(time, signal)
     if len(crossings) < skip + periods + 1:
         return None
     end = len(crossings) - 1 - skip
@@ -368,7 +370,7 @@ def read_ring(log, data, stages, stop, tail_current):
     """
     if RING_DONE not in log:
         raise LewtauError("the ring run did not finish: its log has no end marker")
-    time, signals = study.read_wrdata(data, 2 * stages + 1)
+    time, signals = read_wrdata(data, 2 * stages + 1)
     if time[-1] < stop * (1 - 1e-6):
         raise LewtauError(f"incomplete ring run: the waveform ends at {time[-1] * 1e9:.2f} ns "
                           f"of {stop * 1e9:.2f} ns")
@@ -383,7 +385,7 @@ def read_ring(log, data, stages, stop, tail_current):
 
     # ring current against N I_T
     late = time >= 0.75 * stop
-    current = -study.window_mean(time, signals[-1], (time[late][0], time[-1]))
+    current = -window_mean(time, signals[-1], (time[late][0], time[-1]))
     ratio = current / (stages * tail_current)
     if not SUPPLY_RANGE[0] <= ratio <= SUPPLY_RANGE[1]:
         raise LewtauError(f"the ring draws {current * 1e6:.1f} uA, {ratio:.2f} times N I_T")
@@ -402,7 +404,7 @@ def read_ring(log, data, stages, stop, tail_current):
     if swings[weakest] < KICK_LIMIT_V or frequency is None or earlier is None:
         raise LewtauError(f"stage {weakest + 1} ends {offsets[weakest] * 1e3:.1f} mV from balance with a swing of "
                           f"{swings[weakest] * 1e3:.1f} mV, and stage 1 has "
-                          f"{len(study.rising_crossings(time, outputs[0])) - 1} whole periods, "
+                          f"{len(rising_crossings(time, outputs[0])) - 1} whole periods, "
                           "so the ring neither oscillates nor rests")
     settle = abs(frequency / earlier - 1)
     if settle > SETTLE_LIMIT:
@@ -421,13 +423,12 @@ def read_ring(log, data, stages, stop, tail_current):
 
 def simulate_ring(stages, header, tail_current, step, stop, folder, cell=None):
     """One ring run in its own folder, on the schematic delay cell unless cell is given."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    folder = files.folder(folder)
     core = CELLS / f"ring_core_{stages}.spice"
     for source in (cell or CELLS / "delay_cell.spice", core):
         if not Path(source).is_file():
             raise LewtauError(f"{source} does not exist (make netlists)")
-    (folder / "header.spice").write_text(header)
+    files.write_text(folder / "header.spice", header)
     shutil.copyfile(cell or CELLS / "delay_cell.spice", folder / "delay_cell.spice")
     shutil.copyfile(core, folder / core.name)
 
@@ -498,14 +499,14 @@ def ring_proof(corner="tt", folder=None, design=RING_DESIGN, jobs=RING_JOBS, sta
     if isinstance(corner, str):
         corner = pdk.corner(corner)
     folder = Path(folder or FOLDER.parent / "rings")
-    design = netlist.read_design(design)
-    stages = [netlist.ring_stages(count) for count in stages]
+    design = files.read_design(design)
+    stages = [ring_stages(count) for count in stages]
 
     cell_stage, tail_current = sizing.predict(design, corner, folder / "stage")
     stage = ring.RingStage.from_stage(cell_stage)
     predictions = [ring.predict(stage, count) for count in stages]
 
-    header = study.ring_header(corner, design, tail_current)
+    header = ring_header(corner, design, tail_current)
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(_ring_job, prediction.stages, header, tail_current, *run_length(prediction),
                                folder / f"ring{prediction.stages}", cell) for prediction in predictions]
@@ -555,12 +556,14 @@ def ring_report(proof):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="lewtau predict")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--folder", default=str(FOLDER))
-    parser.add_argument("--ring-folder", help="ring runs, by default in rings beside --folder")
-    parser.add_argument("--design", default=str(RING_DESIGN))
-    parser.add_argument("--jobs", type=int, default=RING_JOBS)
+    parser = argparse.ArgumentParser(prog="lewtau predict", formatter_class=argparse.ArgumentDefaultsHelpFormatter,
+                                     description="Print the common-source proof against an ngspice .ac run and "
+                                                 "the ring table for N = 2 to 6 on the schematic delay cell.")
+    parser.add_argument("--corner", default="tt", help="corner of signoff/ring.limits.toml: tt, ss, ff, sf or fs")
+    parser.add_argument("--folder", default=str(FOLDER), help="run folder of the common-source proof")
+    parser.add_argument("--ring-folder", help="run folder of the ring runs (default: rings beside --folder)")
+    parser.add_argument("--design", default=str(RING_DESIGN), help="sized delay cell design file")
+    parser.add_argument("--jobs", type=int, default=RING_JOBS, help=f"parallel ring runs, 1 to {RING_JOBS_LIMIT}")
     arguments = parser.parse_args(argv)
 
     proof = run(arguments.corner, arguments.folder)
@@ -580,9 +583,17 @@ def main(argv=None):
     return 0
 
 
-if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1:]))
-    except LewtauError as failure:
-        print(f"lewtau predict: error: {failure}", file=sys.stderr)
-        sys.exit(1)
+def declare(argv=None):
+    """The declared ring predictions at a corner, before any ring is simulated."""
+    parser = argparse.ArgumentParser(prog="lewtau ring predict", formatter_class=argparse.ArgumentDefaultsHelpFormatter,
+                                     description="Print the verdict and declared frequency of every ring, "
+                                                 "N = 2 to 6, from the delay cell's operating point at a corner.")
+    parser.add_argument("--design", default=str(RING_DESIGN), help="sized delay cell design file")
+    parser.add_argument("--corner", default="tt", help="corner of signoff/ring.limits.toml: tt, ss, ff, sf or fs")
+    parser.add_argument("--folder", default="build/ring/predict", help="run folder of the operating points")
+    arguments = parser.parse_args(argv)
+    stage, _ = sizing.predict(files.read_design(arguments.design), pdk.corner(arguments.corner),
+                              Path(arguments.folder))
+    ring_stage = ring.RingStage.from_stage(stage)
+    print(ring.prediction_table([ring.predict(ring_stage, stages) for stages in ring.STAGES]))
+    return 0

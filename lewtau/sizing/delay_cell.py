@@ -1,17 +1,16 @@
 # ==============================================================================
-# sizing.py    delay cell sizing from ngspice operating points
+# delay_cell.py    delay cell sizing from ngspice operating points
 # ==============================================================================
 
 import argparse
-import ast
 import math
-import operator
-import os
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from lewtau import LewtauError, analysis, kit, netlist, ring, spice
+from lewtau import LewtauError, analysis, files, kit, ring, spice
+from lewtau.schematic import delay_cell as schematic
+from lewtau.schematic import snap
+from lewtau.sizing.resistors import FLAT, fit_line, stated_coefficients
 
 # ------------------------------------------------------------------------------
 # Targets
@@ -26,8 +25,6 @@ SWITCH_DROP_V     = 0.030
 TAIL_MARGIN_V     = 0.15
 SHARE_RANGE       = (0.30, 0.90)
 TEMPERATURES_C    = (-40.0, 125.0)
-REFERENCE_TEMP_C  = 27.0
-GRID_UM           = 0.01
 FINGER_STEP_UM    = 0.25
 FINGER_LIMIT_UM   = 5.0
 SWITCH_LIMIT_UM   = 8.0
@@ -42,115 +39,9 @@ PAIR_DEVICES = ["xdut.xma0", "xdut.xma1", "xdut.xmb0", "xdut.xmb1",
 CELL_DEVICES = PAIR_DEVICES + ["xdut.xmt", "xdut.xms"]
 
 
-def snap(value, grid=GRID_UM):
-    return round(round(value / grid) * grid, 6)
-
-
-# ------------------------------------------------------------------------------
-# Kit resistor coefficients
-# ------------------------------------------------------------------------------
-
-_OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul,
-              ast.Div: operator.truediv, ast.USub: operator.neg, ast.UAdd: operator.pos}
-
-
-def evaluate(text, names):
-    """Arithmetic of a SPICE parameter expression, with the names given."""
-    def value(node):
-        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
-            return float(node.value)
-        if isinstance(node, ast.Name):
-            if node.id not in names:
-                raise LewtauError(f"parameter {node.id} of '{text}' is not known")
-            return names[node.id]
-        if isinstance(node, ast.BinOp) and type(node.op) in _OPERATORS:
-            return _OPERATORS[type(node.op)](value(node.left), value(node.right))
-        if isinstance(node, ast.UnaryOp) and type(node.op) in _OPERATORS:
-            return _OPERATORS[type(node.op)](value(node.operand))
-        raise LewtauError(f"cannot evaluate '{text}'")
-
-    try:
-        return value(ast.parse(text.strip().strip("{}"), mode="eval").body)
-    except SyntaxError as error:
-        raise LewtauError(f"cannot parse '{text}'") from error
-
-
-def _subcircuit(text, name):
-    found = re.search(rf"^\.subckt\s+{name}\b(.*?)^\.ends", text, re.S | re.M | re.I)
-    if not found:
-        raise LewtauError(f"the kit's resistor models define no {name}")
-    return found[1]
-
-
-def _model_coefficients(body, model, names):
-    found = re.search(rf"^\.model\s+{model}\s+r\b(.*?)(?=^[^+\s]|\Z)", body, re.S | re.M | re.I)
-    if not found:
-        raise LewtauError(f"resistor model {model} not found")
-    cards = found[1].replace("\n+", " ")
-    coefficients = {}
-    for key in ("tc1", "tc2", "tnom"):
-        value = re.search(rf"\b{key}\s*=\s*(\{{[^}}]*\}}|\S+)", cards, re.I)
-        if not value:
-            raise LewtauError(f"resistor model {model} has no {key}")
-        coefficients[key] = evaluate(value[1], names)
-    return coefficients
-
-
-@dataclass(frozen=True)
-class Coefficient:
-    tc1: float
-    tc2: float
-    tnom: float
-
-    def ratio(self, temp, reference=REFERENCE_TEMP_C):
-        def factor(t):
-            return 1 + self.tc1 * (t - self.tnom) + self.tc2 * (t - self.tnom) ** 2
-        return factor(temp) / factor(reference)
-
-
-FLAT = Coefficient(0.0, 0.0, REFERENCE_TEMP_C)
-
-
-def stated_coefficients(kit_name="sky130A"):
-    """Body coefficients that the kit states for res_xhigh_po and res_high_po."""
-    folder = kit.combined(kit_name) / "continuous"
-    text = (folder / "models_resistors.spice").read_text()
-    parameters = (folder / "parameters_res_nom.spice").read_text()
-    names = {}
-    for match in re.finditer(r"^\.param\s+(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$", text, re.M):
-        names.setdefault(match[1], float(match[2]))
-    for match in re.finditer(r"^\.param\s+(sw_sky130_fd_pr__res_\w+_rs)\s*=\s*\{([0-9.]+)", parameters, re.M):
-        names[match[1]] = float(match[2])
-    xhigh = _subcircuit(text, "sky130_fd_pr__res_xhigh_po")
-    high = _subcircuit(text, "sky130_fd_pr__res_high_po")
-    return {
-        "xhigh_body": Coefficient(**_model_coefficients(xhigh, "resbody", names)),
-        "xhigh_head": Coefficient(**_model_coefficients(xhigh, "reshead", names)),
-        "high_body": Coefficient(**_model_coefficients(high, "rbody_model", names)),
-    }
-
-
 # ------------------------------------------------------------------------------
 # Load resistor split
 # ------------------------------------------------------------------------------
-
-@dataclass(frozen=True)
-class LinearFit:
-    """R = head + per_um * l of one resistor type at one width."""
-    head: float
-    per_um: float
-
-    def length(self, resistance):
-        return (resistance - self.head) / self.per_um
-
-
-def fit_line(lengths, resistances):
-    (l1, l2), (r1, r2) = lengths, resistances
-    if l1 == l2 or r2 <= r1:
-        raise LewtauError(f"resistor fit needs two lengths with rising resistance, not {lengths} {resistances}")
-    per_um = (r2 - r1) / (l2 - l1)
-    return LinearFit(r1 - per_um * l1, per_um)
-
 
 def load_drift(share, r_load, xhigh, high, coefficients, reading, temp):
     """Relative change of the series load from 27 C to temp.
@@ -219,7 +110,7 @@ def bias_circuit(cell_path, corner, tail_current, common_mode, differential=0.0)
 
 def replica_subcircuit(design):
     """Tail and switch alone, the sizing bench's current mirror."""
-    context = netlist.delay_cell_context(design)
+    context = schematic.context(design)
     tail, switch = context["tail"], context["switch"]
     return "\n".join([
         ".subckt delay_cell_replica DRAIN GATE VSS EN",
@@ -233,7 +124,7 @@ def cell_operating_point(design, corner, tail_current, common_mode, folder, diff
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     cell_path = folder / "delay_cell.spice"
-    cell_path.write_text(netlist.render("delay_cell.spice.j2", netlist.delay_cell_context(design))
+    cell_path.write_text(schematic.text(design)
                          + "\n" + replica_subcircuit(design) + "\n")
     circuit = bias_circuit(cell_path, corner, tail_current, common_mode, differential)
     return spice.operating_point(circuit, corner, CELL_DEVICES, folder)
@@ -244,7 +135,7 @@ def capacitances(design, corner, folder):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     cell_path = folder / "delay_cell.spice"
-    cell_path.write_text(netlist.render("delay_cell.spice.j2", netlist.delay_cell_context(design)))
+    cell_path.write_text(schematic.text(design))
     elements = {
         "c_mim": "c.xdut.xcn.c1",
         "c_high_out": "c.xdut.xrhn.xc1.c0",
@@ -548,20 +439,25 @@ def design_text(design, report):
         }))
     sections.append(("load_drift", {f"{reading}_{'m' if temp < 0 else 'p'}{abs(int(temp))}_pct": value * 100
                                     for (reading, temp), value in report["drift"].items()}))
-    return netlist.design_text("delay_cell.toml", "sized delay cell of the ring", "lewtau.sizing (make size)",
+    return files.design_text("delay_cell.toml", "sized delay cell of the ring", "lewtau.sizing (make size)",
                                sections)
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(prog="lewtau size")
-    parser.add_argument("design", help="start design file")
-    parser.add_argument("output", help="sized design file")
-    parser.add_argument("--folder", default="build/sizing")
+    parser = argparse.ArgumentParser(prog="lewtau size delay-cell",
+                                     formatter_class=argparse.ArgumentDefaultsHelpFormatter,
+                                     description="Size the delay cell for 100 MHz at tt from ngspice operating "
+                                                 "points, with the gain checked at ss, -40 C, 1.62 V and the "
+                                                 "headroom at ff, 125 C, 1.98 V.")
+    parser.add_argument("design", help="start design file, such as designs/delay_cell.start.toml")
+    parser.add_argument("output", help="sized design file to write, such as designs/delay_cell.toml")
+    parser.add_argument("--folder", default="build/sizing", help="run folder of the ngspice runs")
     arguments = parser.parse_args(argv)
-    design, report = size(netlist.read_design(arguments.design), arguments.folder)
-    Path(arguments.output).write_text(design_text(design, report))
+    design, report = size(files.read_design(arguments.design), arguments.folder)
+    files.write_text(arguments.output, design_text(design, report))
     print(f"wrote {arguments.output}: {report['frequency'] / 1e6:.1f} MHz predicted, "
           f"gm RL' {report['stage'].gain:.2f} at tt")
+    return 0
 
 
 def predict(design, corner, folder):

@@ -9,9 +9,9 @@ from pathlib import Path
 from lewtau import LewtauError
 from lewtau import kit as pdk
 from lewtau import spice
-from lewtau.netlist import diffusion
+from lewtau.schematic import diffusion
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "study" / "capacitance_y.sp"
 FOLDER = ROOT / "build" / "study" / "capacitance"
 
@@ -164,9 +164,12 @@ def table(rows):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="lewtau study capacitance")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--folder", default=str(FOLDER))
+    parser = argparse.ArgumentParser(prog="lewtau study capacitance",
+                                     formatter_class=argparse.ArgumentDefaultsHelpFormatter,
+                                     description="Check the operating-point capacitances of the pair device "
+                                                 "against Y parameters of an .ac run at two bias points.")
+    parser.add_argument("--corner", default="tt", help="corner of signoff/ring.limits.toml: tt, ss, ff, sf or fs")
+    parser.add_argument("--folder", default=str(FOLDER), help="run folder of the ngspice runs")
     arguments = parser.parse_args(argv)
 
     rows = check(arguments.corner, arguments.folder)

@@ -1,17 +1,17 @@
 # ==============================================================================
-# leaf.py    Magic script of the delay cell layout
+# delay_cell.py    Magic script of the delay cell layout
 # ==============================================================================
 
 import argparse
 import math
 from pathlib import Path
 
-from lewtau import LewtauError
+from lewtau import LewtauError, files
 from lewtau.layout.magic import (BAR_HALF, CAP_PLATE, CAP_STRIP, CAP_TOP_EDGE, DIFF_END, GATE_CONTACT, M1_H,
                                  M2_V, M2_VIA2, M3_VIA2, PREAMBLE, RES_END, RES_HEAD_IN, RES_WIDTHS, RING_GAP_X,
                                  RING_GAP_Y, STRIP_OFFSET, STRIP_PITCH, TAP_HALF, Script,
                                  gate_pad_width, mos_origin_y, size, write_script)
-from lewtau.netlist import delay_cell_context, read_design
+from lewtau.schematic.delay_cell import context as delay_cell_context
 
 # ------------------------------------------------------------------------------
 # Cell frame, um
@@ -456,15 +456,18 @@ class DelayCell:
 # ------------------------------------------------------------------------------
 
 def write_delay_cell(design_path, script_path, gds_path):
-    cell = DelayCell(read_design(design_path))
+    cell = DelayCell(files.read_design(design_path))
     write_script(script_path, gds_path, lambda gds: cell.write(Path(design_path).as_posix(), gds))
     return cell
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(prog="lewtau layout")
-    parser.add_argument("design")
-    parser.add_argument("script")
-    parser.add_argument("--gds", required=True)
+    parser = argparse.ArgumentParser(prog="lewtau layout delay-cell",
+                                     description="Write the Magic script that draws the delay cell and writes "
+                                                 "its GDS; run the script with Magic and the kit's magicrc.")
+    parser.add_argument("design", help="sized delay cell design file, such as designs/delay_cell.toml")
+    parser.add_argument("script", help="Magic Tcl script to write, such as build/mag/delay_cell.tcl")
+    parser.add_argument("--gds", required=True, help="GDS file that the script makes Magic write")
     arguments = parser.parse_args(argv)
     write_delay_cell(arguments.design, arguments.script, arguments.gds)
+    return 0
