@@ -71,23 +71,41 @@ def design_text(file_name, description, generator, sections):
 # Checked writes
 # ------------------------------------------------------------------------------
 
+def blocking_file(path):
+    """The nearest existing ancestor of path when it is a file, or None."""
+    for parent in Path(path).parents:
+        if parent.exists():
+            return None if parent.is_dir() else parent
+    return None
+
+
 def folder(path):
     """A run or output folder, made if missing."""
     path = Path(path)
+    if path.exists() and not path.is_dir():
+        raise LewtauError(f"cannot make the folder {path}: it is a file")
+    if (parent := blocking_file(path)) is not None:
+        raise LewtauError(f"cannot make the folder {path}: {parent} is a file")
     try:
         path.mkdir(parents=True, exist_ok=True)
-    except FileExistsError:
-        raise LewtauError(f"cannot make the folder {path}: it or one of its parents is a file") from None
     except OSError as error:
         raise LewtauError(f"cannot make the folder {path}: {error.strerror}") from None
     return path
 
 
-def write_text(path, text):
-    """Write a whole file or nothing: the text goes to a temporary file beside it first."""
+def writable(path):
+    """Fail now, before a long run, when path can never be written as a file."""
     path = Path(path)
     if path.is_dir():
         raise LewtauError(f"cannot write {path}: it is a folder")
+    if (parent := blocking_file(path)) is not None:
+        raise LewtauError(f"cannot write {path}: {parent} is a file")
+    return path
+
+
+def write_text(path, text):
+    """Write a whole file or nothing: the text goes to a temporary file beside it first."""
+    path = writable(path)
     folder(path.parent)
     try:
         handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".partial")

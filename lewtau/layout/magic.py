@@ -153,7 +153,8 @@ def mos_origin_y(gate_y, top_contact):
 
 def write_script(script_path, gds_path, render):
     """Write the script that render(gds) returns, gds being the GDS path relative to the script."""
-    script_path = Path(script_path)
+    script_path = files.writable(script_path)
+    files.writable(gds_path)
     gds = os.path.relpath(Path(gds_path).resolve(), script_path.resolve().parent)
     text = render(Path(gds).as_posix())
     files.folder(Path(gds_path).parent)

@@ -426,6 +426,7 @@ def main(argv):
     parser.add_argument("--folder", default="build/bias/sizing", help="run folder of the ngspice runs")
     parser.add_argument("--jobs", type=int, default=bench.JOBS, help=f"parallel ngspice runs, at most {bench.JOBS}")
     arguments = parser.parse_args(argv)
+    files.writable(arguments.output)
     design = size(arguments.folder, min(arguments.jobs, bench.JOBS))
     files.write_text(arguments.output, design_text(design))
     print(f"wrote {arguments.output}")

@@ -453,6 +453,7 @@ def main(argv):
     parser.add_argument("output", help="sized design file to write, such as designs/delay_cell.toml")
     parser.add_argument("--folder", default="build/sizing", help="run folder of the ngspice runs")
     arguments = parser.parse_args(argv)
+    files.writable(arguments.output)
     design, report = size(files.read_design(arguments.design), arguments.folder)
     files.write_text(arguments.output, design_text(design, report))
     print(f"wrote {arguments.output}: {report['frequency'] / 1e6:.1f} MHz predicted, "
