@@ -30,7 +30,7 @@ def record(**changes):
 def test_miller_capacitance_by_hand():
     # gm RL' = 10, so C_M = 10 + 1 (1 + 10) = 21 fF
     assert analysis.miller_factor(1e-3, 10e3) == pytest.approx(11.0)
-    assert analysis.miller_capacitance(10e-15, 1e-15, 1e-3, 10e3) == pytest.approx(21e-15, rel=1e-9)
+    assert analysis.miller_capacitance(10e-15, 1e-15, 1e-3, 10e3) == pytest.approx(21e-15, rel=1e-9, abs=0)
 
 
 def test_oct_terms_by_hand():
@@ -38,17 +38,17 @@ def test_oct_terms_by_hand():
     # (Rs + RL' + gm Rs RL') Cgd = (100k + 10k + 1M) 1 fF = 1.11 ns
     # RL' C_L = 0.20 ns, sum 2.31 ns
     terms = analysis.cs_oct_terms(**POINT)
-    assert terms["gate_source"] == pytest.approx(1.00e-9, rel=1e-9)
-    assert terms["gate_drain"] == pytest.approx(1.11e-9, rel=1e-9)
-    assert terms["load"] == pytest.approx(0.20e-9, rel=1e-9)
-    assert sum(terms.values()) == pytest.approx(2.31e-9, rel=1e-9)
+    assert terms["gate_source"] == pytest.approx(1.00e-9, rel=1e-9, abs=0)
+    assert terms["gate_drain"] == pytest.approx(1.11e-9, rel=1e-9, abs=0)
+    assert terms["load"] == pytest.approx(0.20e-9, rel=1e-9, abs=0)
+    assert sum(terms.values()) == pytest.approx(2.31e-9, rel=1e-9, abs=0)
 
 
 def test_ring_form_gate_drain_is_the_cs_form_with_rs_at_rl():
     # (2 RL' + gm RL'^2) Cgd = (20k + 100k) 1 fF = 120 ps
     terms = analysis.oct_terms(10e3, 1e-3, 100e-15, 1e-15)
-    assert terms["gate_drain"] == pytest.approx(120e-12, rel=1e-9)
-    assert terms["node"] == pytest.approx(1e-9, rel=1e-9)
+    assert terms["gate_drain"] == pytest.approx(120e-12, rel=1e-9, abs=0)
+    assert terms["node"] == pytest.approx(1e-9, rel=1e-9, abs=0)
 
 
 # ------------------------------------------------------------------------------
@@ -62,8 +62,8 @@ def test_exact_poles_and_zero_by_hand():
     # zero gm / Cgd = +1e12 rad/s, in the right half plane
     response = analysis.cs_response(**POINT)
     assert response.a0 == pytest.approx(10.0)
-    assert response.b1 == pytest.approx(2.31e-9, rel=1e-9)
-    assert response.b2 == pytest.approx(0.23e-18, rel=1e-9)
+    assert response.b1 == pytest.approx(2.31e-9, rel=1e-9, abs=0)
+    assert response.b2 == pytest.approx(0.23e-18, rel=1e-9, abs=0)
     near, far = response.poles()
     assert near.real == pytest.approx(-4.5337e8, rel=1e-4) and near.imag == 0
     assert far.real == pytest.approx(-9.5901e9, rel=1e-4) and far.imag == 0
@@ -102,7 +102,7 @@ def test_transcapacitance_moves_zero_and_b2_only():
     skewed = analysis.cs_response(**POINT, c_dg=3e-15)
     assert skewed.b1 == plain.b1
     # (Cgs + Cgd)(C_L + Cgd) - Cgd Cdg = 231 - 3 = 228 fF^2
-    assert skewed.b2 == pytest.approx(1e9 * 228e-30, rel=1e-9)
+    assert skewed.b2 == pytest.approx(1e9 * 228e-30, rel=1e-9, abs=0)
     assert skewed.zero == pytest.approx(1e-3 / 3e-15, rel=1e-9)
 
 
@@ -158,24 +158,24 @@ def test_bad_tail_fails(pair, tail_device, c_tail, message):
 def test_stage_from_record_by_hand():
     # Cgs + Cgb = 10 fF, Cdd - Cgd = 20 fF, so the stage is the hand point
     stage = analysis.common_source(record(), 100e3, 10e3)
-    assert stage.c_input == pytest.approx(10e-15)
-    assert stage.c_load == pytest.approx(20e-15)
-    assert stage.oct_tau() == pytest.approx(2.31e-9, rel=1e-9)
-    assert stage.miller_capacitance() == pytest.approx(21e-15, rel=1e-9)
+    assert stage.c_input == pytest.approx(10e-15, rel=1e-6, abs=0)
+    assert stage.c_load == pytest.approx(20e-15, rel=1e-6, abs=0)
+    assert stage.oct_tau() == pytest.approx(2.31e-9, rel=1e-9, abs=0)
+    assert stage.miller_capacitance() == pytest.approx(21e-15, rel=1e-9, abs=0)
     assert stage.response().bandwidth() == pytest.approx(71.995e6, rel=1e-4)
 
 
 def test_stage_reads_attribute_records():
     stage = analysis.common_source(SimpleNamespace(**record()), 100e3, 10e3)
-    assert stage.oct_tau() == pytest.approx(2.31e-9, rel=1e-9)
+    assert stage.oct_tau() == pytest.approx(2.31e-9, rel=1e-9, abs=0)
 
 
 def test_named_terms_add_up():
     stage = analysis.common_source(record(), 100e3, 10e3, inputs={"wire": 1e-15}, outputs={"next_gate": 5e-15})
     terms = stage.oct_terms()
-    assert terms["wire"] == pytest.approx(100e3 * 1e-15)
-    assert terms["next_gate"] == pytest.approx(10e3 * 5e-15)
-    assert stage.oct_tau() == pytest.approx(2.31e-9 + 0.1e-9 + 0.05e-9, rel=1e-9)
+    assert terms["wire"] == pytest.approx(100e3 * 1e-15, rel=1e-6, abs=0)
+    assert terms["next_gate"] == pytest.approx(10e3 * 5e-15, rel=1e-6, abs=0)
+    assert stage.oct_tau() == pytest.approx(2.31e-9 + 0.1e-9 + 0.05e-9, rel=1e-9, abs=0)
 
 
 def test_dominant_term_in_both_orders():

@@ -196,7 +196,7 @@ def test_thermal_voltage_by_hand():
 def test_mim_side_inverts_area_and_edge():
     area, edge = 2.0e-15, 0.152e-15
     side = bias.mim_side(1e-12, area, edge)
-    assert area * side ** 2 + 4 * edge * side == pytest.approx(1e-12, rel=1e-3)
+    assert area * side ** 2 + 4 * edge * side == pytest.approx(1e-12, rel=1e-3, abs=0)
 
 
 def test_compound_resistor_keeps_share():

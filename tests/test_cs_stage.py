@@ -56,7 +56,7 @@ def test_saved_stage_by_hand():
     assert stage.rl == pytest.approx(114.54e3, rel=1e-3)
     assert stage.gain == pytest.approx(16.108, rel=1e-3)
     assert stage.oct_terms()["gate_drain"] == pytest.approx(4355e-12, rel=1e-3)
-    assert stage.miller_capacitance() == pytest.approx(23.93e-15, rel=1e-3)
+    assert stage.miller_capacitance() == pytest.approx(23.93e-15, rel=1e-3, abs=0)
 
 
 def test_live_stage_prediction(live):
@@ -72,8 +72,8 @@ def test_live_passives_by_hand(live):
     # R_L at l = 20 is 147.31 kOhm, and RL' = 147.31k || (1 / 1.9388 uS) = 114.58 kOhm
     stage = live.stage
     assert stage.rs == pytest.approx(257.94e3, rel=1e-3)
-    assert stage.inputs["source_resistor"] == pytest.approx(0.5778e-15, rel=1e-3)
-    assert stage.outputs["load_resistor"] == pytest.approx(0.3441e-15, rel=1e-3)
+    assert stage.inputs["source_resistor"] == pytest.approx(0.5778e-15, rel=1e-3, abs=0)
+    assert stage.outputs["load_resistor"] == pytest.approx(0.3441e-15, rel=1e-3, abs=0)
     assert stage.rl == pytest.approx(114.58e3, rel=2e-3)
 
 

@@ -66,14 +66,14 @@ def test_code_oct_terms_equal_derived():
     for point in points():
         code = analysis.cs_oct_terms(**arguments(point))
         for name, expression in derived.items():
-            assert code[name] == pytest.approx(number(expression, point).real, rel=1e-12), name
+            assert code[name] == pytest.approx(number(expression, point).real, rel=1e-12, abs=0), name
 
 
 def test_ring_gate_drain_term_equals_derived_with_rs_at_rl():
     derived = d.oct_terms()["gate_drain"].subs(d.Rs, d.RL)
     for point in points():
         code = analysis.oct_terms(float(point[d.RL]), float(point[d.gm]), 1e-13, float(point[d.Cgd]))
-        assert code["gate_drain"] == pytest.approx(number(derived, point).real, rel=1e-12)
+        assert code["gate_drain"] == pytest.approx(number(derived, point).real, rel=1e-12, abs=0)
 
 
 # ------------------------------------------------------------------------------
@@ -90,7 +90,7 @@ def test_code_miller_equals_derived():
     for point in points():
         code = analysis.miller_capacitance(float(point[d.Cgs]), float(point[d.Cgd]), float(point[d.gm]),
                                            float(point[d.RL]))
-        assert code == pytest.approx(number(derived, point).real, rel=1e-12)
+        assert code == pytest.approx(number(derived, point).real, rel=1e-12, abs=0)
         assert analysis.miller_factor(float(point[d.gm]), float(point[d.RL])) == pytest.approx(
             number(1 - d.miller_gain(), point).real, rel=1e-12)
 
@@ -120,7 +120,7 @@ def test_code_response_equals_derived(transcapacitance):
         c_dg = float(point[d.Cdg]) if transcapacitance else None
         code = analysis.cs_response(**arguments(point), c_dg=c_dg)
         for name in ("a0", "b1", "b2", "zero"):
-            assert getattr(code, name) == pytest.approx(number(derived[name], point).real, rel=1e-12), name
+            assert getattr(code, name) == pytest.approx(number(derived[name], point).real, rel=1e-12, abs=0), name
 
 
 def test_code_poles_are_roots_of_derived_denominator():

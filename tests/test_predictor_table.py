@@ -48,7 +48,7 @@ def test_oscillating_run(tmp_path):
     run = predict.read_ring(DONE, write_run(tmp_path / "ring.dat", time, outputs, 3 * I_T), 3, STOP, I_T)
     assert run.oscillates
     assert run.frequency == pytest.approx(100e6, rel=1e-6)
-    assert run.current == pytest.approx(3 * I_T, rel=1e-9)
+    assert run.current == pytest.approx(3 * I_T, rel=1e-9, abs=0)
 
 
 def test_run_at_rest(tmp_path):
@@ -174,10 +174,10 @@ def test_error_sign_in_the_table():
 
 def test_run_length_counts_periods():
     step, stop = predict.run_length(prediction(ring.OSCILLATES, 100e6))
-    assert stop == pytest.approx(predict.RUN_PERIODS * 10e-9)
-    assert step == pytest.approx(10e-9 / predict.STEPS_PER_PERIOD)
+    assert stop == pytest.approx(predict.RUN_PERIODS * 10e-9, rel=1e-6, abs=0)
+    assert step == pytest.approx(10e-9 / predict.STEPS_PER_PERIOD, rel=1e-6, abs=0)
     _, stop = predict.run_length(prediction(ring.DOES_NOT, stages=2))
-    assert stop == pytest.approx(predict.RUN_PERIODS * 2 * math.pi * 1.6e-9)
+    assert stop == pytest.approx(predict.RUN_PERIODS * 2 * math.pi * 1.6e-9, rel=1e-6, abs=0)
 
 
 def test_deck_fields():

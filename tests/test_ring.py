@@ -75,7 +75,7 @@ def test_loop_magnitude_at_the_phase_root_is_the_margin():
 @pytest.mark.parametrize("stages", ONE_POLE)
 def test_code_closed_forms_equal_derived(stages):
     gain, frequency = d.ring_threshold()
-    assert ring.frequency_ratio(stages) == pytest.approx(at(frequency / d.wp, stages), rel=1e-12)
+    assert ring.frequency_ratio(stages) == pytest.approx(at(frequency / d.wp, stages), rel=1e-12, abs=0)
     assert ring.gain_threshold(stages) == pytest.approx(at(gain, stages), rel=1e-12)
     # 1 ns stage: f = tan(pi / N) / (2 pi 1 ns), 275.7 MHz at N = 3 and 91.89 MHz at N = 6
     assert ring.small_signal_frequency(1e-9, stages) == pytest.approx(
@@ -121,7 +121,7 @@ def test_code_ring_mode_solves_the_derived_polynomial():
 def test_ring_mode_of_a_bare_stage_is_the_one_pole_response():
     stage = one_pole(3.0)
     for omega in (1e7, 1e9, 1e11):
-        assert stage.response(1j * omega) == pytest.approx(3.0 / (1 + 1j * omega * 1e-9), rel=1e-12)
+        assert stage.response(1j * omega) == pytest.approx(3.0 / (1 + 1j * omega * 1e-9), rel=1e-12, abs=0)
 
 
 # ------------------------------------------------------------------------------

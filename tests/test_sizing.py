@@ -27,13 +27,13 @@ def test_stage_pole_by_hand(stage):
     # RL' = 11420 || (1 / 3.665 uS = 272.9 kOhm) = 10961 Ohm
     assert stage.rl == pytest.approx(10961, rel=1e-3)
     # C_N = 125.8 + 6.985 + 0.6376 + 6.950 = 140.37 fF
-    assert stage.c_node == pytest.approx(140.37e-15, rel=1e-3)
+    assert stage.c_node == pytest.approx(140.37e-15, rel=1e-3, abs=0)
     # RL' C_N = 1.5386 ns; (2 RL' + gm RL'^2) Cgd = (21922 + 32919) 0.9561 fF = 52.43 ps
     # junction: (3654 || (7766 + 272900)) 0.7465 fF = 2.69 ps
     # tau = 1.5937 ns, f = tan(pi/4) / (2 pi tau) = 99.86 MHz
     assert stage.tau() == pytest.approx(1.5937e-9, rel=2e-3)
-    assert stage.terms["gate_drain"] == pytest.approx(52.43e-12, rel=5e-3)
-    assert stage.terms["resistor_junction"] == pytest.approx(2.69e-12, rel=1e-2)
+    assert stage.terms["gate_drain"] == pytest.approx(52.43e-12, rel=5e-3, abs=0)
+    assert stage.terms["resistor_junction"] == pytest.approx(2.69e-12, rel=1e-2, abs=0)
     assert stage.frequency() == pytest.approx(99.86e6, rel=2e-3)
     assert stage.gain == pytest.approx(3.004, rel=2e-3)
 
@@ -52,7 +52,7 @@ def test_mim_for_refuses_a_frequency_past_the_devices(stage):
 def test_ring_form_counts_cgd_by_the_ring_factor():
     # 2 cos(pi / 8) = 1.8478 at N = 4
     assert analysis.ring_miller_factor(4) == pytest.approx(1.8478, rel=1e-4)
-    assert analysis.ring_tau(10e3, 100e-15, 1e-15, 4) == pytest.approx(10e3 * 101.8478e-15, rel=1e-6)
+    assert analysis.ring_tau(10e3, 100e-15, 1e-15, 4) == pytest.approx(10e3 * 101.8478e-15, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("field, value, message", [
@@ -176,5 +176,5 @@ def test_capacitances_by_hand(tmp_path):
         "cap": {"w": 8.0, "l": 6.0},
     }
     caps = sizing.capacitances(design, sizing.kit.corner("tt"), tmp_path)
-    assert caps["c_mim"] == pytest.approx(2e-15 * 8.15 * 6.15, rel=1e-3)
-    assert caps["c_high_out"] == pytest.approx(0.5 * 0.106e-15 * 0.689 * 12.08, rel=1e-2)
+    assert caps["c_mim"] == pytest.approx(2e-15 * 8.15 * 6.15, rel=1e-3, abs=0)
+    assert caps["c_high_out"] == pytest.approx(0.5 * 0.106e-15 * 0.689 * 12.08, rel=1e-2, abs=0)

@@ -94,13 +94,13 @@ def test_parse_saved_log():
 
     pair = point.devices["xdut.xma0"]
     assert pair.gm == pytest.approx(6.520783e-05)
-    assert pair.cgd_intrinsic == pytest.approx(-1.383822e-17)
-    assert pair.cgd_overlap == pytest.approx(4.92627e-16)
-    assert pair.cgd == pytest.approx(4.92627e-16 - 1.383822e-17)
-    assert pair.cgs == pytest.approx(pair.cgs_intrinsic + pair.cgs_overlap)
-    assert pair.cdb == pytest.approx(pair.cdb_intrinsic + pair.cdb_junction)
-    assert pair.csb == pytest.approx(pair.csb_intrinsic + pair.csb_junction)
-    assert pair.cdg == pytest.approx(pair.cdg_intrinsic + pair.cgd_overlap)
+    assert pair.cgd_intrinsic == pytest.approx(-1.383822e-17, rel=1e-6, abs=0)
+    assert pair.cgd_overlap == pytest.approx(4.92627e-16, rel=1e-6, abs=0)
+    assert pair.cgd == pytest.approx(4.92627e-16 - 1.383822e-17, rel=1e-6, abs=0)
+    assert pair.cgs == pytest.approx(pair.cgs_intrinsic + pair.cgs_overlap, rel=1e-6, abs=0)
+    assert pair.cdb == pytest.approx(pair.cdb_intrinsic + pair.cdb_junction, rel=1e-6, abs=0)
+    assert pair.csb == pytest.approx(pair.csb_intrinsic + pair.csb_junction, rel=1e-6, abs=0)
+    assert pair.cdg == pytest.approx(pair.cdg_intrinsic + pair.cgd_overlap, rel=1e-6, abs=0)
     assert pair.cgd > 30 * abs(pair.cgd_intrinsic)
     assert point.devices["xdut.xmt"].id == pytest.approx(1.348944e-05)
 
@@ -153,7 +153,7 @@ def test_operating_point_matches_saved_log(tmp_path):
     saved = spice.parse(SAVED.read_text(), DEVICES)
     assert point.nodes == pytest.approx(saved.nodes, rel=1e-5)
     assert point.currents == pytest.approx(saved.currents, rel=1e-5, abs=1e-15)
-    assert point.devices["xdut.xma0"].cgd == pytest.approx(saved.devices["xdut.xma0"].cgd, rel=1e-5)
+    assert point.devices["xdut.xma0"].cgd == pytest.approx(saved.devices["xdut.xma0"].cgd, rel=1e-5, abs=0)
 
 
 def test_operating_point_missing_device(tmp_path):

@@ -25,7 +25,7 @@ def sine():
 def test_frequency_of_a_sine(sine):
     frequency, (start, end) = study.oscillation(*sine)
     assert frequency == pytest.approx(100e6, rel=1e-5)
-    assert end - start == pytest.approx(50e-9, rel=1e-5)
+    assert end - start == pytest.approx(50e-9, rel=1e-5, abs=0)
 
 
 def test_crossings_are_interpolated():
@@ -64,7 +64,7 @@ def test_read_wrdata(tmp_path, sine):
     time, signal = sine
     path = write(tmp_path / "ring.dat", time, signal, -signal)
     read_time, (first, second) = study.read_wrdata(path, 2)
-    assert read_time == pytest.approx(time)
+    assert read_time == pytest.approx(time, rel=1e-6, abs=0)
     assert second == pytest.approx(-signal)
 
 
