@@ -98,6 +98,7 @@ def test_parse_saved_log():
     assert pair.cgd_overlap == pytest.approx(4.92627e-16, rel=1e-6, abs=0)
     assert pair.cgd == pytest.approx(4.92627e-16 - 1.383822e-17, rel=1e-6, abs=0)
     assert pair.cgs == pytest.approx(pair.cgs_intrinsic + pair.cgs_overlap, rel=1e-6, abs=0)
+    assert pair.cgb == pytest.approx(pair.cgb_intrinsic + pair.cgb_overlap, rel=1e-6, abs=0)
     assert pair.cdb == pytest.approx(pair.cdb_intrinsic + pair.cdb_junction, rel=1e-6, abs=0)
     assert pair.csb == pytest.approx(pair.csb_intrinsic + pair.csb_junction, rel=1e-6, abs=0)
     assert pair.cdg == pytest.approx(pair.cdg_intrinsic + pair.cgd_overlap, rel=1e-6, abs=0)
