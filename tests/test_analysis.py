@@ -29,7 +29,7 @@ def record(**changes):
 
 def test_miller_capacitance_by_hand():
     # gm RL' = 10, so C_M = 10 + 1 (1 + 10) = 21 fF
-    assert analysis.miller_factor(1e-3, 10e3) == pytest.approx(11.0)
+    assert analysis.miller_factor(1e-3, 10e3) == pytest.approx(11.0, rel=1e-6, abs=0)
     assert analysis.miller_capacitance(10e-15, 1e-15, 1e-3, 10e3) == pytest.approx(21e-15, rel=1e-9, abs=0)
 
 
@@ -61,40 +61,40 @@ def test_exact_poles_and_zero_by_hand():
     # near -0.20855e-9 / 0.46e-18 = -4.5337e8, far -4.41145e-9 / 0.46e-18 = -9.5901e9 rad/s
     # zero gm / Cgd = +1e12 rad/s, in the right half plane
     response = analysis.cs_response(**POINT)
-    assert response.a0 == pytest.approx(10.0)
+    assert response.a0 == pytest.approx(10.0, rel=1e-6, abs=0)
     assert response.b1 == pytest.approx(2.31e-9, rel=1e-9, abs=0)
     assert response.b2 == pytest.approx(0.23e-18, rel=1e-9, abs=0)
     near, far = response.poles()
-    assert near.real == pytest.approx(-4.5337e8, rel=1e-4) and near.imag == 0
-    assert far.real == pytest.approx(-9.5901e9, rel=1e-4) and far.imag == 0
-    assert response.zero == pytest.approx(1e12, rel=1e-9)
-    assert response.dominant_pole == pytest.approx(1 / 2.31e-9, rel=1e-9)
+    assert near.real == pytest.approx(-4.5337e8, rel=1e-4, abs=0) and near.imag == 0
+    assert far.real == pytest.approx(-9.5901e9, rel=1e-4, abs=0) and far.imag == 0
+    assert response.zero == pytest.approx(1e12, rel=1e-9, abs=0)
+    assert response.dominant_pole == pytest.approx(1 / 2.31e-9, rel=1e-9, abs=0)
 
 
 def test_bandwidth_by_hand():
     # b2^2 x^2 + (b1^2 - 2 b2 - 2 / z^2) x - 1 = 0 with b1^2 - 2 b2 - 2 / z^2 = 4.8761e-18:
     # x = 2.0463e17, w = 4.5236e8 rad/s, 71.995 MHz, just under the near pole (72.16 MHz)
     response = analysis.cs_response(**POINT)
-    assert response.bandwidth() == pytest.approx(71.995e6, rel=1e-4)
-    assert abs(response.gain(response.bandwidth())) == pytest.approx(10 / math.sqrt(2), rel=1e-9)
+    assert response.bandwidth() == pytest.approx(71.995e6, rel=1e-4, abs=0)
+    assert abs(response.gain(response.bandwidth())) == pytest.approx(10 / math.sqrt(2), rel=1e-9, abs=0)
 
 
 def test_gain_is_inverting_at_low_frequency():
     response = analysis.cs_response(**POINT)
-    assert response.gain(1.0).real == pytest.approx(-10.0, rel=1e-6)
+    assert response.gain(1.0).real == pytest.approx(-10.0, rel=1e-6, abs=0)
 
 
 def test_single_pole_bandwidth_is_one_over_b1():
     response = analysis.Response(a0=5.0, b1=1e-9, b2=0.0, zero=math.inf)
-    assert response.bandwidth() == pytest.approx(1 / (2 * math.pi * 1e-9), rel=1e-12)
-    assert response.poles()[0] == pytest.approx(-1e9)
+    assert response.bandwidth() == pytest.approx(1 / (2 * math.pi * 1e-9), rel=1e-12, abs=0)
+    assert response.poles()[0] == pytest.approx(-1e9, rel=1e-6, abs=0)
 
 
 def test_complex_poles_come_as_a_pair():
     # b1^2 = 1e-18 < 4 b2 = 4e-18
     near, far = analysis.Response(a0=1.0, b1=1e-9, b2=1e-18, zero=math.inf).poles()
-    assert near == pytest.approx(far.conjugate())
-    assert abs(near) == pytest.approx(1e9, rel=1e-12)
+    assert near == pytest.approx(far.conjugate(), rel=1e-6, abs=0)
+    assert abs(near) == pytest.approx(1e9, rel=1e-12, abs=0)
 
 
 def test_transcapacitance_moves_zero_and_b2_only():
@@ -103,7 +103,7 @@ def test_transcapacitance_moves_zero_and_b2_only():
     assert skewed.b1 == plain.b1
     # (Cgs + Cgd)(C_L + Cgd) - Cgd Cdg = 231 - 3 = 228 fF^2
     assert skewed.b2 == pytest.approx(1e9 * 228e-30, rel=1e-9, abs=0)
-    assert skewed.zero == pytest.approx(1e-3 / 3e-15, rel=1e-9)
+    assert skewed.zero == pytest.approx(1e-3 / 3e-15, rel=1e-9, abs=0)
 
 
 # ------------------------------------------------------------------------------
@@ -115,16 +115,16 @@ def test_tail_zero_and_cmrr_by_hand():
     # CMRR = |1 + 2 gm ro + j w ro C| / |1 + j w ro C| with 1 + 2 gm ro = 201
     # at the zero: |201 + j| / |1 + j| = 142.13; at 1 GHz: w ro C = 31.416, 6.4724
     tail = analysis.Tail(gm=1e-3, ro=100e3, c_tail=50e-15)
-    assert tail.zero == pytest.approx(-2e8, rel=1e-9)
-    assert tail.zero_frequency() == pytest.approx(31.831e6, rel=1e-4)
-    assert tail.cmrr(0.0) == pytest.approx(201.0, rel=1e-9)
-    assert tail.cmrr(tail.zero_frequency()) == pytest.approx(142.13, rel=1e-4)
-    assert tail.cmrr(1e9) == pytest.approx(6.4724, rel=1e-4)
+    assert tail.zero == pytest.approx(-2e8, rel=1e-9, abs=0)
+    assert tail.zero_frequency() == pytest.approx(31.831e6, rel=1e-4, abs=0)
+    assert tail.cmrr(0.0) == pytest.approx(201.0, rel=1e-9, abs=0)
+    assert tail.cmrr(tail.zero_frequency()) == pytest.approx(142.13, rel=1e-4, abs=0)
+    assert tail.cmrr(1e9) == pytest.approx(6.4724, rel=1e-4, abs=0)
 
 
 def test_common_mode_gain_is_inverting():
     gain = analysis.common_mode_gain(1e-3, 10e3, 100e3, 50e-15, 0.0)
-    assert gain.real == pytest.approx(-10.0 / 201, rel=1e-9)
+    assert gain.real == pytest.approx(-10.0 / 201, rel=1e-9, abs=0)
 
 
 def test_cmrr_with_a_differential_response():
@@ -132,13 +132,13 @@ def test_cmrr_with_a_differential_response():
     differential = analysis.Response(a0=10.0, b1=1e-9, b2=0.0, zero=math.inf)
     corner = differential.bandwidth()
     ratio = analysis.cmrr(1e-3, 100e3, 50e-15, corner, differential) / analysis.cmrr(1e-3, 100e3, 50e-15, corner)
-    assert ratio == pytest.approx(1 / math.sqrt(2), rel=1e-9)
+    assert ratio == pytest.approx(1 / math.sqrt(2), rel=1e-9, abs=0)
 
 
 def test_tail_from_records():
     tail = analysis.tail(record(gm=2e-4), record(gds=1e-5), 40e-15)
-    assert tail.ro == pytest.approx(100e3)
-    assert tail.zero == pytest.approx(-1 / (100e3 * 40e-15))
+    assert tail.ro == pytest.approx(100e3, rel=1e-6, abs=0)
+    assert tail.zero == pytest.approx(-1 / (100e3 * 40e-15), rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("pair, tail_device, c_tail, message", [
@@ -162,7 +162,7 @@ def test_stage_from_record_by_hand():
     assert stage.c_load == pytest.approx(20e-15, rel=1e-6, abs=0)
     assert stage.oct_tau() == pytest.approx(2.31e-9, rel=1e-9, abs=0)
     assert stage.miller_capacitance() == pytest.approx(21e-15, rel=1e-9, abs=0)
-    assert stage.response().bandwidth() == pytest.approx(71.995e6, rel=1e-4)
+    assert stage.response().bandwidth() == pytest.approx(71.995e6, rel=1e-4, abs=0)
 
 
 def test_stage_reads_attribute_records():

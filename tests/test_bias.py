@@ -75,7 +75,7 @@ def test_amplifier_sizes_follow_design(rendered, design):
     core = design["core_amp"]
     assert cards["XMCA"][1] == "sky130_fd_pr__pfet_01v8_lvt"
     assert float(cards["XMCA"][2]["W"]) == core["pair_w"]
-    assert float(cards["XMCB"][2]["W"]) == pytest.approx(core["pair_w"] * core["pair_ratio"])
+    assert float(cards["XMCB"][2]["W"]) == pytest.approx(core["pair_w"] * core["pair_ratio"], rel=1e-6, abs=0)
     replica = design["replica_amp"]
     for name in ("XMRPA", "XMRPB", "XMRPO", "XMRPM"):
         assert cards[name][1] == "sky130_fd_pr__pfet_01v8_lvt"
@@ -119,7 +119,7 @@ def test_resistors_keep_the_load_share(design):
     for side in ("a", "b"):
         top = design["resistors"][f"r2{side}_top"]["ohms"]
         bottom = design["resistors"][f"r2{side}_bottom"]["ohms"]
-        assert bottom / (top + bottom) == pytest.approx(bias.TAP_FRACTION, rel=1e-4)
+        assert bottom / (top + bottom) == pytest.approx(bias.TAP_FRACTION, rel=1e-4, abs=0)
     assert 0 < share < 1
 
 
@@ -190,7 +190,7 @@ def test_mismatch_models_switch_on():
 # ------------------------------------------------------------------------------
 
 def test_thermal_voltage_by_hand():
-    assert bias.thermal_voltage(27.0) == pytest.approx(1.380649e-23 * 300.15 / 1.602177e-19, rel=1e-5)
+    assert bias.thermal_voltage(27.0) == pytest.approx(1.380649e-23 * 300.15 / 1.602177e-19, rel=1e-5, abs=0)
 
 
 def test_mim_side_inverts_area_and_edge():
@@ -229,7 +229,7 @@ def test_phase_margin_of_two_poles_by_hand():
     frequencies, values = two_pole(1000.0, 1e4, 5e6)
     unity, margin = bias.phase_margin(frequencies, values)
     expected_unity, expected_margin = by_hand(1000.0, 1e4, 5e6)
-    assert unity == pytest.approx(expected_unity, rel=5e-3)
+    assert unity == pytest.approx(expected_unity, rel=5e-3, abs=0)
     assert margin == pytest.approx(expected_margin, abs=0.2)
 
 

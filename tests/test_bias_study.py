@@ -40,22 +40,22 @@ def test_ptat_current_by_hand(stored):
     conditions, result, row = stored
     nodes = result["nodes"]
     delta = nodes["b"] - nodes["e2"]
-    assert row["ptat_ua"] == pytest.approx(delta / conditions["r1_ohms"] * 1e6, rel=5e-3)
+    assert row["ptat_ua"] == pytest.approx(delta / conditions["r1_ohms"] * 1e6, rel=5e-3, abs=0)
     vt = 1.380649e-23 * (conditions["temp"] + 273.15) / 1.602177e-19
-    assert row["ptat_ratio"] == pytest.approx(delta / (vt * math.log(8)), rel=1e-4)
+    assert row["ptat_ratio"] == pytest.approx(delta / (vt * math.log(8)), rel=1e-4, abs=0)
 
 
 def test_branch_current_is_ptat_plus_ctat_by_hand(stored):
     conditions, result, row = stored
     ctat = result["nodes"]["b"] / conditions["r2_ohms"]
-    assert row["branch_ua"] == pytest.approx(row["ptat_ua"] + ctat * 1e6, rel=5e-3)
+    assert row["branch_ua"] == pytest.approx(row["ptat_ua"] + ctat * 1e6, rel=5e-3, abs=0)
 
 
 def test_swing_reference_and_margins(stored):
     conditions, result, row = stored
-    assert row["swing"] == pytest.approx(conditions["vdd"] - result["nodes"]["vref"])
+    assert row["swing"] == pytest.approx(conditions["vdd"] - result["nodes"]["vref"], rel=1e-6, abs=0)
     vds, vdsat, _ = result["devices"][row["worst_device"]]
-    assert row["worst_margin"] == pytest.approx(vds - vdsat)
+    assert row["worst_margin"] == pytest.approx(vds - vdsat, rel=1e-6, abs=0)
     assert row["worst_device"] not in bias.EXEMPT
     assert row["worst_margin"] == min(value for name, value in row["margins"].items() if name not in bias.EXEMPT)
 
@@ -118,7 +118,7 @@ def test_false_state_fails():
 def test_swapped_drain_fails_unless_exempt():
     with pytest.raises(LewtauError, match="swapped"):
         bias_study.margins({"xmra": (-0.01, 0.1, 1e-6)})
-    assert bias_study.margins({"xmip": (-0.01, 0.1, 0.0)})["xmip"] == pytest.approx(-0.11)
+    assert bias_study.margins({"xmip": (-0.01, 0.1, 0.0)})["xmip"] == pytest.approx(-0.11, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -141,7 +141,7 @@ def test_agreement_finds_the_largest_difference(order):
     second = {"a": 0.7004, "b": 0.7108, "vbn": 0.86}
     pair = (first, second)[::order]
     share, difference, node = bias_study.agreement(*pair)
-    assert node == "b" and difference == pytest.approx(0.8e-3) and share < 1
+    assert node == "b" and difference == pytest.approx(0.8e-3, rel=1e-6, abs=0) and share < 1
     share, _, node = bias_study.agreement(first, dict(second, a=0.7012))
     assert node == "a" and share > 1
 
@@ -187,7 +187,7 @@ def test_loop_data_from_wrdata(tmp_path):
     unity, margin = bias.phase_margin(frequency, real + 1j * imaginary)
     a, b = 1 / 2e4 ** 2 + 1 / 2e7 ** 2, 1 / (2e4 * 2e7) ** 2
     expected = math.sqrt((-a + math.sqrt(a * a + 4 * b * (300.0 ** 2 - 1))) / (2 * b))
-    assert unity == pytest.approx(expected, rel=1e-2)
+    assert unity == pytest.approx(expected, rel=1e-2, abs=0)
     assert margin == pytest.approx(180 - math.degrees(math.atan(expected / 2e4) + math.atan(expected / 2e7)), abs=0.5)
 
 
@@ -238,8 +238,8 @@ def records(outn, vdd=1.8):
 
 def test_swing_error_by_hand():
     row = bias_study.replica_figures(records(1.8 - 0.41), "tt", 1.8)
-    assert row["swing"] == pytest.approx(0.41)
-    assert row["error"] == pytest.approx(0.41 / 0.4 - 1)
+    assert row["swing"] == pytest.approx(0.41, rel=1e-6, abs=0)
+    assert row["error"] == pytest.approx(0.41 / 0.4 - 1, rel=1e-6, abs=0)
 
 
 def test_swing_error_just_past_five_percent_fails():

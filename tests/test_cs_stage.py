@@ -53,9 +53,9 @@ def test_saved_stage_by_hand():
     # Cgd sees 257.94k (1 + 16.108) + 114.54k = 4527.4 kOhm, 4355 ps of b1
     # C_M = 6.894 + 0.578 + 0.962 x 17.108 = 23.93 fF
     stage = saved_case().stage
-    assert stage.rl == pytest.approx(114.54e3, rel=1e-3)
-    assert stage.gain == pytest.approx(16.108, rel=1e-3)
-    assert stage.oct_terms()["gate_drain"] == pytest.approx(4355e-12, rel=1e-3)
+    assert stage.rl == pytest.approx(114.54e3, rel=1e-3, abs=0)
+    assert stage.gain == pytest.approx(16.108, rel=1e-3, abs=0)
+    assert stage.oct_terms()["gate_drain"] == pytest.approx(4355e-12, rel=1e-3, abs=0)
     assert stage.miller_capacitance() == pytest.approx(23.93e-15, rel=1e-3, abs=0)
 
 
@@ -71,17 +71,17 @@ def test_live_passives_by_hand(live):
     # 0.5778 fF at l = 35 and 0.3441 fF at l = 20
     # R_L at l = 20 is 147.31 kOhm, and RL' = 147.31k || (1 / 1.9388 uS) = 114.58 kOhm
     stage = live.stage
-    assert stage.rs == pytest.approx(257.94e3, rel=1e-3)
+    assert stage.rs == pytest.approx(257.94e3, rel=1e-3, abs=0)
     assert stage.inputs["source_resistor"] == pytest.approx(0.5778e-15, rel=1e-3, abs=0)
     assert stage.outputs["load_resistor"] == pytest.approx(0.3441e-15, rel=1e-3, abs=0)
-    assert stage.rl == pytest.approx(114.58e3, rel=2e-3)
+    assert stage.rl == pytest.approx(114.58e3, rel=2e-3, abs=0)
 
 
 def test_live_run_is_the_saved_case(live):
     saved = saved_case()
-    assert live.f3db == pytest.approx(saved.f3db, rel=1e-3)
-    assert live.stage.oct_tau() == pytest.approx(saved.stage.oct_tau(), rel=1e-3)
-    assert live.stage.gain == pytest.approx(live.gain, rel=predict.GAIN_LIMIT)
+    assert live.f3db == pytest.approx(saved.f3db, rel=1e-3, abs=0)
+    assert live.stage.oct_tau() == pytest.approx(saved.stage.oct_tau(), rel=1e-3, abs=0)
+    assert live.stage.gain == pytest.approx(live.gain, rel=predict.GAIN_LIMIT, abs=0)
 
 
 def test_main_prints_the_table(tmp_path, capsys):

@@ -92,7 +92,7 @@ def test_code_miller_equals_derived():
                                            float(point[d.RL]))
         assert code == pytest.approx(number(derived, point).real, rel=1e-12, abs=0)
         assert analysis.miller_factor(float(point[d.gm]), float(point[d.RL])) == pytest.approx(
-            number(1 - d.miller_gain(), point).real, rel=1e-12)
+            number(1 - d.miller_gain(), point).real, rel=1e-12, abs=0)
 
 
 # ------------------------------------------------------------------------------
@@ -139,7 +139,7 @@ def test_code_bandwidth_equals_derived_root():
         code = analysis.cs_response(**arguments(point), c_dg=float(point[d.Cdg]))
         values = {d.b1: sp.nsimplify(code.b1), d.b2: sp.nsimplify(code.b2), d.zero: sp.nsimplify(code.zero)}
         expected = math.sqrt(number(derived, values).real) / (2 * math.pi)
-        assert code.bandwidth() == pytest.approx(expected, rel=1e-9)
+        assert code.bandwidth() == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_code_bandwidth_is_where_derived_gain_falls_3db():
@@ -148,7 +148,7 @@ def test_code_bandwidth_is_where_derived_gain_falls_3db():
         code = analysis.cs_response(**arguments(point), c_dg=float(point[d.Cdg]))
         low = abs(number(transfer, point | {d.s: 0}))
         edge = abs(number(transfer, point | {d.s: sp.I * 2 * sp.pi * sp.nsimplify(code.bandwidth())}))
-        assert edge / low == pytest.approx(1 / math.sqrt(2), rel=1e-9)
+        assert edge / low == pytest.approx(1 / math.sqrt(2), rel=1e-9, abs=0)
 
 
 # ------------------------------------------------------------------------------
@@ -165,11 +165,11 @@ def test_code_tail_equals_derived():
     ratio = d.cmrr()
     for point in points():
         gm, ro, c_tail, rd = (float(point[key]) for key in (d.gm, d.ro, d.Ctail, d.RD))
-        assert analysis.tail_zero(ro, c_tail) == pytest.approx(number(d.tail_zero(), point).real, rel=1e-12)
+        assert analysis.tail_zero(ro, c_tail) == pytest.approx(number(d.tail_zero(), point).real, rel=1e-12, abs=0)
         for frequency in (1e6, 1e8, 1e10):
             s = {d.s: sp.I * 2 * sp.pi * sp.Integer(int(frequency))}
             expected = number(transfer, point | s)
             code = analysis.common_mode_gain(gm, rd, ro, c_tail, frequency)
             assert abs(code - expected) <= 1e-12 * abs(expected)
             assert analysis.cmrr(gm, ro, c_tail, frequency) == pytest.approx(
-                abs(number(ratio, point | s)), rel=1e-12)
+                abs(number(ratio, point | s)), rel=1e-12, abs=0)

@@ -79,7 +79,7 @@ def test_gds_frame_and_pins(tmp_path):
     layout.read(str(gds))
     top = layout.top_cell()
     assert top.name == "delay_cell"
-    assert top.dbbox().height() == pytest.approx(leaf.CELL_HEIGHT)
+    assert top.dbbox().height() == pytest.approx(leaf.CELL_HEIGHT, rel=1e-6, abs=0)
 
     labels = {}
     for index in layout.layer_indexes():

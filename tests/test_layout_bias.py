@@ -67,8 +67,10 @@ def test_pnp_array_is_three_by_three_with_the_unit_in_the_centre(written):
     xs = sorted({float(x) for _, x, _ in places})
     ys = sorted({float(y) for _, _, y in places})
     assert len(xs) == 3 and len(ys) == 3
-    assert xs[1] - xs[0] == pytest.approx(bias.PNP_PITCH) and xs[2] - xs[1] == pytest.approx(bias.PNP_PITCH)
-    assert ys[1] - ys[0] == pytest.approx(bias.PNP_PITCH) and ys[2] - ys[1] == pytest.approx(bias.PNP_PITCH)
+    assert (xs[1] - xs[0] == pytest.approx(bias.PNP_PITCH, rel=1e-6, abs=0)
+            and xs[2] - xs[1] == pytest.approx(bias.PNP_PITCH, rel=1e-6, abs=0))
+    assert (ys[1] - ys[0] == pytest.approx(bias.PNP_PITCH, rel=1e-6, abs=0)
+            and ys[2] - ys[1] == pytest.approx(bias.PNP_PITCH, rel=1e-6, abs=0))
 
     _, _, devices = bias.read_subckt(SCHEMATIC)
     emitters = {}

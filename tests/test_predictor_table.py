@@ -47,7 +47,7 @@ def test_oscillating_run(tmp_path):
     time, outputs = ring_wave(3)
     run = predict.read_ring(DONE, write_run(tmp_path / "ring.dat", time, outputs, 3 * I_T), 3, STOP, I_T)
     assert run.oscillates
-    assert run.frequency == pytest.approx(100e6, rel=1e-6)
+    assert run.frequency == pytest.approx(100e6, rel=1e-6, abs=0)
     assert run.current == pytest.approx(3 * I_T, rel=1e-9, abs=0)
 
 
@@ -212,18 +212,18 @@ def test_live_table_meets_the_target(live):
 def test_live_ring4_against_the_four_stage_study(live):
     # Delay cell, section 6: the four-stage study deck ran the schematic at
     # 112.9 MHz at tt with a 10 ps step.
-    assert live.rows[2].simulated == pytest.approx(112.9e6, rel=3e-3)
+    assert live.rows[2].simulated == pytest.approx(112.9e6, rel=3e-3, abs=0)
 
 
 def test_live_table_is_the_saved_run(live):
     saved = tomllib.loads((CASES / "ring_table_tt.toml").read_text())
-    assert live.tail_current == pytest.approx(saved["tail_ua"] * 1e-6, rel=1e-3)
+    assert live.tail_current == pytest.approx(saved["tail_ua"] * 1e-6, rel=1e-3, abs=0)
     for row in live.rows:
         figures = saved[f"ring{row.prediction.stages}"]
         assert row.prediction.verdict == figures["verdict"]
         if "declared_mhz" in figures:
-            assert row.prediction.declared == pytest.approx(figures["declared_mhz"] * 1e6, rel=2e-3)
-            assert row.simulated == pytest.approx(figures["simulated_mhz"] * 1e6, rel=2e-3)
+            assert row.prediction.declared == pytest.approx(figures["declared_mhz"] * 1e6, rel=2e-3, abs=0)
+            assert row.simulated == pytest.approx(figures["simulated_mhz"] * 1e6, rel=2e-3, abs=0)
         else:
             assert row.outcome == "agrees"
 

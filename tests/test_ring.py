@@ -69,17 +69,17 @@ def test_first_branch_grows_first_and_rises_with_gain():
 def test_loop_magnitude_at_the_phase_root_is_the_margin():
     for stages in ONE_POLE:
         assert float(d.ring_loop_magnitude().subs({d.N: stages, d.A: 2})) == pytest.approx(
-            ring.margin(2.0, stages), rel=1e-12)
+            ring.margin(2.0, stages), rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("stages", ONE_POLE)
 def test_code_closed_forms_equal_derived(stages):
     gain, frequency = d.ring_threshold()
     assert ring.frequency_ratio(stages) == pytest.approx(at(frequency / d.wp, stages), rel=1e-12, abs=0)
-    assert ring.gain_threshold(stages) == pytest.approx(at(gain, stages), rel=1e-12)
+    assert ring.gain_threshold(stages) == pytest.approx(at(gain, stages), rel=1e-12, abs=0)
     # 1 ns stage: f = tan(pi / N) / (2 pi 1 ns), 275.7 MHz at N = 3 and 91.89 MHz at N = 6
     assert ring.small_signal_frequency(1e-9, stages) == pytest.approx(
-        {3: 275.66e6, 4: 159.15e6, 5: 115.63e6, 6: 91.888e6}[stages], rel=1e-4)
+        {3: 275.66e6, 4: 159.15e6, 5: 115.63e6, 6: 91.888e6}[stages], rel=1e-4, abs=0)
 
 
 # ------------------------------------------------------------------------------
@@ -88,7 +88,8 @@ def test_code_closed_forms_equal_derived(stages):
 
 def test_bridge_factor_is_the_ring_miller_factor():
     for stages in range(2, 7):
-        assert at(d.ring_bridge_factor(), stages) == pytest.approx(analysis.ring_miller_factor(stages), rel=1e-12)
+        assert at(d.ring_bridge_factor(), stages) == pytest.approx(analysis.ring_miller_factor(stages),
+                                                                   rel=1e-12, abs=0)
 
 
 def test_both_bridges_load_the_node_by_the_factor_squared():
@@ -96,7 +97,7 @@ def test_both_bridges_load_the_node_by_the_factor_squared():
     for stages in range(2, 7):
         value = complex(d.ring_bridge_admittance().subs({d.N: stages, d.Cgd: 1}))
         assert value.imag == pytest.approx(0, abs=1e-12)
-        assert value.real == pytest.approx(analysis.ring_miller_factor(stages) ** 2, rel=1e-12)
+        assert value.real == pytest.approx(analysis.ring_miller_factor(stages) ** 2, rel=1e-12, abs=0)
 
 
 def test_code_ring_mode_solves_the_derived_polynomial():
@@ -146,8 +147,8 @@ def test_phase_root_with_both_bridges_by_hand():
     stage = ring.RingStage(gm=gain / 10e3, gds=0.0, r_load=10e3, r_xhigh=0.0, c_node=100e-15,
                            c_gd=1e-15, c_dg=1e-15, c_junction=0.0)
     solution = ring.phase_solution(stage, 4)
-    assert solution.omega == pytest.approx(9.6699e8, rel=1e-4)
-    assert solution.loop_gain == pytest.approx(1.0, rel=1e-6)
+    assert solution.omega == pytest.approx(9.6699e8, rel=1e-4, abs=0)
+    assert solution.loop_gain == pytest.approx(1.0, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("stages", [3, 6])
@@ -172,21 +173,21 @@ def test_two_stages_never_reach_the_phase():
 def test_switching_limit_by_hand():
     # N = 4: 2 x - x^4 = 1 leaves x^3 + x^2 + x = 1, x = 0.543689, and
     # w tau = pi / (4 ln(1 / x)) = 1.28885 against tan(pi / 4) = 1
-    assert ring.switching_limit(4) == pytest.approx(1.28885, rel=1e-5)
-    assert ring.tanh_ring(4, 1000.0) == pytest.approx(ring.switching_limit(4), rel=1e-4)
+    assert ring.switching_limit(4) == pytest.approx(1.28885, rel=1e-5, abs=0)
+    assert ring.tanh_ring(4, 1000.0) == pytest.approx(ring.switching_limit(4), rel=1e-4, abs=0)
 
 
 def test_describing_amplitude_near_threshold_by_hand():
     # tanh(X sin) has first harmonic X - X^3 / 4 for small X, so a^2 = 4 (m - 1) / (m A^2):
     # m = 1.01, A = 1.42836, a = 0.13933
-    assert ring.describing_amplitude(4, 1.01 / math.cos(math.pi / 4)) == pytest.approx(0.13933, rel=0.01)
+    assert ring.describing_amplitude(4, 1.01 / math.cos(math.pi / 4)) == pytest.approx(0.13933, rel=0.01, abs=0)
 
 
 def test_tanh_ring_against_ngspice_in_ideal_elements(tmp_path):
     log = spice.run((CASES / "ring_tanh4.sp").read_text(), tmp_path, "ring_tanh4")
     simulated = spice.records(log)["frequency"]
     model = ring.tanh_ring(4, 2 * math.sqrt(2)) / (2 * math.pi * 1e-9)
-    assert model == pytest.approx(simulated, rel=1e-3)
+    assert model == pytest.approx(simulated, rel=1e-3, abs=0)
 
 
 def test_factor_is_one_at_threshold_and_rises_with_margin():
@@ -203,7 +204,7 @@ def test_factor_is_one_at_threshold_and_rises_with_margin():
 def test_factor_depends_on_the_margin_alone():
     three = ring.predict(one_pole(2.0 / math.cos(math.pi / 3)), 3)
     six = ring.predict(one_pole(2.0 / math.cos(math.pi / 6)), 6)
-    assert three.margin == pytest.approx(2.0) and six.margin == pytest.approx(2.0)
+    assert three.margin == pytest.approx(2.0, rel=1e-6, abs=0) and six.margin == pytest.approx(2.0, rel=1e-6, abs=0)
     assert three.factor == six.factor == ring.large_signal_factor(three.margin)
 
 
@@ -217,11 +218,12 @@ def test_saved_stage_prediction_by_hand():
     # f = tan(pi/4) / (2 pi tau) = 102.13 MHz, m = 3.0045 cos(pi/4) = 2.1245
     stage = saved_stage()
     prediction = ring.predict(stage, 4)
-    assert stage.rl == pytest.approx(10965, rel=1e-3)
-    assert prediction.tau == pytest.approx(1.5583e-9, rel=1e-3)
-    assert prediction.small_signal == pytest.approx(102.13e6, rel=1e-3)
-    assert prediction.margin == pytest.approx(2.1245, rel=1e-3)
-    assert prediction.declared == pytest.approx(prediction.small_signal * ring.large_signal_factor(2.1245), rel=1e-3)
+    assert stage.rl == pytest.approx(10965, rel=1e-3, abs=0)
+    assert prediction.tau == pytest.approx(1.5583e-9, rel=1e-3, abs=0)
+    assert prediction.small_signal == pytest.approx(102.13e6, rel=1e-3, abs=0)
+    assert prediction.margin == pytest.approx(2.1245, rel=1e-3, abs=0)
+    assert prediction.declared == pytest.approx(prediction.small_signal * ring.large_signal_factor(2.1245),
+                                                rel=1e-3, abs=0)
     assert prediction.verdict == ring.OSCILLATES
 
 

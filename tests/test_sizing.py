@@ -25,23 +25,23 @@ def stage():
 
 def test_stage_pole_by_hand(stage):
     # RL' = 11420 || (1 / 3.665 uS = 272.9 kOhm) = 10961 Ohm
-    assert stage.rl == pytest.approx(10961, rel=1e-3)
+    assert stage.rl == pytest.approx(10961, rel=1e-3, abs=0)
     # C_N = 125.8 + 6.985 + 0.6376 + 6.950 = 140.37 fF
     assert stage.c_node == pytest.approx(140.37e-15, rel=1e-3, abs=0)
     # RL' C_N = 1.5386 ns; (2 RL' + gm RL'^2) Cgd = (21922 + 32919) 0.9561 fF = 52.43 ps
     # junction: (3654 || (7766 + 272900)) 0.7465 fF = 2.69 ps
     # tau = 1.5937 ns, f = tan(pi/4) / (2 pi tau) = 99.86 MHz
-    assert stage.tau() == pytest.approx(1.5937e-9, rel=2e-3)
+    assert stage.tau() == pytest.approx(1.5937e-9, rel=2e-3, abs=0)
     assert stage.terms["gate_drain"] == pytest.approx(52.43e-12, rel=5e-3, abs=0)
     assert stage.terms["resistor_junction"] == pytest.approx(2.69e-12, rel=1e-2, abs=0)
-    assert stage.frequency() == pytest.approx(99.86e6, rel=2e-3)
-    assert stage.gain == pytest.approx(3.004, rel=2e-3)
+    assert stage.frequency() == pytest.approx(99.86e6, rel=2e-3, abs=0)
+    assert stage.gain == pytest.approx(3.004, rel=2e-3, abs=0)
 
 
 def test_mim_for_inverts_the_pole(stage):
     mim = stage.mim_for(80e6)
     stage.c_mim = mim
-    assert stage.frequency() == pytest.approx(80e6, rel=1e-9)
+    assert stage.frequency() == pytest.approx(80e6, rel=1e-9, abs=0)
 
 
 def test_mim_for_refuses_a_frequency_past_the_devices(stage):
@@ -51,7 +51,7 @@ def test_mim_for_refuses_a_frequency_past_the_devices(stage):
 
 def test_ring_form_counts_cgd_by_the_ring_factor():
     # 2 cos(pi / 8) = 1.8478 at N = 4
-    assert analysis.ring_miller_factor(4) == pytest.approx(1.8478, rel=1e-4)
+    assert analysis.ring_miller_factor(4) == pytest.approx(1.8478, rel=1e-4, abs=0)
     assert analysis.ring_tau(10e3, 100e-15, 1e-15, 4) == pytest.approx(10e3 * 101.8478e-15, rel=1e-6, abs=0)
 
 
@@ -82,8 +82,10 @@ NO_HEAD = sizing.LinearFit(0.0, 1000.0)
 def test_load_drift_by_hand():
     # share 0.6 at 125 C: ngspice 0.6 * 0.5e-3 * 98 = +2.94 %
     # stated 2.94 % - 0.4 * 2e-3 * 98 = -4.90 %
-    assert sizing.load_drift(0.6, 10e3, NO_HEAD, NO_HEAD, LINEAR, "ngspice", 125.0) == pytest.approx(0.0294)
-    assert sizing.load_drift(0.6, 10e3, NO_HEAD, NO_HEAD, LINEAR, "stated", 125.0) == pytest.approx(-0.0490)
+    assert sizing.load_drift(0.6, 10e3, NO_HEAD, NO_HEAD, LINEAR, "ngspice", 125.0) == pytest.approx(
+        0.0294, rel=1e-6, abs=0)
+    assert sizing.load_drift(0.6, 10e3, NO_HEAD, NO_HEAD, LINEAR, "stated", 125.0) == pytest.approx(
+        -0.0490, rel=1e-6, abs=0)
 
 
 def test_share_balances_the_two_readings():
@@ -111,8 +113,8 @@ def test_fit_line_and_errors():
 def test_stated_coefficients_of_the_kit():
     coefficients = sizing.stated_coefficients()
     # res_xhigh_po: tc1 = -1.47e-3 - 5e-7 rs at rs = 2000 Ohm/sq
-    assert coefficients["xhigh_body"].tc1 == pytest.approx(-2.47e-3)
-    assert coefficients["high_body"].tc1 == pytest.approx(0.514e-3)
+    assert coefficients["xhigh_body"].tc1 == pytest.approx(-2.47e-3, rel=1e-6, abs=0)
+    assert coefficients["high_body"].tc1 == pytest.approx(0.514e-3, rel=1e-6, abs=0)
 
 
 def test_stated_coefficients_nokit():
@@ -157,7 +159,7 @@ def test_headroom_just_past_a_limit_fails(changes, message):
 
 def test_committed_design_meets_its_targets():
     design = tomllib.loads(Path("designs/delay_cell.toml").read_text())
-    assert design["prediction"]["freq_mhz"] == pytest.approx(100.0, rel=5e-3)
+    assert design["prediction"]["freq_mhz"] == pytest.approx(100.0, rel=5e-3, abs=0)
     assert design["headroom"]["ss_cold_low"]["gain"] >= sizing.GAIN_MINIMUM
     assert design["prediction"]["switch_drop_mv"] <= 30
     assert 0.5 <= design["prediction"]["share_high"] <= 0.8

@@ -87,13 +87,13 @@ def test_run_missing_ngspice(tmp_path, monkeypatch):
 
 def test_parse_saved_log():
     point = spice.parse(SAVED.read_text(), DEVICES)
-    assert point.nodes["outp"] == pytest.approx(1.699957)
-    assert point.nodes["xdut.tail"] == pytest.approx(0.6868265)
-    assert point.currents["vdd"] == pytest.approx(-1.34895e-05)
+    assert point.nodes["outp"] == pytest.approx(1.699957, rel=1e-6, abs=0)
+    assert point.nodes["xdut.tail"] == pytest.approx(0.6868265, rel=1e-6, abs=0)
+    assert point.currents["vdd"] == pytest.approx(-1.34895e-05, rel=1e-6, abs=0)
     assert not any("#" in name for name in point.nodes)
 
     pair = point.devices["xdut.xma0"]
-    assert pair.gm == pytest.approx(6.520783e-05)
+    assert pair.gm == pytest.approx(6.520783e-05, rel=1e-6, abs=0)
     assert pair.cgd_intrinsic == pytest.approx(-1.383822e-17, rel=1e-6, abs=0)
     assert pair.cgd_overlap == pytest.approx(4.92627e-16, rel=1e-6, abs=0)
     assert pair.cgd == pytest.approx(4.92627e-16 - 1.383822e-17, rel=1e-6, abs=0)
@@ -103,7 +103,7 @@ def test_parse_saved_log():
     assert pair.csb == pytest.approx(pair.csb_intrinsic + pair.csb_junction, rel=1e-6, abs=0)
     assert pair.cdg == pytest.approx(pair.cdg_intrinsic + pair.cgd_overlap, rel=1e-6, abs=0)
     assert pair.cgd > 30 * abs(pair.cgd_intrinsic)
-    assert point.devices["xdut.xmt"].id == pytest.approx(1.348944e-05)
+    assert point.devices["xdut.xmt"].id == pytest.approx(1.348944e-05, rel=1e-6, abs=0)
 
 
 def test_garbled_log():
@@ -132,7 +132,8 @@ def test_missing_device_in_log():
 def test_printed_values():
     name = "@m.xdut.xmt.msky130_fd_pr__nfet_01v8[id]"
     values = spice.printed_values(SAVED.read_text(), ["OUTP", name])
-    assert values == {"OUTP": pytest.approx(1.699957), name: pytest.approx(1.348944e-05)}
+    assert values == {"OUTP": pytest.approx(1.699957, rel=1e-6, abs=0),
+                      name: pytest.approx(1.348944e-05, rel=1e-6, abs=0)}
     with pytest.raises(LewtauError, match="no value for xdut.nothing"):
         spice.printed_values(SAVED.read_text(), ["outp", "xdut.nothing"])
 
@@ -152,7 +153,7 @@ def test_reverse_mode():
 def test_operating_point_matches_saved_log(tmp_path):
     point = spice.operating_point(CIRCUIT, kit.corner("tt"), DEVICES, tmp_path)
     saved = spice.parse(SAVED.read_text(), DEVICES)
-    assert point.nodes == pytest.approx(saved.nodes, rel=1e-5)
+    assert point.nodes == pytest.approx(saved.nodes, rel=1e-5, abs=0)
     assert point.currents == pytest.approx(saved.currents, rel=1e-5, abs=1e-15)
     assert point.devices["xdut.xma0"].cgd == pytest.approx(saved.devices["xdut.xma0"].cgd, rel=1e-5, abs=0)
 

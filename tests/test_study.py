@@ -24,13 +24,13 @@ def sine():
 
 def test_frequency_of_a_sine(sine):
     frequency, (start, end) = study.oscillation(*sine)
-    assert frequency == pytest.approx(100e6, rel=1e-5)
+    assert frequency == pytest.approx(100e6, rel=1e-5, abs=0)
     assert end - start == pytest.approx(50e-9, rel=1e-5, abs=0)
 
 
 def test_crossings_are_interpolated():
     time = np.array([0.0, 1.0, 2.0])
-    assert study.rising_crossings(time, np.array([-1.0, 3.0, 4.0])) == pytest.approx([0.25])
+    assert study.rising_crossings(time, np.array([-1.0, 3.0, 4.0])) == pytest.approx([0.25], rel=1e-6, abs=0)
     assert len(study.rising_crossings(time, np.array([1.0, -1.0, -2.0]))) == 0
 
 
@@ -51,7 +51,7 @@ def test_window_mean_and_swing(sine):
     time, signal = sine
     _, window = study.oscillation(time, signal)
     assert study.window_mean(time, 1.5 + signal, window) == pytest.approx(1.5, abs=1e-5)
-    assert study.window_swing(time, 1.5 + signal, window) == pytest.approx(0.6, rel=1e-4)
+    assert study.window_swing(time, 1.5 + signal, window) == pytest.approx(0.6, rel=1e-4, abs=0)
 
 
 def test_window_without_points_fails():
@@ -65,7 +65,7 @@ def test_read_wrdata(tmp_path, sine):
     path = write(tmp_path / "ring.dat", time, signal, -signal)
     read_time, (first, second) = study.read_wrdata(path, 2)
     assert read_time == pytest.approx(time, rel=1e-6, abs=0)
-    assert second == pytest.approx(-signal)
+    assert second == pytest.approx(-signal, rel=1e-6, abs=0)
 
 
 def test_read_wrdata_missing(tmp_path):
