@@ -26,9 +26,9 @@ DELAY_CELL = ROOT / "cells" / "delay_cell.spice"
 # Points and bounds
 # ------------------------------------------------------------------------------
 
-SWING_V            = 0.4
-MARGIN_V           = 0.15
-PHASE_TARGET_DEG   = 60.0
+SWING_V          = 0.4
+MARGIN_V         = 0.15
+PHASE_TARGET_DEG = 60.0
 
 TEMPERATURES_C = (-40.0, 27.0, 125.0)
 SUPPLIES_V     = (1.62, 1.98)
@@ -51,26 +51,26 @@ EXEMPT = {
     "xmin":   "flag inverter, in triode while BGOOD is high",
 }
 
-BRANCH_UA       = (3.5, 7.5)
-PTAT_UA         = (1.4, 4.0)
-PTAT_RATIO      = (1.1, 1.45)
-VBN_V           = (0.70, 1.10)
-BGOOD_FRACTION  = 0.9
-SWING_ERROR     = 0.05
-PHASE_FLOOR_DEG = 45.0
-RAIL_V          = 0.1
-RAMP_S          = 5e-6
-SETTLE_S        = 10e-6
-CHECK_S         = 2e-6
-SETTLE_V        = 1e-3
-OP_STEP_S       = 10e-9
-INPUT_DROP_V    = 0.8
-POWER_STOP_S    = 10e-6
-POWER_STEP_S    = 2e-9
-POWER_LATE_S    = 3e-6
-STEADY_V        = 10e-3
-SEEDS           = 5
-JOBS            = 3
+BRANCH_UA        = (3.5, 7.5)
+PTAT_UA          = (1.4, 4.0)
+PTAT_RATIO       = (1.1, 1.45)
+VBN_V            = (0.70, 1.10)
+BGOOD_FRACTION   = 0.9
+SWING_ERROR      = 0.05
+PHASE_FLOOR_DEG  = 45.0
+RAIL_V           = 0.1
+RAMP_S           = 5e-6
+SETTLE_S         = 10e-6
+CHECK_S          = 2e-6
+SETTLE_V         = 1e-3
+OP_STEP_S        = 10e-9
+INPUT_DROP_V     = 0.8
+POWER_STOP_S     = 10e-6
+POWER_STEP_S     = 2e-9
+POWER_LATE_S     = 3e-6
+STEADY_V         = 10e-3
+SEEDS            = 5
+JOBS             = 3
 
 POWER_TEMPS_C = (-40.0, 125.0)
 

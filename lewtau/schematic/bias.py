@@ -47,7 +47,8 @@ def context(design, probes=(), source="designs/bias.toml"):
     whole(mirror, "mirror", ["branch_fingers", "diode_fingers", "tail_fingers"])
     mirror["diffusion"] = diffusion(mirror["w"])
     mirror["small_diffusion"] = diffusion(mirror["small_w"])
-    core_amp = positive(design, "core_amp", ["pair_w", "pair_l", "pair_ratio", "load_w", "load_l", "output_fingers"], OWNER)
+    core_amp = positive(design, "core_amp", ["pair_w", "pair_l", "pair_ratio", "load_w", "load_l", "output_fingers"],
+                        OWNER)
     whole(core_amp, "core_amp", ["output_fingers"])
     core_amp["pair_b_w"] = snap(core_amp["pair_w"] * core_amp["pair_ratio"])
     core_amp["pair_b_diffusion"] = diffusion(core_amp["pair_b_w"])
@@ -63,7 +64,8 @@ def context(design, probes=(), source="designs/bias.toml"):
     for part in ("pair", "tail", "switch"):
         replica[f"{part}_diffusion"] = diffusion(replica[f"{part}_w"])
     replica["nodes"] = ["VDD", *[f"RL{unit}" for unit in range(1, replica["loads"])], "VRP"]
-    replica_amp = positive(design, "replica_amp", ["pair_w", "pair_l", "load_w", "load_l", "mirror_w", "mirror_l"], OWNER)
+    replica_amp = positive(design, "replica_amp", ["pair_w", "pair_l", "load_w", "load_l", "mirror_w", "mirror_l"],
+                           OWNER)
     for part in ("pair", "load", "mirror"):
         replica_amp[f"{part}_diffusion"] = diffusion(replica_amp[f"{part}_w"])
     startup = positive(design, "startup", list(STARTUP_KEYS), OWNER)

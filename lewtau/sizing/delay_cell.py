@@ -8,8 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from lewtau import LewtauError, analysis, files, kit, ring, spice
-from lewtau.schematic import delay_cell as schematic
-from lewtau.schematic import snap
+from lewtau.schematic import delay_cell as schematic, snap
 from lewtau.sizing.resistors import FLAT, fit_line, stated_coefficients
 
 # ------------------------------------------------------------------------------

@@ -4,12 +4,31 @@ lewtau sizes, netlists, lays out and characterises differential ring oscillators
 
 ## 1. Set-up
 
-On a fresh machine two commands build and check the project:
+Before the first build the machine needs the items below.
+
+| item | requirement |
+|---|---|
+| Python | 3.11 as `python3.11` on PATH, or named by `make PYTHON_BASE=...` |
+| tools | ngspice, Magic, netgen, KLayout and signoff on PATH (section 2) |
+| kit | sky130A under $PDK_ROOT, with libs.tech/combined/sky130.lib.spice and libs.tech/magic/sky130A.magicrc |
+| folder | every command is run from the repository root |
+| network | PyPI, for the Python packages of the virtual environment |
+
+On such a machine two commands build and check the project:
 
     make
     make check
 
-`make` installs the package into a local virtual environment (.venv) and builds the netlists and layouts. `make check` builds every layout and netlist from source, runs pytest, runs `signoff run signoff/ring.toml` whole and prints signoff/pending.
+`make` installs the package into a local virtual environment (.venv) and builds the netlists and the delay cell and bias layouts, and its last line names what it built. `make check` builds every layout and netlist from source, runs pytest, runs `signoff run signoff/ring.toml` whole and prints signoff/pending. Both stop with a line that names the cause when PDK_ROOT is unset or the kit lacks one of the files above.
+
+The wall times below were measured on this 8-core machine from a fresh clone with an empty HOME.
+
+| command | wall time |
+|---|---|
+| make | MAKE_TIME |
+| make check (after make) | CHECK_TIME |
+
+The editable install prints one notice of setuptools ("Editable installation"), which setuptools gives for every editable install and which the project cannot remove.
 
 ## 2. Tools
 
@@ -25,7 +44,7 @@ The project needs the tools below on PATH, with the sky130A kit under $PDK_ROOT.
 
 `signoff` is the project's sign-off command. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists what is not yet met or built.
 
-The Python packages are numpy, scipy, sympy, spicelib, jinja2, klayout and pytest, all installed by `make` from PyPI.
+The Python packages are numpy, scipy, sympy, spicelib, jinja2, klayout and pytest, all installed by `make` from PyPI. SPICELIB_USE
 
 ## 3. Targets
 
@@ -41,6 +60,34 @@ The Makefile targets below build and check the project. Each builds what it need
 | make power-up | the bias power-up study with 30 mismatch seeds |
 | make predict | the common-source stage against an ngspice .ac run, and the ring predictor table for N = 2 to 6 |
 
-## 4. Documents
+## 4. Command line
+
+The targets call the `lewtau` command, which has one command a step of the flow and one subcommand a cell. `lewtau COMMAND --help` and `lewtau COMMAND CELL --help` give the arguments, defaults and corners.
+
+| command | cells | what it does |
+|---|---|---|
+| lewtau size | delay-cell, bias | sizes a cell from ngspice operating points into its design file |
+| lewtau netlist | delay-cell, ring-core, bias | writes a subcircuit from its design file into cells/ |
+| lewtau layout | delay-cell, bias | writes the Magic script that draws a cell and writes its GDS |
+| lewtau ring | predict, factor | declared ring predictions at a corner, and the large-signal factor F(m) |
+| lewtau study | ring4-ideal-tail, capacitance, bias | runs an own study and prints its table |
+| lewtau predict | | prints the predictor proof tables against ngspice |
+
+The package is laid out by the steps of the flow, and a module imports only its own step and those below it (tests/test_imports.py holds the order).
+
+| step | package |
+|---|---|
+| base | lewtau.kit, lewtau.files |
+| schematic | lewtau.schematic |
+| operating points | lewtau.spice |
+| analysis | lewtau.analysis |
+| ring predictor | lewtau.ring |
+| measurement | lewtau.measure |
+| sizing | lewtau.sizing |
+| netlist | lewtau.netlist |
+| layout | lewtau.layout |
+| study | lewtau.study |
+
+## 5. Documents
 
 The design documents are in doc/: the delay cell (delay_cell.rst), the bias (bias.rst), the stage analysis and its proof (analysis.rst), the ring predictor (predictor.rst), and the project's table of the design review (design_review.rst). The specification's limits are copied unchanged into signoff/ring.limits.toml.
