@@ -28,8 +28,6 @@ The wall times below were measured on this 8-core machine from a fresh clone wit
 | make | MAKE_TIME |
 | make check (after make) | CHECK_TIME |
 
-The editable install prints one notice of setuptools ("Editable installation"), which setuptools gives for every editable install and which the project cannot remove.
-
 ## 2. Tools
 
 The project needs the tools below on PATH, with the sky130A kit under $PDK_ROOT.
