@@ -46,7 +46,7 @@ carries each fix.
        with a pfet_01v8_lvt pair. Every bias device keeps its VDS 0.15 V above
        saturation at every corner, temperature and supply (*lewtau
        architecture*, section 2.5).
-     - benches/study/bias_op.sp (lewtau bias study, every corner at -40,
+     - benches/study/bias_op.sp (lewtau study bias, every corner at -40,
        27 and 125 C and 1.62 and 1.98 V, with the VDS margin of every device
        and the core current held by both bounds); tests/test_bias_study.py
    * - R2
