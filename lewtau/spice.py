@@ -5,9 +5,13 @@
 import math
 import os
 import re
-import subprocess
+import shutil
+import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from spicelib.sim.simulator import SpiceSimulatorError
+from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
 from lewtau import LewtauError, files
 from lewtau import kit as pdk
@@ -41,6 +45,15 @@ VALUES = ("gm", "gds", "gmbs", "id", "vgs", "vds", "vbs", "vth", "vdsat",
 # Batch run
 # ------------------------------------------------------------------------------
 
+# spicelib starts ngspice -b -o NAME.log -r NAME.raw NAME.sp. A control block
+# that writes NAME.raw loses it at the end of the batch run, so waveforms are
+# written under another name.
+class Ngspice(NGspiceSimulator):
+    # spicelib passes -D ngbehavior=kiltpsa unless this is None, and that
+    # would override the kit's hsa mode that .spiceinit sets.
+    _compatibility_mode = None
+
+
 def run(deck, folder, name="deck", expect=()):
     """Run one deck in batch mode in its own folder and return the log."""
     folder = files.folder(folder)
@@ -48,27 +61,52 @@ def run(deck, folder, name="deck", expect=()):
     path.write_text(deck if deck.endswith("\n") else deck + "\n")
     (folder / ".spiceinit").write_text(SPICEINIT)
 
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run([NGSPICE, "-b", path.name], cwd=folder, env=environment,
-                                capture_output=True, text=True, errors="replace")
-    except FileNotFoundError as error:
-        raise LewtauError(f"{NGSPICE} is not on PATH") from error
+    # spicelib keeps the executable it found at import, so PATH is searched again for every run
+    executable = shutil.which(NGSPICE)
+    if executable is None:
+        raise LewtauError(f"{NGSPICE} is not on PATH")
+    simulator = Ngspice.create_from(executable)
 
-    log = result.stdout + result.stderr
+    # spicelib starts ngspice with this process's environment, so the thread count is set in it
+    os.environ["OMP_NUM_THREADS"] = "1"
+
+    # A log left by an earlier run must never stand in for this one.
     log_path = folder / f"{name}.log"
+    log_path.unlink(missing_ok=True)
+    with tempfile.TemporaryFile("w+", errors="replace") as output, \
+            tempfile.TemporaryFile("w+", errors="replace") as messages:
+        try:
+            status = simulator.run(Path(path.name), stdout=output, stderr=messages, cwd=folder)
+        except (FileNotFoundError, SpiceSimulatorError) as error:
+            raise LewtauError(f"{NGSPICE} is not on PATH") from error
+        output.seek(0)
+        messages.seek(0)
+        banner, stderr = output.read(), messages.read()
+
+    # With -o the printed lines go to the log file, not to stdout
+    if not log_path.is_file():
+        detail = f": {stderr.strip().splitlines()[0]}" if stderr.strip() else ""
+        raise LewtauError(f"ngspice wrote no log {log_path} for {path} (status {status}){detail}")
+    printed = log_path.read_text(errors="replace")
+    log = banner + printed + stderr
     log_path.write_text(log)
 
     errors = [line.strip() for line in log.splitlines() if ERROR.search(line)]
     if errors:
         raise LewtauError(f"ngspice failed on {path}: {errors[0]} (see {log_path})")
-    if result.returncode != 0:
-        raise LewtauError(f"ngspice exited with status {result.returncode} on {path} (see {log_path})")
+    if status != 0:
+        raise LewtauError(f"ngspice exited with status {status} on {path} (see {log_path})")
     for text in expect:
-        if text not in result.stdout:
+        if text not in printed:
             raise LewtauError(f"ngspice printed no '{text}' for {path} (see {log_path})")
     return log
 
+
+# ------------------------------------------------------------------------------
+# Printed records
+# ------------------------------------------------------------------------------
+# spicelib's log readers take LTspice and QSPICE logs only, so the lines that
+# ngspice prints are parsed here.
 
 def _number(line, text):
     try:

@@ -5,6 +5,7 @@
 from pathlib import Path
 
 import pytest
+from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
 from lewtau import LewtauError
 from lewtau import kit, spice
@@ -78,6 +79,24 @@ def test_run_missing_output(tmp_path):
 def test_run_missing_ngspice(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(LewtauError, match="not on PATH"):
+        spice.run(DIVIDER, tmp_path)
+
+
+def test_run_keeps_the_kit_mode(tmp_path):
+    log = spice.run(DIVIDER, tmp_path)
+    assert "Compatibility modes selected: hs a" in log
+    assert NGspiceSimulator._compatibility_mode == "kiltpsa"
+
+
+def test_run_without_a_log(tmp_path, monkeypatch):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    silent = tools / "ngspice"
+    silent.write_text("#!/bin/sh\nexit 0\n")
+    silent.chmod(0o755)
+    monkeypatch.setenv("PATH", str(tools))
+    (tmp_path / "deck.log").write_text("v(b) = 5.000000e-01\n")
+    with pytest.raises(LewtauError, match="wrote no log"):
         spice.run(DIVIDER, tmp_path)
 
 
