@@ -11,9 +11,10 @@ import pytest
 
 from lewtau import LewtauError, files, spice
 from lewtau.measure import bias as bench
-from lewtau.measure.waveform import phase_margin, read_wrdata
+from lewtau.measure.waveform import phase_margin, read_raw
 from lewtau.study import bias as study
 from lewtau.study import misses
+from waves import truncate, write_ac
 
 CASES = Path("tests/cases")
 
@@ -181,13 +182,11 @@ def test_written_reason_covers_a_miss(monkeypatch):
     assert bench.loop_failures(loop_row(44.0))
 
 
-def test_loop_data_from_wrdata(tmp_path):
+def test_loop_data_from_raw(tmp_path):
     frequencies = np.logspace(2, 10, 800)
     values = 300.0 / ((1 + 1j * frequencies / 2e4) * (1 + 1j * frequencies / 2e7))
-    path = tmp_path / "loop.dat"
-    np.savetxt(path, np.column_stack([frequencies, values.real, frequencies, values.imag]))
-    frequency, (real, imaginary) = read_wrdata(path, 2)
-    unity, margin = phase_margin(frequency, real + 1j * imaginary)
+    frequency, (gain,) = read_raw(write_ac(tmp_path / "loop_gain.raw", frequencies, {"t": values}), ["t"])
+    unity, margin = phase_margin(frequency, gain)
     a, b = 1 / 2e4 ** 2 + 1 / 2e7 ** 2, 1 / (2e4 * 2e7) ** 2
     expected = math.sqrt((-a + math.sqrt(a * a + 4 * b * (300.0 ** 2 - 1))) / (2 * b))
     assert unity == pytest.approx(expected, rel=1e-2)
@@ -195,12 +194,14 @@ def test_loop_data_from_wrdata(tmp_path):
 
 
 def test_garbled_loop_data_fails(tmp_path):
-    path = tmp_path / "loop.dat"
+    path = write_ac(tmp_path / "loop_gain.raw", [1e3, 1e4], {"t": [2.0 + 0.1j, 1.9 + 0.2j]})
+    with pytest.raises(LewtauError, match="garbled"):
+        read_raw(truncate(path), ["t"])
     path.write_text("1e3 2.0 1e3 0.1\n1e4 nonsense 1e4 0.2\n")
     with pytest.raises(LewtauError, match="garbled"):
-        read_wrdata(path, 2)
+        read_raw(path, ["t"])
     with pytest.raises(LewtauError, match="does not exist"):
-        read_wrdata(tmp_path / "absent.dat", 2)
+        read_raw(tmp_path / "absent.raw", ["t"])
 
 
 def test_loop_operating_point_is_checked():

@@ -14,6 +14,7 @@ from lewtau.measure import waveform
 from lewtau.schematic.ring_core import RING_STAGES, ring_stages
 from lewtau.study import delay_cell as study
 from lewtau.study import predict
+from waves import truncate, write_transient
 
 CASES = Path(__file__).parent / "cases"
 I_T = 35e-6
@@ -22,13 +23,13 @@ DONE = f"some lines\n{predict.RING_DONE}\n"
 
 
 def write_run(path, time, outputs, current):
-    """wrdata layout: time and value for P and N of every stage, then i(VDDR)."""
-    columns = []
-    for output in outputs:
-        columns += [time, 1.6 + output / 2, time, 1.6 - output / 2]
-    columns += [time, -current * np.ones_like(time)]
-    np.savetxt(path, np.column_stack(columns))
-    return path
+    """Raw file of a ring run: P and N of every stage, then i(VDDR), as ngspice names them."""
+    traces = {}
+    for index, output in enumerate(outputs, start=1):
+        traces[f"v(p{index})"] = 1.6 + output / 2
+        traces[f"v(n{index})"] = 1.6 - output / 2
+    traces["i(vddr)"] = -current * np.ones_like(time)
+    return write_transient(path, time, traces)
 
 
 def ring_wave(stages, frequency=100e6, amplitude=0.3, time=None, shifts=None):
@@ -49,7 +50,7 @@ def prediction(verdict, declared=None, stages=3):
 
 def test_oscillating_run(tmp_path):
     time, outputs = ring_wave(3)
-    run = predict.read_ring(DONE, write_run(tmp_path / "ring.dat", time, outputs, 3 * I_T), 3, STOP, I_T)
+    run = predict.read_ring(DONE, write_run(tmp_path / "waves.raw", time, outputs, 3 * I_T), 3, STOP, I_T)
     assert run.oscillates
     assert run.frequency == pytest.approx(100e6, rel=1e-6)
     assert run.current == pytest.approx(3 * I_T, rel=1e-9)
@@ -58,7 +59,7 @@ def test_oscillating_run(tmp_path):
 def test_run_at_rest(tmp_path):
     time, outputs = ring_wave(2)
     outputs = [output * np.exp(-time / 5e-9) for output in outputs]
-    run = predict.read_ring(DONE, write_run(tmp_path / "ring.dat", time, outputs, 2 * I_T), 2, STOP, I_T)
+    run = predict.read_ring(DONE, write_run(tmp_path / "waves.raw", time, outputs, 2 * I_T), 2, STOP, I_T)
     assert not run.oscillates and run.frequency is None
 
 
@@ -66,27 +67,36 @@ def test_run_at_rest(tmp_path):
                                  predict.RING_DONE.upper()])
 def test_garbled_log_fails(tmp_path, log):
     time, outputs = ring_wave(3)
-    data = write_run(tmp_path / "ring.dat", time, outputs, 3 * I_T)
+    data = write_run(tmp_path / "waves.raw", time, outputs, 3 * I_T)
     with pytest.raises(LewtauError, match="did not finish"):
         predict.read_ring(log, data, 3, STOP, I_T)
 
 
-def test_garbled_waveform_fails(tmp_path):
-    data = tmp_path / "ring.dat"
-    data.write_text("0.0 1.6 0.0 1.6\n1e-9 1.6 %%% x\n")
+@pytest.mark.parametrize("text", [None, "0.0 1.6 0.0 1.6\n1e-9 1.6 %%% x\n"])
+def test_garbled_waveform_fails(tmp_path, text):
+    time, outputs = ring_wave(3)
+    data = truncate(write_run(tmp_path / "waves.raw", time, outputs, 3 * I_T))
+    if text is not None:
+        data.write_text(text)
     with pytest.raises(LewtauError, match="garbled"):
         predict.read_ring(DONE, data, 3, STOP, I_T)
 
 
+def test_waveform_without_a_stage_fails(tmp_path):
+    time, outputs = ring_wave(2)
+    with pytest.raises(LewtauError, match="no trace v\\(P3\\), v\\(N3\\)"):
+        predict.read_ring(DONE, write_run(tmp_path / "waves.raw", time, outputs, 3 * I_T), 3, STOP, I_T)
+
+
 def test_missing_waveform_fails(tmp_path):
     with pytest.raises(LewtauError, match="does not exist"):
-        predict.read_ring(DONE, tmp_path / "ring.dat", 3, STOP, I_T)
+        predict.read_ring(DONE, tmp_path / "waves.raw", 3, STOP, I_T)
 
 
 def test_short_waveform_is_incomplete(tmp_path):
     time, outputs = ring_wave(3, time=np.linspace(0, 0.8 * STOP, 32001))
     with pytest.raises(LewtauError, match="incomplete"):
-        predict.read_ring(DONE, write_run(tmp_path / "ring.dat", time, outputs, 3 * I_T), 3, STOP, I_T)
+        predict.read_ring(DONE, write_run(tmp_path / "waves.raw", time, outputs, 3 * I_T), 3, STOP, I_T)
 
 
 @pytest.mark.parametrize("dead", [0, 2])
@@ -94,14 +104,14 @@ def test_stage_that_never_moved_fails(tmp_path, dead):
     time, outputs = ring_wave(3)
     outputs[dead] = np.zeros_like(time)
     with pytest.raises(LewtauError, match=f"stage {dead + 1} moved only"):
-        predict.read_ring(DONE, write_run(tmp_path / "ring.dat", time, outputs, 3 * I_T), 3, STOP, I_T)
+        predict.read_ring(DONE, write_run(tmp_path / "waves.raw", time, outputs, 3 * I_T), 3, STOP, I_T)
 
 
 @pytest.mark.parametrize("current", [0.0, 0.79 * 3 * I_T, 1.21 * 3 * I_T])
 def test_current_far_from_the_tails_fails(tmp_path, current):
     time, outputs = ring_wave(3)
     with pytest.raises(LewtauError, match="draws"):
-        predict.read_ring(DONE, write_run(tmp_path / "ring.dat", time, outputs, current), 3, STOP, I_T)
+        predict.read_ring(DONE, write_run(tmp_path / "waves.raw", time, outputs, current), 3, STOP, I_T)
 
 
 @pytest.mark.parametrize("latched", [0, 1])
@@ -110,7 +120,7 @@ def test_latched_stage_neither_oscillates_nor_rests(tmp_path, latched):
     outputs = [output * np.exp(-time / 5e-9) for output in outputs]
     outputs[latched] = outputs[latched] + 0.05
     with pytest.raises(LewtauError, match="neither oscillates nor rests"):
-        predict.read_ring(DONE, write_run(tmp_path / "ring.dat", time, outputs, 2 * I_T), 2, STOP, I_T)
+        predict.read_ring(DONE, write_run(tmp_path / "waves.raw", time, outputs, 2 * I_T), 2, STOP, I_T)
 
 
 def test_drifting_frequency_has_not_settled(tmp_path):
@@ -118,14 +128,14 @@ def test_drifting_frequency_has_not_settled(tmp_path):
     phase = 2 * np.pi * 100e6 * time * (1 + 0.2 * time / STOP)
     outputs = [0.3 * np.sin(phase - index * np.pi / 3) for index in range(3)]
     with pytest.raises(LewtauError, match="not settled"):
-        predict.read_ring(DONE, write_run(tmp_path / "ring.dat", time, outputs, 3 * I_T), 3, STOP, I_T)
+        predict.read_ring(DONE, write_run(tmp_path / "waves.raw", time, outputs, 3 * I_T), 3, STOP, I_T)
 
 
 @pytest.mark.parametrize("shifts", [[0, 0.01, 0], [0, 0, 0.01]])
 def test_stages_at_different_frequencies_fail(tmp_path, shifts):
     time, outputs = ring_wave(3, shifts=shifts)
     with pytest.raises(LewtauError, match="differ in frequency by up to 1.0"):
-        predict.read_ring(DONE, write_run(tmp_path / "ring.dat", time, outputs, 3 * I_T), 3, STOP, I_T)
+        predict.read_ring(DONE, write_run(tmp_path / "waves.raw", time, outputs, 3 * I_T), 3, STOP, I_T)
 
 
 # ------------------------------------------------------------------------------
@@ -187,7 +197,7 @@ def test_run_length_counts_periods():
 def test_deck_fields():
     deck = predict.ring_deck(3, 25e-12, 1e-7)
     assert "XRING VDDR 0 EN VBN P1 N1 P2 N2 P3 N3 ring_core_3" in deck
-    assert "wrdata ring.dat v(P1) v(N1) v(P2) v(N2) v(P3) v(N3) i(VDDR)" in deck
+    assert f"write {predict.RING_WAVES} v(P1) v(N1) v(P2) v(N2) v(P3) v(N3) i(VDDR)" in deck
     assert '.include "ring_core_3.spice"' in deck and "tran 2.5e-11 1e-07" in deck
     assert "$" not in deck
 

@@ -43,6 +43,9 @@ XCI3 VDD 0 EN VBNI INP INN PI3 NI3 delay_cell
 
 ${nodeset}
 
+* The deck runs as loop.sp with -r loop.raw, and ngspice takes that file back
+* at the end of the batch run, so the loop gain goes to loop_gain.raw.
+
 .control
 set num_threads=1
 op
@@ -53,7 +56,7 @@ ac dec 40 100 10G
 let tv = -v(${drive_v}) / v(${load_v})
 let ti = -i(vsns) / (i(vsns) + 1)
 let t = (tv * ti - 1) / (tv + ti + 2)
-wrdata loop.dat real(t) imag(t)
+write loop_gain.raw t
 .endc
 
 .end

@@ -31,6 +31,6 @@ IKICK P1 0 PULSE(0 20u 0 100p 100p 1n 1)
 .control
 set num_threads=1
 tran 10p 100n
-wrdata ring.dat v(P1) v(N1) v(P4) v(N4) i(VDDR)
+write waves.raw v(P1) v(N1) v(P4) v(N4) i(VDDR)
 .endc
 .end

@@ -35,9 +35,12 @@ XMRS  SRCR  VDDB  0     0  sky130_fd_pr__nfet_01v8  L={switch_l}  W={switch_w}  
 XRING VDDR 0 EN VBN ${outputs} ${core_name}
 IKICK P1 0 PULSE(0 20u 0 100p 100p 1n 1)
 
+* The deck runs as ring.sp with -r ring.raw, and ngspice takes that file back
+* at the end of the batch run, so the waveforms go to waves.raw.
+
 .control
 tran ${step} ${stop}
-wrdata ring.dat ${probes} i(VDDR)
+write waves.raw ${probes} i(VDDR)
 echo lewtau ring run done
 .endc
 

@@ -416,8 +416,7 @@ def loop_run(design, loop, corner_name, folder):
     log = spice.run(deck, folder, "loop", expect=(spice.BEGIN, spice.END))
     records = spice.records(log)
     check_loop_op(records, vdd)
-    frequency, (real, imaginary) = waveform.read_wrdata(folder / "loop.dat", 2)
-    gain = real + 1j * imaginary
+    frequency, (gain,) = waveform.read_raw(folder / "loop_gain.raw", ["t"])
     unity, margin = waveform.phase_margin(frequency, gain)
     return {"loop": loop, "corner": corner_name, "dc_gain_db": 20 * math.log10(abs(gain[0])),
             "unity_mhz": unity / 1e6, "phase_margin": margin}

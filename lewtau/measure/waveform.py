@@ -6,29 +6,48 @@ import math
 from pathlib import Path
 
 import numpy as np
+from spicelib import RawRead, SpiceReadException
 
 from lewtau import LewtauError
 
 MEASURED_PERIODS = 5
 
+# What spicelib raises on a file that is not a whole raw file
+RAW_ERRORS = (SpiceReadException, ValueError, KeyError, IndexError, AssertionError, RuntimeError)
 
-def read_wrdata(path, signals):
-    """Columns of an ngspice wrdata file: time, then one array a signal."""
+
+def read_raw(path, names):
+    """Axis and the named traces of an ngspice raw file, as arrays."""
     path = Path(path)
     if not path.is_file():
         raise LewtauError(f"waveform file {path} does not exist")
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
+        raw = RawRead(path, traces_to_read="*", dialect="ngspice", verbose=False)
+        if raw.get_nr_plots() != 1:
+            raise SpiceReadException(f"it holds {raw.get_nr_plots()} plots, not one")
+        found = {name.lower(): name for name in raw.get_trace_names()[1:]}
+        axis = np.array(raw.get_axis())
+        waves = {name: np.array(raw.get_wave(name)) for name in found.values()}
+    except RAW_ERRORS as error:
         raise LewtauError(f"waveform file {path} is garbled: {error}") from error
-    if data.shape[0] < 2 or data.shape[1] != 2 * signals:
-        raise LewtauError(f"waveform file {path} has {data.shape[1]} columns, expected {2 * signals}")
-    if not np.all(np.isfinite(data)):
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise LewtauError(f"waveform file {path} holds no trace {', '.join(missing)}")
+    traces = [waves[found[name.lower()]] for name in names]
+
+    if len(axis) < 2:
+        raise LewtauError(f"waveform file {path} has {len(axis)} points, fewer than two")
+    if not all(np.all(np.isfinite(values)) for values in (axis, *traces)):
         raise LewtauError(f"waveform file {path} holds a value that is not finite")
-    time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise LewtauError(f"waveform file {path} has time that does not rise")
-    return time, [data[:, 2 * index + 1] for index in range(signals)]
+
+    # ngspice stores the frequency of an .ac plot as complex numbers
+    if np.iscomplexobj(axis):
+        if np.any(axis.imag != 0):
+            raise LewtauError(f"waveform file {path} has an axis that is not real")
+        axis = axis.real
+    if np.any(np.diff(axis) <= 0):
+        raise LewtauError(f"waveform file {path} has an axis that does not rise")
+    return axis, traces
 
 def rising_crossings(time, signal, level=0.0):
     """Times at which signal rises through level, by linear interpolation."""

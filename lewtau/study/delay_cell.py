@@ -8,7 +8,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from lewtau import LewtauError, files, kit, spice
-from lewtau.measure.waveform import oscillation, read_wrdata, window_mean, window_swing
+from lewtau.measure.waveform import oscillation, read_raw, window_mean, window_swing
 from lewtau.sizing import delay_cell as sizing
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -38,8 +38,12 @@ def ring_run(corner_name, extracted, design_path, folder):
     run = files.folder(folder / "ring")
     files.write_text(run / "header.spice", ring_header(corner, design, tail_current))
     shutil.copyfile(extracted, run / "delay_cell.spice")
+
+    # A waveform left by an earlier run must never stand in for this one.
+    waves = run / "waves.raw"
+    waves.unlink(missing_ok=True)
     spice.run(RING_DECK.read_text(), run)
-    time, (p1, n1, p4, n4, supply) = read_wrdata(run / "ring.dat", 5)
+    time, (p1, n1, p4, n4, supply) = read_raw(waves, ["v(P1)", "v(N1)", "v(P4)", "v(N4)", "i(VDDR)"])
     frequency, window = oscillation(time, p1 - n1)
     return {
         "corner": corner_name,

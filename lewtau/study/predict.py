@@ -15,7 +15,7 @@ import numpy as np
 
 from lewtau import LewtauError, analysis, files, ring, spice
 from lewtau import kit as pdk
-from lewtau.measure.waveform import read_wrdata, rising_crossings, window_mean
+from lewtau.measure.waveform import read_raw, rising_crossings, window_mean
 from lewtau.schematic.ring_core import ring_stages
 from lewtau.sizing import delay_cell as sizing
 from lewtau.study.delay_cell import ring_header
@@ -298,6 +298,7 @@ RING_BENCH  = ROOT / "benches" / "study" / "ring_ideal_tail.sp"
 RING_DESIGN = ROOT / "designs" / "delay_cell.toml"
 CELLS       = ROOT / "cells"
 RING_DONE   = "lewtau ring run done"
+RING_WAVES  = "waves.raw"
 
 # Ring runs, counted in small-signal periods
 RING_JOBS         = 2
@@ -329,9 +330,13 @@ class RingRun:
         return self.frequency is not None
 
 
+def ring_outputs(stages):
+    return [f"{side}{index}" for index in range(1, stages + 1) for side in "PN"]
+
+
 def ring_deck(stages, step, stop):
     stages = ring_stages(stages)
-    outputs = [f"{side}{index}" for index in range(1, stages + 1) for side in "PN"]
+    outputs = ring_outputs(stages)
     fields = {
         "core_file": f"ring_core_{stages}.spice",
         "core_name": f"ring_core_{stages}",
@@ -362,7 +367,7 @@ def _frequency(time, signal, periods, skip=0):
 
 
 def read_ring(log, data, stages, stop, tail_current):
-    """RingRun of one ring run from its log and wrdata file.
+    """RingRun of one ring run from its log and waveform file.
 
     A run that did not finish, a garbled or short waveform, a stage that never
     moved, a current far from N I_T, or outputs that neither oscillate steadily
@@ -370,7 +375,7 @@ def read_ring(log, data, stages, stop, tail_current):
     """
     if RING_DONE not in log:
         raise LewtauError("the ring run did not finish: its log has no end marker")
-    time, signals = read_wrdata(data, 2 * stages + 1)
+    time, signals = read_raw(data, [f"v({node})" for node in ring_outputs(stages)] + ["i(VDDR)"])
     if time[-1] < stop * (1 - 1e-6):
         raise LewtauError(f"incomplete ring run: the waveform ends at {time[-1] * 1e9:.2f} ns "
                           f"of {stop * 1e9:.2f} ns")
@@ -433,7 +438,7 @@ def simulate_ring(stages, header, tail_current, step, stop, folder, cell=None):
     shutil.copyfile(core, folder / core.name)
 
     # A waveform left by an earlier run must never stand in for this one.
-    data = folder / "ring.dat"
+    data = folder / RING_WAVES
     data.unlink(missing_ok=True)
     log = spice.run(ring_deck(stages, step, stop), folder, "ring")
     return read_ring(log, data, stages, stop, tail_current)
