@@ -66,8 +66,11 @@ size-bias: venv | kit
 build/designs/delay_cell.toml: designs/delay_cell.start.toml lewtau/sizing/delay_cell.py $(SIZING) | venv kit
 	$(LEWTAU) size delay-cell $< $@ --folder build/sizing
 
+BIAS_BENCHES := benches/study/bias_op.sp benches/study/loop_stability.sp benches/study/replica_offset.sp
+
 build/designs/bias.toml: designs/delay_cell.toml cells/delay_cell.spice lewtau/sizing/bias.py lewtau/measure/bias.py \
-		lewtau/measure/waveform.py lewtau/schematic/bias.py lewtau/templates/bias.spice.j2 $(SIZING) | venv kit
+		lewtau/measure/waveform.py lewtau/schematic/bias.py lewtau/templates/bias.spice.j2 $(BIAS_BENCHES) \
+		$(SIZING) | venv kit
 	$(LEWTAU) size bias --output $@ --folder build/bias/sizing
 
 # ------------------------------------------------------------------------------

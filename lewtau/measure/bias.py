@@ -94,7 +94,7 @@ def working_point(design, temp, vdd):
     key = working_point_key(temp, vdd)
     table = design.get("working_point", {}).get(key)
     if not table:
-        raise LewtauError(f"bias design holds no working point {key}; run lewtau bias size")
+        raise LewtauError(f"bias design holds no working point {key}; run make size-bias")
     return {name: float(value) for name, value in table.items()}
 
 def resistances(design):
@@ -314,7 +314,7 @@ def op_run(design, corner_name, temp, vdd, mode, folder):
 def _op_job(arguments):
     return op_run(*arguments)
 
-def _map(function, jobs, items):
+def map_jobs(function, jobs, items):
     with ProcessPoolExecutor(max_workers=max(1, min(jobs, JOBS))) as pool:
         return list(pool.map(function, items))
 
@@ -324,7 +324,7 @@ def points():
 def tt_sweep(design, folder, jobs=JOBS):
     folder = Path(folder)
     items = [(design, "tt", temp, 1.8, 0, folder / f"t{temp:g}") for temp in TEMPERATURES_C]
-    return _map(_op_job, jobs, items)
+    return map_jobs(_op_job, jobs, items)
 
 def margin_sweep(design, folder, jobs=JOBS, store=False):
     """Mode 0 runs at every corner, temperature and supply; store keys the tt rows for nodesets."""
@@ -334,7 +334,7 @@ def margin_sweep(design, folder, jobs=JOBS, store=False):
         extra = [(27.0, 1.8), (-40.0, 1.62), (125.0, 1.98), (125.0, 1.62), (-40.0, 1.98)]
         items += [(design, "tt", temp, vdd, 0, folder / f"tt_{temp:g}_{vdd:g}") for temp, vdd in extra
                   if (temp, vdd) not in [(t, v) for t in TEMPERATURES_C for v in SUPPLIES_V]]
-    rows = _map(_op_job, jobs, items)
+    rows = map_jobs(_op_job, jobs, items)
     if store:
         for row in rows:
             if row["corner"] == "tt":
@@ -344,7 +344,7 @@ def margin_sweep(design, folder, jobs=JOBS, store=False):
 def loop_points(design, folder, jobs=JOBS):
     """Operating points with full device records at the loop corners, for the estimates."""
     items = [(design, name, Path(folder) / name) for name in CORNERS]
-    return _map(_loop_point_job, jobs, items)
+    return map_jobs(_loop_point_job, jobs, items)
 
 def _loop_point_job(arguments):
     design, name, folder = arguments
@@ -453,7 +453,7 @@ def _loop_job(arguments):
 
 def loop_study(design, folder, jobs=JOBS, loops=tuple(LOOPS)):
     items = [(design, loop, corner, Path(folder) / f"{loop}_{corner}") for loop in loops for corner in CORNERS]
-    runs = _map(_loop_job, jobs, items)
+    runs = map_jobs(_loop_job, jobs, items)
     return collect(items, runs, lambda item: f"{item[1]} loop at {item[2]}", loop_failures)
 
 
@@ -505,7 +505,7 @@ def _power_job(arguments):
 def power_study(design, folder, jobs=JOBS, seeds=SEEDS):
     items = [(design, seed, temp, vdd, Path(folder) / f"s{seed}_{temp:g}_{vdd:g}")
              for seed in range(1, seeds + 1) for temp in POWER_TEMPS_C for vdd in SUPPLIES_V]
-    runs = _map(_power_job, jobs, items)
+    runs = map_jobs(_power_job, jobs, items)
     return collect(items, runs, lambda item: f"seed {item[1]} at {item[2]:g} C {item[3]} V", power_failures)
 
 
@@ -558,5 +558,5 @@ def _replica_job(arguments):
 
 def replica_study(design, folder, jobs=JOBS):
     items = [(design, corner, Path(folder) / corner) for corner in CORNERS]
-    runs = _map(_replica_job, jobs, items)
+    runs = map_jobs(_replica_job, jobs, items)
     return collect(items, runs, lambda item: f"replica offset at {item[1]}", replica_failures)

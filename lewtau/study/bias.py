@@ -8,7 +8,7 @@ import re
 from pathlib import Path
 
 from lewtau import LewtauError, files
-from lewtau.measure.bias import (JOBS, MISS_REASONS, PHASE_TARGET_DEG, POWER_TEMPS_C, SEEDS, _map, loop_study,
+from lewtau.measure.bias import (JOBS, MISS_REASONS, PHASE_TARGET_DEG, POWER_TEMPS_C, SEEDS, loop_study, map_jobs,
                                  op_failures, op_run, points, power_study, replica_study)
 from lewtau.netlist.bias import DESIGN
 from lewtau.study import misses
@@ -41,7 +41,7 @@ def op_study(design, folder, jobs=JOBS):
     for corner, temp, vdd in points():
         for mode in (0, 1):
             items.append((design, corner, temp, vdd, mode, folder / f"{corner}_{temp:g}_{vdd:g}_{mode}"))
-    runs = _map(_op_safe_job, jobs, items)
+    runs = map_jobs(_op_safe_job, jobs, items)
     rows, failures = [], []
     for index in range(0, len(runs), 2):
         (corner, temp, vdd) = items[index][1:4]

@@ -42,7 +42,7 @@ The project needs the tools below on PATH, with the sky130A kit under $PDK_ROOT.
 
 `signoff` is the project's sign-off command. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists what is not yet met or built.
 
-The Python packages are numpy, scipy, sympy, spicelib, jinja2, klayout and pytest, all installed by `make` from PyPI. SPICELIB_USE
+The Python packages are numpy, scipy, sympy, spicelib, jinja2, klayout and pytest, all installed by `make` from PyPI. ngspice runs in batch through spicelib, and the ring and loop waveforms are written as ngspice raw files and read with spicelib. The records that the decks print are parsed by lewtau.spice, because spicelib reads the logs of LTspice and QSPICE only.
 
 ## 3. Targets
 
