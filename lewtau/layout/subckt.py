@@ -7,6 +7,7 @@ from pathlib import Path
 
 from lewtau import LewtauError
 
+
 @dataclass
 class Device:
     name: str

@@ -86,8 +86,10 @@ LOOPS = {
 def thermal_voltage(temp_c):
     return BOLTZMANN_Q * (temp_c + 273.15)
 
+
 def working_point_key(temp, vdd):
     return f"tt_{'m' if temp < 0 else 'p'}{abs(int(temp))}_{int(round(vdd * 100))}"
+
 
 def working_point(design, temp, vdd):
     """Stored node voltages of tt at the temperature and supply, for nodesets."""
@@ -97,6 +99,7 @@ def working_point(design, temp, vdd):
         raise LewtauError(f"bias design holds no working point {key}; run make size-bias")
     return {name: float(value) for name, value in table.items()}
 
+
 def resistances(design):
     return {name: design["resistors"][name]["ohms"] for name in (*schematic.RESISTORS, *schematic.SENSE)}
 
@@ -104,11 +107,13 @@ def resistances(design):
 def point_corner(name, temp, vdd):
     return dataclasses.replace(kit.corner(name), temp=float(temp), vdd=float(vdd))
 
+
 def fill(deck, fields):
     try:
         return string.Template(Path(deck).read_text()).substitute(fields)
     except (KeyError, ValueError) as error:
         raise LewtauError(f"{deck} has a field that cannot be filled: {error}") from error
+
 
 def within(value, bounds):
     low, high = bounds
@@ -123,8 +128,10 @@ def inner(device, model):
     kind = "q" if "pnp" in model else "m"
     return f"@{kind}.{device}.{kind}{model}"
 
+
 def device_names(text, prefix="x1"):
     return [(f"{prefix}.{name}", model) for name, model in schematic.devices(text)]
+
 
 def saves_and_prints(text, prefix="x1", nets=None, extra=(), indexed=True):
     """save and print lines of the nodes, MOSFET values and PNP emitter currents."""
@@ -143,11 +150,14 @@ def saves_and_prints(text, prefix="x1", nets=None, extra=(), indexed=True):
     prints += [f"print {name}" for name in extra]
     return " ".join(saves), "\n".join(prints)
 
+
 def port_name(net, prefix="x1"):
     return net.lower() if net.upper() in ("VBN", "VREF", "BGOOD") else f"{prefix}.{net.lower()}"
 
+
 def zero_nodeset(text, prefix="x1"):
     return ".nodeset " + " ".join(f"v({port_name(net, prefix)})=0" for net in schematic.nodes(text))
+
 
 def stored_nodeset(design, temp, vdd, names):
     """.nodeset of the stored working point; names maps each stored net to deck nodes."""
@@ -157,6 +167,7 @@ def stored_nodeset(design, temp, vdd, names):
         for node in names(net):
             entries.append(f"v({node})={value:.5f}")
     return ".nodeset " + " ".join(entries)
+
 
 def cell_nodeset(cells, vdd):
     """Rough nodesets of steered delay cells: (instance, OUTP node, OUTN node)."""
@@ -191,6 +202,7 @@ def values(records, text, prefix="x1"):
         result["pnp"][unit] = get(f"{inner(f'{prefix}.{unit}', 'sky130_fd_pr__pnp_05v5_w3p40l3p40')}[ie]")
     return result
 
+
 def margins(devices):
     """VDS - VDSAT of every MOSFET, both in the device's own polarity."""
     found = {}
@@ -199,6 +211,7 @@ def margins(devices):
             raise LewtauError(f"{name} runs with source and drain swapped (VDS = {vds:.3g} V)")
         found[name] = vds - vdsat
     return found
+
 
 def worst(rows, key, lowest=True):
     """The row with the lowest (or highest) value of key; ties keep the first."""
@@ -212,6 +225,7 @@ def worst(rows, key, lowest=True):
         if pick is None or (value < pick[key] if lowest else value > pick[key]):
             pick = row
     return pick
+
 
 def figures(result, design, temp, vdd):
     """The reported figures of one bias operating point."""
@@ -242,6 +256,7 @@ def figures(result, design, temp, vdd):
         "worst_device": low,
     }
 
+
 def budget(devices, design):
     """Supply current by block, uA, as architecture section 6 splits it."""
     def total(prefixes):
@@ -252,6 +267,7 @@ def budget(devices, design):
         "replica": total(["xmrt0"]),
         "startup_and_flag": total(["xmps", "xmpk", "xmlk", "xmsu", "xmip"]),
     }
+
 
 def op_failures(row):
     """Bound failures of one operating point row."""
@@ -277,6 +293,7 @@ def cell_text(design, folder, probes=()):
     text = schematic.render(design, probes)
     (folder / "bias.spice").write_text(text)
     return text
+
 
 def op_run(design, corner_name, temp, vdd, mode, folder):
     """One bias_op.sp run; mode 0 sweeps the supply from 0 V, mode 1 starts at the working point."""
@@ -311,20 +328,25 @@ def op_run(design, corner_name, temp, vdd, mode, folder):
                 "pnp": result["pnp"]})
     return row
 
+
 def _op_job(arguments):
     return op_run(*arguments)
+
 
 def map_jobs(function, jobs, items):
     with ProcessPoolExecutor(max_workers=max(1, min(jobs, JOBS))) as pool:
         return list(pool.map(function, items))
 
+
 def points():
     return [(corner, temp, vdd) for corner in CORNERS for temp in TEMPERATURES_C for vdd in SUPPLIES_V]
+
 
 def tt_sweep(design, folder, jobs=JOBS):
     folder = Path(folder)
     items = [(design, "tt", temp, 1.8, 0, folder / f"t{temp:g}") for temp in TEMPERATURES_C]
     return map_jobs(_op_job, jobs, items)
+
 
 def margin_sweep(design, folder, jobs=JOBS, store=False):
     """Mode 0 runs at every corner, temperature and supply; store keys the tt rows for nodesets."""
@@ -341,10 +363,12 @@ def margin_sweep(design, folder, jobs=JOBS, store=False):
                 row["key"] = working_point_key(row["temp"], row["vdd"])
     return rows
 
+
 def loop_points(design, folder, jobs=JOBS):
     """Operating points with full device records at the loop corners, for the estimates."""
     items = [(design, name, Path(folder) / name) for name in CORNERS]
     return map_jobs(_loop_point_job, jobs, items)
+
 
 def _loop_point_job(arguments):
     design, name, folder = arguments
@@ -360,6 +384,7 @@ def _loop_point_job(arguments):
     drop = corner.vdd - row["nodes"]["vrp"]
     return {"corner": name, "temp": corner.temp, "op": point, "currents": currents,
             "resistors": resistances(design), "r_replica": drop / point.devices["x1.xmrt0"].id}
+
 
 def collect(items, runs, label, failures_of):
     """Rows of the completed runs, and every failure named after its run."""
@@ -421,6 +446,7 @@ def loop_run(design, loop, corner_name, folder):
     return {"loop": loop, "corner": corner_name, "dc_gain_db": 20 * math.log10(abs(gain[0])),
             "unity_mhz": unity / 1e6, "phase_margin": margin}
 
+
 def check_loop_op(records, vdd):
     """Both copies of the bias must sit at a working point before the .ac."""
     for copy in "vi":
@@ -435,6 +461,7 @@ def check_loop_op(records, vdd):
         if not -RAIL_V <= value <= vdd + RAIL_V:
             raise LewtauError(f"{key} is {value:.4g} V, outside the rails, before the .ac")
 
+
 def loop_failures(row):
     found = []
     reason = MISS_REASONS.get((row["loop"], row["corner"]))
@@ -445,11 +472,13 @@ def loop_failures(row):
                      "with no reason written down")
     return found
 
+
 def _loop_job(arguments):
     try:
         return loop_run(*arguments)
     except LewtauError as error:
         return str(error)
+
 
 def loop_study(design, folder, jobs=JOBS, loops=tuple(LOOPS)):
     items = [(design, loop, corner, Path(folder) / f"{loop}_{corner}") for loop in loops for corner in CORNERS]
@@ -484,6 +513,7 @@ def power_run(design, seed, temp, vdd, folder):
                 "wander": max(records["vref_high"] - records["vref_low"], records["vbn_high"] - records["vbn_low"])})
     return row
 
+
 def power_failures(row):
     found = []
     if not within(row["branch_ua"], BRANCH_UA):
@@ -496,11 +526,13 @@ def power_failures(row):
         found.append(f"VREF or VBN still moves {row['wander'] * 1e3:.1f} mV in the last {POWER_LATE_S * 1e6:g} us")
     return found
 
+
 def _power_job(arguments):
     try:
         return power_run(*arguments)
     except LewtauError as error:
         return str(error)
+
 
 def power_study(design, folder, jobs=JOBS, seeds=SEEDS):
     items = [(design, seed, temp, vdd, Path(folder) / f"s{seed}_{temp:g}_{vdd:g}")
@@ -531,6 +563,7 @@ def replica_run(design, corner_name, folder):
     records = spice.records(spice.run(deck, folder, "replica", expect=(spice.BEGIN, spice.END)))
     return replica_figures(records, corner_name, vdd)
 
+
 def replica_figures(records, corner_name, vdd):
     for key in ("v(outp)", "v(outn)", "v(vbn)", "v(vref)", "v(bgood)"):
         if key not in records:
@@ -541,6 +574,7 @@ def replica_figures(records, corner_name, vdd):
     return {"corner": corner_name, "vdd": vdd, "swing": swing, "reference": vdd - records["v(vref)"],
             "vbn": records["v(vbn)"], "bgood": records["v(bgood)"], "error": swing / SWING_V - 1}
 
+
 def replica_failures(row):
     found = []
     if abs(row["error"]) > SWING_ERROR:
@@ -550,11 +584,13 @@ def replica_failures(row):
         found.append(f"BGOOD {row['bgood']:.3f} V is not high")
     return found
 
+
 def _replica_job(arguments):
     try:
         return replica_run(*arguments)
     except LewtauError as error:
         return str(error)
+
 
 def replica_study(design, folder, jobs=JOBS):
     items = [(design, corner, Path(folder) / corner) for corner in CORNERS]

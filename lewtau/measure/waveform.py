@@ -49,12 +49,14 @@ def read_raw(path, names):
         raise LewtauError(f"waveform file {path} has an axis that does not rise")
     return axis, traces
 
+
 def rising_crossings(time, signal, level=0.0):
     """Times at which signal rises through level, by linear interpolation."""
     above = signal >= level
     index = np.where(~above[:-1] & above[1:])[0]
     fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
     return time[index] + fraction * (time[index + 1] - time[index])
+
 
 def oscillation(time, differential, periods=MEASURED_PERIODS):
     """Frequency in Hz and the window (start, end) of the last whole periods."""
@@ -64,12 +66,14 @@ def oscillation(time, differential, periods=MEASURED_PERIODS):
     window = crossings[-(periods + 1):]
     return periods / (window[-1] - window[0]), (window[0], window[-1])
 
+
 def window_mean(time, signal, window):
     start, end = window
     inside = (time >= start) & (time <= end)
     if inside.sum() < 2:
         raise LewtauError("measurement window holds fewer than two points")
     return np.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
 
 def window_swing(time, signal, window):
     start, end = window

@@ -27,6 +27,7 @@ SENSE = {
 STARTUP_KEYS = ("pair_w", "pair_l", "tail_w", "tail_l", "mirror_w", "mirror_l", "release_w", "release_l",
                 "leak_w", "leak_l", "inject_w", "inject_l", "flag_pw", "flag_nw", "flag_l")
 
+
 def resistor_lines(name, first, last, prefix, values):
     """Instance lines of one resistor from its design entry."""
     if values["segments"] == 0:

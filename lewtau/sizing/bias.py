@@ -77,6 +77,7 @@ def fit_resistor(kind, width, corner, folder, lengths=(8.0, 32.0)):
     point = spice.operating_point("\n".join(circuit), corner, [], folder)
     return fit_line(lengths, [0.2 / abs(point.currents[f"v{index}"]) for index in range(len(lengths))])
 
+
 def fit_mim(corner, folder, sides=(10.0, 20.0)):
     """(area, edge) coefficients of cap_mim_m3_1 in F/um2 and F/um, from ngspice."""
     lines = ["* mim fit", *kit.model_lines(corner), "V1 n 0 1"]
@@ -92,9 +93,11 @@ def fit_mim(corner, folder, sides=(10.0, 20.0)):
         raise LewtauError(f"MiM fit gave area {area:.3e} F/um2 and edge {edge:.3e} F/um")
     return area, edge
 
+
 def mim_side(capacitance, area, edge):
     """Side of a square MiM of the given capacitance."""
     return snap((-4 * edge + math.sqrt(16 * edge ** 2 + 4 * area * capacitance)) / (2 * area))
+
 
 def compound(ohms, fits, share):
     """res_xhigh_po and res_high_po segments of one resistor, lengths in um."""
@@ -108,6 +111,7 @@ def compound(ohms, fits, share):
         "high_l": snap(fits["high"].length(high_ohms / segments)),
         "segments": segments,
     }
+
 
 def sense_piece(ohms, fit):
     return {"ohms": ohms, "xhigh_w": SENSE_WIDTH_UM, "xhigh_l": snap(fit.length(ohms)), "segments": 0}
@@ -140,8 +144,10 @@ class LoopEstimate:
         near, far = self.stage.response().poles()
         return abs(near) / (2 * math.pi), abs(far) / (2 * math.pi), self.mirror / (2 * math.pi)
 
+
 def _sum(point, names, key):
     return sum(getattr(point.devices[name], key) for name in names)
+
 
 def replica_estimate(point, design, r_load, c_mim):
     """Replica loop: amplifier into VBN, replica tail into 4 R_L."""
@@ -159,6 +165,7 @@ def replica_estimate(point, design, r_load, c_mim):
     mirror = d["x1.xmrpa"].gm / c_mirror
     gain = d["x1.xmra"].gm / g_out * stage.gain
     return LoopEstimate("replica", gain, stage, mirror)
+
 
 def core_estimate(point, design, resistors, currents, temp, c_mim):
     """Core loop: amplifier into X1, output device into the mirror diode, core into the taps."""
@@ -200,6 +207,7 @@ def delay_cell(path=DELAY_DESIGN):
             raise LewtauError(f"{path} lacks [{section}] {', '.join(keys)}")
     return design
 
+
 def assemble(fits, share, load, r1, slope, r_ref, sizes, caps):
     """Design dictionary from the resistor values, device sizes and capacitors."""
     r2 = slope * r1
@@ -218,6 +226,7 @@ def assemble(fits, share, load, r1, slope, r_ref, sizes, caps):
     }
     design["caps"] = copy.deepcopy(caps)
     return design
+
 
 def size(folder, jobs=3, log=print):
     """Size the bias cell and return its design dictionary."""
@@ -346,13 +355,16 @@ def size(folder, jobs=3, log=print):
     design["prediction"] = report
     return design
 
+
 def bias_key(row):
     return bench.working_point_key(row["temp"], row["vdd"])
+
 
 def estimate_loop(name, point, design, c_mim):
     if name == "replica":
         return replica_estimate(point["op"], design, point["r_replica"], c_mim)
     return core_estimate(point["op"], design, point["resistors"], point["currents"], point["temp"], c_mim)
+
 
 def prediction(design, points, r_load, area, edge, rows, table):
     typical = next(point for point in points if point["corner"] == "tt")

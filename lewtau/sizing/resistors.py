@@ -19,6 +19,7 @@ REFERENCE_TEMP_C = 27.0
 _OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul,
               ast.Div: operator.truediv, ast.USub: operator.neg, ast.UAdd: operator.pos}
 
+
 def evaluate(text, names):
     """Arithmetic of a SPICE parameter expression, with the names given."""
     def value(node):
@@ -39,11 +40,13 @@ def evaluate(text, names):
     except SyntaxError as error:
         raise LewtauError(f"cannot parse '{text}'") from error
 
+
 def _subcircuit(text, name):
     found = re.search(rf"^\.subckt\s+{name}\b(.*?)^\.ends", text, re.S | re.M | re.I)
     if not found:
         raise LewtauError(f"the kit's resistor models define no {name}")
     return found[1]
+
 
 def _model_coefficients(body, model, names):
     found = re.search(rf"^\.model\s+{model}\s+r\b(.*?)(?=^[^+\s]|\Z)", body, re.S | re.M | re.I)
@@ -58,6 +61,7 @@ def _model_coefficients(body, model, names):
         coefficients[key] = evaluate(value[1], names)
     return coefficients
 
+
 @dataclass(frozen=True)
 class Coefficient:
     tc1: float
@@ -70,6 +74,7 @@ class Coefficient:
         return factor(temp) / factor(reference)
 
 FLAT = Coefficient(0.0, 0.0, REFERENCE_TEMP_C)
+
 
 def stated_coefficients(kit_name="sky130A"):
     """Body coefficients that the kit states for res_xhigh_po and res_high_po."""
@@ -102,6 +107,7 @@ class LinearFit:
 
     def length(self, resistance):
         return (resistance - self.head) / self.per_um
+
 
 def fit_line(lengths, resistances):
     (l1, l2), (r1, r2) = lengths, resistances

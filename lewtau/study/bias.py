@@ -35,6 +35,7 @@ def agreement(first, second):
     node = max(common, key=share)
     return share(node), abs(first[node] - second[node]), node
 
+
 def op_study(design, folder, jobs=JOBS):
     folder = Path(folder)
     items = []
@@ -61,11 +62,13 @@ def op_study(design, folder, jobs=JOBS):
         rows.append(row)
     return rows, failures
 
+
 def _op_safe_job(arguments):
     try:
         return op_run(*arguments)
     except LewtauError as error:
         return str(error)
+
 
 def op_table(rows):
     lines = [f"{'corner':<7}{'T C':>6}{'VDD':>6}{'branch uA':>11}{'PTAT uA':>9}{'dVBE/VT ln8':>12}"
@@ -94,6 +97,7 @@ def loop_table(rows):
                      f"{row['phase_margin']:>14.1f}  {note}")
     return "\n".join(lines)
 
+
 def power_table(rows):
     lines = [f"{'seed':>5}{'T C':>6}{'VDD':>6}{'branch uA':>11}{'swing mV':>10}{'VBN V':>7}{'BGOOD min V':>13}"
              f"{'wander mV':>11}{'BGOOD rise us':>15}"]
@@ -102,6 +106,7 @@ def power_table(rows):
                      f"{row['swing'] * 1e3:>10.1f}{row['vbn']:>7.3f}{row['bgood_low']:>13.3f}"
                      f"{row['wander'] * 1e3:>11.1f}{row['bgood_rise_us']:>15.2f}")
     return "\n".join(lines)
+
 
 def replica_table(rows):
     lines = [f"{'corner':<7}{'VDD':>6}{'I_T R_L mV':>12}{'VDD - VREF mV':>15}{'error %':>9}{'VBN V':>7}"]
@@ -125,6 +130,7 @@ def case_name(failure):
         return None
     temp = int(found[2])
     return f"bias_power_up_seed{found[1]}_{'m' if temp < 0 else 'p'}{abs(temp)}"
+
 
 def main(argv):
     parser = argparse.ArgumentParser(prog="lewtau study bias", formatter_class=argparse.ArgumentDefaultsHelpFormatter,

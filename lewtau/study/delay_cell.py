@@ -28,6 +28,7 @@ def ring_header(corner, design, tail_current):
         f".param tail_w={tail['w']} tail_l={tail['l']} switch_w={switch['w']} switch_l={switch['l']}",
     ]) + "\n"
 
+
 def ring_run(corner_name, extracted, design_path, folder):
     """Frequency, swing and current of the ring at one corner, with the prediction."""
     corner = kit.corner(corner_name)
@@ -55,6 +56,7 @@ def ring_run(corner_name, extracted, design_path, folder):
         "gain": stage.gain,
     }
 
+
 def ring_table(rows):
     lines = [f"{'corner':<7}{'I_T uA':>8}{'gm RL':>8}{'predicted MHz':>15}{'simulated MHz':>15}"
              f"{'error %':>9}{'swing mV':>10}{'ring uA':>9}"]
@@ -63,6 +65,7 @@ def ring_table(rows):
         lines.append(f"{row['corner']:<7}{row['tail_ua']:>8.2f}{row['gain']:>8.2f}{row['predicted_mhz']:>15.1f}"
                      f"{row['freq_mhz']:>15.1f}{error:>9.1f}{row['swing_mv']:>10.0f}{row['ring_ua']:>9.1f}")
     return "\n".join(lines)
+
 
 def ring4_ideal_tail(arguments):
     extracted = Path(arguments.extracted)

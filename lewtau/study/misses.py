@@ -22,6 +22,7 @@ def listed_misses(path=PENDING):
             names.add(words[0][len(MISS_PREFIX):])
     return names
 
+
 def sort_failures(failures, misses, cases_run, case_name):
     """Split failures into new ones and listed misses; case_name maps a failure to its case or None.
 
