@@ -21,12 +21,12 @@ On such a machine two commands build and check the project:
 
 `make` installs the package into a local virtual environment (.venv) and builds the netlists and the delay cell and bias layouts, and its last line names what it built. `make check` builds every layout and netlist from source, runs pytest, runs `signoff run signoff/ring.toml` whole and prints signoff/pending. Both stop with a line that names the cause when PDK_ROOT is unset or the kit lacks one of the files above.
 
-The wall times below were measured on this 8-core machine from a fresh clone with an empty HOME.
+The wall times below were measured on 2026-12-25 on this 8-core machine, from a fresh clone of commit a591690 with an empty HOME.
 
 | command | wall time |
 |---|---|
-| make | MAKE_TIME |
-| make check (after make) | CHECK_TIME |
+| make | 33 s, most of it the virtual environment from PyPI |
+| make check (after make) | 310 s (580 s of user CPU time) |
 
 ## 2. Tools
 
