@@ -5,12 +5,11 @@
 import dataclasses
 import math
 import shutil
-import string
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from lewtau import LewtauError, kit, spice
-from lewtau.measure import waveform
+from lewtau.measure import fill, waveform
 from lewtau.schematic import bias as schematic
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -106,13 +105,6 @@ def resistances(design):
 
 def point_corner(name, temp, vdd):
     return dataclasses.replace(kit.corner(name), temp=float(temp), vdd=float(vdd))
-
-
-def fill(deck, fields):
-    try:
-        return string.Template(Path(deck).read_text()).substitute(fields)
-    except (KeyError, ValueError) as error:
-        raise LewtauError(f"{deck} has a field that cannot be filled: {error}") from error
 
 
 def within(value, bounds):

@@ -3,12 +3,12 @@
 # ==============================================================================
 
 import argparse
-import string
 from pathlib import Path
 
 from lewtau import LewtauError
 from lewtau import kit as pdk
 from lewtau import spice
+from lewtau.measure import fill
 from lewtau.schematic import diffusion
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -59,10 +59,7 @@ def y_parameters(corner, vgs, vds, folder, kit="sky130A"):
         "low": f"{LOW:g}",
         "high": f"{HIGH:g}",
     }
-    try:
-        deck = string.Template(BENCH.read_text()).substitute(fields)
-    except (KeyError, ValueError) as error:
-        raise LewtauError(f"{BENCH} has a field that cannot be filled: {error}") from error
+    deck = fill(BENCH, fields)
 
     values = spice.records(spice.run(deck, folder, "capacitance_y", expect=(spice.BEGIN, spice.END)))
     result = {}

@@ -6,7 +6,6 @@ import argparse
 import math
 import re
 import shutil
-import string
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -15,6 +14,7 @@ import numpy as np
 
 from lewtau import LewtauError, analysis, files, ring, spice
 from lewtau import kit as pdk
+from lewtau.measure import fill
 from lewtau.measure.waveform import read_raw, rising_crossings, window_mean
 from lewtau.schematic.ring_core import ring_stages
 from lewtau.sizing import delay_cell as sizing
@@ -53,10 +53,7 @@ def bench_text(corner, kit="sky130A", header=True):
         "header": "\n".join([*pdk.model_lines(corner, kit), f".temp {corner.temp:g}"]) if header else "",
         "vdd": f"{corner.vdd:g}",
     }
-    try:
-        return string.Template(BENCH.read_text()).substitute(fields)
-    except (KeyError, ValueError) as error:
-        raise LewtauError(f"{BENCH} has a field that cannot be filled: {error}") from error
+    return fill(BENCH, fields)
 
 
 def stage_circuit(text):
@@ -345,10 +342,7 @@ def ring_deck(stages, step, stop):
         "step": f"{step:.6g}",
         "stop": f"{stop:.12g}",
     }
-    try:
-        return string.Template(RING_BENCH.read_text()).substitute(fields)
-    except (KeyError, ValueError) as error:
-        raise LewtauError(f"{RING_BENCH} has a field that cannot be filled: {error}") from error
+    return fill(RING_BENCH, fields)
 
 
 def run_length(prediction):
