@@ -14,7 +14,7 @@ from lewtau.measure import bias as bench
 from lewtau.measure.waveform import phase_margin, read_raw
 from lewtau.study import bias as study
 from lewtau.study import misses
-from waves import truncate, write_ac
+from waves import truncate, write_ac, write_transient
 
 CASES = Path("tests/cases")
 
@@ -220,7 +220,8 @@ def test_loop_operating_point_is_checked():
 # ------------------------------------------------------------------------------
 
 def power_row(**changes):
-    row = {"vdd": 1.62, "branch_ua": 5.0, "bgood_low": 1.62, "vbn": 0.86, "wander": 0.0}
+    row = {"seed": 1, "temp": -40.0, "vdd": 1.62, "branch_ua": 5.0, "swing": 0.4, "bgood_low": 1.62, "vbn": 0.86,
+           "wander": 0.0, "bgood_rises": 1, "bgood_rise_us": 0.95}
     row.update(changes)
     return row
 
@@ -233,6 +234,168 @@ def test_power_up_bounds():
     assert bench.power_failures(power_row(vbn=0.02))
     assert bench.power_failures(power_row(wander=0.0101))
     assert bench.power_failures(power_row(wander=0.0099)) == []
+
+
+def test_bgood_just_under_nine_tenths_fails():
+    found = bench.power_failures(power_row(bgood_low=0.89 * 1.62))
+    assert len(found) == 1 and "BGOOD falls to 1.442 V in the last 3 us" in found[0]
+    assert bench.power_failures(power_row(bgood_low=0.91 * 1.62)) == []
+
+
+@pytest.mark.parametrize("rises, message", [(2, "BGOOD rises 2 times through VDD / 2, not once"),
+                                            (0, "BGOOD never rises through VDD / 2")])
+def test_bgood_must_rise_exactly_once(rises, message):
+    assert bench.power_failures(power_row(bgood_rises=rises)) == [message]
+
+
+# ------------------------------------------------------------------------------
+# Power-up records and waveforms
+# ------------------------------------------------------------------------------
+
+def bgood_wave(path, vdd, edges):
+    """Supply ramp from 0 V in 1 us, and BGOOD stepping between the rails at each edge time."""
+    time = np.linspace(0, 10e-6, 1001)
+    supply = np.minimum(time / 1e-6, 1) * vdd
+    level = np.zeros_like(time)
+    for index, edge in enumerate(edges):
+        level[time >= edge] = 0.0 if index % 2 else 1.0
+    return write_transient(path, time, {"v(vdd)": supply, "v(bgood)": level * supply,
+                                        "v(vbn)": np.full_like(time, 0.84), "v(vref)": supply - 0.37})
+
+
+@pytest.fixture(scope="module")
+def power_case():
+    conditions = tomllib.loads((CASES / "power_up_p125.toml").read_text())
+    design = {"mirror": {"branch_fingers": conditions["branch_fingers"]}}
+    return conditions, design, (CASES / "bias_op_tt.spice").read_text()
+
+
+def power_figures(power_case, log, waves):
+    conditions, design, text = power_case
+    return bench.power_figures(log, waves, text, design, conditions["temp"], conditions["vdd"])
+
+
+def test_stored_power_up_run(tmp_path, power_case):
+    waves = bgood_wave(tmp_path / "power_waves.raw", 1.98, [0.9505e-6])
+    row = power_figures(power_case, (CASES / "power_up_p125.txt").read_text(), waves)
+    assert row["swing"] == pytest.approx(1.98 - 1.606056, rel=0, abs=1e-9)
+    assert row["bgood_low"] == pytest.approx(1.98, rel=0, abs=1e-9)
+    assert row["wander"] == pytest.approx(0.0, rel=0, abs=1e-12)
+    assert row["bgood_rises"] == 1
+
+    # BGOOD steps from 0 V at 0.95 us to 0.96 * 1.98 = 1.9008 V at 0.96 us, and
+    # crosses 0.99 V at 0.95 + 0.01 * 0.99 / 1.9008 = 0.9552083 us
+    assert row["bgood_rise_us"] == pytest.approx(0.9552083, rel=0, abs=1e-7)
+    assert bench.power_failures(row) == []
+
+
+@pytest.mark.parametrize("edges, message", [([0.95e-6, 2e-6, 3e-6], "BGOOD rises 2 times"),
+                                            ([], "BGOOD never rises")])
+def test_bgood_toggle_from_the_waveform_fails(tmp_path, power_case, edges, message):
+    waves = bgood_wave(tmp_path / "power_waves.raw", 1.98, edges)
+    row = power_figures(power_case, (CASES / "power_up_p125.txt").read_text(), waves)
+    assert any(message in item for item in bench.power_failures(row))
+
+
+@pytest.mark.parametrize("damage, message", [("garbled", "unparsed line"), ("no block", "no complete block"),
+                                             ("empty", "no complete block")])
+def test_garbled_or_missing_power_up_log_fails(tmp_path, power_case, damage, message):
+    waves = bgood_wave(tmp_path / "power_waves.raw", 1.98, [0.95e-6])
+    text = (CASES / "power_up_p125.txt").read_text()
+    if damage == "garbled":
+        log = (CASES / "power_up_garbled.txt").read_text()
+    elif damage == "no block":
+        log = text[:text.index(spice.BEGIN)] + text[text.index(spice.END) + len(spice.END):]
+    else:
+        log = ""
+    with pytest.raises(LewtauError, match=message):
+        power_figures(power_case, log, waves)
+
+
+@pytest.mark.parametrize("damage, message", [("absent", "does not exist"), ("truncated", "garbled"),
+                                             ("text", "garbled")])
+def test_garbled_or_missing_power_up_waves_fail(tmp_path, power_case, damage, message):
+    waves = bgood_wave(tmp_path / "power_waves.raw", 1.98, [0.95e-6])
+    if damage == "absent":
+        waves.unlink()
+    elif damage == "truncated":
+        truncate(waves)
+    else:
+        waves.write_text("0 0 0 0 0\n1e-9 0.1 x 0.84 nonsense\n")
+    with pytest.raises(LewtauError, match=message):
+        power_figures(power_case, (CASES / "power_up_p125.txt").read_text(), waves)
+
+
+# ------------------------------------------------------------------------------
+# Swing spread
+# ------------------------------------------------------------------------------
+
+def test_sigma_by_hand():
+    # 400, 410, 395, 405, 420 mV: mean 2030 / 5 = 406 mV, deviations -6, 4,
+    # -11, -1, 14 mV, squares 36 + 16 + 121 + 1 + 196 = 370 mV^2. Sample sigma
+    # sqrt(370 / 4) = 9.617692 mV (over n it would be 8.602325 mV), and
+    # sigma / mean 9.617692 / 406 = 0.0236889.
+    mean, sigma, ratio = bench.spread([0.400, 0.410, 0.395, 0.405, 0.420])
+    assert mean == pytest.approx(0.406, rel=0, abs=1e-9)
+    assert sigma == pytest.approx(9.617692e-3, rel=0, abs=1e-9)
+    assert ratio == pytest.approx(0.0236889, rel=0, abs=1e-7)
+
+
+def spread_pair(ratio, mean=0.4):
+    # Two values at mean (1 -+ ratio / sqrt 2) have a sample sigma of exactly ratio * mean
+    step = ratio / math.sqrt(2)
+    return [mean * (1 - step), mean * (1 + step)]
+
+
+def test_sigma_just_over_four_percent_fails():
+    assert bench.spread_failures(-40.0, 1.62, spread_pair(0.0399)) == []
+    found = bench.spread_failures(-40.0, 1.62, spread_pair(0.0401))
+    assert found == ["swing spread at -40 C 1.62 V: sigma 4.01% of the mean 400.0 mV is over 4%"]
+
+
+@pytest.mark.parametrize("swings", [[0.405], []])
+def test_group_without_a_sigma_fails(swings):
+    found = bench.spread_failures(125.0, 1.98, swings)
+    assert found == [f"swing spread at 125 C 1.98 V: {len(swings)} completed runs, fewer than the 2 a sigma needs"]
+    with pytest.raises(LewtauError, match="fewer than the 2"):
+        bench.spread(swings)
+
+
+def test_swing_that_is_not_positive_fails():
+    assert "not positive" in bench.spread_failures(-40.0, 1.62, [0.001, -0.002])[0]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_seed_in_either_order(order):
+    swings = [(4, 0.400), (7, 0.405), (9, 0.430)][::order]
+    assert bench.worst_seed(swings) == (9, 0.430)
+
+
+def test_worst_seed_tie_keeps_the_first():
+    # Both swings lie exactly 31.25 mV from the mean, with no rounding in binary
+    assert bench.worst_seed([(2, 0.375), (5, 0.4375)]) == (2, 0.375)
+    assert bench.worst_seed([(5, 0.4375), (2, 0.375)]) == (5, 0.4375)
+    with pytest.raises(LewtauError):
+        bench.worst_seed([])
+
+
+def test_groups_count_every_run():
+    points = [(1, -40.0, 1.62), (2, -40.0, 1.62), (3, -40.0, 1.62), (1, 125.0, 1.98)]
+    runs = [power_row(seed=1, swing=0.400), power_row(seed=2, swing=0.410, bgood_rises=2),
+            "ngspice failed on power_up.sp", power_row(seed=1, temp=125.0, vdd=1.98, bgood_low=1.98)]
+    groups = {(group["temp"], group["vdd"]): group for group in bench.power_groups(points, runs)}
+    cold = groups[(-40.0, 1.62)]
+    assert len(cold["runs"]) == 3 and cold["failed"] == 2
+    assert cold["spread"][0] == pytest.approx(0.405, rel=0, abs=1e-12)
+    assert cold["worst"] == (1, 0.400) and cold["failures"] == []
+    hot = groups[(125.0, 1.98)]
+    assert hot["spread"] is None and hot["worst"] is None and "fewer than the 2" in hot["failures"][0]
+    assert "0 completed runs" in groups[(-40.0, 1.98)]["failures"][0]
+
+    text = study.power_table(list(groups.values()))
+    assert "    3   -40  1.62  failed: ngspice failed on power_up.sp" in text
+    assert "  -40  1.62     3       2    405.0      7.07     1.75  seed 1 (400.0 mV)" in text
+    assert "  125  1.98     1       0        -         -        -  -" in text
 
 
 def records(outn, vdd=1.8):
@@ -275,6 +438,20 @@ def test_case_name_of_a_power_up_failure():
     assert study.case_name("seed 3 at -40 C 1.62 V: BGOOD toggles") == "bias_power_up_seed3_m40"
     assert study.case_name("seed 12 at 125 C 1.98 V: x") == "bias_power_up_seed12_p125"
     assert study.case_name("replica offset at tt: x") is None
+
+
+def test_case_name_of_a_spread_failure():
+    assert study.case_name("swing spread at -40 C 1.62 V: sigma 4.30% of the mean 405.1 mV is over 4%") == \
+        "bias_swing_spread_m40_162"
+    assert study.case_name(bench.spread_failures(125.0, 1.98, [0.4])[0]) == "bias_swing_spread_p125_198"
+    assert study.case_name(bench.power_label(3, -40.0, 1.62) + ": x") == "bias_power_up_seed3_m40"
+
+
+def test_listed_spread_miss_does_not_fail():
+    failures = bench.spread_failures(-40.0, 1.62, spread_pair(0.05)) + bench.spread_failures(125.0, 1.62, [0.4])
+    new, listed = misses.sort_failures(failures, {"bias_swing_spread_m40_162"},
+                                       {"bias_swing_spread_m40_162", "bias_swing_spread_p125_162"}, study.case_name)
+    assert listed == failures[:1] and new == failures[1:]
 
 
 def test_listed_miss_does_not_fail_and_a_new_one_does():

@@ -18,6 +18,7 @@ OP_DECK = BENCHES / "bias_op.sp"
 LOOP_DECK = BENCHES / "loop_stability.sp"
 POWER_DECK = BENCHES / "power_up.sp"
 REPLICA_DECK = BENCHES / "replica_offset.sp"
+POWER_WAVES = "power_waves.raw"
 DELAY_CELL = ROOT / "cells" / "delay_cell.spice"
 
 
@@ -68,6 +69,7 @@ POWER_STOP_S     = 10e-6
 POWER_STEP_S     = 2e-9
 POWER_LATE_S     = 3e-6
 STEADY_V         = 10e-3
+SPREAD_LIMIT     = 0.04
 SEEDS            = 5
 JOBS             = 3
 
@@ -490,24 +492,44 @@ def power_run(design, seed, temp, vdd, folder):
     deck = fill(POWER_DECK, {
         "models": "\n".join(kit.model_lines(corner, mismatch=True)), "seed": str(seed), "temp": f"{temp:g}",
         "cell": "bias.spice", "vdd": f"{vdd:g}", "nodeset": zero_nodeset(text), "saves": saves,
-        "prints": prints, "step": f"{POWER_STEP_S:g}", "stop": f"{POWER_STOP_S:g}", "half": f"{vdd / 2:g}",
+        "prints": prints, "step": f"{POWER_STEP_S:g}", "stop": f"{POWER_STOP_S:g}",
         "late": f"{POWER_STOP_S - POWER_LATE_S:g}",
     })
+
+    # Waveforms left by an earlier run must never stand in for this one
+    waves = folder / POWER_WAVES
+    waves.unlink(missing_ok=True)
     log = spice.run(deck, folder, "power_up", expect=(spice.BEGIN, spice.END))
+    row = power_figures(log, waves, text, design, temp, vdd)
+    row["seed"] = seed
+    return row
+
+
+def power_figures(log, waves, text, design, temp, vdd):
+    """Figures of one power-up run from its log and its waveform file."""
     records = spice.records(log)
     result = values(records, text)
     row = figures(result, design, temp, vdd)
-    for key in ("bgood_rise", "bgood_low", "vref_low", "vref_high", "vbn_low", "vbn_high"):
+    for key in ("bgood_low", "vref_low", "vref_high", "vbn_low", "vbn_high"):
         if key not in records:
-            raise LewtauError(f"ngspice measured no {key} (BGOOD may never have risen through VDD / 2)")
-    row.update({"seed": seed, "temp": temp, "vdd": vdd, "bgood_rise_us": records["bgood_rise"] * 1e6,
-                "bgood_low": records["bgood_low"],
+            raise LewtauError(f"ngspice measured no {key}")
+
+    # The supply ramps from 0 V, so BGOOD is measured against half the final supply
+    time, (bgood,) = waveform.read_raw(waves, ["v(bgood)"])
+    rises = waveform.rising_crossings(time, bgood, vdd / 2)
+
+    row.update({"temp": temp, "vdd": vdd, "bgood_rises": len(rises),
+                "bgood_rise_us": float(rises[0]) * 1e6 if len(rises) else None, "bgood_low": records["bgood_low"],
                 "wander": max(records["vref_high"] - records["vref_low"], records["vbn_high"] - records["vbn_low"])})
     return row
 
 
 def power_failures(row):
     found = []
+    if row["bgood_rises"] == 0:
+        found.append("BGOOD never rises through VDD / 2")
+    elif row["bgood_rises"] > 1:
+        found.append(f"BGOOD rises {row['bgood_rises']} times through VDD / 2, not once")
     if not within(row["branch_ua"], BRANCH_UA):
         found.append(f"branch current {row['branch_ua']:.2f} uA outside {BRANCH_UA[0]} to {BRANCH_UA[1]}")
     if row["bgood_low"] < BGOOD_FRACTION * row["vdd"]:
@@ -526,11 +548,87 @@ def _power_job(arguments):
         return str(error)
 
 
+def power_label(seed, temp, vdd):
+    return f"seed {seed} at {temp:g} C {vdd} V"
+
+
 def power_study(design, folder, jobs=JOBS, seeds=SEEDS):
+    """Rows of the completed runs, every failure, and the runs by temperature and supply."""
     items = [(design, seed, temp, vdd, Path(folder) / f"s{seed}_{temp:g}_{vdd:g}")
              for seed in range(1, seeds + 1) for temp in POWER_TEMPS_C for vdd in SUPPLIES_V]
     runs = map_jobs(_power_job, jobs, items)
-    return collect(items, runs, lambda item: f"seed {item[1]} at {item[2]:g} C {item[3]} V", power_failures)
+    rows, failures = collect(items, runs, lambda item: power_label(*item[1:4]), power_failures)
+    groups = power_groups([item[1:4] for item in items], runs)
+    for group in groups:
+        failures += group["failures"]
+    return rows, failures, groups
+
+
+# ------------------------------------------------------------------------------
+# Swing spread
+# ------------------------------------------------------------------------------
+
+def spread(swings):
+    """Mean, sample sigma (n - 1) and sigma / mean of the swings."""
+    count = len(swings)
+    if count < 2:
+        raise LewtauError(f"{count} completed runs, fewer than the 2 a sigma needs")
+    mean = sum(swings) / count
+    if not mean > 0:
+        raise LewtauError(f"the mean swing {mean * 1e3:.1f} mV is not positive")
+    sigma = math.sqrt(sum((swing - mean) ** 2 for swing in swings) / (count - 1))
+    return mean, sigma, sigma / mean
+
+
+def spread_label(temp, vdd):
+    return f"swing spread at {temp:g} C {vdd:.2f} V"
+
+
+def spread_failures(temp, vdd, swings):
+    label = spread_label(temp, vdd)
+    try:
+        mean, sigma, ratio = spread(swings)
+    except LewtauError as error:
+        return [f"{label}: {error}"]
+    if ratio > SPREAD_LIMIT:
+        return [f"{label}: sigma {ratio * 100:.2f}% of the mean {mean * 1e3:.1f} mV is over {SPREAD_LIMIT * 100:g}%"]
+    return []
+
+
+def worst_seed(swings):
+    """The (seed, swing) pair farthest from the mean swing; ties keep the first."""
+    if not swings:
+        raise LewtauError("no swings to pick the worst seed from")
+    if not all(math.isfinite(swing) for _, swing in swings):
+        raise LewtauError("a swing is not finite")
+    mean = sum(swing for _, swing in swings) / len(swings)
+    pick = swings[0]
+    for pair in swings[1:]:
+        if abs(pair[1] - mean) > abs(pick[1] - mean):
+            pick = pair
+    return pick
+
+
+def power_groups(points, runs):
+    """Runs by temperature and supply, a failed run as its message, with their swing spread."""
+    groups = []
+    for temp in POWER_TEMPS_C:
+        for vdd in SUPPLIES_V:
+            chosen = [(seed, run) for (seed, at_temp, at_vdd), run in zip(points, runs)
+                      if (at_temp, at_vdd) == (temp, vdd)]
+            swings = [(seed, run["swing"]) for seed, run in chosen if not isinstance(run, str)]
+            measured = [swing for _, swing in swings]
+            group = {"temp": temp, "vdd": vdd, "runs": chosen,
+                     "failed": sum(1 for _, run in chosen if isinstance(run, str) or power_failures(run)),
+                     "failures": spread_failures(temp, vdd, measured)}
+
+            # A group without a sigma keeps no figures, and its failure says why
+            try:
+                group["spread"], group["worst"] = spread(measured), worst_seed(swings)
+            except LewtauError:
+                group["spread"], group["worst"] = None, None
+            groups.append(group)
+    return groups
 
 
 # ------------------------------------------------------------------------------

@@ -8,8 +8,9 @@ import re
 from pathlib import Path
 
 from lewtau import LewtauError, files
-from lewtau.measure.bias import (JOBS, MISS_REASONS, PHASE_TARGET_DEG, POWER_TEMPS_C, SEEDS, loop_study, map_jobs,
-                                 op_failures, op_run, points, power_study, replica_study)
+from lewtau.measure.bias import (JOBS, MISS_REASONS, PHASE_TARGET_DEG, POWER_TEMPS_C, SEEDS, SPREAD_LIMIT,
+                                 SUPPLIES_V, loop_study, map_jobs, op_failures, op_run, points, power_failures,
+                                 power_label, power_study, replica_study, spread_label)
 from lewtau.netlist.bias import DESIGN
 from lewtau.study import misses
 
@@ -98,13 +99,32 @@ def loop_table(rows):
     return "\n".join(lines)
 
 
-def power_table(rows):
+def power_table(groups):
+    """Every run by temperature and supply, then the swing spread of each group."""
     lines = [f"{'seed':>5}{'T C':>6}{'VDD':>6}{'branch uA':>11}{'swing mV':>10}{'VBN V':>7}{'BGOOD min V':>13}"
-             f"{'wander mV':>11}{'BGOOD rise us':>15}"]
-    for row in rows:
-        lines.append(f"{row['seed']:>5}{row['temp']:>6g}{row['vdd']:>6.2f}{row['branch_ua']:>11.2f}"
-                     f"{row['swing'] * 1e3:>10.1f}{row['vbn']:>7.3f}{row['bgood_low']:>13.3f}"
-                     f"{row['wander'] * 1e3:>11.1f}{row['bgood_rise_us']:>15.2f}")
+             f"{'wander mV':>11}{'rises':>7}{'first rise us':>15}  result"]
+    for group in groups:
+        for seed, run in group["runs"]:
+            start = f"{seed:>5}{group['temp']:>6g}{group['vdd']:>6.2f}"
+            if isinstance(run, str):
+                lines.append(f"{start}  failed: {run}")
+                continue
+            rise = "-" if run["bgood_rise_us"] is None else f"{run['bgood_rise_us']:.2f}"
+            lines.append(f"{start}{run['branch_ua']:>11.2f}{run['swing'] * 1e3:>10.1f}{run['vbn']:>7.3f}"
+                         f"{run['bgood_low']:>13.3f}{run['wander'] * 1e3:>11.1f}{run['bgood_rises']:>7}{rise:>15}"
+                         f"  {'failed' if power_failures(run) else 'passed'}")
+
+    lines += ["", f"Swing spread (VDD - VREF), sigma at most {SPREAD_LIMIT * 100:g}% of the mean",
+              f"{'T C':>6}{'VDD':>6}{'runs':>6}{'failed':>8}{'mean mV':>9}{'sigma mV':>10}{'sigma %':>9}  worst seed"]
+    for group in groups:
+        start = f"{group['temp']:>6g}{group['vdd']:>6.2f}{len(group['runs']):>6}{group['failed']:>8}"
+        if group["spread"] is None:
+            lines.append(f"{start}{'-':>9}{'-':>10}{'-':>9}  -")
+            continue
+        mean, sigma, ratio = group["spread"]
+        seed, swing = group["worst"]
+        lines.append(f"{start}{mean * 1e3:>9.1f}{sigma * 1e3:>10.2f}{ratio * 100:>9.2f}  "
+                     f"seed {seed} ({swing * 1e3:.1f} mV)")
     return "\n".join(lines)
 
 
@@ -124,12 +144,31 @@ STUDIES = ("op", "loop", "power-up", "replica")
 
 
 def case_name(failure):
-    """Name of the case of a power-up failure, as its lewtau:miss row names it."""
+    """Name of the case of a power-up or spread failure, as its lewtau:miss row names it."""
     found = re.match(r"^seed (\d+) at (-?\d+) C ", failure)
-    if not found:
-        return None
-    temp = int(found[2])
-    return f"bias_power_up_seed{found[1]}_{'m' if temp < 0 else 'p'}{abs(temp)}"
+    if found:
+        return f"bias_power_up_seed{found[1]}_{temperature_name(int(found[2]))}"
+    found = re.match(r"^swing spread at (-?\d+) C (\d+\.\d+) V:", failure)
+    if found:
+        return f"bias_swing_spread_{temperature_name(int(found[1]))}_{round(float(found[2]) * 100)}"
+    return None
+
+
+def temperature_name(temp):
+    return f"{'m' if temp < 0 else 'p'}{abs(temp)}"
+
+
+def tabled(study, table):
+    """A study that returns its rows and failures, with its table added."""
+    def run(design, folder, jobs):
+        rows, failures = study(design, folder, jobs)
+        return rows, failures, table(rows) if rows else "no completed runs"
+    return run
+
+
+def power_up(design, folder, jobs, seeds):
+    rows, failures, groups = power_study(design, folder, jobs, seeds)
+    return rows, failures, power_table(groups)
 
 
 def main(argv):
@@ -155,18 +194,17 @@ def main(argv):
     chosen = arguments.only or list(STUDIES)
 
     runs = {
-        "op": (op_study, op_table, "bias_op"),
-        "loop": (loop_study, loop_table, "loop_stability"),
-        "power-up": (lambda d, f, j: power_study(d, f, j, arguments.seeds), power_table, "power_up"),
-        "replica": (replica_study, replica_table, "replica_offset"),
+        "op": (tabled(op_study, op_table), "bias_op"),
+        "loop": (tabled(loop_study, loop_table), "loop_stability"),
+        "power-up": (lambda d, f, j: power_up(d, f, j, arguments.seeds), "power_up"),
+        "replica": (tabled(replica_study, replica_table), "replica_offset"),
     }
     listed_cases = misses.listed_misses(arguments.pending)
     failures = []
     stamp = datetime.date.today().isoformat()
     for name in chosen:
-        function, table, label = runs[name]
-        rows, found = function(design, folder / label, jobs)
-        text = table(rows) if rows else "no completed runs"
+        function, label = runs[name]
+        rows, found, text = function(design, folder / label, jobs)
         command = " ".join(["lewtau study bias", *argv])
         header = f"{label} ({stamp}, {command}, {len(rows)} runs completed)"
         print(header)
@@ -176,8 +214,9 @@ def main(argv):
         failures += found
     cases_run = set()
     if "power-up" in chosen:
-        cases_run = {case_name(f"seed {seed} at {temp:g} C ")
-                     for seed in range(1, arguments.seeds + 1) for temp in POWER_TEMPS_C}
+        cases_run = {case_name(f"{power_label(seed, temp, vdd)}: ")
+                     for seed in range(1, arguments.seeds + 1) for temp in POWER_TEMPS_C for vdd in SUPPLIES_V}
+        cases_run |= {case_name(f"{spread_label(temp, vdd)}: ") for temp in POWER_TEMPS_C for vdd in SUPPLIES_V}
     failures, listed = misses.sort_failures(failures, listed_cases, cases_run, case_name)
     for failure in listed:
         print(f"MISS listed in {arguments.pending}: {failure}")
