@@ -248,6 +248,38 @@ def test_bgood_must_rise_exactly_once(rises, message):
     assert bench.power_failures(power_row(bgood_rises=rises)) == [message]
 
 
+def records(outn, vdd=1.8):
+    return {"v(outp)": vdd, "v(outn)": outn, "v(vbn)": 0.86, "v(vref)": vdd - 0.41, "v(bgood)": vdd}
+
+
+def test_swing_error_by_hand():
+    row = bench.replica_figures(records(1.8 - 0.41), "tt", 1.8)
+    assert row["swing"] == pytest.approx(0.41, rel=1e-6, abs=0)
+    assert row["error"] == pytest.approx(0.41 / 0.4 - 1, rel=1e-6, abs=0)
+
+
+def test_swing_error_just_past_five_percent_fails():
+    assert bench.replica_failures(bench.replica_figures(records(1.8 - 0.4199), "tt", 1.8)) == []
+    assert bench.replica_failures(bench.replica_figures(records(1.8 - 0.4201), "tt", 1.8))
+    assert bench.replica_failures(bench.replica_figures(records(1.8 - 0.3799), "tt", 1.8))
+
+
+def test_replica_records_must_be_complete_and_in_range():
+    broken = records(1.4)
+    del broken["v(vref)"]
+    with pytest.raises(LewtauError, match="no value"):
+        bench.replica_figures(broken, "tt", 1.8)
+    with pytest.raises(LewtauError, match="outside the rails"):
+        bench.replica_figures(records(-1.0), "tt", 1.8)
+
+
+def test_deck_fields_must_all_fill(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n${models}\n${missing}\n")
+    with pytest.raises(LewtauError, match="cannot be filled"):
+        bench.fill(deck, {"models": ""})
+
+
 # ------------------------------------------------------------------------------
 # Power-up records and waveforms
 # ------------------------------------------------------------------------------
@@ -396,38 +428,6 @@ def test_groups_count_every_run():
     assert "    3   -40  1.62  failed: ngspice failed on power_up.sp" in text
     assert "  -40  1.62     3       2    405.0      7.07     1.75  seed 1 (400.0 mV)" in text
     assert "  125  1.98     1       0        -         -        -  -" in text
-
-
-def records(outn, vdd=1.8):
-    return {"v(outp)": vdd, "v(outn)": outn, "v(vbn)": 0.86, "v(vref)": vdd - 0.41, "v(bgood)": vdd}
-
-
-def test_swing_error_by_hand():
-    row = bench.replica_figures(records(1.8 - 0.41), "tt", 1.8)
-    assert row["swing"] == pytest.approx(0.41, rel=1e-6, abs=0)
-    assert row["error"] == pytest.approx(0.41 / 0.4 - 1, rel=1e-6, abs=0)
-
-
-def test_swing_error_just_past_five_percent_fails():
-    assert bench.replica_failures(bench.replica_figures(records(1.8 - 0.4199), "tt", 1.8)) == []
-    assert bench.replica_failures(bench.replica_figures(records(1.8 - 0.4201), "tt", 1.8))
-    assert bench.replica_failures(bench.replica_figures(records(1.8 - 0.3799), "tt", 1.8))
-
-
-def test_replica_records_must_be_complete_and_in_range():
-    broken = records(1.4)
-    del broken["v(vref)"]
-    with pytest.raises(LewtauError, match="no value"):
-        bench.replica_figures(broken, "tt", 1.8)
-    with pytest.raises(LewtauError, match="outside the rails"):
-        bench.replica_figures(records(-1.0), "tt", 1.8)
-
-
-def test_deck_fields_must_all_fill(tmp_path):
-    deck = tmp_path / "deck.sp"
-    deck.write_text("title\n${models}\n${missing}\n")
-    with pytest.raises(LewtauError, match="cannot be filled"):
-        bench.fill(deck, {"models": ""})
 
 
 # ------------------------------------------------------------------------------
