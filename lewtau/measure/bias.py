@@ -44,9 +44,11 @@ EXEMPT = {
     "xmkna":  "comparator mirror, follows the cut-off side",
     "xmknb0": "comparator output, at a rail in either state",
     "xmknb1": "comparator output, at a rail in either state",
+    "xmkh":   "hysteresis switch, at a rail in either state",
     "xmgd":   "release switch, at a rail in either state",
     "xmlk":   "start-up pull-up, off or in triode once released",
     "xmsu":   "start-up injector, off once released",
+    "xmcs":   "gate capacitance on ST, drain and source at VDD",
     "xmip":   "flag inverter, off while BGOOD is high",
     "xmin":   "flag inverter, in triode while BGOOD is high",
 }
@@ -84,6 +86,17 @@ LOOPS = {
 }
 
 
+# MOS capacitors, drain and source on the bulk, by instance prefix
+EXEMPT_PREFIXES = {
+    "xmcv": "VBN compensation capacitor, drain and source at VSS",
+    "xmcx": "X1 compensation capacitor, drain and source at VDD",
+}
+
+
+def exempt(name):
+    return name in EXEMPT or any(name.startswith(prefix) for prefix in EXEMPT_PREFIXES)
+
+
 def thermal_voltage(temp_c):
     return BOLTZMANN_Q * (temp_c + 273.15)
 
@@ -102,7 +115,7 @@ def working_point(design, temp, vdd):
 
 
 def resistances(design):
-    return {name: design["resistors"][name]["ohms"] for name in (*schematic.RESISTORS, *schematic.SENSE)}
+    return {name: design["resistors"][name]["ohms"] for name in schematic.RESISTORS}
 
 
 def point_corner(name, temp, vdd):
@@ -201,7 +214,7 @@ def margins(devices):
     """VDS - VDSAT of every MOSFET, both in the device's own polarity."""
     found = {}
     for name, (vds, vdsat, _) in devices.items():
-        if vds < -1e-3 and name not in EXEMPT:
+        if vds < -1e-3 and not exempt(name):
             raise LewtauError(f"{name} runs with source and drain swapped (VDS = {vds:.3g} V)")
         found[name] = vds - vdsat
     return found
@@ -234,7 +247,7 @@ def figures(result, design, temp, vdd):
     ptat = sum(result["pnp"][f"xqb{index}"] for index in range(8))
     delta = nodes["b"] - nodes["e2"]
     found = margins(devices)
-    checked = {name: value for name, value in found.items() if name not in EXEMPT}
+    checked = {name: value for name, value in found.items() if not exempt(name)}
     low = min(checked, key=checked.get)
     return {
         "branch_ua": branch * 1e6,

@@ -8,24 +8,23 @@ from lewtau.schematic import diffusion, positive, render as render_template, sna
 TEMPLATE = "bias.spice.j2"
 OWNER    = "bias design"
 
-# Resistor names, ends and instance prefixes; "sense" pieces are res_xhigh_po alone
+# Resistor names, ends and instance prefixes
 RESISTORS = {
     "r1":           ("B", "E2", "XR1"),
     "r2a_top":      ("A", "TA", "XR2AT"),
-    "r2a_bottom":   ("TA", "VSS", "XR2AB"),
+    "r2a_middle":   ("TA", "SA", "XR2AM"),
+    "r2a_bottom":   ("SA", "VSS", "XR2AB"),
     "r2b_top":      ("B", "TB", "XR2BT"),
-    "r2b_bottom":   ("TB", "VSS", "XR2BB"),
+    "r2b_middle":   ("TB", "SB", "XR2BM"),
+    "r2b_bottom":   ("SB", "VSS", "XR2BB"),
     "r_ref":        ("VDD", "VREF", "XRR"),
-}
-
-SENSE = {
-    "sense_top":    ("SENSE", "TS", "XRST"),
-    "sense_bottom": ("TS", "VSS", "XRSB"),
+    "sense":        ("TS", "VSS", "XRS"),
 }
 
 # Start-up device keys of the design file
-STARTUP_KEYS = ("pair_w", "pair_l", "tail_w", "tail_l", "mirror_w", "mirror_l", "release_w", "release_l",
-                "leak_w", "leak_l", "inject_w", "inject_l", "flag_pw", "flag_nw", "flag_l")
+STARTUP_KEYS = ("pair_w", "pair_l", "tail_w", "tail_l", "mirror_w", "mirror_l", "hysteresis_w", "hysteresis_l",
+                "release_w", "release_l", "leak_w", "leak_l", "inject_w", "inject_l", "hold_w", "hold_l",
+                "flag_pw", "flag_nw", "flag_l")
 
 
 def resistor_lines(name, first, last, prefix, values):
@@ -70,7 +69,7 @@ def context(design, probes=(), source="designs/bias.toml"):
     for part in ("pair", "load", "mirror"):
         replica_amp[f"{part}_diffusion"] = diffusion(replica_amp[f"{part}_w"])
     startup = positive(design, "startup", list(STARTUP_KEYS), OWNER)
-    for part in ("pair", "tail", "mirror", "release", "leak", "inject"):
+    for part in ("pair", "tail", "mirror", "hysteresis", "release", "leak", "inject", "hold"):
         startup[f"{part}_diffusion"] = diffusion(startup[f"{part}_w"])
     startup["flag_pdiffusion"] = diffusion(startup["flag_pw"])
     startup["flag_ndiffusion"] = diffusion(startup["flag_nw"])
@@ -87,17 +86,11 @@ def context(design, probes=(), source="designs/bias.toml"):
                  ["xhigh_w", "xhigh_l", "high_w", "high_l", "segments"], OWNER)
         whole(values, name, ["segments"])
         resistors.append({"name": name, "pieces": resistor_lines(name, first, last, prefix, values)})
-    sense = []
-    for name, (first, last, prefix) in SENSE.items():
-        values = design["resistors"].get(name)
-        if values is None:
-            raise LewtauError(f"bias design has no [resistors.{name}]")
-        positive({f"resistors.{name}": values}, f"resistors.{name}", ["xhigh_w", "xhigh_l"], OWNER)
-        sense += resistor_lines(name, first, last, prefix, dict(values, segments=0))
-
-    caps = {}
-    for name in ("x1", "vbn", "a"):
-        caps[name] = positive(design.get("caps", {}), name, ["w", "l"], OWNER)
+    caps = {"a": positive(design.get("caps", {}), "a", ["w", "l"], OWNER)}
+    for name in ("x1", "vbn"):
+        caps[name] = positive(design.get("caps", {}), name, ["w", "l", "fingers"], OWNER)
+        whole(caps[name], f"caps.{name}", ["fingers"])
+        caps[name]["diffusion"] = diffusion(caps[name]["w"])
 
     unknown = set(probes) - {"X1", "X1L", "VBNA"}
     if unknown:
@@ -105,7 +98,7 @@ def context(design, probes=(), source="designs/bias.toml"):
     return {
         "mirror": mirror, "core_amp": core_amp, "nbias": nbias, "replica": replica,
         "replica_amp": replica_amp, "startup": startup, "load": load, "resistors": resistors,
-        "sense": sense, "caps": caps, "probes": list(probes),
+        "caps": caps, "probes": list(probes),
         "x1_load": "X1L" if "X1L" in probes else "X1",
         "vbn_drive": "VBNA" if "VBNA" in probes else "VBN",
         "source": source,

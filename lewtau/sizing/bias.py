@@ -31,13 +31,17 @@ BRANCH_A           = 5e-6
 R1_LOADS           = 2.0
 SLOPE_START        = 10.5
 TAP_FRACTION       = 12 / 21
-SENSE_FRACTION     = 0.75
+SENSE_TAP          = 0.4
+SENSE_FRACTION     = 0.9
 PHASE_SIZING_DEG   = 63.0
 ESTIMATE_START_DEG = 70.0
 SEGMENT_UM         = 40.0
-SENSE_WIDTH_UM     = 0.35
 LOAD_WIDTH_UM      = 0.69
-MIM_LIMIT_UM       = 45.0
+XHIGH_WIDTH_UM     = 1.41
+MOSCAP_LIMIT       = 40
+VBN_GATE_V         = 0.86
+X1_GATE_V          = 0.45
+CAP_FINGER_UM      = 5.0
 STAGES             = 4
 WIRE_F             = 10e-15
 SLOPE_TOLERANCE    = 0.5e-3
@@ -51,16 +55,17 @@ FORWARD_SCALE = 1.3
 
 # Device sizes that the sizing keeps; resistors and capacitors are added to them
 START = {
-    "mirror":      {"w": 2.5, "l": 0.5, "small_w": 2.5, "small_l": 0.5, "branch_fingers": 4, "diode_fingers": 4,
-                    "tail_fingers": 4},
-    "core_amp":    {"pair_w": 12.0, "pair_l": 2.0, "pair_ratio": 1.1, "load_w": 16.0, "load_l": 0.5, "output_fingers": 2},
+    "mirror":      {"w": 2.8, "l": 1.4, "small_w": 2.8, "small_l": 1.4, "branch_fingers": 4, "diode_fingers": 4,
+                    "tail_fingers": 2},
+    "core_amp":    {"pair_w": 24.0, "pair_l": 4.0, "pair_ratio": 1.1, "load_w": 12.0, "load_l": 3.0, "output_fingers": 4},
     "nbias":       {"w": 4.0, "l": 4.0, "diode_fingers": 4, "ref_fingers": 4, "tail_fingers": 3},
     "replica":     {"pair_w": 1.0, "pair_l": 0.3, "tail_w": 4.0, "tail_l": 5.0, "tail_series": 1,
                     "switch_w": 0.5, "switch_l": 0.15, "loads": 4},
     "replica_amp": {"pair_w": 2.0, "pair_l": 2.0, "load_w": 6.0, "load_l": 4.0, "mirror_w": 2.0, "mirror_l": 2.0},
-    "startup":     {"pair_w": 4.0, "pair_l": 0.5, "tail_w": 1.0, "tail_l": 0.5, "mirror_w": 1.0, "mirror_l": 1.0,
-                    "release_w": 0.42, "release_l": 0.5, "leak_w": 0.42, "leak_l": 10.0,
-                    "inject_w": 0.42, "inject_l": 4.0, "flag_pw": 0.84, "flag_nw": 0.42, "flag_l": 0.15},
+    "startup":     {"pair_w": 16.0, "pair_l": 1.0, "tail_w": 2.8, "tail_l": 1.4, "mirror_w": 1.0, "mirror_l": 1.0,
+                    "hysteresis_w": 0.42, "hysteresis_l": 0.5, "release_w": 0.42, "release_l": 0.5,
+                    "leak_w": 0.42, "leak_l": 10.0, "inject_w": 0.42, "inject_l": 4.0, "hold_w": 2.0, "hold_l": 2.0,
+                    "flag_pw": 0.84, "flag_nw": 0.42, "flag_l": 0.15},
 }
 
 
@@ -105,16 +110,23 @@ def compound(ohms, fits, share):
     segments = max(1, math.ceil(fits["high"].length(high_ohms) / SEGMENT_UM))
     return {
         "ohms": ohms,
-        "xhigh_w": LOAD_WIDTH_UM,
-        "xhigh_l": snap(fits["xhigh"].length((1 - share) * ohms)),
+        "xhigh_w": XHIGH_WIDTH_UM,
+        "xhigh_l": snap(fits["xhigh_wide"].length((1 - share) * ohms)),
         "high_w": LOAD_WIDTH_UM,
         "high_l": snap(fits["high"].length(high_ohms / segments)),
         "segments": segments,
     }
 
 
-def sense_piece(ohms, fit):
-    return {"ohms": ohms, "xhigh_w": SENSE_WIDTH_UM, "xhigh_l": snap(fit.length(ohms)), "segments": 0}
+def fit_moscap(corner, folder, model, supply, gate):
+    """Gate capacitance of one compensation finger, F: an nfet to VSS or a pfet to VDD."""
+    circuit = "\n".join([f"VS s 0 {supply}", f"VG g 0 {gate}",
+                          f"XM0 s g s s sky130_fd_pr__{model} W={CAP_FINGER_UM} L={CAP_FINGER_UM} nf=1"])
+    device = spice.operating_point(circuit, corner, ["xm0"], folder).devices["xm0"]
+    capacitance = device.cgs + device.cgd + device.cgb
+    if not capacitance > 0:
+        raise LewtauError(f"the {model} capacitor finger has a gate capacitance of {capacitance:.3g} F")
+    return capacitance
 
 
 # ------------------------------------------------------------------------------
@@ -185,7 +197,7 @@ def core_estimate(point, design, resistors, currents, temp, c_mim):
     branch = [f"x1.xmpb{index}" for index in range(design["mirror"]["branch_fingers"])]
     gm_branch = _sum(point, branch, "gm")
     r1 = resistors["r1"]
-    r2 = resistors["r2b_top"] + resistors["r2b_bottom"]
+    r2 = sum(resistors[f"r2b_{part}"] for part in ("top", "middle", "bottom"))
     z_a = analysis.parallel(r2, vt / currents["qa"])
     z_b = analysis.parallel(r2, r1 + vt / currents["qb"])
     core = TAP_FRACTION * gm_branch * (z_b - z_a)
@@ -211,18 +223,15 @@ def delay_cell(path=DELAY_DESIGN):
 def assemble(fits, share, load, r1, slope, r_ref, sizes, caps):
     """Design dictionary from the resistor values, device sizes and capacitors."""
     r2 = slope * r1
-    sense = SENSE_FRACTION * r2 * sizes["mirror"]["branch_fingers"]
     design = copy.deepcopy(sizes)
     design["load"] = dict(load)
     design["resistors"] = {
         "r1": compound(r1, fits, share),
-        "r2a_top": compound((1 - TAP_FRACTION) * r2, fits, share),
-        "r2a_bottom": compound(TAP_FRACTION * r2, fits, share),
-        "r2b_top": compound((1 - TAP_FRACTION) * r2, fits, share),
-        "r2b_bottom": compound(TAP_FRACTION * r2, fits, share),
+        **{f"r2{branch}_{part}": compound(fraction * r2, fits, share) for branch in "ab"
+           for part, fraction in (("top", 1 - TAP_FRACTION), ("middle", TAP_FRACTION - SENSE_TAP),
+                                  ("bottom", SENSE_TAP))},
         "r_ref": compound(r_ref, fits, share),
-        "sense_top": sense_piece((1 - TAP_FRACTION) * sense, fits["sense"]),
-        "sense_bottom": sense_piece(TAP_FRACTION * sense, fits["sense"]),
+        "sense": compound(SENSE_FRACTION * SENSE_TAP * r2, fits, share),
     }
     design["caps"] = copy.deepcopy(caps)
     return design
@@ -240,7 +249,7 @@ def size(folder, jobs=3, log=print):
     fits = {
         "xhigh": fit_resistor("xhigh", LOAD_WIDTH_UM, typical, folder / "fit_xhigh"),
         "high": fit_resistor("high", LOAD_WIDTH_UM, typical, folder / "fit_high"),
-        "sense": fit_resistor("xhigh", SENSE_WIDTH_UM, typical, folder / "fit_sense", lengths=(20.0, 60.0)),
+        "xhigh_wide": fit_resistor("xhigh", XHIGH_WIDTH_UM, typical, folder / "fit_xhigh_wide"),
     }
     r_load = fits["xhigh"].head + fits["xhigh"].per_um * load["xhigh_l"] \
         + fits["high"].head + fits["high"].per_um * load["high_l"]
@@ -252,7 +261,11 @@ def size(folder, jobs=3, log=print):
     r_ref = SWING_V / (thermal_voltage(27) * math.log(8) / r1 * 2.1)
     # node A matches the emitter capacitance of the eight B units behind R1
     side_a = mim_side(8 * PNP_CJE_F * FORWARD_SCALE, area, edge)
-    caps = {"x1": {"w": 40.0, "l": 40.0}, "vbn": {"w": 40.0, "l": 40.0}, "a": {"w": side_a, "l": side_a}}
+    fingers = {"x1": fit_moscap(typical, folder / "fit_cap_x1", "pfet_01v8", typical.vdd, X1_GATE_V),
+               "vbn": fit_moscap(typical, folder / "fit_cap_vbn", "nfet_01v8_lvt", 0.0, VBN_GATE_V)}
+    log(f"fits: compensation fingers {fingers['x1'] * 1e15:.1f} fF on X1 and {fingers['vbn'] * 1e15:.1f} fF on VBN")
+    caps = {"a": {"w": side_a, "l": side_a},
+            **{key: {"w": CAP_FINGER_UM, "l": CAP_FINGER_UM, "fingers": MOSCAP_LIMIT} for key in ("x1", "vbn")}}
 
     # R1 for the branch current, R2 for a flat swing, R_REF for 0.4 V at 27 C
     history = []
@@ -302,38 +315,46 @@ def size(folder, jobs=3, log=print):
     # Compensation capacitors: the OCT poles give the start, the loop study the
     # size. The estimate leaves out the PNP nodes and the amplifier tails.
     points = bench.loop_points(design, folder / "loops", jobs)
-    for name, key in (("core", "x1"), ("replica", "vbn")):
-        side = 5.0
-        while min(estimate_loop(name, point, design, area * side ** 2 + 4 * edge * side).margin()[1]
+    steps = {name: (key, 1, lambda count, key=key: count * fingers[key], lambda count: count + 1,
+                    lambda count: count - 1, lambda count: count > MOSCAP_LIMIT,
+                    lambda count: {"w": CAP_FINGER_UM, "l": CAP_FINGER_UM, "fingers": count},
+                    "{} MOS capacitor fingers") for name, key in (("core", "x1"), ("replica", "vbn"))}
+    for name, (key, start, capacitance, up, down, beyond, entry, label) in steps.items():
+        value = start
+        while min(estimate_loop(name, point, design, capacitance(value)).margin()[1]
                   for point in points) < ESTIMATE_START_DEG:
-            side = snap(side * 1.1)
-            if side > MIM_LIMIT_UM:
+            value = up(value)
+            if beyond(value):
                 break
         measured = {}
 
         def margin(trial):
             if trial not in measured:
-                design["caps"][key] = {"w": trial, "l": trial}
+                design["caps"][key] = entry(trial)
                 rows, failures = bench.loop_study(design, folder / f"{name}_{trial:g}", jobs, loops=(name,))
                 if failures and not rows:
                     raise LewtauError(f"{name} loop runs failed: {failures[0]}")
                 measured[trial] = min(row["phase_margin"] for row in rows) if len(rows) == len(CORNERS) \
                     else -math.inf
-                log(f"{name} loop: MiM {trial} um, worst phase margin {measured[trial]:.1f} degrees")
+                log(f"{name} loop: {label.format(trial)}, worst phase margin {measured[trial]:.1f} degrees")
             return measured[trial]
 
-        while margin(side) < PHASE_SIZING_DEG:
-            side = snap(side * 1.08)
-            if side > MIM_LIMIT_UM:
-                raise LewtauError(f"{name} loop needs more than a {MIM_LIMIT_UM} um MiM for {PHASE_SIZING_DEG} degrees")
-        while side / 1.08 > 5.0 and margin(snap(side / 1.08)) >= PHASE_SIZING_DEG:
-            side = snap(side / 1.08)
-        design["caps"][key] = {"w": side, "l": side}
-        log(f"{name} loop: MiM {side} um square")
+        while margin(value) < PHASE_SIZING_DEG:
+            value = up(value)
+            if beyond(value):
+                raise LewtauError(f"{name} loop needs more than {label.format(down(value))} for "
+                                  f"{PHASE_SIZING_DEG} degrees")
+        while down(value) >= start and margin(down(value)) >= PHASE_SIZING_DEG:
+            value = down(value)
+        design["caps"][key] = entry(value)
+        log(f"{name} loop: {label.format(value)}")
 
     # headroom at every corner, temperature and supply, and the working points
     table = bench.margin_sweep(design, folder / "headroom", jobs, store=True)
     failures = [row for row in table if row["worst_margin"] < MARGIN_V]
+    for row in sorted(table, key=lambda row: row["worst_margin"])[:6]:
+        log(f"least margin {row['worst_margin']:.3f} V ({row['worst_device']}) at {row['corner']}, "
+            f"{row['temp']:g} C, {row['vdd']} V")
     if failures:
         row = failures[0]
         raise LewtauError(f"{row['worst_device']} keeps {row['worst_margin']:.3f} V over saturation at "
@@ -345,13 +366,14 @@ def size(folder, jobs=3, log=print):
     if failures:
         raise LewtauError(f"loop study after sizing: {failures[0]}")
     cell = bench.replica_run(design, "tt", folder / "report_replica")
-    report = prediction(design, points, r_load, area, edge, rows, table)
+    report = prediction(design, points, r_load, fingers, rows, table)
     report["cell_swing_mv"] = cell["swing"] * 1e3
     for loop in ("core", "replica"):
         report[f"{loop}_measured_margin_deg"] = min(row["phase_margin"] for row in loops if row["loop"] == loop)
-    for key in ("x1", "vbn", "a"):
-        side = design["caps"][key]["w"]
-        design["caps"][key]["ff"] = (area * side ** 2 + 4 * edge * side) * 1e15
+    side = design["caps"]["a"]["w"]
+    design["caps"]["a"]["ff"] = (area * side ** 2 + 4 * edge * side) * 1e15
+    for key in ("x1", "vbn"):
+        design["caps"][key]["ff"] = design["caps"][key]["fingers"] * fingers[key] * 1e15
     design["prediction"] = report
     return design
 
@@ -366,10 +388,10 @@ def estimate_loop(name, point, design, c_mim):
     return core_estimate(point["op"], design, point["resistors"], point["currents"], point["temp"], c_mim)
 
 
-def prediction(design, points, r_load, area, edge, rows, table):
+def prediction(design, points, r_load, fingers, rows, table):
     typical = next(point for point in points if point["corner"] == "tt")
-    c_x1 = area * design["caps"]["x1"]["w"] ** 2 + 4 * edge * design["caps"]["x1"]["w"]
-    c_vbn = area * design["caps"]["vbn"]["w"] ** 2 + 4 * edge * design["caps"]["vbn"]["w"]
+    c_x1 = design["caps"]["x1"]["fingers"] * fingers["x1"]
+    c_vbn = design["caps"]["vbn"]["fingers"] * fingers["vbn"]
     core = estimate_loop("core", typical, design, c_x1)
     replica = estimate_loop("replica", typical, design, c_vbn)
     core_unity, core_margin = core.margin()
@@ -378,16 +400,17 @@ def prediction(design, points, r_load, area, edge, rows, table):
     replica_poles = replica.poles()
     middle = next(row for row in rows if row["temp"] == 27.0)
     worst = min(table, key=lambda row: row["worst_margin"])
+    r2 = sum(design["resistors"][f"r2b_{part}"]["ohms"] for part in ("top", "middle", "bottom"))
     return {
         "corner": "tt",
         "r_load_kohm": r_load / 1e3,
         "r1_kohm": design["resistors"]["r1"]["ohms"] / 1e3,
-        "r2_kohm": (design["resistors"]["r2b_top"]["ohms"] + design["resistors"]["r2b_bottom"]["ohms"]) / 1e3,
+        "r2_kohm": r2 / 1e3,
         "r_ref_kohm": design["resistors"]["r_ref"]["ohms"] / 1e3,
-        "r2_over_r1": (design["resistors"]["r2b_top"]["ohms"] + design["resistors"]["r2b_bottom"]["ohms"])
-        / design["resistors"]["r1"]["ohms"],
+        "r2_over_r1": r2 / design["resistors"]["r1"]["ohms"],
         "tap_fraction": TAP_FRACTION,
         "sense_fraction": SENSE_FRACTION,
+        "sense_tap": SENSE_TAP,
         "branch_current_ua": middle["branch_ua"],
         "ptat_current_ua": middle["ptat_ua"],
         "swing_m40_mv": next(row["swing"] for row in rows if row["temp"] == -40.0) * 1e3,
