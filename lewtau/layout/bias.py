@@ -153,10 +153,11 @@ class BiasCell:
 
         # one block for each width and implant, since rpm and urpm regions of
         # neighbouring strips must either overlap widely or stay 0.84 um apart
+        widths = {device.name: size(number(device, "w")) for device in resistors}
         blocks = {}
         for chain in chains:
             for run in runs_of(chain):
-                key = (size(number(chain[0][0], "w")), run[0].piece.model)
+                key = (widths[run[0].piece.device], run[0].piece.model)
                 blocks.setdefault(key, []).append(run)
         heads = {}
         for device in resistors:
