@@ -118,20 +118,30 @@ def test_resistors_keep_the_load_share(design):
     share = files.read_design("designs/delay_cell.toml")["prediction"]["share_high"]
     for name in schematic.RESISTORS:
         values = design["resistors"][name]
-        assert values["xhigh_w"] == values["high_w"] == 0.69
-    # R2 is split at the tap in the same proportion on both sides
+        assert values["xhigh_w"] == sizing.XHIGH_WIDTH_UM and values["high_w"] == sizing.LOAD_WIDTH_UM
+    # R2 is tapped in the same proportions on both sides
     for side in ("a", "b"):
-        top = design["resistors"][f"r2{side}_top"]["ohms"]
-        bottom = design["resistors"][f"r2{side}_bottom"]["ohms"]
-        assert bottom / (top + bottom) == pytest.approx(sizing.TAP_FRACTION, rel=1e-4, abs=0)
+        top, middle, bottom = (design["resistors"][f"r2{side}_{part}"]["ohms"] for part in ("top", "middle", "bottom"))
+        total = top + middle + bottom
+        assert (middle + bottom) / total == pytest.approx(sizing.TAP_FRACTION, rel=1e-4, abs=0)
+        assert bottom / total == pytest.approx(sizing.SENSE_TAP, rel=1e-4, abs=0)
+    r2 = sum(design["resistors"][f"r2b_{part}"]["ohms"] for part in ("top", "middle", "bottom"))
+    sense = design["resistors"]["sense"]["ohms"]
+    assert sense == pytest.approx(sizing.SENSE_FRACTION * sizing.SENSE_TAP * r2, rel=1e-4, abs=0)
     assert 0 < share < 1
 
 
 def test_capacitors_follow_design(rendered, design):
     cards = instances(rendered)
-    for name, key in (("XCC", "x1"), ("XCB", "vbn"), ("XCA", "a")):
-        assert float(cards[name][2]["W"]) == design["caps"][key]["w"]
-        assert float(cards[name][2]["L"]) == design["caps"][key]["l"]
+    assert float(cards["XCA"][2]["W"]) == design["caps"]["a"]["w"]
+    assert float(cards["XCA"][2]["L"]) == design["caps"]["a"]["l"]
+    for prefix, key, nets in (("XMCX", "x1", ["VSS", "X1", "VSS", "VSS"]), ("XMCV", "vbn", ["VSS", "VBN", "VSS", "VSS"])):
+        fingers = [card for name, card in cards.items() if re.fullmatch(prefix + r"\d+", name)]
+        assert len(fingers) == design["caps"][key]["fingers"]
+        for card in fingers:
+            assert card[0] == nets
+            assert float(card[2]["W"]) == design["caps"][key]["w"]
+            assert float(card[2]["L"]) == design["caps"][key]["l"]
 
 
 def test_probe_variants_break_one_net(design):
@@ -140,7 +150,7 @@ def test_probe_variants_break_one_net(design):
     assert all(" X1L " in line for line in core.splitlines() if line.startswith("XMCO"))
     replica = schematic.render(design, ("VBNA",))
     assert re.search(r"^XMRPO VBNA ", replica, re.M) and re.search(r"^XMRNO VBNA ", replica, re.M)
-    assert re.search(r"^XCB VBN ", replica, re.M)
+    assert re.search(r"^XMCV0 VSS VBN ", replica, re.M)
     with pytest.raises(LewtauError, match="probe"):
         schematic.render(design, ("VG",))
 
@@ -162,6 +172,10 @@ def test_bad_design_is_refused(design):
 def test_exempt_devices_exist(rendered):
     names = {name.lower() for name in instances(rendered)}
     assert set(bench.EXEMPT) <= names
+    for prefix in bench.EXEMPT_PREFIXES:
+        assert any(name.startswith(prefix) for name in names)
+    assert bench.exempt("xmcv3") and bench.exempt("xmkh")
+    assert not bench.exempt("xmpk") and not bench.exempt("xmpt0")
 
 
 def test_working_points_for_every_loop_condition(design):
@@ -205,10 +219,11 @@ def test_mim_side_inverts_area_and_edge():
 
 def test_compound_resistor_keeps_share():
     from lewtau.sizing.resistors import LinearFit
-    fits = {"xhigh": LinearFit(0.0, 3000.0), "high": LinearFit(500.0, 470.0)}
+    fits = {"xhigh": LinearFit(0.0, 3000.0), "xhigh_wide": LinearFit(0.0, 1500.0), "high": LinearFit(500.0, 470.0)}
     piece = sizing.compound(100e3, fits, 0.68)
     assert piece["segments"] == math.ceil((68e3 - 500) / 470 / sizing.SEGMENT_UM)
-    xhigh = fits["xhigh"].per_um * piece["xhigh_l"]
+    assert piece["xhigh_w"] == sizing.XHIGH_WIDTH_UM
+    xhigh = fits["xhigh_wide"].per_um * piece["xhigh_l"]
     high = piece["segments"] * (fits["high"].head + fits["high"].per_um * piece["high_l"])
     assert xhigh == pytest.approx(32e3, abs=20)
     assert high == pytest.approx(68e3, abs=20 * piece["segments"])

@@ -479,14 +479,14 @@ def test_pending_list_rows(tmp_path):
         misses.listed_misses(tmp_path / "absent")
 
 
-# Failing power-up runs of make power-up, each a listed miss lewtau:miss:bias_power_up_seedN_m40
-COLD_MISSES = [(3, 1.62), (3, 1.98), (6, 1.98), (12, 1.98), (19, 1.62), (19, 1.98), (29, 1.62), (29, 1.98)]
+# Seeds whose power-up failed at -40 C before the start-up had hysteresis and a
+# matched sense branch; each must now reach the working point with one BGOOD rise
+COLD_SEEDS = [(3, 1.62), (3, 1.98), (6, 1.98), (12, 1.98), (19, 1.62), (19, 1.98), (29, 1.62), (29, 1.98)]
 
 
-@pytest.mark.xfail(strict=True, reason="listed misses lewtau:miss:bias_power_up_seedN_m40: the start-up "
-                   "does not reach the working point at -40 C with these mismatch seeds")
-@pytest.mark.parametrize("seed, vdd", COLD_MISSES)
-def test_power_up_cold_misses(tmp_path, seed, vdd):
+@pytest.mark.parametrize("seed, vdd", COLD_SEEDS)
+def test_power_up_cold_seeds(tmp_path, seed, vdd):
     design = files.read_design("designs/bias.toml")
     row = bench.power_run(design, seed, -40.0, vdd, tmp_path)
     assert bench.power_failures(row) == []
+    assert row["bgood_rises"] == 1

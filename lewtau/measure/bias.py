@@ -89,7 +89,7 @@ LOOPS = {
 # MOS capacitors, drain and source on the bulk, by instance prefix
 EXEMPT_PREFIXES = {
     "xmcv": "VBN compensation capacitor, drain and source at VSS",
-    "xmcx": "X1 compensation capacitor, drain and source at VDD",
+    "xmcx": "X1 compensation capacitor, drain and source at VSS",
 }
 
 

@@ -40,8 +40,9 @@ LOAD_WIDTH_UM      = 0.69
 XHIGH_WIDTH_UM     = 1.41
 MOSCAP_LIMIT       = 40
 VBN_GATE_V         = 0.86
-X1_GATE_V          = 0.45
-CAP_FINGER_UM      = 5.0
+X1_GATE_V          = 0.44
+CAP_FINGER_W_UM    = 10.0
+CAP_FINGER_L_UM    = 5.0
 STAGES             = 4
 WIRE_F             = 10e-15
 SLOPE_TOLERANCE    = 0.5e-3
@@ -55,16 +56,16 @@ FORWARD_SCALE = 1.3
 
 # Device sizes that the sizing keeps; resistors and capacitors are added to them
 START = {
-    "mirror":      {"w": 2.8, "l": 1.4, "small_w": 2.8, "small_l": 1.4, "branch_fingers": 4, "diode_fingers": 4,
+    "mirror":      {"w": 4.0, "l": 2.0, "small_w": 4.0, "small_l": 2.0, "branch_fingers": 4, "diode_fingers": 4,
                     "tail_fingers": 2},
-    "core_amp":    {"pair_w": 24.0, "pair_l": 4.0, "pair_ratio": 1.1, "load_w": 12.0, "load_l": 3.0, "output_fingers": 4},
+    "core_amp":    {"pair_w": 24.0, "pair_l": 4.0, "pair_ratio": 1.1, "load_w": 16.0, "load_l": 4.0, "output_fingers": 4},
     "nbias":       {"w": 4.0, "l": 4.0, "diode_fingers": 4, "ref_fingers": 4, "tail_fingers": 3},
     "replica":     {"pair_w": 1.0, "pair_l": 0.3, "tail_w": 4.0, "tail_l": 5.0, "tail_series": 1,
                     "switch_w": 0.5, "switch_l": 0.15, "loads": 4},
     "replica_amp": {"pair_w": 2.0, "pair_l": 2.0, "load_w": 6.0, "load_l": 4.0, "mirror_w": 2.0, "mirror_l": 2.0},
-    "startup":     {"pair_w": 16.0, "pair_l": 1.0, "tail_w": 2.8, "tail_l": 1.4, "mirror_w": 1.0, "mirror_l": 1.0,
-                    "hysteresis_w": 0.42, "hysteresis_l": 0.5, "release_w": 0.42, "release_l": 0.5,
-                    "leak_w": 0.42, "leak_l": 10.0, "inject_w": 0.42, "inject_l": 4.0, "hold_w": 2.0, "hold_l": 2.0,
+    "startup":     {"pair_w": 16.0, "pair_l": 1.0, "tail_w": 4.0, "tail_l": 2.0, "mirror_w": 1.0, "mirror_l": 1.0,
+                    "hysteresis_w": 0.42, "hysteresis_l": 0.5, "release_w": 0.42, "release_l": 1.0,
+                    "leak_w": 0.42, "leak_l": 10.0, "inject_w": 0.42, "inject_l": 4.0, "hold_w": 4.0, "hold_l": 4.0,
                     "flag_pw": 0.84, "flag_nw": 0.42, "flag_l": 0.15},
 }
 
@@ -119,9 +120,9 @@ def compound(ohms, fits, share):
 
 
 def fit_moscap(corner, folder, model, supply, gate):
-    """Gate capacitance of one compensation finger, F: an nfet to VSS or a pfet to VDD."""
+    """Gate capacitance of one compensation finger, F, with its drain, source and bulk at the supply."""
     circuit = "\n".join([f"VS s 0 {supply}", f"VG g 0 {gate}",
-                          f"XM0 s g s s sky130_fd_pr__{model} W={CAP_FINGER_UM} L={CAP_FINGER_UM} nf=1"])
+                          f"XM0 s g s s sky130_fd_pr__{model} W={CAP_FINGER_W_UM} L={CAP_FINGER_L_UM} nf=1"])
     device = spice.operating_point(circuit, corner, ["xm0"], folder).devices["xm0"]
     capacitance = device.cgs + device.cgd + device.cgb
     if not capacitance > 0:
@@ -261,11 +262,11 @@ def size(folder, jobs=3, log=print):
     r_ref = SWING_V / (thermal_voltage(27) * math.log(8) / r1 * 2.1)
     # node A matches the emitter capacitance of the eight B units behind R1
     side_a = mim_side(8 * PNP_CJE_F * FORWARD_SCALE, area, edge)
-    fingers = {"x1": fit_moscap(typical, folder / "fit_cap_x1", "pfet_01v8", typical.vdd, X1_GATE_V),
+    fingers = {"x1": fit_moscap(typical, folder / "fit_cap_x1", "nfet_01v8_lvt", 0.0, X1_GATE_V),
                "vbn": fit_moscap(typical, folder / "fit_cap_vbn", "nfet_01v8_lvt", 0.0, VBN_GATE_V)}
     log(f"fits: compensation fingers {fingers['x1'] * 1e15:.1f} fF on X1 and {fingers['vbn'] * 1e15:.1f} fF on VBN")
     caps = {"a": {"w": side_a, "l": side_a},
-            **{key: {"w": CAP_FINGER_UM, "l": CAP_FINGER_UM, "fingers": MOSCAP_LIMIT} for key in ("x1", "vbn")}}
+            **{key: {"w": CAP_FINGER_W_UM, "l": CAP_FINGER_L_UM, "fingers": MOSCAP_LIMIT} for key in ("x1", "vbn")}}
 
     # R1 for the branch current, R2 for a flat swing, R_REF for 0.4 V at 27 C
     history = []
@@ -317,7 +318,7 @@ def size(folder, jobs=3, log=print):
     points = bench.loop_points(design, folder / "loops", jobs)
     steps = {name: (key, 1, lambda count, key=key: count * fingers[key], lambda count: count + 1,
                     lambda count: count - 1, lambda count: count > MOSCAP_LIMIT,
-                    lambda count: {"w": CAP_FINGER_UM, "l": CAP_FINGER_UM, "fingers": count},
+                    lambda count: {"w": CAP_FINGER_W_UM, "l": CAP_FINGER_L_UM, "fingers": count},
                     "{} MOS capacitor fingers") for name, key in (("core", "x1"), ("replica", "vbn"))}
     for name, (key, start, capacitance, up, down, beyond, entry, label) in steps.items():
         value = start
