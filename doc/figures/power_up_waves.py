@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 # wrdata columns of the probe deck, each as a time and value pair
-COLUMNS = ("vdd", "bgood", "st", "x1", "vg", "ts", "sb", "ptat", "inject")
+COLUMNS = ("vdd", "bgood", "st", "x1", "vg", "ts", "reference", "ptat", "inject")
 
 
 def main():
@@ -33,10 +33,10 @@ def main():
     figure, axes = plt.subplots(3, 1, figsize=(8, 7), sharex=True)
     for name in ("vdd", "bgood", "st"):
         axes[0].plot(time[shown], wave[name][shown], label=name.upper())
-    for name in ("x1", "vg", "ts", "sb"):
-        axes[1].plot(time[shown], wave[name][shown], label=name.upper())
+    for name, label in (("x1", "X1"), ("vg", "VG"), ("ts", "TS"), ("reference", "comparator reference tap")):
+        axes[1].plot(time[shown], wave[name][shown], label=label)
     axes[2].plot(time[shown], wave["ptat"][shown] * 1e6, label="delta-VBE branch")
-    axes[2].plot(time[shown], -wave["inject"][shown] * 1e6, label="start-up injection")
+    axes[2].plot(time[shown], np.abs(wave["inject"][shown]) * 1e6, label="start-up injection")
     axes[0].set_ylabel("V")
     axes[1].set_ylabel("V")
     axes[2].set_ylabel("uA")
