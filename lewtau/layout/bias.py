@@ -192,12 +192,15 @@ class BiasCell:
             if l < MOS_KINDS[device.model][3]:
                 raise LewtauError(f"{device.name} length {l} um is below the kit's {MOS_KINDS[device.model][3]} um")
             key = (device.model, w, l, device.nets[2], device.nets[3])
+            # MOS capacitors of each gate net get a row of their own
+            if device.nets[0] == device.nets[2]:
+                key += (device.nets[1],)
             keyed.setdefault(key, []).append(device)
 
         rows = {}
         singles = {}
         for key, members in keyed.items():
-            model, w, l, source, bulk = key
+            model, w, l, source, bulk = key[:5]
             polarity = MOS_KINDS[model][0]
             ring = "VSS" if polarity == "n" else "VDD"
             if bulk != ring:
