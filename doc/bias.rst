@@ -17,23 +17,34 @@ no ideal element.
 The core has two branches fed by matched PMOS fingers on the gate line VG.
 Branch A carries one pnp_05v5 W3p40L3p40 (XQA) and branch B carries R1 in
 series with eight of them (XQB0 to XQB7), so that the PTAT current is the
-delta-VBE over R1. Each branch also carries R2 to VSS, split at a tap at 4/7
-of its length from VSS, which adds VEB / R2. An amplifier with a
-pfet_01v8_lvt pair (XMCA, XMCB) takes its inputs at the taps, where the
-emitter voltage is divided down to 0.30 V to 0.47 V, and drives an output
-device (XMCO) into the diode of the PMOS mirror (XMPD), so that the gate line
-VG is a low-impedance node and the dominant pole of the core loop sits on the
-amplifier output X1. The NMOS loads of the pair and the output device have the
-same current density, which removes the amplifier's systematic offset. XMCB is
-1.1 times as wide as XMCA, which gives a PTAT offset of about 12 mV at the
-emitters. The sizing takes it into R2 / R1, and whenever V(A) = V(B), as in
-the state with both PNPs off, it drives the current up.
+delta-VBE over R1. Each branch also carries R2 to VSS, which adds VEB / R2.
+R2 is tapped twice: at 4/7 of its length from VSS (TA, TB) for the core
+amplifier and at 0.4 (SA, SB) for the start-up comparator. The amplifier has a
+pfet_01v8_lvt pair (XMCA, XMCB) at the taps TA and TB, where the emitter
+voltage is divided down to 0.30 V to 0.47 V, and an output device (XMCO) that
+drives the diode of the PMOS mirror (XMPD), so that VG is a low-impedance node
+and the dominant pole of the core loop sits on the amplifier output X1. The
+NMOS loads of the pair and the output device have the same current density,
+which removes the amplifier's systematic offset. XMCB is 1.1 times as wide as
+XMCA, which gives a PTAT offset at the emitters. The sizing takes it into
+R2 / R1, and whenever V(A) = V(B), as in the state with both PNPs off, it
+drives the current up.
+
+Every device on VG is a 4 um by 2 um finger. The core branches, the reference
+branch and the sense branch carry four fingers each in one common-centroid
+row. The mirror matching sets the swing spread, because a mismatch delta
+between the A and B fingers removes delta times the whole branch current from
+the PNP of branch A, while that PNP carries only about a third of the branch
+current at -40 C. The pair (24 um by 4 um) and its loads (16 um by 4 um) are
+sized for an offset of about 1 mV at the taps.
 
 A third PMOS branch (XMPR) copies I into an NMOS diode (XMND), and an NMOS
-sink (XMNR) draws the same current through R_REF from VDD. R1, R2 and R_REF are
-res_xhigh_po in series with res_high_po, with the share of R_L (68% of the
-resistance in res_high_po), so I_REF R_REF is a ratio of like resistors times
-VEB plus a multiple of VT.
+sink (XMNR) draws the same current through R_REF from VDD. R1, R2, R_REF and
+the sense resistor are each one res_xhigh_po piece, 1.41 um wide, in series
+with res_high_po segments 0.69 um wide, with the share of R_L (68% of the
+resistance in res_high_po). I_REF R_REF is then a ratio of like resistors times
+VEB plus a multiple of VT. The wide res_xhigh_po pieces halve their mismatch,
+which otherwise moves the tap ratio of R2 and acts as an amplifier offset.
 
 The replica stage is the delay cell's on side at a quarter of its current:
 a pair device (XMRP, gate at VDD), a tail (XMRT0, W 4 um as in the delay cell,
@@ -41,19 +52,31 @@ L 5 um) and an enable switch at a quarter width (XMRS, gate at VDD), under
 four R_L units in series (XRLX0 to XRLX3, XRLH0 to XRLH3). The replica
 amplifier is an NMOS pair (XMRA at the replica node VRP, XMRB at V_REF) with
 pfet_01v8_lvt diode loads, mirrored into an output branch (XMRPO, XMRNO) that
-drives VBN, so that no output device sits in the pair's stack. The dominant
-pole of the replica loop sits on VBN, which carries a MiM of 3.2 pF (XCB) and
-the four tail gates of the ring.
+drives VBN, so that no output device sits in the pair's stack.
 
-The start-up copies one finger of branch B (XMPS) into a res_xhigh_po sense
-divider. Its tap TS sits at 0.75 I R2 times the tap fraction, while TB sits
-at V(B) times the tap fraction, so TS - TB measures the current of the
-delta-VBE branch. A comparator (XMKA, XMKB, with a 2:1 mirror XMKNA, XMKNB0,
-XMKNB1 against release) releases the start-up once that branch carries about
-half its nominal current at tt. With both PNPs off TS lies below TB, so the
-flag stays low in that state whatever the mirror current. While the start-up
-runs, a long PMOS (XMSU) injects current into X1, and it stops when XMGD
-pulls the start node ST low. BGOOD is ST inverted (XMIP, XMIN).
+Both loops are compensated on the gate capacitance of nfet_01v8_lvt fingers,
+10 um by 5 um, with drain, source and bulk at VSS: XMCX0 to XMCX9 on X1 and
+XMCV0 to XMCV7 on VBN. X1 stays between 0.34 V (ff, 125 C) and 0.52 V
+(ss, -40 C) and VBN between 0.80 V and 0.93 V. In the tt model a finger at
+0.35 V keeps about 75% of its gate capacitance at 0.6 V, and the loop study
+of section 4 holds the margin at every corner with the capacitance at each
+corner's own bias. A capacitor from X1 to VDD was tried first and rejected,
+because it drags X1 up with the supply ramp and drives the core far past its
+working point at power-up. The node A MiM (XCA) stays.
+
+The start-up copies the branch current into the sense branch (XMPS0 to XMPS3)
+and its resistor from TS to VSS, which is 0.9 times the part of R2 below SB.
+TS - SB is then proportional to the delta-VBE branch current less 0.1 of the
+branch current, so it is negative with both PNPs off and about 0.2 V at the
+working point. A comparator (XMKA at TS, XMKB at SB) with a 2:1 mirror (XMKNA
+against XMKNB0 and XMKNB1) raises KX once TS exceeds SB by about n VT ln 2.
+XMKH switches XMKNB1 in only while ST is high, so once the start-up has
+released, the mirror is 1:1 and it re-arms only when TS falls to SB, that is
+below a tenth of the branch current. While the start-up runs, a long PMOS
+(XMSU) injects current into X1, and it stops when XMGD pulls the start node ST
+low. The gate capacitance XMCS ties ST to VDD during the supply ramp, and XMLK
+(gate at TS) pulls ST up whenever the sense branch carries no current. BGOOD
+is ST inverted (XMIP, XMIN).
 
 The ports are given in the table below, in the order of the subcircuit.
 
@@ -89,21 +112,22 @@ R_REF from the design file.
 ``lewtau size bias`` (``make size-bias``) writes designs/bias.toml from
 ngspice runs, and ``lewtau netlist bias`` writes cells/bias.spice from it. The
 device sizes other than the resistors and capacitors are held in
-lewtau.sizing.bias. The sizing
-steps are listed below.
+lewtau.sizing.bias. The sizing steps are listed below.
 
-1. R_L is taken from designs/delay_cell.toml, and res_xhigh_po and
-   res_high_po are fitted at tt.
+1. R_L is taken from designs/delay_cell.toml, and res_xhigh_po at 0.69 um and
+   1.41 um and res_high_po at 0.69 um are fitted at tt.
 2. R1 is scaled for a branch current of 5 uA at tt and 27 C, R2 / R1 by a
    secant for equal swing at -40 C and 125 C, and R_REF for 0.4 V at 27 C.
 3. R_REF is then scaled for I_T R_L = 0.4 V in a delay cell biased by VBN at
    tt, which takes out the replica's own ratio error.
-4. The compensation MiMs start from the open-circuit time constants of
-   lewtau.analysis (the replica tail as a common-source stage from VBN into
-   4 R_L, the output device as one from X1 into the mirror diode, and the
-   mirror poles as 1 / (R C) terms). The OCT estimate leaves out the PNP
-   nodes and the amplifier tails, so each side is then set by the loop
-   study at every corner for a worst phase margin of at least 63 degrees.
+4. The gate capacitance of one compensation finger is taken from an ngspice
+   operating point at the working value of its node. The number of fingers on
+   each loop starts from the open-circuit time constants of lewtau.analysis
+   (the replica tail as a common-source stage from VBN into 4 R_L, the output
+   device as one from X1 into the mirror diode, and the mirror poles as
+   1 / (R C) terms), and is then set by the loop study at every corner for a
+   worst phase margin of at least 63 degrees. The OCT estimate leaves out the
+   PNP nodes and the amplifier tails.
 5. Every device is checked for 0.15 V over saturation at every corner,
    temperature and supply, and the tt working points are stored for the
    nodesets of the studies.
@@ -111,12 +135,11 @@ steps are listed below.
 The node A MiM (XCA) matches the zero-bias emitter capacitance of the eight B
 units, 30% up for forward bias. Without it a fast change of the branch
 current shows V(B) above V(A) for a few nanoseconds while the PNPs are off,
-which is positive feedback, and the first power-up runs settled into a
-relaxation between the start-up and the core at ss, -40 C.
+which is positive feedback.
 
 The resistors and capacitors of the ``lewtau size bias`` run of 2026-12-25
-are listed below. Each resistor is one res_xhigh_po piece in series with the
-given number of res_high_po segments, all 0.69 um wide.
+are listed below. Each resistor is one res_xhigh_po piece 1.41 um wide in
+series with the given number of res_high_po segments 0.69 um wide.
 
 .. list-table::
    :header-rows: 1
@@ -128,45 +151,45 @@ given number of res_high_po segments, all 0.69 um wide.
      - high L (um)
      - segments or size
    * - R1 (XR1)
-     - 28.54 kOhm
-     - 2.90
-     - 19.49
+     - 28.78 kOhm
+     - 6.20
+     - 19.66
      - 2
    * - R2 top, each branch
-     - 116.46 kOhm
-     - 11.81
-     - 32.51
+     - 112.48 kOhm
+     - 24.34
+     - 31.36
      - 5
+   * - R2 middle, each branch
+     - 44.99 kOhm
+     - 9.71
+     - 31.36
+     - 2
    * - R2 bottom, each branch
-     - 155.28 kOhm
-     - 15.75
-     - 36.25
-     - 6
+     - 104.98 kOhm
+     - 22.71
+     - 36.78
+     - 4
    * - R_REF (XRR)
-     - 78.11 kOhm
-     - 7.92
-     - 36.48
+     - 78.65 kOhm
+     - 17.01
+     - 36.73
      - 3
-   * - sense top (XRST), res_xhigh_po W 0.35
-     - 349 kOhm
-     - 47.40
-     -
-     - 1 piece
-   * - sense bottom (XRSB), res_xhigh_po W 0.35
-     - 466 kOhm
-     - 63.18
-     -
-     - 1 piece
-   * - X1 MiM (XCC)
-     - 1.52 pF
+   * - sense (XRS)
+     - 94.48 kOhm
+     - 20.44
+     - 32.99
+     - 4
+   * - X1 capacitor (XMCX0-9)
+     - 3.02 pF
      -
      -
-     - 27.42 um square
-   * - VBN MiM (XCB)
-     - 3.23 pF
+     - 10 fingers, 10 um by 5 um
+   * - VBN capacitor (XMCV0-7)
+     - 2.98 pF
      -
      -
-     - 40.01 um square
+     - 8 fingers, 10 um by 5 um
    * - node A MiM (XCA)
      - 103 fF
      -
@@ -183,21 +206,21 @@ The transistors are given in the next table, W and L in um.
      - type
      - W / L
      - role
-   * - XMPA0-3, XMPB0-3, XMPR0-3
+   * - XMPA0-3, XMPB0-3, XMPR0-3, XMPS0-3
      - pfet_01v8
-     - 2.5 / 0.5
-     - core branches and reference branch, 4 fingers each
-   * - XMPD0-3, XMPT0-3, XMPS
+     - 4 / 2
+     - core, reference and sense branches, 4 fingers each
+   * - XMPD0-3, XMPT0-1, XMPK
      - pfet_01v8
-     - 2.5 / 0.5
-     - mirror diode, core amplifier tail, sense copy
+     - 4 / 2
+     - mirror diode, core amplifier tail, comparator tail
    * - XMCA, XMCB
      - pfet_01v8_lvt
-     - 12 and 13.2 / 2
+     - 24 and 26.4 / 4
      - core amplifier pair at the taps
-   * - XMCNA, XMCNB, XMCO0-1
+   * - XMCNA, XMCNB, XMCO0-3
      - nfet_01v8_lvt
-     - 16 / 0.5
+     - 16 / 4
      - pair loads and output device
    * - XMND0-3, XMNR0-3, XMNT0-2
      - nfet_01v8
@@ -219,22 +242,26 @@ The transistors are given in the next table, W and L in um.
      - nfet_01v8
      - 2 / 2
      - replica amplifier output mirror
-   * - XMKA, XMKB; XMPK
-     - pfet_01v8_lvt; pfet_01v8
-     - 4 / 0.5; 1 / 0.5
-     - comparator pair; comparator tail
-   * - XMKNA, XMKNB0-1
+   * - XMKA, XMKB
+     - pfet_01v8_lvt
+     - 16 / 1
+     - comparator pair at TS and SB
+   * - XMKNA, XMKNB0-1; XMKH
      - nfet_01v8
-     - 1 / 1
-     - comparator mirror, 2:1 against release
-   * - XMGD, XMLK, XMSU
-     - nfet, pfet, pfet
-     - 0.42 / 0.5, 0.42 / 10, 0.42 / 4
-     - release, pull-up of ST, injection into X1
+     - 1 / 1; 0.42 / 0.5
+     - comparator mirror, 2:1 while the start-up runs; hysteresis switch
+   * - XMGD, XMLK, XMSU, XMCS
+     - nfet, pfet, pfet, pfet
+     - 0.42 / 1, 0.42 / 10, 0.42 / 4, 4 / 4
+     - release, pull-up of ST, injection into X1, ST capacitance to VDD
    * - XMIP, XMIN
      - pfet, nfet
      - 0.84 / 0.15, 0.42 / 0.15
      - flag inverter
+   * - XMCX0-9, XMCV0-7
+     - nfet_01v8_lvt
+     - 10 / 5
+     - compensation of X1 and VBN
 
 The replica tail is 4 um wide, as the delay cell's tail, and 5 um long for a
 quarter of its current. A tail of W 1 um, L 1 um gave a swing 13% to 26% above
@@ -250,25 +277,25 @@ The figures of the same run at tt, 27 C, 1.8 V are given below.
      - value
      - unit
    * - branch current, PTAT part
-     - 5.00, 2.37
+     - 5.00, 2.29
      - uA
    * - R2 / R1
-     - 9.52
+     - 9.12
      -
    * - VDD - V_REF at -40 C, 27 C, 125 C
-     - 408.3, 409.5, 408.3
+     - 407.9, 409.6, 407.9
      - mV
    * - I_T R_L of a delay cell biased by VBN
-     - 399.8
+     - 399.9
      - mV
    * - core loop: OCT gain, X1 pole, VG pole, mirror pole
-     - 32.9 dB, 117 kHz, 84 MHz, 118 MHz
+     - 42.1 dB, 8.3 kHz, 12.8 MHz, 6.9 MHz
      -
    * - replica loop: OCT gain, VBN pole, replica node pole, mirror pole
-     - 51.3 dB, 5.7 kHz, 131 MHz, 10.2 MHz
+     - 51.3 dB, 5.9 kHz, 131 MHz, 10.2 MHz
      -
    * - bias supply current
-     - 48.6
+     - 50.7
      - uA
 
 3 Operating point
@@ -281,7 +308,7 @@ nodesets at 0 V with the supply at 0 V and ramps the supply to its value in
 run fails if VREF or VBN still moves by 1 mV in the last 2 us. The second run
 is a plain .op from nodesets at the stored tt working point of the same
 temperature and supply. The two must agree within 1 mV on every node (20 mV on
-the comparator and flag nodes KA, KS, KX, ST and BGOOD, which sit near a
+the comparator and flag nodes KA, KH, KS, KX, ST and BGOOD, which sit near a
 rail). Any node outside the supply rails fails the run as the res_xhigh_po
 spurious state. The bounds of each point are given below.
 
@@ -321,17 +348,24 @@ with the reason.
      - comparator pair, one side cut off in either state
    * - XMKNA, XMKNB0, XMKNB1
      - comparator mirror and output, at a rail in either state
+   * - XMKH
+     - hysteresis switch, at a rail in either state
    * - XMGD
      - release switch, at a rail in either state
    * - XMLK
      - start-up pull-up, off or in triode once released
    * - XMSU
      - start-up injector, off once released
+   * - XMCS
+     - gate capacitance on ST, drain and source at VDD
    * - XMIP, XMIN
      - flag inverter, one device off and one in triode while BGOOD is high
+   * - XMCX0-9, XMCV0-7
+     - compensation capacitors, drain and source at VSS
 
-The results of ``lewtau study bias --folder build/study/bias`` on 2026-12-25
-are summarized below. Every point met every bound.
+The results of ``lewtau study bias --only op --only loop --only replica
+--folder build/study/bias`` on 2026-12-25 are summarized below. Every point
+met every bound.
 
 .. list-table::
    :header-rows: 1
@@ -342,27 +376,27 @@ are summarized below. Every point met every bound.
      - at
    * - least margin
      - 0.153 V (XMRPB)
-     - fs, 125 C, 1.62 V
+     - fs, 125 C, 1.62 V and 1.98 V
    * - least margin of the replica amplifier pair
      - 0.173 V (XMRA)
      - sf, -40 C, 1.62 V
-   * - least margin of the core amplifier pair and tail
-     - 0.183 V (XMCA), 0.183 V (XMPT)
-     - fs, 125 C and sf, -40 C, both 1.62 V
+   * - least margin of the mirror tails
+     - 0.216 V (XMPT0)
+     - ss, -40 C, 1.62 V
    * - branch current
-     - 4.21 to 5.95 uA
-     - ff 125 C; ss -40 C
+     - 4.16 to 6.00 uA
+     - ff 125 C 1.98 V; ss -40 C 1.62 V
    * - delta-VBE branch current
-     - 1.64 to 3.54 uA
+     - 1.58 to 3.41 uA
      - ff -40 C; ss 125 C
    * - VDD - V_REF
-     - 402.4 to 415.3 mV
-     - ss -40 C 1.62 V; ff -40 C 1.98 V
+     - 403.4 to 413.7 mV
+     - ss -40 C 1.62 V; ff 27 C 1.98 V
    * - largest disagreement of the two runs
-     - 1.07 mV at KX, 0.34 mV elsewhere
-     - ss, -40 C, 1.62 V
+     - 0.51 mV at KX, 0.03 mV elsewhere
+     - sf, 27 C, 1.62 V
    * - bias supply current
-     - 40.6 to 58.2 uA
+     - 42.1 to 61.0 uA
      - ff 125 C 1.62 V; ss -40 C 1.98 V
 
 4 Loop stability
@@ -386,58 +420,58 @@ below.
      - phase margin (degrees)
    * - core
      - tt
-     - 32.0
-     - 4.69
-     - 73.1
+     - 41.8
+     - 1.00
+     - 67.7
    * - core
      - ss
-     - 33.8
-     - 7.85
-     - 65.5
+     - 43.0
+     - 1.43
+     - 64.0
    * - core
      - ff
-     - 29.0
-     - 2.53
-     - 80.1
+     - 39.5
+     - 0.67
+     - 71.2
    * - core
      - sf
-     - 29.2
-     - 3.10
-     - 78.7
+     - 40.0
+     - 0.74
+     - 70.7
    * - core
      - fs
-     - 33.9
-     - 6.43
-     - 67.0
+     - 42.9
+     - 1.29
+     - 64.6
    * - replica
      - tt
      - 50.2
-     - 2.71
-     - 72.1
+     - 2.89
+     - 70.8
    * - replica
      - ss
      - 49.8
-     - 3.89
-     - 70.9
+     - 3.69
+     - 71.8
    * - replica
      - ff
      - 49.7
-     - 1.77
-     - 74.5
+     - 2.12
+     - 71.4
    * - replica
      - sf
      - 47.9
-     - 1.84
-     - 76.6
+     - 1.99
+     - 75.5
    * - replica
      - fs
      - 52.0
-     - 3.74
-     - 66.1
+     - 3.95
+     - 64.7
 
-The OCT estimate put the core loop at 85 degrees and the replica loop at 77
-degrees at tt, above the measured figures, because it leaves out the PNP and
-tail nodes.
+The OCT estimate put the core loop at 76 degrees and the replica loop at 77
+degrees at tt, above the measured 67.7 and 70.8 degrees, because it leaves out
+the PNP and tail nodes.
 
 5 Power-up
 ==========
@@ -514,27 +548,27 @@ run of section 3 are given below.
      - 1.80
      - 399.8
      - 409.5
-     - -0.05
+     - -0.04
    * - ss
      - 1.62
-     - 389.4
-     - 402.4
-     - -2.64
+     - 390.5
+     - 403.4
+     - -2.37
    * - ff
      - 1.98
-     - 411.4
-     - 412.8
-     - +2.84
+     - 409.4
+     - 411.1
+     - +2.35
    * - sf
      - 1.62
-     - 407.7
-     - 405.1
-     - +1.92
+     - 407.4
+     - 404.8
+     - +1.84
    * - fs
      - 1.98
-     - 388.3
-     - 411.9
-     - -2.93
+     - 388.1
+     - 411.7
+     - -2.98
 
 Up to 1.8% of each error is the supply dependence of V_REF, which moves by
 +7 mV from 1.62 V to 1.98 V, mostly through the output conductance of XMNR.
@@ -556,14 +590,14 @@ section 6.
      - ss, -40 C, 1.98 V (uA)
      - budget worst (uA)
    * - core and swing reference
-     - 20.3
+     - 20.2
      - 20
      - 24.3
      - 24
    * - two amplifiers
-     - 17.3
+     - 15.0
      - 16
-     - 20.6
+     - 18.0
      - 19
    * - replica stage
      - 8.9
@@ -571,18 +605,25 @@ section 6.
      - 10.8
      - 11
    * - start-up and flag
-     - 2.1
+     - 6.5
      - 2
-     - 2.5
+     - 7.9
      - 3
    * - total
-     - 48.6
+     - 50.7
      - 47
-     - 58.2
+     - 61.0
      - 57
 
+The start-up is 4.5 uA over its budget, because the sense branch now copies
+the whole branch current with four matched fingers, and the bias total is
+3.7 uA over at tt and 4.0 uA over at the worst corner. Half the sense current
+would do with two fingers and a resistor twice as long, at the cost of the
+sense branch's matching. The figures come from operating points of the
+design at tt, 27 C, 1.8 V and ss, -40 C, 1.98 V.
+
 With the four tails (140 uA and 165 uA) and the buffer (30 uA and 40 uA) of
-the budget, ring4 comes to about 219 uA at tt and 263 uA at the worst corner.
+the budget, ring4 comes to about 221 uA at tt and 266 uA at the worst corner.
 
 8 Layout
 ========
@@ -597,10 +638,11 @@ PMOS), and a p+ ring to VSS encloses the cell. The MiMs sit over other blocks
 where every connection stays reachable, and the wiring between blocks runs on
 metal3 and metal4.
 
-The cell is 107.85 um by 74.8 um (8067 um2). ``signoff run signoff/ring.toml``
-in ``make check`` on 2026-12-25 passed it in drc (the kit's KLayout deck and
-Magic's full rules), lvs (115 devices and 5 ports) and pex with parasitics
-"rc". The pins are listed below, in um from the lower left corner.
+The cell is 130.2 um by 86.0 um (11197 um2), up from 8067 um2 before the
+repair of section 5. ``signoff run signoff/ring.toml --only drc,lvs,pex`` on
+2026-12-25 passed it in drc (the kit's KLayout deck and Magic's full rules),
+lvs and pex with parasitics "rc". The pins are listed below, in um from the
+lower left corner.
 
 .. list-table::
    :header-rows: 1
@@ -611,7 +653,7 @@ Magic's full rules), lvs (115 devices and 5 ports) and pex with parasitics
      - position
    * - VDD
      - metal1
-     - rail, y 74.2 to 74.8, full width
+     - rail, y 85.4 to 86.0, full width
    * - VSS
      - metal1
      - rail, y 0 to 0.6, full width
@@ -625,14 +667,17 @@ Magic's full rules), lvs (115 devices and 5 ports) and pex with parasitics
      - metal2
      - left edge, y 2.95 to 3.25
 
-Most of the area is set by the design, not the placement. The three MiMs are
-40.0, 27.4 and 7.0 um square, and only the largest and smallest find room
-over other blocks. The two 0.35 um sense resistors, 47.4 um and 63.2 um long,
-set a block 72 um wide. Splitting the sense resistors and stacking the
-capacitors are the next steps to shrink the cell. Metal3 and metal4 are used
-across the cell, so the tiler's metal4 straps must pass round it or over it on
-metal5. The rings meet the guard-ring rule (*lewtau architecture*, section 4.5) by construction only,
-because the rule itself (lewtau:build:guard_ring_rule) is not built.
+The three MiMs of the earlier design (2350 um2 of metal3 and metal4, two of
+them over no circuit) are gone but for XCA. The compensation is now 18 fingers
+of nfet_01v8_lvt gate capacitance (900 um2 of gate), and the mirror, the core
+amplifier and the resistor pieces grew for matching. The placed groups cover
+5757 um2 of the 11197 um2, and the floor plan leaves the rest as channels, so
+the placement rather than the design now sets the area. The MOS capacitors
+are drawn as plain rows, because the layout generator has no capacitor array
+of its own. Metal3 and metal4 are used across the cell, so the tiler's metal4
+straps must pass round it or over it on metal5. The rings meet the guard-ring
+rule (*lewtau architecture*, section 4.5) by construction only, because the
+rule itself (lewtau:build:guard_ring_rule) is not built.
 
 The layout keeps these groups matched and enclosed.
 
@@ -646,9 +691,8 @@ The layout keeps these groups matched and enclosed.
      - 3 by 3 common-centroid array of pnp_05v5 W3p40L3p40 with XQA in the
        middle, drawn by sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40_draw
        (nx 3, ny 3, pitch 6.44 um); the array must extract as nine devices
-   * - XMPA0-3, XMPB0-3, XMPR0-3, XMPS
-     - one common-centroid row with dummies at both ends, XMPS in the same
-       row
+   * - XMPA0-3, XMPB0-3, XMPR0-3, XMPS0-3
+     - one common-centroid row with dummies at both ends
    * - XMCA, XMCB; XMCNA, XMCNB, XMCO0-1
      - common centroid each, own p+ or n+ guard ring
    * - XMRA, XMRB; XMRPA, XMRPB, XMRPO, XMRPM
@@ -661,8 +705,9 @@ The layout keeps these groups matched and enclosed.
    * - XRLX0-3, XRLH0-3
      - same orientation and pitch as the delay cell loads
 
-The MiMs (XCB, XCC, XCA) are metal3 and metal4 and may sit over the PNP
-array and the resistors, with routing below them on metal1 and metal2. VBN
+The MiM XCA is metal3 and metal4 and may sit over the PNP array and the
+resistors, with routing below it on metal1 and metal2. The compensation
+fingers XMCX0-9 and XMCV0-7 each form a row of their own. VBN
 leaves the cell as a labelled pin, and VREF and BGOOD are labelled for the
 probes of the osc bench. The PNP collectors are the substrate, so the array
 needs its own p+ ring to VSS and nothing else inside it.

@@ -490,3 +490,16 @@ def test_power_up_cold_seeds(tmp_path, seed, vdd):
     row = bench.power_run(design, seed, -40.0, vdd, tmp_path)
     assert bench.power_failures(row) == []
     assert row["bgood_rises"] == 1
+
+
+# Swing spread at -40 C over the 30 seeds of make power-up, each supply a
+# listed miss lewtau:miss:bias_swing_spread_m40_162 and _m40_198
+@pytest.mark.xfail(strict=True, reason="listed misses lewtau:miss:bias_swing_spread_m40_*: sigma of VDD - V_REF "
+                   "is about 4.8% of the mean at -40 C, over the 4% aim")
+@pytest.mark.parametrize("vdd", [1.62, 1.98])
+def test_swing_spread_cold_misses(tmp_path, vdd):
+    design = files.read_design("designs/bias.toml")
+    items = [(design, seed, -40.0, vdd, tmp_path / f"s{seed}") for seed in range(1, 31)]
+    runs = bench.map_jobs(bench._power_job, bench.JOBS, items)
+    assert all(not isinstance(run, str) and bench.power_failures(run) == [] for run in runs)
+    assert bench.spread_failures(-40.0, vdd, [run["swing"] for run in runs]) == []
