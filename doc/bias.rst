@@ -479,53 +479,128 @@ the PNP and tail nodes.
 benches/study/power_up.sp ramps VDD from 0 V in 1 us to 1.62 V or 1.98 V at
 -40 C and 125 C with the kit's tt mismatch models and fixed seeds, and runs to
 10 us. Each run must end with the branch current within its bounds, VBN
-within its bounds, BGOOD above 0.9 VDD over the last 3 us, and VREF and VBN
-moving by less than 10 mV over the last 3 us. ``lewtau study bias`` runs
-seeds 1 to 5, and ``--seeds 30`` the full set.
+within its bounds, BGOOD above 0.9 VDD over the last 3 us, VREF and VBN
+moving by less than 10 mV over the last 3 us, and BGOOD rising through half
+the final supply exactly once over the whole run. For each temperature and
+supply the study also gives the mean of VDD - V_REF over the seeds and its
+sample sigma (n - 1), with an aim of at most 4% of the mean. ``lewtau study
+bias`` runs seeds 1 to 5, and ``make power-up`` (``--seeds 30``) the full set.
 
-In the run of section 3, 18 of the 20 runs reached the working point, with
-BGOOD rising 0.94 us to 1.37 us after the start of the ramp. Seed 3 at -40 C
-failed at both supplies: the start-up and the core relax against each other
-with a period of about 0.45 us and BGOOD toggles to the end of the run. In
-that seed each XMPA finger carries about 20% less than each XMPB finger, the delta-VBE branch current sits
-near the release threshold, and every release lets the current fall back.
-The mismatch of the 2.5 um by 0.5 um mirror fingers is about 9% (one sigma,
-four fingers against four), and the core turns it into 2 to 3 times as much
-in the delta-VBE branch. Over the five seeds VDD - V_REF spreads from 265 mV to
-440 mV. Fingers of 5 um by 1 um bring the mirror to 4.3% but need a core MiM of about
-40 um square for 60 degrees, and this item stands open
-(lewtau:study:power_up).
+5.1 Mechanism of the earlier failures
+-------------------------------------
 
-``make power-up`` (``lewtau study bias --only power-up --seeds 30``,
-2026-12-25) ran all 120 runs. Every run at 125 C reached the working point.
-At -40 C, 8 of the 60 runs failed, from seeds 3, 6, 12, 19 and 29, as listed
-below. Each failing seed stands as a listed miss in signoff/pending.
+The cell of commit 53c2549 failed 8 of 60 runs at -40 C (seeds 3, 6, 12, 19
+and 29). The figure below shows seed 3 at 1.98 V. After each release the
+delta-VBE branch current falls to about 0.8 uA, below the release threshold,
+and within 0.1 us XMLK pulls ST up again, so the start-up and the core relax
+against each other with a period near 0.12 us to the end of the run. The core
+itself has a working point in this seed: with the injection held on for
+1.5 us by a source and then removed for good, it settles at 2.28 uA in the
+delta-VBE branch and a swing of 454 mV. The relaxation has two causes. The
+release threshold sat close to the working current, because the sense copy was
+a single 2.5 um by 0.5 um finger (about 11% sigma against the branch) and the
+sense measured TS - TB, a small difference of two large currents. And the
+start-up re-armed at the same threshold with no hysteresis, faster than the
+slow X1 node could bring the core back after the injection stopped.
+
+.. figure:: bias_power_up_before.png
+
+   Power-up of the cell of commit 53c2549, mismatch seed 3, -40 C, 1.98 V,
+   from the power_up.sp run of ``make power-up`` with the probe columns
+   written by wrdata and drawn by doc/figures/power_up_waves.py.
+
+The repair changes the circuit at both causes, as section 1 describes. The
+sense branch is four fingers matched with the branch, it measures 0.9 of the
+branch current at the lower tap, and its release threshold lies, by hand
+estimate (0.1 of 5 uA plus 18 mV over 105 kOhm), near 0.67 uA, against
+1.84 uA at the working point at -40 C. The comparator mirror is 2:1 while the
+start-up runs and 1:1 once released, so the start-up re-arms only below a
+tenth of the branch current. ST is tied to VDD by XMCS during the supply
+ramp, so BGOOD stays low until the comparator releases. The next figure shows
+the same seed with the repaired cell.
+
+.. figure:: bias_power_up_after.png
+
+   Power-up of the repaired cell, mismatch seed 3, -40 C, 1.98 V, from the
+   run of ``make power-up`` on 2026-12-25, drawn in the same way.
+
+Two interim versions failed in ways that set the final circuit. With the X1
+capacitor from X1 to VDD, the supply ramp dragged X1 up and VG down to 0 V,
+and the overshoot fell back through the re-arm threshold (seed 29, -40 C,
+1.62 V). With XMGD 0.42 um by 0.5 um and XMCS 2 um by 2 um, BGOOD followed
+VDD above half the supply during the ramp at 125 C, in 18 of 60 runs, because
+the subthreshold current of XMGD held ST low.
+
+5.2 Results
+-----------
+
+``make power-up`` (``lewtau study bias --only power-up --seeds 30 --folder
+build/study/power_up_30``) on 2026-12-25 ran all 120 runs on the final tree,
+and every run reached its working point with BGOOD rising once. The results
+by temperature and supply are given below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 15 25 60
+   :widths: 10 10 10 10 14 14 14 18
 
-   * - seed
-     - supply
-     - outcome
-   * - 3
-     - 1.62 V and 1.98 V
-     - BGOOD falls low and VREF or VBN still moves in the last 3 us
-   * - 6
-     - 1.98 V
-     - BGOOD falls low and VREF or VBN still moves in the last 3 us
-   * - 12
-     - 1.98 V
-     - BGOOD falls low and VREF or VBN still moves in the last 3 us
-   * - 19
-     - 1.98 V
-     - BGOOD falls low and VREF or VBN still moves in the last 3 us
-   * - 19
-     - 1.62 V
-     - the run landed in the res_xhigh_po spurious state (node ST at -0.19 V)
-   * - 29
-     - 1.62 V and 1.98 V
-     - BGOOD falls low and VREF or VBN still moves in the last 3 us
+   * - T (C)
+     - VDD (V)
+     - runs
+     - failed
+     - mean VDD - V_REF (mV)
+     - sigma (mV)
+     - sigma / mean (%)
+     - first BGOOD rise (us)
+   * - -40
+     - 1.62
+     - 30
+     - 0
+     - 396.3
+     - 19.08
+     - 4.81
+     - 1.59 to 1.63
+   * - -40
+     - 1.98
+     - 30
+     - 0
+     - 403.5
+     - 19.26
+     - 4.77
+     - 1.16 to 1.17
+   * - 125
+     - 1.62
+     - 30
+     - 0
+     - 398.8
+     - 15.78
+     - 3.96
+     - 1.40 to 1.42
+   * - 125
+     - 1.98
+     - 30
+     - 0
+     - 403.8
+     - 15.87
+     - 3.93
+     - 1.12 to 1.13
+
+The swing spread went from about 11% to 4.8% at -40 C and from 9% to 3.9% at
+125 C. At -40 C it misses the 4% aim, and both supplies stand as listed misses
+(lewtau:miss:bias_swing_spread_m40_162 and _198). In runs of 60 seeds at
+-40 C, 1.98 V with one group of devices scaled up by 2 in W and L at a time,
+the sigma fell from 5.5% to 4.0% for the mirror fingers and to 5.0% for the
+amplifier loads, and did not move for the NMOS mirror or the resistors. These
+runs were made on an interim sizing with 2.8 um by 1.4 um mirror fingers, and
+the run with the larger amplifier pair failed every power-up, because its
+loops were not sized again, so it gives no figure. Larger mirror fingers put more gate
+capacitance on VG and lower its pole, which the 4 um by 2 um fingers already
+bring to about 13 MHz, so the next step is a mirror whose gate line is driven
+by more than the diode, not a larger finger. Seed 12 is the worst seed at
+every temperature and supply.
+
+Note that BGOOD still follows VDD to about 0.7 V early in the ramp, while VDD
+is below about 0.8 V and no device can hold ST, as the figure shows. This
+stays below half of either final supply.
 
 6 Replica offset
 ================
