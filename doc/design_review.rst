@@ -341,3 +341,87 @@ tail and pair margins at ss, -40 C, 1.62 V with low resistance and at ff,
 125 C, 1.98 V with high resistance, and fails below 0.15 V of tail margin or
 with the on pair device out of saturation. The figures are in the delay cell
 document, section 3.
+
+6 Review of the repaired bias
+=============================
+
+The bias of *Bias*, section 5, was reviewed once more after its repair, by a
+reviewer that had no part in it and was given only the specification and the
+new subcircuit with its design file. The reviewer worked the cases with its
+own ngspice decks: the 30 corner points from a 5 us ramp, mismatch seeds 31 to
+50 (which the sizing never used) at -40 C and 125 C and 1.62 V, supply ramps
+of 10 ns and 100 us, supply steps of 10 ns, brown-outs to 0 V, 0.6 V, 0.9 V and
+1.2 V for 2 us, and the return ratio of both loops at every corner point. It
+did not run the ring with this bias, the extracted netlist, mismatch at other
+corners or at 1.98 V, noise, or any of the fixes it proposes. The findings are
+given below, each with the case that shows it, the figure and the proposed fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 36 36
+
+   * - no.
+     - finding
+     - case and figure
+     - fix proposed, not simulated
+   * - 1
+     - swing spread at -40 C over the 4% aim
+     - seeds 31 to 50, -40 C, 1.62 V: sigma 17.0 mV of 402.9 mV (4.22%);
+       125 C: 3.56%; the swing follows the delta-VBE current (correlation
+       0.90), whose spread comes from the core offset (sigma of V(A) - V(B)
+       3.14 mV)
+     - core pair 48 / 8 and 52.8 / 8, loads 32 / 8 (about 990 um2 more gate),
+       then the core loop measured again
+   * - 2
+     - BGOOD rises before VBN and V_REF settle
+     - every 1 us and 10 ns ramp: VBN at most 9.5 mV when BGOOD rises, 0.70 V
+       292 ns to 388 ns later; with EN high the ring hold would be released
+       before the tails conduct
+     - qualify BGOOD with VBN: an NMOS copy of XMRT0 against one mirror
+       finger, and a NOR of ST and that node in place of the flag inverter
+   * - 3
+     - early release in a slow ramp at 125 C
+     - 100 us ramp, 125 C, 1.62 V, seeds 33, 41 and 47: ST falls at VDD near
+       0.96 V with the delta-VBE branch at 1.3% to 2.9% of its final current
+       (TS 0.100 V against SB 0.105 V, the comparator tail starved and KX near
+       0.45 V); the core still finishes on its own and BGOOD rises once
+     - sense resistor at 0.8 of the part of R2 below SB instead of 0.9, and
+       XMGD 4 um long
+   * - 4
+     - brown-out does not lower BGOOD, and the re-arm is late or missing
+     - 1.8 V dipped to 0.9 V for 2 us at tt, -40 C: BGOOD follows the dipped
+       supply, high for 1.98 us with the core below half its current; at 125 C
+       after a dip to 0.9 V and at -40 C after a dip to 1.2 V the start-up
+       never re-arms (ST at most 0.49 V, driven to -0.48 V by XMCS on the
+       falling edge) and the core overshoots to 2.4 times its current
+     - a brown-out path that pulls ST up when the mirror current collapses,
+       for example XMLK 2 um long, at a static current to be measured
+   * - 5
+     - thin margin on the replica amplifier diodes
+     - XMRPB 0.153 V at fs, 125 C, 1.62 V, 3 mV over the bound; mismatch not
+       run at fs
+     - none; the devices are diode-connected
+   * - 6
+     - start-up under mismatch holds (confirmed)
+     - all 40 runs of seeds 31 to 50 rise once and end at the working point;
+       BGOOD rises 1.58 us to 1.64 us (-40 C) and 1.40 us to 1.43 us (125 C)
+       after the ramp starts
+     - none
+   * - 7
+     - supply steps, ramp extremes and loops hold (confirmed)
+     - 10 ns steps 1.8 V to 1.62 V and 1.62 V to 1.98 V: BGOOD stays high,
+       settled within 0.40 us; 20 ramp runs rise once; the core loop keeps
+       63.0 degrees (sf, -40 C, 1.98 V) and the replica loop 64.1 degrees
+       (fs, -40 C, 1.98 V) at worst, without the ring tails on VBN
+     - none
+   * - 8
+     - an .op or ramp without nodesets at ss lands in a non-physical state
+     - ss, 27 C from a ramp and ss, -40 C, 1.62 V from .op: V(E2) near
+       -5.5e8 V; with every node set to 0 V the normal state is found
+     - none; the benches keep their nodesets at 0 V
+
+Findings 1 to 4 stand open. Finding 1 is the listed miss of *Bias*, section
+5.2, and findings 2 to 4 break no bound that the bias studies check today,
+because the power-up bench ramps once in 1 us and ends with the supply high.
+They are carried into the enable and hold work, where BGOOD releases the
+ring.
