@@ -511,9 +511,9 @@ slow X1 node could bring the core back after the injection stopped.
 
 The repair changes the circuit at both causes, as section 1 describes. The
 sense branch is four fingers matched with the branch, it measures 0.9 of the
-branch current at the lower tap, and its release threshold lies, by hand
-estimate (0.1 of 5 uA plus 18 mV over 105 kOhm), near 0.67 uA, against
-1.84 uA at the working point at -40 C. The comparator mirror is 2:1 while the
+branch current at the lower tap, and its release threshold is estimated
+(0.1 of 5 uA plus 18 mV over 105 kOhm) near 0.67 uA, against 1.84 uA at the
+working point at -40 C. The comparator mirror is 2:1 while the
 start-up runs and 1:1 once released, so the start-up re-arms only below a
 tenth of the branch current. ST is tied to VDD by XMCS during the supply
 ramp, so BGOOD stays low until the comparator releases. The next figure shows

@@ -345,10 +345,10 @@ document, section 3.
 6 Review of the repaired bias
 =============================
 
-The bias of *Bias*, section 5, was reviewed once more after its repair, by a
-reviewer that had no part in it and was given only the specification and the
-new subcircuit with its design file. The reviewer worked the cases with its
-own ngspice decks: the 30 corner points from a 5 us ramp, mismatch seeds 31 to
+The bias of *Bias*, section 5, was reviewed once more after its repair, in a
+review that had no part in the design and was given only the specification
+and the new subcircuit with its design file. The cases were worked with the
+review's own ngspice decks: the 30 corner points from a 5 us ramp, mismatch seeds 31 to
 50 (which the sizing never used) at -40 C and 125 C and 1.62 V, supply ramps
 of 10 ns and 100 us, supply steps of 10 ns, brown-outs to 0 V, 0.6 V, 0.9 V and
 1.2 V for 2 us, and the return ratio of both loops at every corner point. It
