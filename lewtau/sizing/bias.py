@@ -316,39 +316,36 @@ def size(folder, jobs=3, log=print):
     # Compensation capacitors: the OCT poles give the start, the loop study the
     # size. The estimate leaves out the PNP nodes and the amplifier tails.
     points = bench.loop_points(design, folder / "loops", jobs)
-    steps = {name: (key, 1, lambda count, key=key: count * fingers[key], lambda count: count + 1,
-                    lambda count: count - 1, lambda count: count > MOSCAP_LIMIT,
-                    lambda count: {"w": CAP_FINGER_W_UM, "l": CAP_FINGER_L_UM, "fingers": count},
-                    "{} MOS capacitor fingers") for name, key in (("core", "x1"), ("replica", "vbn"))}
-    for name, (key, start, capacitance, up, down, beyond, entry, label) in steps.items():
-        value = start
-        while min(estimate_loop(name, point, design, capacitance(value)).margin()[1]
-                  for point in points) < ESTIMATE_START_DEG:
-            value = up(value)
-            if beyond(value):
-                break
+    def capacitor(count):
+        return {"w": CAP_FINGER_W_UM, "l": CAP_FINGER_L_UM, "fingers": count}
+
+    for name, key in (("core", "x1"), ("replica", "vbn")):
+        count = 1
+        while count <= MOSCAP_LIMIT and min(estimate_loop(name, point, design, count * fingers[key]).margin()[1]
+                                            for point in points) < ESTIMATE_START_DEG:
+            count += 1
         measured = {}
 
         def margin(trial):
             if trial not in measured:
-                design["caps"][key] = entry(trial)
-                rows, failures = bench.loop_study(design, folder / f"{name}_{trial:g}", jobs, loops=(name,))
+                design["caps"][key] = capacitor(trial)
+                rows, failures = bench.loop_study(design, folder / f"{name}_{trial}", jobs, loops=(name,))
                 if failures and not rows:
                     raise LewtauError(f"{name} loop runs failed: {failures[0]}")
                 measured[trial] = min(row["phase_margin"] for row in rows) if len(rows) == len(CORNERS) \
                     else -math.inf
-                log(f"{name} loop: {label.format(trial)}, worst phase margin {measured[trial]:.1f} degrees")
+                log(f"{name} loop: {trial} MOS capacitor fingers, worst phase margin {measured[trial]:.1f} degrees")
             return measured[trial]
 
-        while margin(value) < PHASE_SIZING_DEG:
-            value = up(value)
-            if beyond(value):
-                raise LewtauError(f"{name} loop needs more than {label.format(down(value))} for "
+        while margin(count) < PHASE_SIZING_DEG:
+            count += 1
+            if count > MOSCAP_LIMIT:
+                raise LewtauError(f"{name} loop needs more than {MOSCAP_LIMIT} MOS capacitor fingers for "
                                   f"{PHASE_SIZING_DEG} degrees")
-        while down(value) >= start and margin(down(value)) >= PHASE_SIZING_DEG:
-            value = down(value)
-        design["caps"][key] = entry(value)
-        log(f"{name} loop: {label.format(value)}")
+        while count > 1 and margin(count - 1) >= PHASE_SIZING_DEG:
+            count -= 1
+        design["caps"][key] = capacitor(count)
+        log(f"{name} loop: {count} MOS capacitor fingers")
 
     # headroom at every corner, temperature and supply, and the working points
     table = bench.margin_sweep(design, folder / "headroom", jobs, store=True)
