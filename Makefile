@@ -13,18 +13,24 @@ SIGNOFF     := signoff
 CONFIG      := signoff/ring.toml
 
 LEAVES      := delay_cell bias
+CELLS       := delay_cell bias out_buffer
 LEAF_GDS    := $(LEAVES:%=build/gds/%.gds)
-LEAF_SPICE  := $(LEAVES:%=cells/%.spice)
+LEAF_SPICE  := $(CELLS:%=cells/%.spice)
 
 RINGS       := 2 3 4 5 6
 RING_SPICE  := $(RINGS:%=cells/ring_core_%.spice)
 RING_BUILT  := $(RINGS:%=build/cells/ring_core_%.spice)
+WHOLE_SPICE := $(RINGS:%=cells/ring%.spice)
+WHOLE_BUILT := $(RINGS:%=build/cells/ring%.spice)
 
 SCHEMATIC   := lewtau/files.py lewtau/schematic/__init__.py
 SIZING      := lewtau/spice.py lewtau/kit.py lewtau/ring.py lewtau/analysis/__init__.py lewtau/sizing/resistors.py \
                lewtau/schematic/delay_cell.py lewtau/templates/delay_cell.spice.j2 $(SCHEMATIC)
 RING_INPUTS := designs/delay_cell.toml lewtau/netlist/ring_core.py lewtau/schematic/ring_core.py \
                lewtau/schematic/delay_cell.py lewtau/templates/ring_core.spice.j2 $(SCHEMATIC)
+WHOLE_INPUTS := designs/delay_cell.toml designs/out_buffer.toml lewtau/netlist/ring.py lewtau/schematic/ring.py \
+               lewtau/schematic/ring_core.py lewtau/schematic/delay_cell.py lewtau/schematic/out_buffer.py \
+               lewtau/templates/ring.spice.j2 $(SCHEMATIC)
 LAYOUT      := lewtau/layout/magic.py lewtau/layout/subckt.py lewtau/layout/router.py lewtau/layout/groups.py
 
 # A cell name in a command is written with hyphens: delay_cell is delay-cell.
@@ -77,7 +83,7 @@ build/designs/bias.toml: designs/delay_cell.toml cells/delay_cell.spice lewtau/s
 # Netlists
 # ------------------------------------------------------------------------------
 
-netlists: venv $(LEAF_SPICE) $(RING_SPICE)
+netlists: venv $(LEAF_SPICE) $(RING_SPICE) $(WHOLE_SPICE)
 
 LEAF_INPUTS = designs/%.toml lewtau/netlist/%.py lewtau/schematic/%.py lewtau/templates/%.spice.j2 $(SCHEMATIC)
 
@@ -93,8 +99,14 @@ cells/ring_core_%.spice: $(RING_INPUTS) | venv
 build/cells/ring_core_%.spice: $(RING_INPUTS) | venv
 	$(LEWTAU) netlist ring-core designs/delay_cell.toml $* $@
 
+$(WHOLE_SPICE): cells/ring%.spice: $(WHOLE_INPUTS) | venv
+	$(LEWTAU) netlist ring designs/delay_cell.toml designs/out_buffer.toml $* $@
+
+$(WHOLE_BUILT): build/cells/ring%.spice: $(WHOLE_INPUTS) | venv
+	$(LEWTAU) netlist ring designs/delay_cell.toml designs/out_buffer.toml $* $@
+
 rebuilt: build/designs/delay_cell.toml build/cells/delay_cell.spice $(RING_BUILT) build/designs/bias.toml \
-         build/cells/bias.spice
+         build/cells/bias.spice build/cells/out_buffer.spice $(WHOLE_BUILT)
 
 # ------------------------------------------------------------------------------
 # Layouts

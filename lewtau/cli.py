@@ -18,11 +18,14 @@ COMMANDS = {
     "size": ("size a cell from ngspice operating points into its design file", {
         "delay-cell":       ("lewtau.sizing.delay_cell", "size the delay cell from its start values"),
         "bias":             ("lewtau.sizing.bias", "size the bias cell against the sized delay cell"),
+        "out-buffer":       ("lewtau.sizing.out_buffer", "size the output buffer against the ring frequency"),
     }),
     "netlist": ("write a subcircuit from its design file", {
         "delay-cell":       ("lewtau.netlist.delay_cell", "write cells/delay_cell.spice"),
         "ring-core":        ("lewtau.netlist.ring_core", "write cells/ring_core_N.spice for N = 2 to 6"),
         "bias":             ("lewtau.netlist.bias", "write cells/bias.spice"),
+        "out-buffer":       ("lewtau.netlist.out_buffer", "write cells/out_buffer.spice"),
+        "ring":             ("lewtau.netlist.ring", "write cells/ringN.spice for N = 2 to 6"),
     }),
     "layout": ("write the Magic script of a cell layout", {
         "delay-cell":       ("lewtau.layout.delay_cell", "write the delay cell script"),
