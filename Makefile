@@ -36,7 +36,7 @@ LAYOUT      := lewtau/layout/magic.py lewtau/layout/subckt.py lewtau/layout/rout
 # A cell name in a command is written with hyphens: delay_cell is delay-cell.
 command_name = $(subst _,-,$(1))
 
-.PHONY: all kit venv size size-bias netlists layouts rebuilt extract study power-up predict check test signoff \
+.PHONY: all kit venv size size-buffer size-bias netlists layouts rebuilt extract study power-up predict check test signoff \
         pending clean
 
 all: venv netlists layouts
@@ -66,11 +66,19 @@ $(VENV)/.installed: pyproject.toml
 size: venv | kit
 	$(LEWTAU) size delay-cell designs/delay_cell.start.toml designs/delay_cell.toml --folder build/sizing
 
+size-buffer: venv | kit
+	$(LEWTAU) size out-buffer designs/out_buffer.start.toml designs/out_buffer.toml --folder build/buffer/sizing
+
 size-bias: venv | kit
 	$(LEWTAU) size bias --output designs/bias.toml --folder build/bias/sizing
 
 build/designs/delay_cell.toml: designs/delay_cell.start.toml lewtau/sizing/delay_cell.py $(SIZING) | venv kit
 	$(LEWTAU) size delay-cell $< $@ --folder build/sizing
+
+build/designs/out_buffer.toml: designs/out_buffer.start.toml designs/delay_cell.toml lewtau/sizing/out_buffer.py \
+		lewtau/schematic/out_buffer.py lewtau/templates/out_buffer.spice.j2 lewtau/measure/waveform.py \
+		lewtau/sizing/delay_cell.py $(SIZING) | venv kit
+	$(LEWTAU) size out-buffer $< $@ --folder build/buffer/sizing
 
 BIAS_BENCHES := benches/study/bias_op.sp benches/study/loop_stability.sp benches/study/replica_offset.sp
 
@@ -106,7 +114,7 @@ $(WHOLE_BUILT): build/cells/ring%.spice: $(WHOLE_INPUTS) | venv
 	$(LEWTAU) netlist ring designs/delay_cell.toml designs/out_buffer.toml $* $@
 
 rebuilt: build/designs/delay_cell.toml build/cells/delay_cell.spice $(RING_BUILT) build/designs/bias.toml \
-         build/cells/bias.spice build/cells/out_buffer.spice $(WHOLE_BUILT)
+         build/cells/bias.spice build/designs/out_buffer.toml build/cells/out_buffer.spice $(WHOLE_BUILT)
 
 # ------------------------------------------------------------------------------
 # Layouts
