@@ -35,6 +35,7 @@ DUTY_PERIODS      = 5
 STEPS_PER_PERIOD  = 400
 DUTY_WAVES        = "duty_waves.raw"
 RATIO_FINGERS     = 4
+PERIOD_SPREAD     = 0.10
 
 DELAY_DESIGN = files.ROOT / "designs" / "delay_cell.toml"
 
@@ -246,6 +247,10 @@ def duty_of(time, output, vdd, periods=DUTY_PERIODS):
     if len(rising) < periods + 1:
         raise LewtauError(f"OUT rises {len(rising)} times, fewer than the {periods + 1} needed: it does not toggle")
     window = rising[-(periods + 1):]
+    lengths = np.diff(window)
+    if np.max(np.abs(lengths / np.mean(lengths) - 1)) > PERIOD_SPREAD:
+        raise LewtauError(f"OUT periods from {lengths.min() * 1e9:.3f} to {lengths.max() * 1e9:.3f} ns differ by "
+                          f"more than {PERIOD_SPREAD:.0%}, so the output is not steady")
     highs = []
     for start, end in zip(window[:-1], window[1:]):
         fall = falling[(falling > start) & (falling < end)]
