@@ -31,6 +31,7 @@ RING_INPUTS := designs/delay_cell.toml lewtau/netlist/ring_core.py lewtau/schema
 WHOLE_INPUTS := designs/delay_cell.toml designs/out_buffer.toml lewtau/netlist/ring.py lewtau/schematic/ring.py \
                lewtau/schematic/ring_core.py lewtau/schematic/delay_cell.py lewtau/schematic/out_buffer.py \
                lewtau/templates/ring.spice.j2 $(SCHEMATIC)
+NODESET_INPUTS := designs/bias.toml cells/ring4.spice cells/bias.spice lewtau/netlist/nodeset.py lewtau/files.py
 LAYOUT      := lewtau/layout/magic.py lewtau/layout/subckt.py lewtau/layout/router.py lewtau/layout/groups.py
 
 # A cell name in a command is written with hyphens: delay_cell is delay-cell.
@@ -83,7 +84,7 @@ build/designs/bias.toml: designs/delay_cell.toml cells/delay_cell.spice lewtau/s
 # Netlists
 # ------------------------------------------------------------------------------
 
-netlists: venv $(LEAF_SPICE) $(RING_SPICE) $(WHOLE_SPICE)
+netlists: venv $(LEAF_SPICE) $(RING_SPICE) $(WHOLE_SPICE) benches/ring4_nodeset.spice
 
 LEAF_INPUTS = designs/%.toml lewtau/netlist/%.py lewtau/schematic/%.py lewtau/templates/%.spice.j2 $(SCHEMATIC)
 
@@ -105,8 +106,13 @@ $(WHOLE_SPICE): cells/ring%.spice: $(WHOLE_INPUTS) | venv
 $(WHOLE_BUILT): build/cells/ring%.spice: $(WHOLE_INPUTS) | venv
 	$(LEWTAU) netlist ring designs/delay_cell.toml designs/out_buffer.toml $* $@
 
+# The bench nodesets are built from the committed ring and bias netlists, which
+# [[rebuilt]] compares on their own.
+benches/ring4_nodeset.spice build/benches/ring4_nodeset.spice: $(NODESET_INPUTS) | venv
+	$(LEWTAU) netlist nodeset $< $@
+
 rebuilt: build/designs/delay_cell.toml build/cells/delay_cell.spice $(RING_BUILT) build/designs/bias.toml \
-         build/cells/bias.spice build/cells/out_buffer.spice $(WHOLE_BUILT)
+         build/cells/bias.spice build/cells/out_buffer.spice $(WHOLE_BUILT) build/benches/ring4_nodeset.spice
 
 # ------------------------------------------------------------------------------
 # Layouts

@@ -26,6 +26,7 @@ COMMANDS = {
         "bias":             ("lewtau.netlist.bias", "write cells/bias.spice"),
         "out-buffer":       ("lewtau.netlist.out_buffer", "write cells/out_buffer.spice"),
         "ring":             ("lewtau.netlist.ring", "write cells/ringN.spice for N = 2 to 6"),
+        "nodeset":          ("lewtau.netlist.nodeset", "write the benches' bias nodesets for ring4"),
     }),
     "layout": ("write the Magic script of a cell layout", {
         "delay-cell":       ("lewtau.layout.delay_cell", "write the delay cell script"),

@@ -2,6 +2,12 @@
 # osc.py    start-up, period, duty and current of a ring's output
 # ==============================================================================
 
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
 import numpy as np
 
 from lewtau import LewtauError
@@ -151,3 +157,220 @@ def start_time(time, enable, output, vdd, periods=MEASURED_PERIODS, settled=SETT
         raise LewtauError(f"the output never settles: the last period off by over {100 * settled:g}% starts at "
                           f"{every[first - 1] * 1e9:.4g} ns, fewer than {periods} periods before the end")
     return float(every[first] - start)
+
+
+# ------------------------------------------------------------------------------
+# Standby
+# ------------------------------------------------------------------------------
+
+# EN counts as low until it first rises through this fraction of VDD
+ENABLE_LOW = 0.10
+
+
+def standby_mean(time, signal, enable, vdd):
+    """Mean of signal while EN is still low at the start of the run."""
+    time, (signal, enable) = arrays(time, signal, enable)
+    rising, _ = edges(time, enable, ENABLE_LOW * vdd)
+    if enable[0] >= ENABLE_LOW * vdd or len(rising) == 0:
+        raise LewtauError(f"EN does not start below {ENABLE_LOW * vdd:.3g} V and then rise, so the run has no "
+                          "standby span")
+    return interpolate_mean(time, signal, time[0], float(rising[0]))
+
+
+# ------------------------------------------------------------------------------
+# Bench figures
+# ------------------------------------------------------------------------------
+
+SUPPLIES = (1.62, 1.80, 1.98)
+NOMINAL_VDD = 1.80
+
+# The supply source must hold its value within this many volts
+SUPPLY_FLAT_V = 1e-6
+SUPPLY_MATCH_V = 1e-3
+
+# The drift bench's second transient runs at this temperature
+DRIFT_REFERENCE_C = 27.0
+ANALYSIS = re.compile(r"^Doing analysis at TEMP = (\S+)", re.MULTILINE)
+
+TRACES = ("v(vdd)", "v(en)", "v(out)", "i(vdd)", "v(xdut.vref)")
+
+
+def drift_pct(f_run, f_27):
+    """100 (f(T) / f(27 C) - 1)."""
+    if f_run <= 0 or f_27 <= 0:
+        raise LewtauError(f"frequencies {f_run:.4g} Hz and {f_27:.4g} Hz must both be positive")
+    return 100 * (f_run / f_27 - 1)
+
+
+def supply_slopes(frequencies, supplies=SUPPLIES, nominal=NOMINAL_VDD):
+    """The two half-range slopes in %/V, each referred to the frequency at the nominal supply."""
+    if len(frequencies) != 3 or len(supplies) != 3:
+        raise LewtauError("supply sensitivity needs exactly three frequencies at three supplies")
+    if list(supplies) != sorted(supplies) or supplies[1] != nominal:
+        raise LewtauError(f"supplies {supplies} must rise through the nominal {nominal} V in the middle")
+    if any(frequency <= 0 for frequency in frequencies):
+        raise LewtauError(f"frequencies {frequencies} must all be positive")
+    middle = frequencies[1]
+    return tuple(100 * (frequencies[index + 1] - frequencies[index]) / (middle * (supplies[index + 1] -
+                                                                                 supplies[index]))
+                 for index in (0, 1))
+
+
+def kvdd(frequencies, supplies=SUPPLIES, nominal=NOMINAL_VDD):
+    """The half-range slope of larger magnitude, with its sign."""
+    low, high = supply_slopes(frequencies, supplies, nominal)
+    return low if abs(low) > abs(high) else high
+
+
+def supply_level(trace, expected=None):
+    trace = np.asarray(trace, dtype=float)
+    if trace.max() - trace.min() > SUPPLY_FLAT_V:
+        raise LewtauError(f"VDD moves from {trace.min():.6g} V to {trace.max():.6g} V during the run")
+    level = float(trace[0])
+    if level <= 0:
+        raise LewtauError(f"VDD is {level:.4g} V, not positive")
+    if expected is not None and abs(level - expected) > SUPPLY_MATCH_V:
+        raise LewtauError(f"VDD is {level:.4g} V where the run asks for {expected:.4g} V")
+    return level
+
+
+def read_run(path, expected_vdd=None):
+    # Kept here so that the array functions above never need spicelib
+    from lewtau.measure.waveform import read_raw
+    time, traces = read_raw(path, TRACES)
+    waves = dict(zip(("vdd", "en", "out", "idd", "vref"), traces))
+    waves["idd"] = -waves["idd"]
+    return time, waves, supply_level(waves["vdd"], expected_vdd)
+
+
+def settled_frequency(time, waves, vdd):
+    """Frequency of a run whose start-up is decided, so that the measured periods are steady."""
+    start_time(time, waves["en"], waves["out"], vdd)
+    return frequency(time, waves["out"], vdd)
+
+
+def analysis_temperatures(folder):
+    """Temperatures of the analyses in the deck's log, in order."""
+    log = Path(folder) / "run.log"
+    if not log.is_file():
+        raise LewtauError(f"deck log {log} does not exist")
+    found = ANALYSIS.findall(log.read_text(errors="replace"))
+    try:
+        return [float(value) for value in found]
+    except ValueError as error:
+        raise LewtauError(f"deck log {log} has an analysis temperature that is not a number") from error
+
+
+def attempt(name, function, *arguments):
+    """(name, value), or (name, LewtauError) when the figure cannot be measured."""
+    try:
+        return name, function(*arguments)
+    except LewtauError as error:
+        return name, error
+
+
+def osc_figures(folder, vdd=None, temp=None):
+    """Figures of the osc bench; the standby ones are measured even when the ring never runs.
+
+    Currents are printed with their sign, so that a supply that takes current
+    back (the res_xhigh_po spurious state) fails the rows' bounds.
+    """
+    try:
+        time, waves, vdd = read_run(Path(folder) / "osc.raw", vdd)
+    except LewtauError as error:
+        return [("osc.raw", error)]
+    en, out = waves["en"], waves["out"]
+    return [
+        attempt("swing_mv", lambda: 1000 * standby_mean(time, waves["vdd"] - waves["vref"], en, vdd)),
+        attempt("bias_ua", lambda: 1e6 * standby_mean(time, waves["idd"], en, vdd)),
+        attempt("t_start_ns", lambda: 1e9 * start_time(time, en, out, vdd)),
+        attempt("freq_mhz", lambda: 1e-6 * frequency(time, out, vdd)),
+        attempt("duty_pct", lambda: 100 * duty(time, out, vdd)),
+        attempt("idd_ua", lambda: 1e6 * mean_over_periods(time, waves["idd"], out, vdd)),
+    ]
+
+
+def drift_figures(folder, vdd=None, temp=None):
+    """Frequencies at the run's temperature and at 27 C, from the deck's two transients."""
+    temperatures = analysis_temperatures(folder)
+    if len(temperatures) != 2 or temperatures[1] != DRIFT_REFERENCE_C or \
+            (temp is not None and temperatures[0] != temp):
+        asked = f"{temp:g}" if temp is not None else "the run's"
+        return [("drift_pct", LewtauError(f"the deck ran analyses at {temperatures} C, not at {asked} and then "
+                                          f"{DRIFT_REFERENCE_C:g} C"))]
+    found = []
+    for name in ("drift_run", "drift_27"):
+        found.append(attempt(f"f_{name.split('_')[1]}_mhz", lambda name=name: 1e-6 * settled_frequency(
+            *read_run(Path(folder) / f"{name}.raw", vdd))))
+    measured = [value for _, value in found if not isinstance(value, LewtauError)]
+    if len(measured) == 2:
+        found.append(attempt("drift_pct", drift_pct, *measured))
+    else:
+        found.append(("drift_pct", LewtauError("a frequency is missing")))
+    return found
+
+
+def supply_figures(folder, vdd=None, temp=None):
+    """Frequencies at the three supplies and the half-range slopes."""
+    found = []
+    for supply in SUPPLIES:
+        label = f"{round(supply * 100):d}"
+        found.append(attempt(f"f_{label}_mhz", lambda label=label, supply=supply: 1e-6 * settled_frequency(
+            *read_run(Path(folder) / f"supply_{label}.raw", supply))))
+    measured = [value for _, value in found if not isinstance(value, LewtauError)]
+    if len(measured) == 3:
+        slopes = attempt("slopes", supply_slopes, measured)[1]
+        if isinstance(slopes, LewtauError):
+            return found + [("kvdd_pct_per_v", slopes)]
+        found += [("kvdd_low_pct_per_v", slopes[0]), ("kvdd_high_pct_per_v", slopes[1]),
+                  ("kvdd_pct_per_v", kvdd(measured))]
+    else:
+        found.append(("kvdd_pct_per_v", LewtauError("a frequency is missing")))
+    return found
+
+
+BENCHES = {"osc": osc_figures, "drift": drift_figures, "supply": supply_figures}
+
+
+def environment_number(name):
+    text = os.environ.get(name)
+    if not text:
+        return None
+    try:
+        return float(text)
+    except ValueError:
+        raise LewtauError(f"{name} is {text!r}, not a number") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m lewtau.measure.osc",
+                                     description="Print the figures of a ring bench as 'name = value' lines from "
+                                                 "the waveforms that its deck wrote. A figure that cannot be "
+                                                 "measured is left out with its reason on stderr, and the command "
+                                                 "exits with 1 when it measured nothing.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"),
+                        help="run folder that holds the waveforms (default $SIGNOFF_DIR)")
+    arguments = parser.parse_args(argv)
+    try:
+        if not arguments.folder:
+            raise LewtauError("no run folder: give --folder or set SIGNOFF_DIR")
+        vdd, temp = environment_number("SIGNOFF_VDD"), environment_number("SIGNOFF_TEMP")
+    except LewtauError as error:
+        print(f"lewtau: error: {error}", file=sys.stderr)
+        return 1
+
+    # The supply bench sets its own three supplies
+    figures = BENCHES[arguments.bench](arguments.folder, None if arguments.bench == "supply" else vdd, temp)
+    printed = 0
+    for name, value in figures:
+        if isinstance(value, LewtauError):
+            print(f"lewtau: error: {arguments.bench}.{name} is not measured: {value}", file=sys.stderr, flush=True)
+        else:
+            print(f"{name} = {value:.6g}", flush=True)
+            printed += 1
+    return 0 if printed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
