@@ -361,7 +361,11 @@ def main(argv=None):
         return 1
 
     # The supply bench sets its own three supplies
-    figures = BENCHES[arguments.bench](arguments.folder, None if arguments.bench == "supply" else vdd, temp)
+    try:
+        figures = BENCHES[arguments.bench](arguments.folder, None if arguments.bench == "supply" else vdd, temp)
+    except LewtauError as error:
+        print(f"lewtau: error: {arguments.bench} bench: {error}", file=sys.stderr)
+        return 1
     printed = 0
     for name, value in figures:
         if isinstance(value, LewtauError):

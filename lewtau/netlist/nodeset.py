@@ -80,7 +80,7 @@ def entries(design, ring_text, bias_text, instance=INSTANCE):
 
 def text(design, ring_text, bias_text, source):
     rows = entries(design, ring_text, bias_text)
-    width = max(len(node) for node, _, _ in rows) + 3
+    width = max(len(node) for node, _, _ in rows) + 4
     lines = [
         "* " + "=" * 78,
         "* ring4_nodeset.spice    nodesets of the bias working point",
