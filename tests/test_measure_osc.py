@@ -350,8 +350,23 @@ def test_supply_run_at_the_wrong_supply_fails(tmp_path):
 
 def test_osc_run_at_the_wrong_supply_fails(tmp_path):
     hand_case(tmp_path)
-    figures = dict(osc.osc_figures(tmp_path, vdd=1.62))
-    assert list(figures) == ["osc.raw"] and isinstance(figures["osc.raw"], LewtauError)
+    with pytest.raises(LewtauError, match="asks for 1.62"):
+        osc.osc_figures(tmp_path, vdd=1.62)
+
+
+@pytest.mark.parametrize("error, fails", [(0.9e-3, False), (1.1e-3, True)])
+def test_supply_just_past_its_match(error, fails):
+    trace = np.full(10, 1.62 + error)
+    if fails:
+        with pytest.raises(LewtauError, match="asks for"):
+            osc.supply_level(trace, 1.62)
+    else:
+        assert osc.supply_level(trace, 1.62) == pytest.approx(1.62 + error, rel=1e-12, abs=0)
+
+
+def test_supply_that_moves_fails():
+    with pytest.raises(LewtauError, match="moves"):
+        osc.supply_level(np.linspace(1.8, 1.79, 10))
 
 
 def test_current_taken_back_is_printed_with_its_sign(tmp_path):

@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from lewtau import LewtauError
+from lewtau.measure.waveform import read_raw
 
 MEASURED_PERIODS = 5
 
@@ -154,8 +155,8 @@ def start_time(time, enable, output, vdd, periods=MEASURED_PERIODS, settled=SETT
     off = np.where(np.abs(lengths / steady - 1) > settled)[0]
     first = int(off[-1]) + 1 if len(off) else 0
     if len(every) - 1 - first < 2 * periods:
-        raise LewtauError(f"the output never settles: the last period off by over {100 * settled:g}% starts at "
-                          f"{every[first - 1] * 1e9:.4g} ns, fewer than {periods} periods before the end")
+        raise LewtauError(f"the output never settles: a period off by over {100 * settled:g}% starts at "
+                          f"{every[max(first - 1, 0)] * 1e9:.4g} ns, fewer than {periods} periods before the end")
     return float(every[first] - start)
 
 
@@ -235,8 +236,6 @@ def supply_level(trace, expected=None):
 
 
 def read_run(path, expected_vdd=None):
-    # Kept here so that the array functions above never need spicelib
-    from lewtau.measure.waveform import read_raw
     time, traces = read_raw(path, TRACES)
     waves = dict(zip(("vdd", "en", "out", "idd", "vref"), traces))
     waves["idd"] = -waves["idd"]
@@ -272,13 +271,10 @@ def attempt(name, function, *arguments):
 def osc_figures(folder, vdd=None, temp=None):
     """Figures of the osc bench; the standby ones are measured even when the ring never runs.
 
-    Currents are printed with their sign, so that a supply that takes current
-    back (the res_xhigh_po spurious state) fails the rows' bounds.
+    Currents keep their sign, so that a supply that takes current back (the
+    res_xhigh_po spurious state) fails the rows' bounds.
     """
-    try:
-        time, waves, vdd = read_run(Path(folder) / "osc.raw", vdd)
-    except LewtauError as error:
-        return [("osc.raw", error)]
+    time, waves, vdd = read_run(Path(folder) / "osc.raw", vdd)
     en, out = waves["en"], waves["out"]
     return [
         attempt("swing_mv", lambda: 1000 * standby_mean(time, waves["vdd"] - waves["vref"], en, vdd)),
@@ -293,8 +289,8 @@ def osc_figures(folder, vdd=None, temp=None):
 def drift_figures(folder, vdd=None, temp=None):
     """Frequencies at the run's temperature and at 27 C, from the deck's two transients."""
     temperatures = analysis_temperatures(folder)
-    if len(temperatures) != 2 or temperatures[1] != DRIFT_REFERENCE_C or \
-            (temp is not None and temperatures[0] != temp):
+    if len(temperatures) != 2 or abs(temperatures[1] - DRIFT_REFERENCE_C) > 1e-6 or \
+            (temp is not None and abs(temperatures[0] - temp) > 1e-6):
         asked = f"{temp:g}" if temp is not None else "the run's"
         return [("drift_pct", LewtauError(f"the deck ran analyses at {temperatures} C, not at {asked} and then "
                                           f"{DRIFT_REFERENCE_C:g} C"))]
@@ -318,15 +314,13 @@ def supply_figures(folder, vdd=None, temp=None):
         found.append(attempt(f"f_{label}_mhz", lambda label=label, supply=supply: 1e-6 * settled_frequency(
             *read_run(Path(folder) / f"supply_{label}.raw", supply))))
     measured = [value for _, value in found if not isinstance(value, LewtauError)]
-    if len(measured) == 3:
-        slopes = attempt("slopes", supply_slopes, measured)[1]
-        if isinstance(slopes, LewtauError):
-            return found + [("kvdd_pct_per_v", slopes)]
-        found += [("kvdd_low_pct_per_v", slopes[0]), ("kvdd_high_pct_per_v", slopes[1]),
-                  ("kvdd_pct_per_v", kvdd(measured))]
-    else:
-        found.append(("kvdd_pct_per_v", LewtauError("a frequency is missing")))
-    return found
+    if len(measured) != 3:
+        return found + [("kvdd_pct_per_v", LewtauError("a frequency is missing"))]
+    try:
+        low, high = supply_slopes(measured)
+    except LewtauError as error:
+        return found + [("kvdd_pct_per_v", error)]
+    return found + [("kvdd_low_pct_per_v", low), ("kvdd_high_pct_per_v", high), ("kvdd_pct_per_v", kvdd(measured))]
 
 
 BENCHES = {"osc": osc_figures, "drift": drift_figures, "supply": supply_figures}
