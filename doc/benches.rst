@@ -1,0 +1,374 @@
+=================
+Sign-off benches
+=================
+
+1 Benches
+=========
+
+Three ngspice decks in benches/ hold ring4 to its specification rows. Each
+instantiates the ring as ``XDUT VDD 0 EN OUT ring4``, feeds it from {vdd},
+loads OUT with 20 fF and drives EN from an ideal source. The decks write
+their waveforms into the run folder, and ``python -m lewtau.measure.osc BENCH``
+prints the figures from them after each run. The temperature and the supply
+are the run's, except where the bench sets its own as listed below.
+
+.. list-table:: Benches
+   :header-rows: 1
+
+   * - bench
+     - deck
+     - transients
+     - figures
+   * - osc
+     - benches/osc.sp
+     - one, EN rising at 5 ns, 100 ns
+     - t_start_ns, freq_mhz, duty_pct, idd_ua, swing_mv, bias_ua
+   * - drift
+     - benches/drift.sp
+     - two, at the run's temperature and then at 27 C after ``option temp``
+     - drift_pct, and the two frequencies f_run_mhz and f_27_mhz
+   * - supply
+     - benches/supply.sp
+     - three, at 1.62, 1.80 and 1.98 V by ``alterparam`` and ``reset``
+     - kvdd_pct_per_v, the two half-range slopes and the three frequencies
+
+Every transient of the drift and supply benches starts EN at 1 ns and lasts
+seven periods of 14 ns: one period of start-up, the five measured periods and
+one spare. 14 ns is the longest period expected, at ff and 125 C on the
+extracted netlist (12.4 ns on the schematic). Every run uses a 50 ps time step,
+which holds the frequency within 0.01% and the duty within 0.04 points of a
+20 ps run at tt. With reltol tightened to 1e-4 the start-up time moved by less
+than 0.01 ns at tt, at ff (125 C, 1.62 V) and at ss (-40 C, 1.62 V).
+
+2 Figures
+=========
+
+Edges are the crossings of VDD/2 by linear interpolation between time points,
+and a period runs from an edge to the next edge of the same sense. The
+measured periods are the last five whole periods between rising edges of OUT.
+They must each lie within 10% of their mean, and OUT must still toggle within
+one period of the end of the run. The figures are defined in the table below.
+
+.. list-table:: Figures
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - osc.t_start_ns
+     - from EN crossing VDD/2 to the first OUT edge after which every period,
+       rising and falling, lies within 10% of the steady period (the mean of
+       the measured periods)
+   * - osc.freq_mhz
+     - 1 / mean of the measured periods
+   * - osc.duty_pct
+     - high time over period, summed over the measured periods
+   * - osc.idd_ua
+     - mean VDD current over the measured periods
+   * - osc.swing_mv
+     - 1000 (VDD - V(VREF)) averaged from the start of the run until EN
+       reaches 10% of VDD
+   * - osc.bias_ua
+     - mean VDD current over the same span, the standby current of the
+       bias, the hold and the buffer leakage
+   * - drift.drift_pct
+     - 100 (f(T) / f(27 C) - 1), each frequency as osc.freq_mhz
+   * - supply.kvdd_pct_per_v
+     - of the slopes 100 (f(V2) - f(V1)) / (f(1.80) (V2 - V1)) over 1.62 to
+       1.80 V and 1.80 to 1.98 V, the one of larger magnitude, with its sign
+
+The start-up is decided only when the five measured periods follow the
+settling edge, and an OUT edge before EN rises fails it. The drift and supply
+benches measure a frequency only where the start-up is decided. The drift
+bench reads the temperatures of its two analyses from the deck's log and fails
+unless they are the run's and then 27 C. The supply bench fails a transient
+whose VDD is more than 1 mV off its supply. Currents keep their sign.
+
+A figure that cannot be measured is left out of the printed lines, with its
+reason on stderr (post.log in the run folder), so that signoff fails its row as
+not measured. The standby figures come from the span before EN and are printed
+even when the ring never runs. The command exits with 1, which voids the run,
+when it measures nothing, for example when a waveform file is missing, empty or
+garbled.
+
+3 Operating point
+=================
+
+The bias has two false states. In the zero-current state at cold both PNPs are
+off, the swing reference is near 80 mV and the ring does not run. In the
+res_xhigh_po spurious state, which gmin stepping finds, resistor bodies reach
+megavolts. Every deck includes benches/ring4_nodeset.spice, which sets each net
+of the bias to its stored tt working point, linear in vdd between the points
+at 1.62 V and 1.98 V. ``lewtau netlist nodeset`` writes the file from
+designs/bias.toml and the ring and bias netlists, and ``make rebuilt`` builds it
+again for comparison.
+
+Without the nodesets the osc deck at fs, -40 C, 1.98 V settled in the
+spurious state. VBN was 0.1 uV, VDD took 5.35 mA back, OUT rose once and
+never toggled, and the swing reference still read 411.7 mV. With the nodesets
+every corner reached its working point. The standby current therefore carries
+its sign, and the own rows below hold both standby figures from both sides.
+
+.. list-table:: Own rows
+   :header-rows: 1
+
+   * - row
+     - figure
+     - bounds
+     - held at
+     - reason
+   * - bias_swing
+     - osc.swing_mv
+     - 320 to 480 mV
+     - every corner, -40 and 125 C, 1.62 and 1.98 V
+     - 400 mV target +/-20%, about 4.5 sigma of the mismatch spread
+   * - standby_current
+     - osc.bias_ua
+     - 55 to 130 uA
+     - as bias_swing
+     - the corner spread (72 to 101 uA) widened by 30% each way
+   * - bias_swing_mismatch
+     - osc.swing_mv
+     - 320 to 480 mV
+     - 30 mismatch samples at tt
+     - as bias_swing
+   * - standby_current_mismatch
+     - osc.bias_ua
+     - 55 to 130 uA
+     - 30 mismatch samples at tt
+     - as standby_current
+
+The zero-current state fails the swing's minimum, and the spurious state
+fails the standby current's minimum. In the extracted netlist the ring is
+flat, so the bias nets become xdut.xb_NET (x1/n becomes x1_n). The nodeset
+include names the schematic's hierarchy and has not yet been run on an
+extracted ring.
+
+4 Results on the schematic
+==========================
+
+``signoff run signoff/ring.toml --only spec -j 3`` ran 56 osc runs, 20 drift
+runs (40 transients) and 10 supply runs (30 transients) in 519 s of user time,
+181 s on three cores. Every row was met on the schematic, and the stretch row
+process_spread was missed at ss (147.2 MHz). The osc and drift figures at
+each corner and condition are given below.
+
+.. list-table:: osc and drift figures
+   :header-rows: 1
+
+   * - corner
+     - temp (C)
+     - vdd (V)
+     - t_start (ns)
+     - f (MHz)
+     - duty (%)
+     - idd (uA)
+     - swing (mV)
+     - standby (uA)
+     - drift (%)
+   * - tt
+     - -40
+     - 1.62
+     - 6.11
+     - 115.22
+     - 47.95
+     - 205.4
+     - 404.3
+     - 82.0
+     - 4.07
+   * - tt
+     - -40
+     - 1.98
+     - 5.92
+     - 116.36
+     - 49.20
+     - 211.9
+     - 411.5
+     - 83.3
+     - 4.12
+   * - tt
+     - 125
+     - 1.62
+     - 6.94
+     - 103.50
+     - 48.61
+     - 205.4
+     - 405.4
+     - 84.9
+     - -6.52
+   * - tt
+     - 125
+     - 1.98
+     - 6.76
+     - 104.47
+     - 49.79
+     - 211.6
+     - 410.4
+     - 86.5
+     - -6.52
+   * - ss
+     - -40
+     - 1.62
+     - 4.94
+     - 152.70
+     - 45.48
+     - 248.9
+     - 403.4
+     - 96.4
+     - 4.28
+   * - ss
+     - -40
+     - 1.98
+     - 4.76
+     - 154.20
+     - 47.18
+     - 255.7
+     - 410.0
+     - 97.7
+     - 4.32
+   * - ss
+     - 125
+     - 1.62
+     - 5.54
+     - 136.96
+     - 46.43
+     - 249.1
+     - 405.3
+     - 97.8
+     - -6.49
+   * - ss
+     - 125
+     - 1.98
+     - 5.40
+     - 138.27
+     - 48.01
+     - 255.6
+     - 410.0
+     - 101.0
+     - -6.48
+   * - ff
+     - -40
+     - 1.62
+     - 7.48
+     - 89.49
+     - 49.24
+     - 174.1
+     - 405.4
+     - 72.1
+     - 4.05
+   * - ff
+     - -40
+     - 1.98
+     - 7.28
+     - 90.35
+     - 50.16
+     - 180.1
+     - 413.1
+     - 73.5
+     - 4.11
+   * - ff
+     - 125
+     - 1.62
+     - 8.54
+     - 80.43
+     - 49.50
+     - 175.3
+     - 405.8
+     - 76.0
+     - -6.45
+   * - ff
+     - 125
+     - 1.98
+     - 8.34
+     - 81.26
+     - 50.55
+     - 182.5
+     - 411.1
+     - 77.8
+     - -6.44
+   * - sf
+     - -40
+     - 1.62
+     - 6.06
+     - 115.83
+     - 45.49
+     - 205.0
+     - 403.9
+     - 83.7
+     - 4.04
+   * - sf
+     - -40
+     - 1.98
+     - 5.85
+     - 116.94
+     - 47.00
+     - 212.1
+     - 411.3
+     - 85.2
+     - 4.02
+   * - sf
+     - 125
+     - 1.62
+     - 6.87
+     - 104.20
+     - 46.45
+     - 204.9
+     - 404.8
+     - 85.9
+     - -6.41
+   * - sf
+     - 125
+     - 1.98
+     - 6.69
+     - 105.18
+     - 47.75
+     - 211.5
+     - 409.9
+     - 87.4
+     - -6.45
+   * - fs
+     - -40
+     - 1.62
+     - 6.16
+     - 114.75
+     - 50.48
+     - 206.2
+     - 404.7
+     - 80.4
+     - 4.16
+   * - fs
+     - -40
+     - 1.98
+     - 5.98
+     - 115.81
+     - 51.68
+     - 211.9
+     - 411.7
+     - 81.6
+     - 4.19
+   * - fs
+     - 125
+     - 1.62
+     - 6.98
+     - 102.90
+     - 50.38
+     - 207.3
+     - 406.1
+     - 85.5
+     - -6.60
+   * - fs
+     - 125
+     - 1.98
+     - 6.80
+     - 103.84
+     - 51.75
+     - 213.2
+     - 410.9
+     - 87.6
+     - -6.58
+
+At 27 C and 1.8 V the frequency was 111.19 MHz at tt, 147.18 MHz at ss,
+86.48 MHz at ff, 111.83 MHz at sf and 110.59 MHz at fs. The supply sensitivity
+lay between 2.56 %/V (ff, 125 C) and 2.80 %/V (ss, 125 C), positive at every
+corner. Over 30 mismatch samples at tt the frequency had sigma/mean 1.06%, the
+swing reference 360.8 to 429.1 mV (sigma 17.6 mV), the standby current 73.9 to
+90.8 uA (sigma 4.1 uA) and the duty 40.6% to 54.7%.
