@@ -9,15 +9,15 @@ from pathlib import Path
 from lewtau import LewtauError, files
 
 DESIGN = files.ROOT / "designs" / "bias.toml"
-RING = files.ROOT / "cells" / "ring4.spice"
-BIAS = files.ROOT / "cells" / "bias.spice"
+RING   = files.ROOT / "cells" / "ring4.spice"
+BIAS   = files.ROOT / "cells" / "bias.spice"
 OUTPUT = files.ROOT / "benches" / "ring4_nodeset.spice"
 
 # The bench instance of the ring
 INSTANCE = "xdut"
 
 # Working points at the two ends of the supply range, both tt at 27 C
-LOW_POINT, LOW_VDD = "tt_p27_162", 1.62
+LOW_POINT, LOW_VDD   = "tt_p27_162", 1.62
 HIGH_POINT, HIGH_VDD = "tt_p27_198", 1.98
 
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.IGNORECASE)
