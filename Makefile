@@ -12,7 +12,7 @@ MAGICRC     := $(KIT)/libs.tech/magic/sky130A.magicrc
 SIGNOFF     := signoff
 CONFIG      := signoff/ring.toml
 
-LEAVES      := delay_cell bias
+LEAVES      := delay_cell bias out_buffer
 CELLS       := delay_cell bias out_buffer
 LEAF_GDS    := $(LEAVES:%=build/gds/%.gds)
 LEAF_SPICE  := $(CELLS:%=cells/%.spice)

@@ -16,14 +16,15 @@ class Device:
     params: dict
 
 
-def read_subckt(path):
+def read_subckt(path, name=None):
     path = Path(path)
     if not path.is_file():
         raise LewtauError(f"schematic {path} does not exist")
-    return parse_subckt(path.read_text(), path)
+    return parse_subckt(path.read_text(), path, name)
 
 
-def parse_subckt(text, source):
+def parse_subckt(text, source, wanted=None):
+    """The first subcircuit in the text, or the one named wanted."""
     lines = []
     for raw in text.splitlines():
         line = raw.split("$")[0].rstrip()
@@ -38,9 +39,9 @@ def parse_subckt(text, source):
     for line in lines:
         words = line.split()
         keyword = words[0].lower()
-        if keyword == ".subckt":
+        if keyword == ".subckt" and (wanted is None or words[1].lower() == wanted.lower()):
             name, ports = words[1], [word for word in words[2:] if "=" not in word]
-        elif keyword == ".ends":
+        elif keyword == ".ends" and name:
             break
         elif name and keyword.startswith("x"):
             params, nodes = {}, []
@@ -52,13 +53,13 @@ def parse_subckt(text, source):
                     nodes.append(word)
             devices.append(Device(words[0][1:], nodes[-1], nodes[:-1], params))
     if name is None:
-        raise LewtauError(f"{source} holds no .subckt")
+        raise LewtauError(f"{source} holds no .subckt {wanted}" if wanted else f"{source} holds no .subckt")
     return name, ports, devices
 
 
-def check_schematic(ports, devices, schematic_path):
+def check_schematic(ports, devices, schematic_path, name=None, command="bias"):
     """The committed schematic must hold the same ports and devices, or LVS would judge another circuit."""
-    _, listed_ports, listed = read_subckt(schematic_path)
+    _, listed_ports, listed = read_subckt(schematic_path, name)
 
     def key(device):
         sizes = {k: float(v) for k, v in device.params.items() if k in ("w", "l", "nf", "m")}
@@ -71,7 +72,7 @@ def check_schematic(ports, devices, schematic_path):
     if drawn != listed:
         first = sorted(drawn ^ listed)[0][0]
         raise LewtauError(f"{schematic_path} differs from the netlist of the design at {first}; "
-                          "write it again with lewtau netlist bias")
+                          f"write it again with lewtau netlist {command}")
 
 
 def number(device, key, default=None):
