@@ -283,12 +283,16 @@ class MosRow(Group):
                     s.rect("m1", x - half, row - 0.16, x + half, pad)
                 s.via("via1", x, row, ("m1", half, 0.16))
 
-        for row in list(self.strip_rows.values()) + list(self.gate_rows.values()):
-            s.rect("m2", self.track_x[0], row - TRACK / 2, self.track_x[1], row + TRACK / 2)
+        for _, row, x0, x1 in self.spans():
+            s.rect("m2", x0, row - TRACK / 2, x1, row + TRACK / 2)
+
+    def spans(self):
+        """(net, row, x0, x1) of every metal2 track, each across the whole row."""
+        return [(net, row) + tuple(self.track_x)
+                for net, row in list(self.strip_rows.items()) + list(self.gate_rows.items())]
 
     def terminals(self):
-        return [row_terminal(net, row, *self.track_x)
-                for net, row in list(self.strip_rows.items()) + list(self.gate_rows.items())]
+        return [row_terminal(net, row, x0, x1) for net, row, x0, x1 in self.spans()]
 
 
 # ------------------------------------------------------------------------------
@@ -640,9 +644,13 @@ class Capacitor(Group):
 # Floor plan
 # ------------------------------------------------------------------------------
 
-def skyline(slots, width):
-    """Bottom-left packing of (width, height) slots in grid units into a strip of the given width."""
-    line = [(0, width, 0)]
+def skyline(slots, width, floor=None):
+    """Bottom-left packing of (width, height) slots in grid units into a strip of the given width.
+
+    floor, a list of (start, span, level), raises the strip's bottom where
+    something is placed already.
+    """
+    line = list(floor) if floor else [(0, width, 0)]
     places = []
     for _, slot_width, slot_height, _, _ in slots:
         best = None

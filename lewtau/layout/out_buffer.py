@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import argparse
+import itertools
 import math
 import re
 from dataclasses import dataclass
@@ -12,11 +13,11 @@ from lewtau import LewtauError, files
 from lewtau.layout.delay_cell import (CELL_HEIGHT, EN_Y, GATE_LINE, INN_HOP_X, INN_X, INP_X, LINE_WIDTH, OUTN_Y,
                                       OUTP_Y, PAIR_X, PIN_LENGTH, RAIL_WIDTH, RING_INSET, SIGNAL_WIDTH, TRACK_HALF,
                                       VBN_Y)
-from lewtau.layout.groups import (MIN_FINGER_W, MIN_SHARED_L, MOS_KINDS, SEGMENT_GAP, Finger, Group, MosRow,
+from lewtau.layout.groups import (MIN_FINGER_W, MIN_SHARED_L, MOS_KINDS, NWELL_GROW, SEGMENT_GAP, Finger, Group, MosRow,
                                   Segment, arrange_shared, fingers_of, skyline)
 from lewtau.layout.magic import (BAR_HALF, DIFF_END, GATE_CONTACT, M1_H, PREAMBLE, RING_GAP_X, RING_GAP_Y,
                                  TAP_HALF, Script, gate_pad_width, mos_origin_y, size, write_script)
-from lewtau.layout.router import (GRID_X, GRID_Y, M1_STRIP, PITCH, TRACK, VSS_ROW, WIRE, Candidate, Router,
+from lewtau.layout.router import (GRID_X, GRID_Y, M1_STRIP, PITCH, SUPPLIES, TRACK, VSS_ROW, WIRE, Candidate, Router,
                                   Terminal, grid_down, grid_up, row_terminal)
 from lewtau.layout.subckt import check_schematic, number, parse_subckt
 from lewtau.schematic import out_buffer as schematic
@@ -34,9 +35,10 @@ LEFT_PINS     = {"INP": OUTP_Y, "INN": OUTN_Y}
 RIGHT_ROWS    = {"BGOOD": 3, "HOLD": 8, "OUT": 11}
 RIGHT_PIN     = 1.75
 EDGE          = 1.2
-GROUP_GAP     = 1.4
-BAND_BOTTOM   = 2.25
-BAND_TOP      = CELL_HEIGHT - EDGE
+GROUP_GAP     = 0.3
+WELL_KEEP     = 0.5
+BAND_ROW      = 3
+TOP_ROW       = 21
 VDD_RAIL_Y    = CELL_HEIGHT - RAIL_WIDTH / 2
 
 # ------------------------------------------------------------------------------
@@ -75,6 +77,10 @@ ROWS = (
 )
 SHARED_ROWS   = {"tail"}
 
+# A track ends this far past its last via, and holds two routing columns
+TRACK_REACH   = 0.4
+MIN_TRACK     = 2 * PITCH + 0.45
+
 # The Tcl generators of the n-well ring, as the bias cell draws it
 PROCS = """
 proc nring {x0 y0 x1 y1} {
@@ -82,6 +88,29 @@ proc nring {x0 y0 x1 y1} {
     sky130::nwell_draw
 }
 """
+
+
+class Row(MosRow):
+    """A MOS row whose tracks reach only their own strips and gates, which keeps the signal nets light."""
+
+    def spans(self):
+        reach = {("strip", self.ring_net): [self.x]}
+        for segment in self.segments:
+            for x, net in segment.strips():
+                reach.setdefault(("strip", net), []).append(self.x + x)
+            for x, finger in segment.gates():
+                if finger.device:
+                    reach.setdefault(("gate", finger.gate), []).append(self.x + x)
+        low, high = self.track_x
+        result = []
+        for kind, rows in (("strip", self.strip_rows), ("gate", self.gate_rows)):
+            for net, row in rows.items():
+                xs = reach[(kind, net)]
+                x0, x1 = min(xs) - TRACK_REACH, max(xs) + TRACK_REACH
+                grow = max(0.0, MIN_TRACK - (x1 - x0)) / 2
+                x0, x1 = max(low, x0 - grow), min(high, x1 + grow)
+                result.append((net, row, x0, max(x1, min(high, x0 + MIN_TRACK))))
+        return result
 
 
 def design_devices(design, name="out_buffer"):
@@ -199,7 +228,7 @@ class PairBlock(Group):
         floor = VBN_Y + LINE_WIDTH / 2 + LINE_CLEARANCE
         if self.low_pad - TRACK_HALF < floor:
             raise LewtauError(f"the pair width {self.w} um does not fit between the VBN line and the channel")
-        if self.top > BAND_TOP:
+        if self.top > Router.y(TOP_ROW) + (PITCH - GROUP_GAP) / 2:
             raise LewtauError(f"the pair width {self.w} um does not fit the cell height")
 
     def title(self):
@@ -414,8 +443,8 @@ def build_row(name, devices):
         w, l = kinds.pop()
         fingers = matched_fingers(diodes, outputs, sources.pop())
         if l >= MIN_SHARED_L:
-            return MosRow(f"out_buffer_{name}", model, [Segment(w, l, fingers)])
-        return MosRow(f"out_buffer_{name}", model, [Segment(w, l, [finger]) for finger in fingers])
+            return Row(f"out_buffer_{name}", model, [Segment(w, l, fingers)])
+        return Row(f"out_buffer_{name}", model, [Segment(w, l, [finger]) for finger in fingers])
 
     keyed = {}
     for device in devices:
@@ -427,7 +456,26 @@ def build_row(name, devices):
         else:
             segments += [Segment(w, l, [Finger(device.name, device.nets[1], device.nets[0], source)])
                          for device in members]
-    return MosRow(f"out_buffer_{name}", model, segments)
+    return Row(f"out_buffer_{name}", model, segments)
+
+
+def bands(low, high):
+    """First and last band of the grid that an extent about a grid node reaches, with half the gap added."""
+    first = math.floor((low - GROUP_GAP / 2 + PITCH / 2) / PITCH - 1e-6)
+    last = math.floor((high + GROUP_GAP / 2 + PITCH / 2) / PITCH + 1e-6)
+    return first, last
+
+
+def footprint(group):
+    """Extent of a group about its anchor, with room round an n-well for the well spacing to another."""
+    left, bottom, right, top = group.bounds()
+    if isinstance(group, MosRow) and group.polarity == "p":
+        reach = TAP_HALF + NWELL_GROW + WELL_KEEP
+        left = min(left, -reach)
+        right = max(right, group.ring_x1 + reach)
+        bottom = min(bottom, group.ring_y0 - reach)
+        top = max(top, group.ring_y1 + reach)
+    return left, bottom, right, top
 
 
 # ------------------------------------------------------------------------------
@@ -467,32 +515,72 @@ class OutBuffer:
     # --------------------------------------------------------------------------
 
     def floorplan(self):
-        # Rows are packed into the band between the lines and the VDD rail,
-        # column by column from the pair to the right.
-        origin_x = grid_up(self.pair.right + GROUP_GAP, GRID_X)
-        origin_y = grid_up(BAND_BOTTOM, GRID_Y)
-        band = math.floor((BAND_TOP + GROUP_GAP - origin_y) / PITCH + 1e-6)
+        # Every group takes whole bands of the routing grid, a band being a
+        # row or column with half a pitch on either side, and no two groups
+        # share a band, so that any two keep GROUP_GAP apart. The rows are
+        # packed between the lines and the VDD rail, column by column from
+        # the left edge, where the pair is in place.
+        origin_x = grid_up(EDGE + (PITCH - GROUP_GAP) / 2, GRID_X)
+        origin_y = Router.y(BAND_ROW)
+        band = TOP_ROW - BAND_ROW + 1
+        pair = self.pair
+        low, high = bands(pair.bottom - origin_y, pair.top - origin_y)
+        start, end = max(0, low), min(band, high + 1)
+        level = bands(0, pair.right - origin_x)[1] + 1
+        floor = [(0, start, 0), (start, end - start, level), (end, band - end, 0)]
+        floor = [segment for segment in floor if segment[1] > 0]
 
         slots = []
         for group in self.groups:
-            left, bottom, right, top = group.bounds()
-            shift_x = math.ceil(-left / PITCH - 1e-6)
-            shift_y = math.ceil(-bottom / PITCH - 1e-6)
-            width = math.ceil((shift_x * PITCH + right + GROUP_GAP) / PITCH - 1e-6)
-            height = math.ceil((shift_y * PITCH + top + GROUP_GAP) / PITCH - 1e-6)
-            if height > band:
+            left, bottom, right, top = footprint(group)
+            column_low, column_high = bands(left, right)
+            row_low, row_high = bands(bottom, top)
+            if row_high - row_low + 1 > band:
                 raise LewtauError(f"{group.title()} is {top - bottom:.2f} um tall and does not fit the cell height")
-            slots.append((group, height, width, shift_y, shift_x))
-        slots.sort(key=lambda slot: (-slot[2], -slot[1]))
-        places, _ = skyline(slots, band)
+            slots.append((group, row_high - row_low + 1, column_high - column_low + 1, row_low, column_low))
 
-        right = self.pair.right
-        for (group, _, _, shift_y, shift_x), (row, column) in zip(slots, places):
-            group.place(round(origin_x + (column + shift_x) * PITCH, 3), round(origin_y + (row + shift_y) * PITCH, 3))
-            right = max(right, group.right)
+        def place(slots, places):
+            for (group, _, _, row_low, column_low), (row, column) in zip(slots, places):
+                group.place(round(origin_x + (column - column_low) * PITCH, 3),
+                            round(origin_y + (row - row_low) * PITCH, 3))
+
+        # The packing is greedy, so every order of the few rows is tried. The
+        # narrowest is kept, and of those the one with the shortest signal
+        # nets, because the converter and gain nodes are slowed by every fF.
+        best = None
+        for order in itertools.permutations(range(len(slots))):
+            ordered = [slots[k] for k in order]
+            places, used = skyline(ordered, band, floor)
+            if best is not None and used > best[0]:
+                continue
+            place(ordered, places)
+            score = (used, self.wire_length(origin_x + used * PITCH))
+            if best is None or score < best[:2]:
+                best = score + (ordered, places)
+        _, _, slots, places = best
+        place(slots, places)
+        right = max([pair.right] + [group.right for group in self.groups])
         self.width = math.ceil((right + 0.6 + RIGHT_PIN) / 0.05 - 1e-6) * 0.05
         self.height = CELL_HEIGHT
         self.vdd_row = Router.row_of(VDD_RAIL_Y)
+
+    def wire_length(self, right):
+        """Half-perimeter length of every signal net over the terminal centres, um."""
+        points = {}
+        for group in [self.pair] + self.groups:
+            for terminal in group.terminals():
+                xs = [Router.x(c.column) for c in terminal.candidates]
+                ys = [Router.y(c.row) for c in terminal.candidates]
+                points.setdefault(terminal.net, []).append((sum(xs) / len(xs), sum(ys) / len(ys)))
+        for port, row in RIGHT_ROWS.items():
+            points.setdefault(port, []).append((right, Router.y(row)))
+        total = 0.0
+        for net, centres in points.items():
+            if net in SUPPLIES or net in LINES:
+                continue
+            xs, ys = [x for x, _ in centres], [y for _, y in centres]
+            total += max(xs) - min(xs) + max(ys) - min(ys)
+        return round(total, 3)
 
     # --------------------------------------------------------------------------
     # Routing
