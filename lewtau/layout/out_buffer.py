@@ -56,7 +56,7 @@ OUTER_TRACK   = 0.15
 JOIN_GAP      = 0.55
 PORT_LENGTH   = 2 * PITCH
 TIE_WIDTH     = 0.4
-LINE_CLEARANCE = 0.27
+LINE_CLEARANCE = 0.15
 
 PAIR_ROLES    = {"A": r"MA\d+", "B": r"MB\d+", "DA": r"MDA\d+", "DB": r"MDB\d+"}
 
