@@ -14,7 +14,7 @@ CONFIG      := signoff/ring.toml
 
 LEAVES      := delay_cell bias out_buffer
 CELLS       := delay_cell bias out_buffer
-LEAF_GDS    := $(LEAVES:%=build/gds/%.gds)
+LEAF_GDS    := $(LEAVES:%=build/gds/%.gds) build/gds/out_buffer_dummy.gds
 LEAF_SPICE  := $(CELLS:%=cells/%.spice)
 
 RINGS       := 2 3 4 5 6
@@ -115,14 +115,26 @@ rebuilt: build/designs/delay_cell.toml build/cells/delay_cell.spice $(RING_BUILT
 layouts: venv $(LEAF_GDS)
 
 # The old GDS is removed first, so that a Magic run that fails never leaves
-# a stale layout behind a target that looks built.
-build/gds/%.gds: designs/%.toml cells/%.spice lewtau/layout/%.py $(LAYOUT) $(SCHEMATIC) | venv kit
+# a stale layout behind a target that looks built. The argument is the cell.
+define magic_layout
 	rm -f $@
 	mkdir -p build/mag build/gds
-	$(LEWTAU) layout $(call command_name,$*) $< build/mag/$*.tcl --gds $@
-	cd build/mag && magic -dnull -noconsole -rcfile $(MAGICRC) $*.tcl < /dev/null > $*.magic.log 2>&1 \
-		|| { tail -40 $*.magic.log; echo "make: magic failed on build/mag/$*.tcl"; exit 1; }
-	test -s $@ || { tail -40 build/mag/$*.magic.log; echo "make: magic wrote no $@ (see build/mag/$*.magic.log)"; exit 1; }
+	$(LEWTAU) layout $(call command_name,$(1)) $< build/mag/$(1).tcl --gds $@
+	cd build/mag && magic -dnull -noconsole -rcfile $(MAGICRC) $(1).tcl < /dev/null > $(1).magic.log 2>&1 \
+		|| { tail -40 $(1).magic.log; echo "make: magic failed on build/mag/$(1).tcl"; exit 1; }
+	test -s $@ || { tail -40 build/mag/$(1).magic.log; echo "make: magic wrote no $@ (see build/mag/$(1).magic.log)"; exit 1; }
+endef
+
+build/gds/%.gds: designs/%.toml cells/%.spice lewtau/layout/%.py $(LAYOUT) $(SCHEMATIC) | venv kit
+	$(call magic_layout,$*)
+
+# The buffer takes its frame from the delay cell, and the dummy pair is drawn
+# from the buffer's design and subcircuit file
+build/gds/out_buffer.gds: lewtau/layout/delay_cell.py
+
+build/gds/out_buffer_dummy.gds: designs/out_buffer.toml cells/out_buffer.spice lewtau/layout/out_buffer.py \
+		lewtau/layout/delay_cell.py $(LAYOUT) $(SCHEMATIC) | venv kit
+	$(call magic_layout,out_buffer_dummy)
 
 # ------------------------------------------------------------------------------
 # Studies

@@ -31,6 +31,7 @@ COMMANDS = {
         "delay-cell":       ("lewtau.layout.delay_cell", "write the delay cell script"),
         "bias":             ("lewtau.layout.bias", "write the bias cell script"),
         "out-buffer":       ("lewtau.layout.out_buffer", "write the output buffer script"),
+        "out-buffer-dummy": ("lewtau.layout.out_buffer:main_dummy", "write the dummy pair script"),
     }),
     "ring": ("ring predictions for N = 2 to 6", {
         "predict":          ("lewtau.study.predict:declare", "print the declared predictions at a corner"),

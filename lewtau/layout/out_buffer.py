@@ -15,10 +15,10 @@ from lewtau.layout.delay_cell import (CELL_HEIGHT, EN_Y, GATE_LINE, INN_HOP_X, I
                                       VBN_Y)
 from lewtau.layout.groups import (MIN_FINGER_W, MIN_SHARED_L, MOS_KINDS, NWELL_GROW, SEGMENT_GAP, Finger, Group, MosRow,
                                   Segment, arrange_shared, fingers_of, skyline)
-from lewtau.layout.magic import (BAR_HALF, DIFF_END, GATE_CONTACT, M1_H, PREAMBLE, RING_GAP_X, RING_GAP_Y,
-                                 TAP_HALF, Script, gate_pad_width, mos_origin_y, size, write_script)
+from lewtau.layout.magic import (BAR_HALF, M1_H, PREAMBLE, RING_GAP_X, RING_GAP_Y, TAP_HALF, Script,
+                                 gate_pad_width, mos_origin_y, size, write_script)
 from lewtau.layout.router import (GRID_X, GRID_Y, M1_STRIP, PITCH, SUPPLIES, TRACK, VSS_ROW, WIRE, Candidate, Router,
-                                  Terminal, grid_down, grid_up, row_terminal)
+                                  Terminal, grid_up, row_terminal)
 from lewtau.layout.subckt import check_schematic, number, parse_subckt
 from lewtau.schematic import out_buffer as schematic
 
@@ -60,13 +60,20 @@ LINE_CLEARANCE = 0.15
 
 PAIR_ROLES    = {"A": r"MA\d+", "B": r"MB\d+", "DA": r"MDA\d+", "DB": r"MDB\d+"}
 
+# Ports and title of each cell that the layout draws
+CELLS = {
+    "out_buffer":       (schematic.PORTS, "output buffer"),
+    "out_buffer_dummy": (schematic.DUMMY_PORTS, "dummy pair"),
+}
+
 # ------------------------------------------------------------------------------
 # Device rows
 # ------------------------------------------------------------------------------
 
-# Each row is one MOS kind in a tap ring of its own. Unit fingers share
-# their source strips; the logic devices stand alone. A name pattern that
-# matches no device leaves its row out, and every device must match one.
+# Each row is one MOS kind in a tap ring of its own. The unit fingers of the
+# tail row share their source strips, and every other device stands alone.
+# A row whose patterns match no device is left out, and every device must
+# match one pattern.
 ROWS = (
     ("tail",   [r"MT\d+", r"MS", r"MCN\d+", r"MHT\d+"]),
     ("mirror", [r"MPD\d+", r"MPO\d+"]),
@@ -81,7 +88,7 @@ SHARED_ROWS   = {"tail"}
 TRACK_REACH   = 0.4
 MIN_TRACK     = 2 * PITCH + 0.45
 
-# The Tcl generators of the n-well ring, as the bias cell draws it
+# n-well with its n-tap ring, drawn as in the bias cell
 PROCS = """
 proc nring {x0 y0 x1 y1} {
     box values ${x0}um ${y0}um ${x1}um ${y1}um
@@ -128,7 +135,7 @@ def pair_pattern(fingers):
 
 
 def matched_fingers(first, second, source):
-    """Fingers of two devices sets in ABBA order about shared source strips, a dummy at each end.
+    """Fingers of two device sets in ABBA order about shared source strips, with a dummy at each end.
 
     A dummy's gate joins its outer strip, so that it is shorted on every
     terminal and drops out of LVS.
@@ -242,7 +249,7 @@ class PairBlock(Group):
                 (f"{self.name}_high", self.model, dict(mos, nf=nf, topc=1, botc=0))]
 
     def columns(self):
-        """(x, lower net, upper net) of every strip column."""
+        """(x, lower role, upper role) of every strip column, a role being A, B or S."""
         low = [(x, net) for segment in self.low for x, net in segment.strips()]
         high = [net for segment in self.high for _, net in segment.strips()]
         return [(x, net_low, net_high) for (x, net_low), net_high in zip(low, high)]
@@ -267,13 +274,13 @@ class PairBlock(Group):
 
         s.add("# drains and source in the channel")
         first = {}
-        for x, net_low, net_high in self.columns():
-            if net_low == nets.source:
+        for x, role, _ in self.columns():
+            if role == "S":
                 s.rect("m1", x - BAR_HALF, self.low_top, x + BAR_HALF, self.high_bottom)
                 s.via("via1", x, self.source_y, M1_STRIP)
                 first.setdefault("source", x)
                 continue
-            if net_low == nets.drain_a:
+            if role == "A":
                 s.via("via1", x, self.track_low, M1_STRIP)
                 first.setdefault("low", x)
                 s.rect("m1", x - BAR_HALF, self.shared_y - TRACK_HALF, x + BAR_HALF, self.high_bottom)
@@ -299,11 +306,12 @@ class PairBlock(Group):
 
         s.add("# gates, each input on metal2 over one row and on metal1 beyond the other")
         pad = gate_pad_width(self.l)
-        rows = ((self.gates(self.low), self.low_pad, -1, nets.gate_a, nets.gate_b),
-                (self.gates(self.high), self.high_pad, 1, nets.gate_b, nets.gate_a))
-        for gates, pad_y, side, over, beyond in rows:
-            over_x = [x for x, finger in gates if finger.device and finger.gate == over]
-            beyond_x = [x for x, finger in gates if finger.device and finger.gate == beyond]
+        rows = ((self.low, self.low_pad, -1, nets.gate_a, nets.gate_b),
+                (self.high, self.high_pad, 1, nets.gate_b, nets.gate_a))
+        for segments, pad_y, side, over, beyond in rows:
+            gates = self.gates(segments)
+            over_x = [x for x, finger in gates if finger.gate == over]
+            beyond_x = [x for x, finger in gates if finger.gate == beyond]
             dummies = [x for x, finger in gates if finger.device and finger.gate == nets.dummy_gate]
             line_y = pad_y + side * GATE_LINE
             for x in over_x:
@@ -319,6 +327,18 @@ class PairBlock(Group):
                 s.rect("li", x - TAP_HALF, min(pad_y, ring_y), x + TAP_HALF, max(pad_y, ring_y))
                 s.rect("m1", x - 0.18, pad_y - 0.13, x + 0.18, pad_y + 0.13)
 
+            # a dummy of the layout's own has its gate on its outer strip, so
+            # that it is shorted on every terminal and drops out of LVS
+            strips = [x for segment in segments for x, _ in segment.strips()]
+            edge = self.low_bottom + 0.1 if side < 0 else self.high_top - 0.1
+            for index in (0, len(gates) - 1):
+                x, finger = gates[index]
+                if finger.device:
+                    continue
+                outer = strips[0] if index == 0 else strips[-1]
+                s.rect("m1", outer - BAR_HALF, pad_y - side * 0.115, outer + BAR_HALF, edge)
+                s.rect("m1", min(outer, x) - BAR_HALF, pad_y - 0.115, max(outer, x) + BAR_HALF, pad_y + 0.115)
+
         s.add("# inputs from the left edge, INN hops under INP on metal1")
         top_line = self.high_pad + GATE_LINE
         s.rect("m2", INP_X - 0.15, self.low_pad - TRACK_HALF, INP_X + 0.15, top_line + 0.16)
@@ -333,11 +353,11 @@ class PairBlock(Group):
     def terminals(self):
         nets = self.nets
         first = {}
-        for x, net_low, net_high in self.columns():
-            for net in (net_low, net_high):
-                first.setdefault(net, x)
-        return [row_terminal(nets.source, self.source_y, first[nets.source] - 0.2, self.port_x1),
-                row_terminal(nets.drain_b, self.shared_y, first[nets.drain_b] - 0.2, self.port_x1),
+        for x, role_low, role_high in self.columns():
+            for role in (role_low, role_high):
+                first.setdefault(role, x)
+        return [row_terminal(nets.source, self.source_y, first["S"] - 0.2, self.port_x1),
+                row_terminal(nets.drain_b, self.shared_y, first["B"] - 0.2, self.port_x1),
                 row_terminal(nets.drain_a, self.outer_y, self.join_x - 0.2, self.port_x1)]
 
 
@@ -365,7 +385,8 @@ def sizes_of(device):
     return w, l
 
 
-def build_pair(devices):
+def build_pair(devices, prefix):
+    """The pair block; without XMDA and XMDB dummies in the schematic, the row ends get dummies of the layout's own."""
     roles = {role: sorted((d for d in devices if matches(pattern, d)), key=natural)
              for role, pattern in PAIR_ROLES.items()}
     first, second, dummies_a, dummies_b = roles["A"], roles["B"], roles["DA"], roles["DB"]
@@ -373,8 +394,8 @@ def build_pair(devices):
     if not first or len(first) != len(second) or len(first) % 2:
         raise LewtauError("the pair needs an even number of XMA fingers and as many XMB fingers, "
                           f"not {len(first)} and {len(second)}")
-    if len(dummies_a) != 2 or len(dummies_b) != 2:
-        raise LewtauError("the pair needs two XMDA and two XMDB dummies, one at each row end")
+    if (len(dummies_a), len(dummies_b)) not in ((2, 2), (0, 0)):
+        raise LewtauError("the pair needs two XMDA and two XMDB dummies, one at each row end, or none")
     kinds = {(device.model,) + sizes_of(device) for device in members}
     if len(kinds) != 1:
         raise LewtauError("every finger and dummy of the pair must have one model, width and length")
@@ -388,18 +409,20 @@ def build_pair(devices):
             raise LewtauError(f"the pair's {what} differ across {' '.join(d.name for d in group)}")
         return values.pop()
 
+    dummy_gate = single(dummies_a + dummies_b, 1, "dummy gates") if dummies_a else "VSS"
     nets = PairNets(drain_a=single(first, 0, "drains"), drain_b=single(second, 0, "drains"),
                     source=single(first + second, 2, "sources"), gate_a=single(first, 1, "gates"),
-                    gate_b=single(second, 1, "gates"), dummy_gate=single(dummies_a + dummies_b, 1, "dummy gates"))
+                    gate_b=single(second, 1, "gates"), dummy_gate=dummy_gate)
     if single(members, 3, "bulks") != "VSS":
         raise LewtauError("the pair's bulk must be VSS, the net of its ring")
+    if len({nets.gate_a, nets.gate_b, nets.dummy_gate}) != 3:
+        raise LewtauError("the pair's two inputs and its dummy gates must be three nets")
     for group, drain in ((dummies_a, nets.drain_a), (dummies_b, nets.drain_b)):
         for device in group:
             if device.nets[0] != drain or device.nets[2] != drain:
                 raise LewtauError(f"dummy {device.name} must have drain and source on {drain}")
 
     queues = {"A": list(first), "B": list(second), "DA": list(dummies_a), "DB": list(dummies_b)}
-    drains = {"A": nets.drain_a, "B": nets.drain_b}
     rows = []
     for swap in (False, True):
         letters = pair_pattern(len(first))
@@ -408,20 +431,21 @@ def build_pair(devices):
         fingers = []
         for index, letter in enumerate(letters):
             device = queues[letter].pop(0)
-            drain = drains[letter]
             if index % 2:
-                fingers.append(Finger(device.name, device.nets[1], nets.source, drain))
+                fingers.append(Finger(device.name, device.nets[1], "S", letter))
             else:
-                fingers.append(Finger(device.name, device.nets[1], drain, nets.source))
+                fingers.append(Finger(device.name, device.nets[1], letter, "S"))
         ends = []
         for letter in (letters[0], letters[-1]):
-            device = queues["D" + letter].pop(0)
-            ends.append(Finger(device.name, nets.dummy_gate, drains[letter], drains[letter]))
+            if dummies_a:
+                ends.append(Finger(queues["D" + letter].pop(0).name, nets.dummy_gate, letter, letter))
+            else:
+                ends.append(Finger("", "", letter, letter))
         rows.append([ends[0]] + fingers + [ends[1]])
-    return PairBlock("out_buffer_pair", model, w, l, rows, nets)
+    return PairBlock(f"{prefix}_pair", model, w, l, rows, nets)
 
 
-def build_row(name, devices):
+def build_row(name, devices, prefix):
     models = {device.model for device in devices}
     if len(models) != 1:
         raise LewtauError(f"the {name} row mixes {', '.join(sorted(models))}")
@@ -443,8 +467,8 @@ def build_row(name, devices):
         w, l = kinds.pop()
         fingers = matched_fingers(diodes, outputs, sources.pop())
         if l >= MIN_SHARED_L:
-            return Row(f"out_buffer_{name}", model, [Segment(w, l, fingers)])
-        return Row(f"out_buffer_{name}", model, [Segment(w, l, [finger]) for finger in fingers])
+            return Row(f"{prefix}_{name}", model, [Segment(w, l, fingers)])
+        return Row(f"{prefix}_{name}", model, [Segment(w, l, [finger]) for finger in fingers])
 
     keyed = {}
     for device in devices:
@@ -456,7 +480,7 @@ def build_row(name, devices):
         else:
             segments += [Segment(w, l, [Finger(device.name, device.nets[1], device.nets[0], source)])
                          for device in members]
-    return Row(f"out_buffer_{name}", model, segments)
+    return Row(f"{prefix}_{name}", model, segments)
 
 
 def bands(low, high):
@@ -483,15 +507,20 @@ def footprint(group):
 # ------------------------------------------------------------------------------
 
 class OutBuffer:
+    """The buffer, or its dummy pair, which has the same pair block, frame and left pins."""
+
     def __init__(self, name, ports, devices):
         self.name = name
         self.ports = list(ports)
         self.devices = devices
-        if self.ports != list(schematic.PORTS):
-            raise LewtauError(f"the out_buffer subcircuit has the ports {' '.join(ports)}, "
-                              f"the layout draws {' '.join(schematic.PORTS)}")
+        if name not in CELLS:
+            raise LewtauError(f"the out_buffer layout draws no cell {name}")
+        if self.ports != list(CELLS[name][0]):
+            raise LewtauError(f"the {name} subcircuit has the ports {' '.join(ports)}, "
+                              f"the layout draws {' '.join(CELLS[name][0])}")
+        self.right_rows = {port: row for port, row in RIGHT_ROWS.items() if port in self.ports}
 
-        self.pair = build_pair(devices)
+        self.pair = build_pair(devices, name)
         claimed = {finger.device for row in self.pair.rows for finger in row}
         self.groups = []
         for row, patterns in ROWS:
@@ -499,11 +528,11 @@ class OutBuffer:
                               and any(matches(pattern, d) for pattern in patterns)),
                              key=lambda d: (next(k for k, p in enumerate(patterns) if matches(p, d)), natural(d)))
             if members:
-                self.groups.append(build_row(row, members))
+                self.groups.append(build_row(row, members, name))
                 claimed.update(device.name for device in members)
         left = sorted(device.name for device in devices if device.name not in claimed)
         if left:
-            raise LewtauError(f"the out_buffer layout has no row for {' '.join(left)}")
+            raise LewtauError(f"the {name} layout has no row for {' '.join(left)}")
         self.pair.check()
 
     def layout(self):
@@ -572,7 +601,7 @@ class OutBuffer:
                 xs = [Router.x(c.column) for c in terminal.candidates]
                 ys = [Router.y(c.row) for c in terminal.candidates]
                 points.setdefault(terminal.net, []).append((sum(xs) / len(xs), sum(ys) / len(ys)))
-        for port, row in RIGHT_ROWS.items():
+        for port, row in self.right_rows.items():
             points.setdefault(port, []).append((right, Router.y(row)))
         total = 0.0
         for net, centres in points.items():
@@ -598,6 +627,8 @@ class OutBuffer:
         terminals.append(Terminal("VSS", [Candidate(c, VSS_ROW, joint="rail") for c in every]))
         terminals.append(Terminal("VDD", [Candidate(c, self.vdd_row, joint="rail", y=VDD_RAIL_Y) for c in every]))
         for port, y in LINES.items():
+            if port not in self.ports:
+                continue
             # a line off the grid is reached by a metal3 stub from the row above,
             # which keeps the node below it for the same net
             row = Router.row_of(grid_up(y, GRID_Y))
@@ -605,7 +636,7 @@ class OutBuffer:
             terminals.append(Terminal(port, [Candidate(c, row, y=y if off_grid else None,
                                                        reserve=((c, row - 1),) if off_grid else ())
                                              for c in every]))
-        for port, row in RIGHT_ROWS.items():
+        for port, row in self.right_rows.items():
             terminals.append(row_terminal(port, Router.y(row), self.width - RIGHT_PIN, self.width))
         return terminals
 
@@ -630,7 +661,7 @@ class OutBuffer:
     def write(self, sources, gds):
         s = Script()
         s.add("# " + "=" * 78)
-        s.add(f"# {self.name}.tcl    Magic script of the output buffer layout")
+        s.add(f"# {self.name}.tcl    Magic script of the {CELLS[self.name][1]} layout")
         s.add("# " + "=" * 78)
         s.add(f"# Generated by lewtau.layout.out_buffer from {sources}; do not edit.")
         s.add()
@@ -665,7 +696,7 @@ class OutBuffer:
         s.rect("mcon", 1.0, RING_INSET - TAP_HALF, width - 1.0, RING_INSET + TAP_HALF)
         for y in LINES.values():
             s.rect("m2", 0, y - LINE_WIDTH / 2, width, y + LINE_WIDTH / 2)
-        for row in RIGHT_ROWS.values():
+        for row in self.right_rows.values():
             y = Router.y(row)
             s.rect("m2", width - RIGHT_PIN, y - TRACK / 2, width, y + TRACK / 2)
 
@@ -692,8 +723,8 @@ class OutBuffer:
 # Command
 # ------------------------------------------------------------------------------
 
-def write_out_buffer(design_path, schematic_path, script_path, gds_path):
-    name, ports, devices = design_devices(files.read_design(design_path))
+def write_out_buffer(design_path, schematic_path, script_path, gds_path, name="out_buffer"):
+    _, ports, devices = design_devices(files.read_design(design_path), name)
     cell = OutBuffer(name, ports, devices)
     check_schematic(ports, devices, schematic_path, name, "out-buffer")
     cell.layout()
@@ -702,16 +733,25 @@ def write_out_buffer(design_path, schematic_path, script_path, gds_path):
     return cell
 
 
-def main(argv):
-    parser = argparse.ArgumentParser(prog="lewtau layout out-buffer",
+def command(argv, name):
+    title = CELLS[name][1]
+    parser = argparse.ArgumentParser(prog=f"lewtau layout {name.replace('_', '-')}",
                                      formatter_class=argparse.ArgumentDefaultsHelpFormatter,
-                                     description="Write the Magic script that draws the output buffer and writes "
+                                     description=f"Write the Magic script that draws the {title} and writes "
                                                  "its GDS; run the script with Magic and the kit's magicrc.")
     parser.add_argument("design", help="sized buffer design file, such as designs/out_buffer.toml")
-    parser.add_argument("script", help="Magic Tcl script to write, such as build/mag/out_buffer.tcl")
+    parser.add_argument("script", help=f"Magic Tcl script to write, such as build/mag/{name}.tcl")
     parser.add_argument("--gds", required=True, help="GDS file that the script makes Magic write")
     parser.add_argument("--schematic", default="cells/out_buffer.spice",
-                        help="committed buffer subcircuit, which must match the design")
+                        help=f"committed subcircuit file, whose {name} must match the design")
     arguments = parser.parse_args(argv)
-    write_out_buffer(arguments.design, arguments.schematic, arguments.script, arguments.gds)
+    write_out_buffer(arguments.design, arguments.schematic, arguments.script, arguments.gds, name)
     return 0
+
+
+def main(argv):
+    return command(argv, "out_buffer")
+
+
+def main_dummy(argv):
+    return command(argv, "out_buffer_dummy")
