@@ -333,3 +333,67 @@ def test_a_pin_off_its_place_is_caught(written, tmp_path):
     run_magic(moved)
     layout, top, labels, metal = read_gds(tmp_path / "moved.gds")
     assert misplaced(layout, labels, metal, frame_of(top.dbbox().width(), top.dbbox().height())) == ["INP"]
+
+
+# ------------------------------------------------------------------------------
+# Dummy pair
+# ------------------------------------------------------------------------------
+
+def pair_lines(script, prefix):
+    """Placements, channel and input wiring of the pair block, with the cell prefix taken out."""
+    lines, inside, keep = [], False, False
+    for line in script.read_text().splitlines():
+        if line.startswith("# Input pair"):
+            inside = True
+        elif inside and line.startswith("# ----") and lines:
+            break
+        if not inside:
+            continue
+        if line.startswith("# "):
+            keep = line.startswith(("# drains and source", "# outer drain", "# inputs from"))
+        if keep or line.startswith(("place ", "ring ")):
+            lines.append(line.replace(prefix, "CELL"))
+    return lines
+
+
+@pytest.fixture(scope="module")
+def dummy(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("out_buffer_dummy")
+    script = folder / "out_buffer_dummy.tcl"
+    cell = out_buffer.write_out_buffer(DESIGN, SCHEMATIC, script, folder / "out_buffer_dummy.gds",
+                                       "out_buffer_dummy")
+    return cell, script, folder
+
+
+def test_dummy_draws_its_devices_with_the_buffer_pair(written, dummy):
+    cell, script, _ = dummy
+    _, _, devices = subckt.read_subckt(SCHEMATIC, "out_buffer_dummy")
+    drawn = drawn_fingers(cell)
+    assert sorted(name for name in drawn if name) == sorted(device.name for device in devices)
+    for device in devices:
+        assert drawn[device.name][1:] == (float(device.params["w"]), float(device.params["l"])), device.name
+    mine = pair_lines(script, "out_buffer_dummy")
+    theirs = pair_lines(written[1], "out_buffer")
+    assert len(mine) > 20 and mine == theirs
+
+
+def test_dummy_pins_meet_the_buffer_pins(written, dummy):
+    cell, script, folder = dummy
+    run_magic(script)
+    layout, top, labels, metal = read_gds(folder / "out_buffer_dummy.gds")
+    assert top.name == "out_buffer_dummy"
+    width, height = top.dbbox().width(), top.dbbox().height()
+    frame = frame_of(width, height)
+    lines = {name: frame.pop(name) for name in ("EN", "VBN", "BGOOD", "HOLD", "OUT")}
+    assert sorted(frame) == sorted(cell.ports) and sorted(labels) == sorted(cell.ports)
+    assert misplaced(layout, labels, metal, frame) == []
+    for name in ("EN", "VBN"):
+        assert covers(layout, metal, *lines[name])
+
+
+def test_dummy_with_the_wrong_ports_fails():
+    _, ports, devices = out_buffer.design_devices(files.read_design(DESIGN), "out_buffer_dummy")
+    with pytest.raises(LewtauError, match="has the ports"):
+        out_buffer.OutBuffer("out_buffer_dummy", ports[:-1], devices)
+    with pytest.raises(LewtauError, match="draws no cell"):
+        out_buffer.OutBuffer("ring4", ports, devices)

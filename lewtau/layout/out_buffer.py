@@ -47,6 +47,8 @@ VDD_RAIL_Y    = CELL_HEIGHT - RAIL_WIDTH / 2
 
 # The source track and the shared drain track of the channel lie on routing
 # rows, and the drain of the outer track pair comes out on the row above.
+# Its joints keep clear of the end of the upper outer track, which lies
+# 0.24 um below that row.
 SOURCE_ROW    = 9
 SHARED_ROW    = 10
 OUTER_ROW     = 11
@@ -55,6 +57,7 @@ SHARED_GAP    = 0.31
 OUTER_TRACK   = 0.15
 JOIN_GAP      = 0.55
 PORT_LENGTH   = 2 * PITCH
+PORT_CLEAR    = 0.33
 TIE_WIDTH     = 0.4
 LINE_CLEARANCE = 0.15
 
@@ -358,7 +361,7 @@ class PairBlock(Group):
                 first.setdefault(role, x)
         return [row_terminal(nets.source, self.source_y, first["S"] - 0.2, self.port_x1),
                 row_terminal(nets.drain_b, self.shared_y, first["B"] - 0.2, self.port_x1),
-                row_terminal(nets.drain_a, self.outer_y, self.join_x - 0.2, self.port_x1)]
+                row_terminal(nets.drain_a, self.outer_y, self.join_x + PORT_CLEAR, self.port_x1)]
 
 
 # ------------------------------------------------------------------------------
