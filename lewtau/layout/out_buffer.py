@@ -59,7 +59,7 @@ JOIN_GAP      = 0.55
 PORT_LENGTH   = 2 * PITCH
 PORT_CLEAR    = 0.33
 TIE_WIDTH     = 0.4
-LINE_CLEARANCE = 0.15
+LINE_CLEAR    = 0.15
 
 PAIR_ROLES    = {"A": r"MA\d+", "B": r"MB\d+", "DA": r"MDA\d+", "DB": r"MDB\d+"}
 
@@ -204,7 +204,7 @@ class PairBlock(Group):
         return segments
 
     def place(self, x, y):
-        # The block ignores the anchor: its place is fixed by the pins.
+        # The pins fix the place of the block, whatever the anchor.
         self.x, self.y = 0.0, 0.0
         self.low = self.segments(self.rows[0])
         self.high = self.segments(self.rows[1])
@@ -235,7 +235,7 @@ class PairBlock(Group):
         self.top = max(self.ring_top + TAP_HALF, self.high_pad + GATE_LINE + 0.115)
 
     def check(self):
-        floor = VBN_Y + LINE_WIDTH / 2 + LINE_CLEARANCE
+        floor = VBN_Y + LINE_WIDTH / 2 + LINE_CLEAR
         if self.low_pad - TRACK_HALF < floor:
             raise LewtauError(f"the pair width {self.w} um does not fit between the VBN line and the channel")
         if self.top > Router.y(TOP_ROW) + (PITCH - GROUP_GAP) / 2:
