@@ -78,10 +78,10 @@ CELLS = {
 # A row whose patterns match no device is left out, and every device must
 # match one pattern.
 ROWS = (
-    ("tail",   [r"MT\d+", r"MS", r"MCN\d+", r"MHT\d+"]),
+    ("tail",   [r"MT\d+", r"MS", r"MCK", r"MHT\d+"]),
     ("mirror", [r"MPD\d+", r"MPO\d+"]),
-    ("gain",   [r"MCP"]),
-    ("nand_n", [r"MNN\d+", r"MIN"]),
+    ("gain",   [r"MCP", r"MCQ"]),
+    ("nand_n", [r"MNN\d+", r"MIN", r"MCW\d+", r"MCN\d+"]),
     ("nand_p", [r"MNP\d+", r"MIP", r"MHP\d+"]),
     ("hold_n", [r"MHN\d+", r"MH"]),
 )
