@@ -40,12 +40,16 @@ def _limits_path(limits):
     return path
 
 
-def corners(limits=LIMITS):
+def _tables(limits, kind):
     path = _limits_path(limits)
     try:
-        tables = tomllib.loads(path.read_text()).get("corner", [])
+        return path, tomllib.loads(path.read_text()).get(kind, [])
     except tomllib.TOMLDecodeError as error:
         raise LewtauError(f"limits file {path} is not valid TOML: {error}") from error
+
+
+def corners(limits=LIMITS):
+    path, tables = _tables(limits, "corner")
 
     result = []
     for table in tables:
@@ -66,6 +70,23 @@ def corners(limits=LIMITS):
             raise LewtauError(f"corner {table['name']} in {path} has a non-numeric vdd or temp") from error
         result.append(Corner(str(table["name"]), str(table["process"]), vdd, temp, res, cap))
     return result
+
+
+def spec_bounds(name, limits=LIMITS):
+    """(min, max) of a specification row; a side that the row leaves open is None."""
+    path, tables = _tables(limits, "spec")
+    found = [table for table in tables if table.get("name") == name]
+    if len(found) != 1:
+        raise LewtauError(f"limits file {path} holds {len(found)} rows named {name}, not one")
+    bounds = []
+    for key in ("min", "max"):
+        value = found[0].get(key)
+        if value is not None and (isinstance(value, bool) or not isinstance(value, (int, float))):
+            raise LewtauError(f"row {name} in {path} has {key} = {value!r}, not a number")
+        bounds.append(None if value is None else float(value))
+    if bounds == [None, None]:
+        raise LewtauError(f"row {name} in {path} has neither a min nor a max")
+    return tuple(bounds)
 
 
 def corner(name, limits=LIMITS):

@@ -596,3 +596,12 @@ def declare(argv=None):
     ring_stage = ring.RingStage.from_stage(stage)
     print(ring.prediction_table([ring.predict(ring_stage, stages) for stages in ring.STAGES]))
     return 0
+
+
+def declared_period(design, corner, folder, stages=4):
+    """1 / the declared frequency of an N-stage ring at a corner, in seconds."""
+    stage, _ = sizing.predict(design, corner, Path(folder))
+    prediction = ring.predict(ring.RingStage.from_stage(stage), stages)
+    if not prediction.oscillates:
+        raise LewtauError(f"the predictor finds that a {stages}-stage ring does not oscillate at {corner.name}")
+    return 1 / prediction.declared
