@@ -36,8 +36,8 @@ LAYOUT      := lewtau/layout/magic.py lewtau/layout/subckt.py lewtau/layout/rout
 # A cell name in a command is written with hyphens: delay_cell is delay-cell.
 command_name = $(subst _,-,$(1))
 
-.PHONY: all kit venv size size-bias netlists layouts rebuilt extract study power-up predict check test signoff \
-        pending clean
+.PHONY: all kit venv size size-bias netlists layouts rebuilt extract study power-up power-up-slow predict check \
+        test signoff pending clean
 
 all: venv netlists layouts
 	@echo "make: built the virtual environment $(VENV), the netlists $(LEAF_SPICE) $(RING_SPICE) and the layouts $(LEAF_GDS)"
@@ -131,12 +131,27 @@ build/gds/%.gds: designs/%.toml cells/%.spice lewtau/layout/%.py $(LAYOUT) $(SCH
 extract: netlists layouts
 	$(SIGNOFF) extract $(CONFIG) delay_cell
 
+# Each ring study prints its own core time, ngspice runs included
+timed = /usr/bin/time -f "$(1) core time: user %U s, system %S s, wall %e s"
+
 study: extract netlists | kit
 	$(LEWTAU) study ring4-ideal-tail --folder build/study/ring4_ideal_tail
 	$(LEWTAU) study bias --folder build/study/bias
+	$(call timed,lewtau study buffer) $(LEWTAU) study buffer --folder build/study/buffer
+	$(call timed,lewtau study enable) $(LEWTAU) study enable --folder build/study/enable
 
 power-up: netlists | kit
 	$(LEWTAU) study bias --only power-up --seeds 30 --folder build/study/power_up_30
+
+# ring4 from a 100 us ramp at 125 C, 1.62 V with EN high, nominal and with
+# mismatch seed 33 of the bias review. Each takes about 4 core minutes with the
+# step held under 1 ns and set by the truncation error below that, so these
+# run outside CI.
+power-up-slow: netlists | kit
+	$(LEWTAU) study enable --only power-up --temp 125 --vdd 1.62 --ramp-us 100 --largest-ns 1 \
+		--folder build/study/ring_power_up_slow
+	$(LEWTAU) study enable --only power-up --temp 125 --vdd 1.62 --ramp-us 100 --largest-ns 1 --seed 33 \
+		--folder build/study/ring_power_up_slow_33
 
 predict: venv netlists | kit
 	$(LEWTAU) predict --folder build/predict/cs_stage

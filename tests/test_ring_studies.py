@@ -426,7 +426,8 @@ def test_missing_and_garbled_enable_waves_fail(tmp_path):
 # ------------------------------------------------------------------------------
 
 def power_waves(bgood_edges=(1.6e-6,), vdd=1.62):
-    """Ramp to 1 us, BGOOD at 1.6 us, VBN from 1.7 us to 2.0 us, OUT following VDD until 1.9 us, the ring from 2.05 us."""
+    """Supply ramp to 1 us, BGOOD at 1.6 us, VBN rising from 1.7 us to 2.0 us, OUT at VDD until 1.9 us and
+    the ring from 2.05 us."""
     time = np.arange(0, 2.6e-6, 0.05e-9)
     supply = np.interp(time, [0, 1e-6], [0, vdd])
     bgood = np.zeros_like(time)
@@ -446,6 +447,7 @@ def test_power_figures_by_hand():
     release = 1.6e-6 + 5e-9
     assert row["bgood_rises"] == 1 and row["bgood_us"] == pytest.approx(release * 1e6, abs=1e-6)
     assert row["launch_ns"] == pytest.approx((2.05e-6 - release) * 1e9, abs=1e-3)
+    assert row["first_rise_ns"] == pytest.approx((2.05e-6 - release) * 1e9, abs=1e-3)
     assert row["period_ns"] == pytest.approx(9.0, abs=1e-6)
     assert row["vbn"] == pytest.approx(0.87, abs=1e-9)
 
@@ -507,6 +509,30 @@ def test_reltol_without_figures_fails():
 
 
 # ------------------------------------------------------------------------------
+# Tables
+# ------------------------------------------------------------------------------
+
+def test_enable_table_lists_each_rise():
+    time, waves, _ = enable_waves()
+    row = dict(enable.enable_figures(time, waves, VDD, PERIOD), corner="tt", temp=27.0, vdd=VDD)
+    lines = enable_study.enable_table([row]).splitlines()
+    assert len(lines) == 3 and lines[1].split()[:5] == ["tt", "27", "1.80", "0.865", "-11.96"]
+    assert lines[2].split()[0] == "2" and lines[2].split()[-1] == "-7.5"
+
+
+def test_power_table_marks_each_run():
+    time, waves = power_waves()
+    row = dict(enable.power_figures(time, waves, 1.62), temp=-40.0, vdd=1.62, ramp_us=1.0, seed=None)
+    broken = dict(enable.power_figures(time, power_waves(())[1], 1.62), temp=125.0, vdd=1.62, ramp_us=1.0,
+                  seed=None)
+    lines = enable_study.power_table([row, broken], 50e-9).splitlines()
+    assert lines[1].split()[6:8] == ["445.0", "445.0"] and lines[1].endswith("failed")
+    assert lines[2].split()[4:] == ["0", "-", "failed"]
+    reltol = enable_study.reltol_table([dict(enable.reltol_figures(6.324, 6.316, 8.993), corner="tt")])
+    assert reltol.splitlines()[1].split() == ["tt", "6.324", "6.316", "-0.008", "8.993"]
+
+
+# ------------------------------------------------------------------------------
 # Case names and listed misses
 # ------------------------------------------------------------------------------
 
@@ -532,22 +558,29 @@ def test_listed_launch_miss_does_not_fail_and_a_new_one_does():
 
 # The lvt mirror diode sits at VDS = VGS, so its margin is about |VT|, near
 # 0.04 V at ff and 125 C; the mirror output copies it at the balanced point.
-@pytest.mark.xfail(strict=True, reason="listed misses lewtau:miss:buffer_ff_p125_162 and _198: the pfet_01v8_lvt "
-                   "mirror keeps about -0.04 V over saturation at ff, 125 C")
+# Any other failure raises LewtauError, which the xfail does not accept.
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed misses lewtau:miss:buffer_ff_p125_162 and _198: the pfet_01v8_lvt mirror keeps "
+                          "about -0.04 V over saturation at ff, 125 C")
 @pytest.mark.parametrize("vdd", [1.62, 1.98])
 def test_buffer_mirror_margin_at_ff_misses(tmp_path, vdd):
     period = declared_period(files.read_design(RING_DESIGN), kit.corner("ff"), tmp_path / "period")
     row = buffer.run(files.read_design("designs/bias.toml"), "ff", 125.0, vdd, period, tmp_path / "run")
-    assert (row["rises"], row["falls"]) == (buffer.MEASURED_PERIODS, buffer.MEASURED_PERIODS)
-    assert buffer.failures(row, buffer.duty_bounds()) == []
+    found = buffer.failures(row, buffer.duty_bounds())
+    others = [item for item in found if not item.startswith(("xmpd", "xmpo"))]
+    if others:
+        raise LewtauError(f"the ff point fails beyond its listed miss: {'; '.join(others)}")
+    assert found == []
 
 
 # BGOOD rises while VBN is still near 0 V, so the hold, whose sink is biased
 # by VBN, is released before any tail conducts.
-@pytest.mark.xfail(strict=True, reason="listed miss lewtau:miss:power_up_launch_m40_198: with EN high the ring "
-                   "settles about 0.43 us after BGOOD rises, because VBN reaches 90% only about 0.37 us later")
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss lewtau:miss:power_up_launch_m40_198: with EN high the ring settles about "
+                          "0.43 us after BGOOD rises, because VBN reaches 90% only about 0.37 us later")
 def test_power_up_launch_misses(tmp_path):
     period = declared_period(files.read_design(RING_DESIGN), kit.corner("tt"), tmp_path / "period")
     row = enable.power_run(files.read_design("designs/bias.toml"), -40.0, 1.98, period, tmp_path / "run")
-    assert row["bgood_rises"] == 1
+    if row["bgood_rises"] != 1:
+        raise LewtauError(f"BGOOD rises {row['bgood_rises']} times, not once")
     assert enable.power_failures(row, enable.start_limit()) == []

@@ -266,7 +266,9 @@ def power_figures(time, waves, vdd):
     first = max(0, int(np.searchsorted(time, release)) - 1)
     launch = osc.start_time(time[first:], bgood[first:], out[first:], vdd)
     final = osc.mean_over_periods(time, vbn, out, vdd)
+    toggles, _ = osc.edges(time, out, vdd / 2)
     row.update({
+        "first_rise_ns": (float(toggles[toggles > release][0]) - release) * 1e9,
         "launch_ns": launch * 1e9,
         "period_ns": osc.steady_period(time, out, vdd) * 1e9,
         "vbn": final,

@@ -132,8 +132,8 @@ def enable_table(rows):
 
 
 def power_table(rows, limit):
-    lines = [f"{'T C':>6}{'VDD':>6}{'ramp us':>9}{'seed':>6}{'BGOOD rises':>13}{'BGOOD us':>10}{'launch ns':>11}"
-             f"{'VBN late ns':>13}{'VBN V':>8}{'period ns':>11}{'OUT high us':>13}  result"]
+    lines = [f"{'T C':>6}{'VDD':>6}{'ramp us':>9}{'seed':>6}{'BGOOD rises':>13}{'BGOOD us':>10}{'first rise ns':>15}"
+             f"{'launch ns':>11}{'VBN late ns':>13}{'VBN V':>8}{'period ns':>11}{'OUT high us':>13}  result"]
     for row in rows:
         seed = "-" if row["seed"] is None else str(row["seed"])
         start = (f"{row['temp']:>6g}{row['vdd']:>6.2f}{row['ramp_us']:>9g}{seed:>6}{row['bgood_rises']:>13}"
@@ -142,8 +142,8 @@ def power_table(rows, limit):
             lines.append(f"{start}  failed")
             continue
         result = "failed" if bench.power_failures(row, limit) else "passed"
-        lines.append(f"{start}{row['launch_ns']:>11.1f}{row['vbn_late_ns']:>13.1f}{row['vbn']:>8.3f}"
-                     f"{row['period_ns']:>11.3f}{row['out_high_us']:>13.3f}  {result}")
+        lines.append(f"{start}{row['first_rise_ns']:>15.1f}{row['launch_ns']:>11.1f}{row['vbn_late_ns']:>13.1f}"
+                     f"{row['vbn']:>8.3f}{row['period_ns']:>11.3f}{row['out_high_us']:>13.3f}  {result}")
     return "\n".join(lines)
 
 
