@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from lewtau import LewtauError, files, kit, spice
-from lewtau.measure import buffer, enable
+from lewtau.measure import buffer, enable, osc
 from lewtau.study import buffer as buffer_study
 from lewtau.study import enable as enable_study
 from lewtau.study import misses
@@ -550,6 +550,23 @@ def test_listed_launch_miss_does_not_fail_and_a_new_one_does():
     cases = {"power_up_launch_m40_162", "power_up_launch_p125_198"}
     new, listed = misses.sort_failures(failures, {"power_up_launch_m40_162"}, cases, enable_study.case_name)
     assert listed == failures[:1] and new == failures[1:]
+
+
+# ------------------------------------------------------------------------------
+# Second simulation
+# ------------------------------------------------------------------------------
+
+# The buffer alone, driven by sines, against OUT of the whole ring at ss, the
+# corner nearest the duty bound. A swapped edge would put them 9 points apart.
+def test_buffer_duty_against_the_whole_ring(tmp_path):
+    corner = kit.corner("ss")
+    period = declared_period(files.read_design(RING_DESIGN), corner, tmp_path / "period")
+    design = files.read_design("designs/bias.toml")
+    alone = buffer.run(design, "ss", corner.temp, corner.vdd, period, tmp_path / "buffer")
+    points, stop = enable.single_rise(corner.vdd, period)
+    deck, tail = enable.enable_deck(design, corner, points, stop, period)
+    time, waves = enable.run_enable_deck(deck, tail, tmp_path / "ring")
+    assert alone["duty_pct"] == pytest.approx(100 * osc.duty(time, waves["out"], corner.vdd), abs=1.5)
 
 
 # ------------------------------------------------------------------------------
