@@ -1,6 +1,6 @@
 Ring4 through an EN sequence, with VBN and a tail current recorded
 * ==============================================================================
-* enable.sp    ring4 start-up after each EN rise, VBN droop, tail current
+* enable.sp    ring4 start-up, VBN droop and tail current after EN
 * ==============================================================================
 * lewtau.measure.enable fills the fields marked with a dollar sign before each
 * run: the kit's model lines, temperature, supply, options, the subcircuit

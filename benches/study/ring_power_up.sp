@@ -1,6 +1,6 @@
 Ring4 power-up from a supply ramp with EN tied to VDD
 * ==============================================================================
-* ring_power_up.sp    ring4 launch once BGOOD rises, EN high from the start
+* ring_power_up.sp    ring4 launch at BGOOD with EN high
 * ==============================================================================
 * lewtau.measure.enable fills the fields marked with a dollar sign before each
 * run: the kit's model lines, temperature, the mismatch seed if any, the final

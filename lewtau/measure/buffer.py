@@ -16,6 +16,7 @@ BIAS_CELL = ROOT / "cells" / "bias.spice"
 BUFFER_CELL = ROOT / "cells" / "out_buffer.spice"
 WAVES = "buffer_waves.raw"
 
+
 # ------------------------------------------------------------------------------
 # Points and bounds
 # ------------------------------------------------------------------------------
@@ -114,9 +115,7 @@ def full_swing_edges(time, signal, vdd, low=LOW_LEVEL, high=HIGH_LEVEL):
 
 def toggles(time, signal, vdd, start, end):
     """Full-swing rises and falls dated inside start to end."""
-    rises, falls = full_swing_edges(time, signal, vdd)
-    inside = (lambda moments: int(np.sum((moments >= start) & (moments <= end))))
-    return inside(rises), inside(falls)
+    return tuple(int(np.sum((moments >= start) & (moments <= end))) for moments in full_swing_edges(time, signal, vdd))
 
 
 def margins(records, devices, prefix="xo"):
@@ -168,13 +167,11 @@ def figures(records, devices, time, out, vdd, period):
     device, margin = least(found)
     end = float(time[-1])
     rises, falls = toggles(time, out, vdd, end - MEASURED_PERIODS * period, end)
+    duty, duty_error = None, None
     try:
         duty = 100 * osc.duty(time, out, vdd, MEASURED_PERIODS - 1)
     except LewtauError as error:
-        duty = None
         duty_error = str(error)
-    else:
-        duty_error = None
     return {"vbn": records["v(vbn)"], "margins": found, "worst_device": device, "worst_margin": margin,
             "rises": rises, "falls": falls, "duty_pct": duty, "duty_error": duty_error}
 

@@ -32,8 +32,9 @@ STEPS_PER_PERIOD = 100
 TAIL_DELAY_S     = 10e-9
 TIGHT_RELTOL     = 1e-4
 
-# A droop of 15 mV on VBN moves the tail current by about 10%, at the
-# tail's gm/Id of about 6 /V, and so the swing and the gain by as much.
+# A droop of 15 mV on VBN moves the tail current by 9% to 13% over the
+# corners (gm/Id of the tail 6.1 to 8.5 /V). The tail current 10 ns after EN
+# is held on its own.
 DROOP_V = 15e-3
 
 # The tail current 10 ns after EN must be within this share of its settled value
