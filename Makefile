@@ -31,7 +31,7 @@ RING_INPUTS := designs/delay_cell.toml lewtau/netlist/ring_core.py lewtau/schema
 WHOLE_INPUTS := designs/delay_cell.toml designs/out_buffer.toml lewtau/netlist/ring.py lewtau/schematic/ring.py \
                lewtau/schematic/ring_core.py lewtau/schematic/delay_cell.py lewtau/schematic/out_buffer.py \
                lewtau/templates/ring.spice.j2 $(SCHEMATIC)
-NODESET_INPUTS := designs/bias.toml cells/ring4.spice cells/bias.spice lewtau/netlist/nodeset.py lewtau/files.py
+NODESET_INPUTS := designs/bias.toml designs/delay_cell.toml cells/ring4.spice cells/bias.spice lewtau/netlist/nodeset.py lewtau/files.py
 LAYOUT      := lewtau/layout/magic.py lewtau/layout/subckt.py lewtau/layout/router.py lewtau/layout/groups.py
 
 # A cell name in a command is written with hyphens: delay_cell is delay-cell.

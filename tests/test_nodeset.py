@@ -49,7 +49,9 @@ def test_values_meet_the_stored_points(key, vdd):
     assert found["xdut.vbn"][0] + found["xdut.vbn"][1] * vdd == pytest.approx(stored["vbn"], abs=2e-6, rel=0)
     assert found["xdut.vref"][0] + found["xdut.vref"][1] * vdd == pytest.approx(stored["vref"], abs=2e-6, rel=0)
     assert found["xdut.xb.a"][0] + found["xdut.xb.a"][1] * vdd == pytest.approx(stored["a"], abs=2e-6, rel=0)
-    assert len(found) == len(stored)
+    bias_nodes = [node for node in found if node.startswith("xdut.xb.") or node in ("xdut.vbn", "xdut.vref",
+                                                                                     "xdut.bgood")]
+    assert len(bias_nodes) == len(stored)
 
 
 def test_ring_nets_take_the_ring_names():
@@ -57,6 +59,38 @@ def test_ring_nets_take_the_ring_names():
     for net in ("vbn", "vref", "bgood"):
         assert f"xdut.{net}" in found and f"xdut.xb.{net}" not in found
     assert all(node.startswith("xdut.") for node in found)
+
+
+SHARE = 0.68
+
+
+def test_standby_nets_by_hand():
+    found = entries(COMMITTED.read_text())
+    share = files.read_design("designs/delay_cell.toml")["prediction"]["share_high"]
+    assert found["xdut.n1"] == (-0.4, 1.0) and found["xdut.p1"] == (0.0, 1.0)
+    assert found["xdut.x1.midn"][0] == pytest.approx(-0.4 * (1 - share), abs=1e-6, rel=0)
+    assert found["xdut.x2.midn"] == (0.0, 1.0)
+    for stage in range(1, 5):
+        assert f"xdut.x{stage}.tail" in found and f"xdut.x{stage}.src" in found
+    assert {f"xdut.xd{index}.s" for index in range(1, 4)} <= set(found) and "xdut.xd4.s" not in found
+
+
+def test_ring_without_one_buffer_fails():
+    ring = Path("cells/ring4.spice").read_text()
+    with pytest.raises(LewtauError, match="one out_buffer instance"):
+        nodeset.standby_entries(ring.replace(" out_buffer\n", " out_buffer_probe\n"), SHARE)
+    with pytest.raises(LewtauError, match="no stage output"):
+        nodeset.standby_entries(ring.replace(" N1 OUT out_buffer", " Q1 OUT out_buffer"), SHARE)
+
+
+@pytest.mark.parametrize("share", [None, 0.0, 1.2, "0.68"])
+def test_bad_load_share_fails(share):
+    design = files.read_design("designs/delay_cell.toml")
+    design["prediction"]["share_high"] = share
+    if share is None:
+        del design["prediction"]["share_high"]
+    with pytest.raises(LewtauError, match="share_high"):
+        nodeset.load_share(design)
 
 
 def bias_design(**points):
@@ -69,21 +103,21 @@ def test_missing_working_point_fails():
     design = files.read_design("designs/bias.toml")
     del design["working_point"][nodeset.HIGH_POINT]
     with pytest.raises(LewtauError, match=f"no working point {nodeset.HIGH_POINT}"):
-        nodeset.text(design, Path("cells/ring4.spice").read_text(), Path("cells/bias.spice").read_text(), "x")
+        nodeset.text(design, Path("cells/ring4.spice").read_text(), Path("cells/bias.spice").read_text(), "x", SHARE)
 
 
 def test_garbled_working_point_fails():
     design = files.read_design("designs/bias.toml")
     design["working_point"][nodeset.LOW_POINT]["vbn"] = "0.87 V"
     with pytest.raises(LewtauError, match="must be a number"):
-        nodeset.text(design, Path("cells/ring4.spice").read_text(), Path("cells/bias.spice").read_text(), "x")
+        nodeset.text(design, Path("cells/ring4.spice").read_text(), Path("cells/bias.spice").read_text(), "x", SHARE)
 
 
 def test_working_points_with_different_nets_fail():
     design = files.read_design("designs/bias.toml")
     del design["working_point"][nodeset.LOW_POINT]["vrp"]
     with pytest.raises(LewtauError, match="same nets"):
-        nodeset.text(design, Path("cells/ring4.spice").read_text(), Path("cells/bias.spice").read_text(), "x")
+        nodeset.text(design, Path("cells/ring4.spice").read_text(), Path("cells/bias.spice").read_text(), "x", SHARE)
 
 
 def test_ring_without_one_bias_fails():
@@ -91,10 +125,10 @@ def test_ring_without_one_bias_fails():
     ring = Path("cells/ring4.spice").read_text()
     bias = Path("cells/bias.spice").read_text()
     with pytest.raises(LewtauError, match="0 bias instances"):
-        nodeset.text(design, ring.replace(" bias\n", " bias_probe\n"), bias, "x")
+        nodeset.text(design, ring.replace(" bias\n", " bias_probe\n"), bias, "x", SHARE)
     twice = ring.replace("XB VDD VSS VBN BGOOD VREF bias\n", "XB VDD VSS VBN BGOOD VREF bias\nXC VDD VSS A B C bias\n")
     with pytest.raises(LewtauError, match="2 bias instances"):
-        nodeset.text(design, twice, bias, "x")
+        nodeset.text(design, twice, bias, "x", SHARE)
 
 
 def test_missing_netlist_fails(tmp_path):
