@@ -166,6 +166,7 @@ study: extract netlists | kit
 	$(LEWTAU) study bias --folder build/study/bias
 	$(call timed,lewtau study buffer) $(LEWTAU) study buffer --folder build/study/buffer
 	$(call timed,lewtau study enable) $(LEWTAU) study enable --folder build/study/enable
+	$(call timed,lewtau study budget) $(LEWTAU) study budget --folder build/study/budget
 
 power-up: netlists | kit
 	$(LEWTAU) study bias --only power-up --seeds 30 --folder build/study/power_up_30

@@ -42,6 +42,7 @@ COMMANDS = {
         "ring4-ideal-tail": ("lewtau.study.delay_cell", "extracted delay cells in a ring with an ideal tail"),
         "capacitance":      ("lewtau.study.capacitance", "operating-point capacitances against Y parameters"),
         "bias":             ("lewtau.study.bias", "bias operating points, loops, power-up and replica offset"),
+        "budget":           ("lewtau.study.budget", "ring4 supply current by block against the budget"),
         "buffer":           ("lewtau.study.buffer", "output buffer alone at every corner and both supplies"),
         "enable":           ("lewtau.study.enable", "ring4 enable sequence, power-up with EN high and reltol"),
     }),
