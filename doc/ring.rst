@@ -1,0 +1,454 @@
+=====
+Ring4
+=====
+
+1 Design
+========
+
+ring4 is a four-stage differential ring with its own bias, an enable and a
+CMOS output buffer. The bias cell (XB) drives the shared tail gate line VBN
+and raises the bias-good flag BGOOD. Four delay cells (X1 to X4) form the
+ring, the first one fed crossed from the last. The output buffer (XO) takes
+the last stage's outputs P4 and N4, converts them to a CMOS clock on OUT, and
+also holds the enable logic and the first-stage hold. Every other stage
+carries an unbiased dummy pair (XD1 to XD3) of the buffer's input pair, so
+that all four stages see the same gate load. The same netlister writes ring2,
+ring3, ring5 and ring6 from the same cells, with the buffer on the last stage
+and a dummy pair on each other stage.
+
+The netlists are cells/ring2.spice to cells/ring6.spice, written by
+``lewtau netlist ring`` from designs/delay_cell.toml and
+designs/out_buffer.toml. They hold only instances. The subcircuits they use are
+in cells/delay_cell.spice, cells/bias.spice and cells/out_buffer.spice, which
+holds out_buffer and out_buffer_dummy. Every file is generated, rebuilt by
+``make rebuilt`` and compared with the committed one by a [[rebuilt]] entry of
+signoff/ring.toml.
+
+2 Ports
+=======
+
+ring4 has the ports below. The order is that of the subcircuit.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - VDD
+     - supply
+     - 1.62 V to 1.98 V
+   * - VSS
+     - supply
+     - ground and substrate
+   * - EN
+     - input
+     - CMOS level, high runs the ring
+   * - OUT
+     - output
+     - CMOS clock, drives 20 fF, held low while EN is low
+
+Three inner nets are reachable as probes. They are labelled on metal in the
+top cell once ring4 is laid out.
+
+.. list-table:: Probe nets
+   :header-rows: 1
+
+   * - net
+     - description
+   * - VBN
+     - tail gate line, driven by the replica loop, also in standby
+   * - BGOOD
+     - bias-good flag of the start-up, high once the delta-VBE branch carries
+       its current
+   * - VREF
+     - swing reference, VDD - V(VREF) = I_T R_L
+
+3 Output buffer
+===============
+
+3.1 Circuit
+-----------
+
+The converter is an nfet_01v8 pair (XMA, XMB, two fingers each of 1 um by
+0.15 um, AB over BA with end dummies) on a tail of unit fingers (XMT, 1 um by
+1 um, the delay cell's tail length on VBN) over the enable switch XMS. Its load
+is a pfet_01v8_lvt mirror with the diode XMPD on the A side (node D) and the
+output XMPO on the B side (node X). The pfet_01v8_lvt mirror keeps the input
+pair out of triode, which a pfet_01v8 mirror (VSG 1.1 V to 1.4 V) does not.
+
+X falls only to the pair's common source, about one VGS below VDD, which at
+ff and 1.98 V lies above VDD/2. A CMOS gate on X would therefore never turn
+its NMOS off, so a push-pull gain stage follows. XMCP (pfet_01v8_lvt, gate X) pulls Y up when X
+falls. XMCQ copies the diode current from D into an NMOS diode XMCW, and XMCN
+mirrors it onto Y, so Y is pulled down when D falls. Each edge of Y is driven
+from a node that the input pair drives directly, so neither edge waits for
+the mirror. The keeper XMCK (a unit finger on VBN) holds Y
+low when the converter is off. Y and EN go into a NAND (XMNP, XMNN) and the
+output inverter (XMIP, XMIN) drives OUT, so OUT is held low while EN is low.
+
+3.2 Sizing
+----------
+
+``lewtau size out-buffer`` (make size-buffer) sizes the buffer from
+designs/out_buffer.start.toml into designs/out_buffer.toml. It first
+declares the four-stage ring frequency at every corner with the predictor,
+from the delay cell's operating point. The declared frequencies are given
+below.
+
+.. list-table:: Declared ring4 frequency by corner (designs/out_buffer.toml)
+   :header-rows: 1
+
+   * - corner
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - frequency (MHz)
+     - 113.9
+     - 155.8
+     - 75.8
+     - 98.6
+     - 118.7
+
+The converter is sized at the fastest corner, ss at 155.8 MHz, with the
+ring's differential amplitude from the describing function of the limiting
+pair (335 mV). From the operating point with both inputs at the ring's
+common mode, the open-circuit time constants of node D (R_D = 1 / gm of the
+diode), node X (ro of XMPO and XMB in parallel), and the Cgd of XMPO and of
+XMCP (each through its gate-drain resistance, as Miller's theorem gives it)
+give the converter's pole and its gain-bandwidth. The tail fingers are added
+until the mirror pole is at least 4 times the ring frequency, the
+gain-bandwidth at least 5 times, and X slews 0.4 V within 10% of the
+period. One finger meets all three, as the next table shows.
+
+.. list-table:: Converter at ss, -40 C, 1.62 V (designs/out_buffer.toml)
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - converter current
+     - 8.7 uA
+   * - gain gm ro
+     - 9.7
+   * - OCT terms D, X, Cgd of XMPO, Cgd of XMCP
+     - 229, 954, 4, 47 ps
+   * - OCT pole
+     - 129 MHz
+   * - gain-bandwidth
+     - 1256 MHz (8.1 times the ring)
+   * - mirror pole
+     - 694 MHz (4.5 times the ring)
+   * - slew time for 0.4 V on X
+     - 384 ps (6.0% of the period)
+   * - switch drop
+     - 7.3 mV
+
+The ratio of the pull-down mirror XMCN to XMCW is then chosen for the duty
+cycle. A sine pair of the ring's amplitude drives the buffer alone at the
+fastest and the slowest corner (ff, 75.8 MHz), and of every ratio from 1:4 to
+4:1 fingers the one with the smaller worst distance from 50% is kept. Two
+XMCN over three XMCW gave 48.6% at ss and 50.8% at ff. A static balance of
+the two drive currents, tried first, chose seven XMCN over one XMCW and gave
+35% to 42% in the ring, because the W node keeps XMCN on after D has risen.
+
+The sizing also runs the balanced operating point at every corner and both
+supplies, and at ss, -40 C, 1.62 V and ff, 125 C, 1.98 V with the corner
+passives. The input pair and the tail must keep VDS 0.15 V over VDSAT. The
+least is 0.28 V (XMA0, sf, 125 C, 1.62 V). At ss, -40 C, 1.62 V the pair keeps
+0.31 V, and at ff, 125 C, 1.98 V it keeps 0.55 V.
+
+At the balanced point X sits at D's level, so the margin of XMPO equals that of
+the diode, which is about the pfet_01v8_lvt threshold. At ff and 125 C that
+threshold is near zero, and the margin is -0.035 V at both supplies. The sizer
+prints it and does not hold it, because X is the high-gain node and leaves
+that point once the input is steered. The buffer study holds every converter
+device, so these two points stand as listed misses
+(lewtau:miss:buffer_ff_p125_162 and _198). No sizing of a diode-connected
+pfet_01v8_lvt reaches 0.15 V there.
+
+3.3 Layout
+----------
+
+The layout is described in *Output buffer layout*. The cell is 36.75 um by
+16.2 um (595.35 um2) in the delay cell's frame, and it passes drc, lvs and pex
+in ``signoff run signoff/ring.toml --only drc,lvs,pex`` on this sizing. The
+dummy pair cell out_buffer_dummy is 194.4 um2 and passes the same checks.
+
+4 Enable and hold
+=================
+
+EN drives the series switch XMS in the source of every tail and of the
+converter tail. VBN stays driven by the replica loop in standby, so the tails
+conduct within a nanosecond of EN. While EN is low every output rests at VDD,
+and the hold pulls the first stage's N1 low. The hold is the switch XMH over
+four unit fingers on VBN (XMHT), the width of one tail, so it sinks about I_T
+and N1 sits one swing below VDD. The hold gate HG is NOT(EN and BGOOD) from a
+NAND (XMHP, XMHN). The held output gives the first stage a full differential
+state, and the hold is released as the tails switch on, so the first edge is
+launched by EN.
+
+With EN low the supply current is the bias, the hold and the leakage of the
+rest. It is the osc bench's osc.bias_ua, 72 uA to 101 uA over the corners
+(section 5).
+
+5 Schematic results
+===================
+
+Every binding row of the specification and the own rows were held on the
+ring4 schematic at every corner where the row applies. The tables of this
+section are written by doc/figures/spec_tables.py from signoff's
+spec/values.csv. The benches, their figures and the own rows are described in
+*Sign-off benches*.
+
+Every binding row is met on the schematic. The start-up time is 4.7 ns to
+8.4 ns against 50 ns, the frequency at tt is 111.2 MHz in the 85 MHz to
+115 MHz window, the drift is -6.6% to +4.3% against +/-12%, the supply
+sensitivity is 2.59 %/V to 2.79 %/V against 10 %/V, and the supply current is
+177.8 uA to 260.9 uA against 300 uA. Of the stretch rows, the process spread
+is missed at ss (147.2 MHz against 125 MHz), the Monte Carlo sigma(f)/f is
+0.92% against 2%, and the duty cycle is 47.6% to 53.1% against 45% to 55%.
+The jitter row has no bench yet. These figures hold before wiring and MiM
+trimming. The MiM is set on the extracted ring once the tiler exists.
+
+.. include:: ring_schematic.rst
+
+6 Studies
+=========
+
+6.1 Buffer
+----------
+
+``lewtau study buffer`` drives the buffer alone at every corner and at both
+supplies, its inputs as sines of 0.2 V amplitude each about VDD - 0.2 V at the
+declared ring period, with VBN from the real bias cell at its working point.
+OUT must toggle full swing 7 to 9 times in 8 periods, and the duty cycle must
+lie within the duty row. The run of 2026-12-25 on this sizing gave the figures
+below.
+
+.. list-table:: Buffer alone (lewtau study buffer, 2026-12-25)
+   :header-rows: 1
+
+   * - corner
+     - temp (C)
+     - vdd (V)
+     - period (ns)
+     - toggles
+     - duty (%)
+     - least margin (V)
+   * - tt
+     - 27
+     - 1.62 / 1.80 / 1.98
+     - 8.782
+     - 8 / 8 / 8
+     - 50.23 / 50.35 / 50.45
+     - 0.283 (XMPD0)
+   * - ss
+     - -40
+     - 1.62 / 1.98
+     - 6.417
+     - 8 / 8
+     - 48.34 / 48.92
+     - 0.311 (XMT0) / 0.348 (XMA0)
+   * - ff
+     - 125
+     - 1.62 / 1.98
+     - 13.192
+     - 8 / 8
+     - 50.87 / 50.83
+     - -0.035 (XMPD0), listed
+   * - sf
+     - 125
+     - 1.62 / 1.98
+     - 10.140
+     - 8 / 8
+     - 48.68 / 49.04
+     - 0.265 (XMPD0)
+   * - fs
+     - -40
+     - 1.62 / 1.98
+     - 8.427
+     - 8 / 8
+     - 52.98 / 53.02
+     - 0.232 (XMPD0)
+
+The input pair keeps at least 0.279 V (sf, 125 C, 1.62 V) in this study,
+against the sizer's 0.282 V at the same point with the corner's own bias
+current. The buffer-alone duty agrees with OUT of the whole ring within
+0.7 points at every corner, which a test checks at ss.
+
+6.2 Enable
+----------
+
+``lewtau study enable`` runs ring4 with EN low, high at 5 ns, low for 1 us and
+high again, at each corner's own temperature and supply. The VBN droop is the
+largest deviation of VBN from its value before the first EN edge, the tail
+current is that of X1's tail 10 ns after each EN rise against its settled
+value, and the start-up time is osc.t_start_ns. The bounds are a droop of
+15 mV (9% to 13% of the tail current over the corners' gm/Id), a tail current
+within 10% of its settled value, OUT under 0.1 VDD while EN is low, and the
+start-up row's 50 ns.
+
+.. list-table:: EN high, low for 1 us, high (lewtau study enable, 2026-12-25)
+   :header-rows: 1
+
+   * - corner
+     - VBN (V)
+     - droop (mV)
+     - start-up, 1st / 2nd (ns)
+     - period (ns)
+     - tail at 10 ns, 1st / 2nd (% of settled)
+   * - tt
+     - 0.865
+     - -10.97
+     - 6.27 / 6.23
+     - 8.975
+     - -6.7 / -6.4
+   * - ss
+     - 0.920
+     - -10.21
+     - 4.88 / 4.87
+     - 6.543
+     - -6.7 / -6.5
+   * - ff
+     - 0.805
+     - -11.70
+     - 8.23 / 8.23
+     - 12.258
+     - -6.5 / -6.4
+   * - sf
+     - 0.827
+     - -12.21
+     - 6.80 / 6.79
+     - 9.561
+     - -6.2 / -6.1
+   * - fs
+     - 0.899
+     - -9.66
+     - 5.94 / 5.90
+     - 8.639
+     - -7.0 / -6.7
+
+Every bound is met. The second start-up equals the first within 0.04 ns,
+so the held state is restored after 1 us of standby. With reltol tightened
+from the default to 1e-4 the start-up time at tt moves from 6.268 ns to
+6.248 ns, 0.021 ns against a period of 8.991 ns, so the launch does not rest
+on numerical noise.
+
+6.3 Power-up with EN high
+-------------------------
+
+The same study ramps VDD from 0 V in 1 us with EN high, at tt, -40 C and
+125 C, 1.62 V and 1.98 V. The ring must be settled within 50 ns of BGOOD
+rising. It misses at every point, as the table shows.
+
+.. list-table:: Power-up with EN high (lewtau study enable, 2026-12-25)
+   :header-rows: 1
+
+   * - temp (C)
+     - vdd (V)
+     - BGOOD rises (us)
+     - settled after BGOOD (ns)
+     - VBN at 90% after BGOOD (ns)
+     - OUT high before BGOOD (us)
+   * - -40
+     - 1.62
+     - 1.613
+     - 467.7
+     - 414.8
+     - 1.090
+   * - -40
+     - 1.98
+     - 1.169
+     - 421.2
+     - 372.6
+     - 0.668
+   * - 125
+     - 1.62
+     - 1.413
+     - 528.3
+     - 448.4
+     - 0.913
+   * - 125
+     - 1.98
+     - 1.128
+     - 474.1
+     - 398.9
+     - 0.628
+
+BGOOD rises while VBN is still about 12 mV, because the start-up senses the
+delta-VBE branch and the replica loop, with its dominant pole on VBN, needs
+about 0.4 us more. The hold's sink is biased by VBN, so it holds nothing and
+is released before any tail conducts. The ring starts from the circuit's own
+asymmetry about 50 ns after VBN comes up. The start-up moved by 0.14 ns with
+reltol at 1e-4, so that start is not numerical noise either, but it is not the
+launch by BGOOD that the design intends. The four points are listed misses
+(lewtau:miss:power_up_launch_*). The repair is a bias-good flag that also
+waits for VBN. With EN high, OUT also follows VDD from about 0.8 V until VBN
+rises, because Y is undriven while the converter has no current. No row
+bounds that.
+
+6.4 Supply current budget
+-------------------------
+
+``lewtau study budget`` feeds the bias and the buffer from supplies of their
+own and measures the mean current of each block over the last five periods.
+The figures are given below against the budget of *lewtau architecture*,
+section 6.
+
+.. list-table:: Supply current by block (lewtau study budget, 2026-12-25)
+   :header-rows: 1
+
+   * - block
+     - tt (uA)
+     - budget tt (uA)
+     - ss, -40 C, 1.98 V (uA)
+     - budget worst (uA)
+   * - four tails
+     - 136.8
+     - 140
+     - 166.9
+     - 165
+   * - bias
+     - 50.5
+     - 47
+     - 60.9
+     - 57
+   * - buffer, with the hold off
+     - 28.6
+     - 30
+     - 32.7
+     - 40
+   * - total
+     - 215.9
+     - 217
+     - 260.5
+     - 262
+
+The total is within the budget at both points. The bias is 3.5 uA and 3.9 uA
+over its part, from the start-up's sense branch (see *Bias*, section 7), and
+the tails are 1.9 uA over at the worst point. In the sign-off run of section 5 the osc bench's supply current at ss,
+-40 C, 1.98 V is 260.0 uA, which agrees with the study's total of 260.5 uA.
+
+7 Open items
+============
+
+The items below stay in signoff/pending.
+
+.. list-table:: Open items of ring4 after the schematic work
+   :header-rows: 1
+
+   * - item
+     - state
+   * - every row after extraction
+     - ring4 has no layout, so no row is held on the extracted netlist
+       (ring:spec:*)
+   * - power-up with EN high
+     - the ring starts 0.42 us to 0.53 us after BGOOD (lewtau:miss:power_up_launch_*)
+   * - buffer mirror margin at ff, 125 C
+     - -0.035 V at the balanced point (lewtau:miss:buffer_ff_p125_*)
+   * - duty cycle under mismatch
+     - held by the own stretch row duty_cycle_mismatch only
+   * - jitter bench
+     - not built (lewtau:build:benches)
