@@ -143,232 +143,8 @@ flat, so the bias nets become xdut.xb_NET (x1/n becomes x1_n). The nodeset
 include names the schematic's hierarchy and has not yet been run on an
 extracted ring.
 
-4 Results on the schematic
-==========================
+4 Results
+=========
 
-``signoff run signoff/ring.toml --only spec -j 3`` ran 56 osc runs, 20 drift
-runs (40 transients) and 10 supply runs (30 transients) in 519 s of user time,
-181 s on three cores. Every row was met on the schematic, and the stretch row
-process_spread was missed at ss (147.2 MHz). The osc and drift figures at
-each corner and condition are given below.
-
-.. list-table:: osc and drift figures
-   :header-rows: 1
-
-   * - corner
-     - temp (C)
-     - vdd (V)
-     - t_start (ns)
-     - f (MHz)
-     - duty (%)
-     - idd (uA)
-     - swing (mV)
-     - standby (uA)
-     - drift (%)
-   * - tt
-     - -40
-     - 1.62
-     - 6.11
-     - 115.22
-     - 47.95
-     - 205.4
-     - 404.3
-     - 82.0
-     - 4.07
-   * - tt
-     - -40
-     - 1.98
-     - 5.92
-     - 116.36
-     - 49.20
-     - 211.9
-     - 411.5
-     - 83.3
-     - 4.12
-   * - tt
-     - 125
-     - 1.62
-     - 6.94
-     - 103.50
-     - 48.61
-     - 205.4
-     - 405.4
-     - 84.9
-     - -6.52
-   * - tt
-     - 125
-     - 1.98
-     - 6.76
-     - 104.47
-     - 49.79
-     - 211.6
-     - 410.4
-     - 86.5
-     - -6.52
-   * - ss
-     - -40
-     - 1.62
-     - 4.94
-     - 152.70
-     - 45.48
-     - 248.9
-     - 403.4
-     - 96.4
-     - 4.28
-   * - ss
-     - -40
-     - 1.98
-     - 4.76
-     - 154.20
-     - 47.18
-     - 255.7
-     - 410.0
-     - 97.7
-     - 4.32
-   * - ss
-     - 125
-     - 1.62
-     - 5.54
-     - 136.96
-     - 46.43
-     - 249.1
-     - 405.3
-     - 97.8
-     - -6.49
-   * - ss
-     - 125
-     - 1.98
-     - 5.40
-     - 138.27
-     - 48.01
-     - 255.6
-     - 410.0
-     - 101.0
-     - -6.48
-   * - ff
-     - -40
-     - 1.62
-     - 7.48
-     - 89.49
-     - 49.24
-     - 174.1
-     - 405.4
-     - 72.1
-     - 4.05
-   * - ff
-     - -40
-     - 1.98
-     - 7.28
-     - 90.35
-     - 50.16
-     - 180.1
-     - 413.1
-     - 73.5
-     - 4.11
-   * - ff
-     - 125
-     - 1.62
-     - 8.54
-     - 80.43
-     - 49.50
-     - 175.3
-     - 405.8
-     - 76.0
-     - -6.45
-   * - ff
-     - 125
-     - 1.98
-     - 8.34
-     - 81.26
-     - 50.55
-     - 182.5
-     - 411.1
-     - 77.8
-     - -6.44
-   * - sf
-     - -40
-     - 1.62
-     - 6.06
-     - 115.83
-     - 45.49
-     - 205.0
-     - 403.9
-     - 83.7
-     - 4.04
-   * - sf
-     - -40
-     - 1.98
-     - 5.85
-     - 116.94
-     - 47.00
-     - 212.1
-     - 411.3
-     - 85.2
-     - 4.02
-   * - sf
-     - 125
-     - 1.62
-     - 6.87
-     - 104.20
-     - 46.45
-     - 204.9
-     - 404.8
-     - 85.9
-     - -6.41
-   * - sf
-     - 125
-     - 1.98
-     - 6.69
-     - 105.18
-     - 47.75
-     - 211.5
-     - 409.9
-     - 87.4
-     - -6.45
-   * - fs
-     - -40
-     - 1.62
-     - 6.16
-     - 114.75
-     - 50.48
-     - 206.2
-     - 404.7
-     - 80.4
-     - 4.16
-   * - fs
-     - -40
-     - 1.98
-     - 5.98
-     - 115.81
-     - 51.68
-     - 211.9
-     - 411.7
-     - 81.6
-     - 4.19
-   * - fs
-     - 125
-     - 1.62
-     - 6.98
-     - 102.90
-     - 50.38
-     - 207.3
-     - 406.1
-     - 85.5
-     - -6.60
-   * - fs
-     - 125
-     - 1.98
-     - 6.80
-     - 103.84
-     - 51.75
-     - 213.2
-     - 410.9
-     - 87.6
-     - -6.58
-
-At 27 C and 1.8 V the frequency was 111.19 MHz at tt, 147.18 MHz at ss,
-86.48 MHz at ff, 111.83 MHz at sf and 110.59 MHz at fs. The supply sensitivity
-lay between 2.56 %/V (ff, 125 C) and 2.80 %/V (ss, 125 C), positive at every
-corner. Over 30 mismatch samples at tt the frequency had sigma/mean 1.06%, the
-swing reference 360.8 to 429.1 mV (sigma 17.6 mV), the standby current 73.9 to
-90.8 uA (sigma 4.1 uA) and the duty 40.6% to 54.7%.
+The figures of every row at every corner, with the run that made them, are
+given in *Ring4*, section 5.

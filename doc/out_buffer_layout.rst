@@ -39,7 +39,7 @@ to VDD for PMOS).
      - devices
      - arrangement
    * - tail
-     - XMT, XMS, XMCN, XMHT
+     - XMT, XMS, XMCK, XMHT
      - the unit sinks on VBN share their source strips, with a dummy at each
        end of each shared run, and XMS stands beside XMT
    * - mirror
@@ -47,10 +47,10 @@ to VDD for PMOS).
      - pfet_01v8_lvt, one row in ABBA order about shared VDD strips, a dummy
        at each end shorted on its outer strip, alone in its n-well
    * - gain
-     - XMCP
-     - pfet_01v8_lvt, alone
+     - XMCP, XMCQ
+     - pfet_01v8_lvt, one device a segment
    * - nand_n, nand_p
-     - XMNN, XMIN; XMNP, XMIP, XMHP
+     - XMNN, XMIN, XMCW, XMCN; XMNP, XMIP, XMHP
      - one device a segment
    * - hold_n
      - XMHN, XMH
@@ -119,13 +119,17 @@ only VDD, VSS, INP and INN are labelled. At the present sizes the cell is
 4 Results
 =========
 
-At the present sizes the buffer is 32.55 um by 16.2 um (527.3 um2).
-``signoff run signoff/ring.toml --only drc,lvs,pex`` on 2026-12-25 passed
-both cells in drc (the kit's KLayout deck and Magic's full rules), lvs (30
-devices and 9 ports, and 5 devices and 4 ports) and pex with parasitics "rc",
-and kept the delay cell and the bias passing. The extracted wiring is 81.0 fF
-in the buffer and 16.2 fF in the dummy pair. The wiring capacitance of the
-main nets, each summed over its extracted capacitors, is given below.
+At the sizes of designs/out_buffer.toml the buffer is 36.75 um by 16.2 um
+(595.35 um2). ``signoff run signoff/ring.toml --only drc,lvs,pex -j 2`` on
+2026-12-25 passed both cells in drc (the kit's KLayout deck and Magic's full
+rules), lvs (35 devices and 9 ports, and 5 devices and 4 ports) and pex with
+parasitics "rc", and kept the delay cell and the bias passing. The extracted
+wiring is 97.3 fF in the buffer and 16.2 fF in the dummy pair.
+
+The wiring capacitance of the main nets was read at the buffer's earlier
+sizing (a sink on VBN in place of the push-pull gain stage, 527.3 um2), each
+net summed over its extracted capacitors. It is given below and has not been
+read again at the present sizing.
 
 .. list-table::
    :header-rows: 1
@@ -150,8 +154,8 @@ main nets, each summed over its extracted capacitors, is given below.
      - 14.7, 13.1
      -
 
-Both cells also passed drc and lvs at sixteen other sizings of the design
-file, with sign-off configurations of their own under build/. The sizes
+At the earlier sizing both cells also passed drc and lvs at sixteen other
+sizings of the design file, with sign-off configurations of their own under build/. The sizes
 covered are listed below.
 
 .. list-table::
