@@ -426,7 +426,10 @@ section 6.
      - 260.5
      - 262
 
-The total is within the budget at both points. The bias is 3.5 uA and 3.9 uA
+The total is within the budget at both points. With EN low the tails are
+open, so the stages' supply carries only the hold current. It is 34.3 uA at tt
+against one tail of 34.2 uA, and 36.8 uA at ss, -40 C, 1.98 V against
+41.7 uA. The study fails a hold current outside 0.7 to 1.3 times one tail. The bias is 3.5 uA and 3.9 uA
 over its part, from the start-up's sense branch (see *Bias*, section 7), and
 the tails are 1.9 uA over at the worst point. In the sign-off run of section 5 the osc bench's supply current at ss,
 -40 C, 1.98 V is 260.0 uA, which agrees with the study's total of 260.5 uA.

@@ -58,3 +58,16 @@ def test_missing_or_garbled_waveform_fails(tmp_path):
     garbled.write_text("Title: budget\nNo. Variables: 4\n")
     with pytest.raises(LewtauError):
         budget.figures(garbled, 1.8)
+
+
+@pytest.mark.parametrize("hold, fails", [(0.69 * 35.0, True), (0.71 * 35.0, False), (1.29 * 35.0, False),
+                                         (1.31 * 35.0, True)])
+def test_hold_against_one_tail_either_side(hold, fails):
+    values = measured(tails=140.0)
+    values["hold"] = hold
+    assert bool(budget.hold_failures(values)) == fails
+
+
+def test_hold_needs_its_figure():
+    with pytest.raises(LewtauError, match="hold"):
+        budget.hold_failures(measured())

@@ -6,7 +6,8 @@ Ring4 with the bias, the stages and the buffer on separate supplies
 * run: the kit's model lines, temperature, supply, the subcircuit files, the
 * nodesets, the time step and the length. The ring is ring4 with the bias and
 * the buffer each fed from a supply of its own; the stages and the dummy pairs
-* stay on VDD.
+* stay on VDD. EN is low for the first nanoseconds, so the buffer's supply
+* carries the hold current before EN rises.
 
 ${models}
 .temp ${temp}
@@ -19,7 +20,7 @@ ${models}
 VDD  VDD  0 ${vdd}
 VDDB VDDB 0 ${vdd}
 VDDO VDDO 0 ${vdd}
-VEN  EN   0 PWL(0 0 1n 0 1.1n ${vdd})
+VEN  EN   0 PWL(0 0 ${enable} 0 ${enable_end} ${vdd})
 XDUT VDD 0 EN OUT VDDB VDDO ring4_budget
 COUT OUT 0 20f
 
@@ -27,9 +28,9 @@ COUT OUT 0 20f
 
 .control
 set num_threads=1
-save v(out) i(vdd) i(vddb) i(vddo)
+save v(en) v(out) i(vdd) i(vddb) i(vddo)
 tran ${step} ${stop}
-write budget_waves.raw v(out) i(vdd) i(vddb) i(vddo)
+write budget_waves.raw v(en) v(out) i(vdd) i(vddb) i(vddo)
 .endc
 
 .end

@@ -19,6 +19,10 @@ WAVES = "budget_waves.raw"
 STEP_S   = 50e-12
 PERIOD_S = 14e-9
 PERIODS  = 7
+ENABLE_S = 5e-9
+
+# The hold must sink about one tail current with EN low
+HOLD_RANGE = (0.7, 1.3)
 
 # Points of the budget: tt, and ss with low passives at 1.98 V
 POINTS = (("tt", 27.0, 1.80), ("ss", -40.0, 1.98))
@@ -73,23 +77,40 @@ def run(corner_name, temp, vdd, folder):
     deck = fill(DECK, {
         "models": "\n".join(kit.model_lines(corner)), "temp": f"{temp:g}", "vdd": f"{vdd:g}",
         "bias": CELLS["bias"], "buffer": CELLS["out_buffer"], "delay_cell": CELLS["delay_cell"], "ring": ring,
-        "nodeset": NODESET, "step": f"{STEP_S:g}", "stop": f"{1e-9 + PERIODS * PERIOD_S:g}",
+        "nodeset": NODESET, "step": f"{STEP_S:g}", "stop": f"{ENABLE_S + PERIODS * PERIOD_S:g}",
+        "enable": f"{ENABLE_S:g}", "enable_end": f"{ENABLE_S + 100e-12:g}",
     })
     spice.run(deck, folder, "budget")
     return figures(folder / WAVES, vdd)
 
 
 def figures(path, vdd):
-    names = ["v(out)", *SUPPLIES.values()]
+    names = ["v(en)", "v(out)", *SUPPLIES.values()]
     time, waves = read_raw(path, names)
     traces = dict(zip(names, waves))
     currents = {block: -osc.mean_over_periods(time, traces[name], traces["v(out)"], vdd) * 1e6
                 for block, name in SUPPLIES.items()}
+    # With EN low the tails are open, so the stages' supply carries only the
+    # hold current, through the first stage's load into N1.
+    currents["hold"] = -osc.standby_mean(time, traces[SUPPLIES["tails"]], traces["v(en)"], vdd) * 1e6
     for block, value in currents.items():
         if not value > 0:
             raise LewtauError(f"the {block} draw {value:.3g} uA, not a positive current")
-    currents["total"] = sum(currents.values())
+    currents["total"] = sum(currents[block] for block in SUPPLIES)
     return currents
+
+
+def hold_failures(measured, stages=4):
+    """The hold's standby current against one tail current, the tails' mean."""
+    for block in ("hold", "tails"):
+        if block not in measured:
+            raise LewtauError(f"no measured current for {block}")
+    ratio = measured["hold"] / (measured["tails"] / stages)
+    low, high = HOLD_RANGE
+    if low <= ratio <= high:
+        return []
+    return [f"the hold sinks {measured['hold']:.1f} uA with EN low, {ratio:.2f} times one tail, "
+            f"outside {low:g} to {high:g}"]
 
 
 def over_budget(measured, column):
@@ -117,8 +138,15 @@ def main(argv):
     rows = [run(corner, temp, vdd, Path(arguments.folder) / re.sub(r"\W", "_", f"{corner}_{temp:g}_{vdd:g}"))
             for corner, temp, vdd in POINTS]
     print(table(rows))
+    for row, (corner, temp, vdd) in zip(rows, POINTS):
+        print(f"hold with EN low at {corner} {temp:g} C {vdd:g} V: {row['hold']:.1f} uA, "
+              f"one tail {row['tails'] / 4:.1f} uA")
+    failures = [f"{corner} {temp:g} C {vdd:g} V: {text}" for row, (corner, temp, vdd) in zip(rows, POINTS)
+                for text in hold_failures(row)]
     for column, row in enumerate(rows):
         for block in over_budget(row, column):
             print(f"note: {block} {row[block]:.1f} uA is over its budget of {BUDGET[block][column]:g} uA "
                   f"at {' '.join(str(part) for part in POINTS[column])}")
+    if failures:
+        raise LewtauError("; ".join(failures))
     return 0
