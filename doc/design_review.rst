@@ -63,10 +63,11 @@ carries each fix.
        and 4.2).
      - benches/study/bias_op.sp (a supply ramp from 0 V against a plain .op
        from the working point, which must agree); benches/study/power_up.sp
-       (5 seeds at -40 and 125 C in CI, seed 3 at -40 C a listed miss,
-       lewtau:miss:bias_power_up_seed3_m40); pending: lewtau:study:power_up
-       for 30 seeds; the own swing and bias-current rows wait for the osc
-       bench (lewtau:build:benches)
+       (5 seeds at -40 and 125 C in CI; make power-up runs 30 seeds, and all
+       120 runs reached the working point with one BGOOD rise);
+       benches/osc.sp with the own rows bias_swing (320 mV to 480 mV) and
+       standby_current (55 uA to 130 uA) at every corner and over 30
+       mismatch samples
    * - R3
      - serious
      - EN pulled VBN, the output and dominant pole of the replica loop, to VSS.
@@ -77,7 +78,11 @@ carries each fix.
      - A series NMOS in every tail source gates the ring, VBN stays driven in
        standby, and the hold is released only once the tails conduct (*lewtau
        architecture*, sections 2.2 and 2.7).
-     - pending: lewtau:build:enable
+     - benches/osc.sp (osc.t_start_ns at every corner, -40 and 125 C, 1.62 and
+       1.98 V, held by the start-up row on the schematic); benches/study/enable.sp
+       (lewtau study enable: EN high, low for 1 us and high, with the VBN droop,
+       the tail current 10 ns after each EN rise and both start-up times, and
+       its reltol check at 1e-4); tests/test_ring_studies.py
    * - R4
      - serious
      - The pfet_01v8 mirror of the buffer and of the replica amplifier (VSG
@@ -89,7 +94,13 @@ carries each fix.
        above saturation at every corner (*lewtau architecture*, sections 2.5
        and 2.8).
      - replica half: benches/study/replica_offset.sp (swing error within 5%
-       at every corner); buffer half pending: lewtau:build:out_buffer
+       at every corner); buffer half: benches/study/buffer.sp (lewtau study
+       buffer, every corner at both supplies, failing if OUT does not toggle,
+       with the margin of every converter device) and the margin points of
+       lewtau size out-buffer; tests/test_ring_studies.py and
+       tests/test_out_buffer.py; the pfet_01v8_lvt mirror at ff, 125 C is a
+       listed miss (lewtau:miss:buffer_ff_p125_*), the input pair keeps at
+       least 0.28 V
    * - R5
      - serious
      - The first OCT sum counted Cgs twice (as RL' Cgs and inside C_N), used a
@@ -158,7 +169,9 @@ carries each fix.
        check target (make check) prints the core time of every bench and
        check (*lewtau
        architecture*, sections 1 and 6).
-     - pending: lewtau:build:benches
+     - benches/osc.sp, drift.sp and supply.sp with transients counted in
+       periods (the spec check took about 9 core minutes on the schematic);
+       the jitter bench is pending: lewtau:build:benches
 
 3 Moderate findings
 ===================
@@ -242,14 +255,20 @@ M2, M11 and M12), the reason is given instead.
      - With EN low the hold NMOS would sink (VDD - V) / R_L, 150 uA to 230 uA.
      - The hold current is limited to about I_T (*lewtau architecture*,
        section 2.7).
-     - pending: lewtau:build:enable
+     - lewtau study budget (the hold current with EN low against one tail,
+       34.3 uA against 34.2 uA at tt); the own standby_current row of the osc
+       bench; tests/test_budget.py
    * - M9
      - moderate
      - At power-up with EN already high nothing launches the ring, and a
        noiseless run never starts.
      - The hold is driven by NOT(EN and bias-good) (*lewtau architecture*,
        section 2.7).
-     - pending: lewtau:build:enable
+     - benches/study/ring_power_up.sp (lewtau study enable --only power-up, EN
+       high from a 1 us ramp at -40 and 125 C and both supplies, and make
+       power-up-slow for a 100 us ramp); tests/test_ring_studies.py; the
+       launch misses at every point, because BGOOD rises about 0.4 us before
+       VBN (lewtau:miss:power_up_launch_*)
    * - M10
      - moderate
      - The proof table could not tell a run that shows no oscillation from a
@@ -333,8 +352,11 @@ rule and its check are given in the table below.
        is held to the same two-corner headroom check.
      - benches/study/bias_op.sp (the replica amplifier's output devices
        keep at least 0.3 V over saturation at every point, ff, 125 C,
-       1.98 V and ss, -40 C, 1.62 V included); the buffer pending:
-       lewtau:build:out_buffer
+       1.98 V and ss, -40 C, 1.62 V included); the buffer: lewtau size
+       out-buffer and benches/study/buffer.sp (the input pair keeps at least
+       0.31 V at ss, -40 C, 1.62 V and 0.55 V at ff, 125 C, 1.98 V; its
+       pfet_01v8_lvt mirror at ff, 125 C is a listed miss,
+       lewtau:miss:buffer_ff_p125_*)
 
 The delay cell takes the same two-corner check now. The sizing step reports the
 tail and pair margins at ss, -40 C, 1.62 V with low resistance and at ff,
