@@ -19,7 +19,7 @@ On such a machine two commands build and check the project:
     make
     make check
 
-`make` installs the package into a local virtual environment (.venv) and builds the netlists and the delay cell and bias layouts, and its last line names what it built. `make check` builds every layout and netlist from source, runs pytest, runs `signoff run signoff/ring.toml` whole and prints signoff/pending. Both stop with a line that names the cause when PDK_ROOT is unset or the kit lacks one of the files above.
+`make` installs the package into a local virtual environment (.venv) and builds the netlists and the leaf layouts (delay cell, bias, output buffer and its dummy pair), and its last line names what it built. `make check` builds every layout and netlist from source, runs pytest, runs `signoff run signoff/ring.toml` whole and prints signoff/pending. Both stop with a line that names the cause when PDK_ROOT is unset or the kit lacks one of the files above.
 
 The wall times below were measured on 2026-12-25 on this 8-core machine, from a fresh clone of commit a591690 with an empty HOME.
 
@@ -50,11 +50,13 @@ The Makefile targets below build and check the project. Each builds what it need
 
 | target | what it does |
 |---|---|
-| make | virtual environment, netlists and the delay cell and bias layouts |
+| make | virtual environment, netlists and the leaf layouts |
 | make check | netlists, layouts and the sized designs rebuilt from source, pytest, the studies, the predictor tables, `signoff run` whole, and signoff/pending |
 | make size | sizes the delay cell from ngspice operating points into designs/delay_cell.toml |
 | make size-bias | sizes the bias cell into designs/bias.toml |
-| make study | the ideal-tail ring study at tt, ss and ff on the extracted delay cell, and the bias studies (operating points, loop stability, power-up with 5 seeds, replica offset) |
+| make size-buffer | sizes the output buffer against the ring frequency into designs/out_buffer.toml |
+| make study | the ideal-tail ring study at tt, ss and ff on the extracted delay cell, the bias studies (operating points, loop stability, power-up with 5 seeds, replica offset), the buffer study, the enable, power-up and reltol studies of ring4, and the supply-current budget |
+| make power-up-slow | ring4 from a 100 us supply ramp at 125 C, 1.62 V with EN high, nominal and with mismatch seed 33 (outside CI) |
 | make power-up | the bias power-up study with 30 mismatch seeds |
 | make predict | the common-source stage against an ngspice .ac run, and the ring predictor table for N = 2 to 6 |
 
@@ -64,11 +66,11 @@ The targets call the `lewtau` command, which has one command a step of the flow 
 
 | command | cells | what it does |
 |---|---|---|
-| lewtau size | delay-cell, bias | sizes a cell from ngspice operating points into its design file |
-| lewtau netlist | delay-cell, ring-core, bias | writes a subcircuit from its design file into cells/ |
-| lewtau layout | delay-cell, bias | writes the Magic script that draws a cell and writes its GDS |
+| lewtau size | delay-cell, bias, out-buffer | sizes a cell from ngspice operating points into its design file |
+| lewtau netlist | delay-cell, ring-core, bias, out-buffer, ring, nodeset | writes a subcircuit from its design file into cells/ |
+| lewtau layout | delay-cell, bias, out-buffer, out-buffer-dummy | writes the Magic script that draws a cell and writes its GDS |
 | lewtau ring | predict, factor | declared ring predictions at a corner, and the large-signal factor F(m) |
-| lewtau study | ring4-ideal-tail, capacitance, bias | runs an own study and prints its table |
+| lewtau study | ring4-ideal-tail, capacitance, bias, buffer, enable, budget | runs an own study and prints its table |
 | lewtau predict | | prints the predictor proof tables against ngspice |
 
 The package is laid out by the steps of the flow, and a module imports only its own step and those below it (tests/test_imports.py holds the order).
@@ -88,4 +90,4 @@ The package is laid out by the steps of the flow, and a module imports only its 
 
 ## 5. Documents
 
-The design documents are in doc/: the delay cell (delay_cell.rst), the bias (bias.rst), the stage analysis and its proof (analysis.rst), the ring predictor (predictor.rst), and the project's table of the design review (design_review.rst). The specification's limits are copied unchanged into signoff/ring.limits.toml.
+The design documents are in doc/: ring4 with its buffer, enable and schematic results (ring.rst), the sign-off benches (benches.rst), the delay cell (delay_cell.rst), the bias (bias.rst), the buffer layout (out_buffer_layout.rst), the stage analysis and its proof (analysis.rst), the ring predictor (predictor.rst), and the project's table of the design review (design_review.rst). The specification's limits are copied unchanged into signoff/ring.limits.toml.
