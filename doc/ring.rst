@@ -145,6 +145,11 @@ period. One finger meets all three, as the next table shows.
    * - switch drop
      - 7.3 mV
 
+An .ac run of the same bench, with the inputs driven in antiphase, gives a
+low-frequency gain of 9.5 at X and a -3 dB frequency of 153 MHz, against 9.7
+and the OCT pole of 129 MHz, which is a lower bound of the dominant pole
+(tests/test_out_buffer.py).
+
 The ratio of the pull-down mirror XMCN to XMCW is then chosen for the duty
 cycle. A sine pair of the ring's amplitude drives the buffer alone at the
 fastest and the slowest corner (ff, 75.8 MHz), and of every ratio from 1:4 to

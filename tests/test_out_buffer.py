@@ -252,3 +252,37 @@ def test_margin_points_hold_both_named_extremes():
     named = [(corner.process, corner.temp, vdd) for corner, vdd in points]
     assert ("ff", 125.0, 1.98) in named and ("ss", -40.0, 1.62) in named
     assert copy.deepcopy(points[-1][0]).res == "low"
+
+
+# ------------------------------------------------------------------------------
+# Second simulation
+# ------------------------------------------------------------------------------
+
+def test_converter_gain_and_pole_against_an_ac_run(tmp_path):
+    from lewtau import spice
+    from lewtau.measure.waveform import read_raw
+
+    values = design()
+    delay = tomllib.loads(Path(DELAY).read_text())
+    corner = kit.corner("ss")
+    tail_current = 42.3e-6
+    point = sizing.operating_point(values, delay, corner, tail_current, tmp_path / "op")
+    stage = sizing.converter(point)
+
+    # the same bench with the inputs driven in antiphase for .ac
+    cell = tmp_path / "op" / "out_buffer.spice"
+    circuit = sizing.buffer_circuit(cell, delay, corner, tail_current)
+    common_mode = corner.vdd - sizing.SWING_V / 2
+    circuit = circuit.replace(f"VIP INP 0 {common_mode}", f"VIP INP 0 DC {common_mode} AC 0.5")
+    circuit = circuit.replace(f"VIN INN 0 {common_mode}", f"VIN INN 0 DC {common_mode} AC 0.5 180")
+    control = ["ac dec 40 1e5 1e10", "write converter_ac.raw v(xdut.x)", "quit"]
+    spice.run(spice._deck("converter ac", circuit, corner, "sky130A", control), tmp_path / "ac", "ac")
+    frequency, (output,) = read_raw(tmp_path / "ac" / "converter_ac.raw", ["v(xdut.x)"])
+    magnitude = np.abs(output)
+    a0 = magnitude[0]
+    f3db = np.interp(-a0 / math.sqrt(2), -magnitude, frequency)
+
+    # The OCT pole is a lower bound of the dominant pole: 128 MHz against
+    # 153 MHz from .ac, with a0 9.7 against 9.5.
+    assert a0 == pytest.approx(stage.gain, rel=0.1)
+    assert stage.oct_pole <= f3db < 1.3 * stage.oct_pole
