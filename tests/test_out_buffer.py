@@ -155,14 +155,14 @@ def converter(mirror_pole, bandwidth, slew):
 def test_converter_figures_by_hand():
     stage = sizing.Converter(r_mirror=10e3, c_mirror=10e-15, r_output=100e3, c_output=5e-15,
                              terms={"mirror": 1e-10, "output": 5e-10}, gm=100e-6, current=10e-6)
-    assert stage.mirror_pole == pytest.approx(1 / (2 * math.pi * 1e-10), rel=1e-9)
-    assert stage.gain == pytest.approx(10.0)
-    assert stage.bandwidth == pytest.approx(10.0 / (2 * math.pi * 6e-10), rel=1e-9)
-    assert stage.slew(0.4) == pytest.approx(5e-15 * 0.4 / 10e-6, rel=1e-9)
+    assert stage.mirror_pole == pytest.approx(1 / (2 * math.pi * 1e-10), rel=1e-9, abs=0)
+    assert stage.gain == pytest.approx(10.0, rel=1e-9, abs=0)
+    assert stage.bandwidth == pytest.approx(10.0 / (2 * math.pi * 6e-10), rel=1e-9, abs=0)
+    assert stage.slew(0.4) == pytest.approx(5e-15 * 0.4 / 10e-6, rel=1e-9, abs=0)
 
     # output grows as pi GBW (2 pi f A) t^2
     delay = stage.delay(100e6, 0.3, 0.4)
-    assert math.pi * stage.bandwidth * 2 * math.pi * 100e6 * 0.3 * delay ** 2 == pytest.approx(0.4, rel=1e-9)
+    assert math.pi * stage.bandwidth * 2 * math.pi * 100e6 * 0.3 * delay ** 2 == pytest.approx(0.4, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("mirror, bandwidth, slew, reason", [
@@ -284,5 +284,5 @@ def test_converter_gain_and_pole_against_an_ac_run(tmp_path):
 
     # The OCT pole is a lower bound of the dominant pole: 128 MHz against
     # 153 MHz from .ac, with a0 9.7 against 9.5.
-    assert a0 == pytest.approx(stage.gain, rel=0.1)
+    assert a0 == pytest.approx(stage.gain, rel=0.1, abs=0)
     assert stage.oct_pole <= f3db < 1.3 * stage.oct_pole

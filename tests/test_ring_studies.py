@@ -402,11 +402,11 @@ def test_tail_device_from_the_netlist():
 def test_enable_sequence_lengths():
     points, stop = enable.enable_sequence(VDD, PERIOD)
     rises = [points[1][0], points[5][0]]
-    assert points[5][0] - points[4][0] == pytest.approx(enable.LOW_S, rel=1e-12)
-    assert stop - (rises[1] + enable.EDGE_S) == pytest.approx(enable.HIGH_PERIODS * PERIOD, rel=1e-12)
+    assert points[5][0] - points[4][0] == pytest.approx(enable.LOW_S, rel=1e-12, abs=0)
+    assert stop - (rises[1] + enable.EDGE_S) == pytest.approx(enable.HIGH_PERIODS * PERIOD, rel=1e-12, abs=0)
     points, stop = enable.single_rise(VDD, PERIOD)
     assert points[1] == (enable.ENABLE_AT_S, 0)
-    assert stop == pytest.approx(enable.ENABLE_AT_S + enable.EDGE_S + enable.RELTOL_PERIODS * PERIOD, rel=1e-12)
+    assert stop == pytest.approx(enable.ENABLE_AT_S + enable.EDGE_S + enable.RELTOL_PERIODS * PERIOD, rel=1e-12, abs=0)
 
 
 def test_missing_and_garbled_enable_waves_fail(tmp_path):
