@@ -77,7 +77,7 @@ def hand_case(folder=None, current=None, vref=None):
 
 
 # ------------------------------------------------------------------------------
-# Edges, start time and duty by hand
+# Edges, start time and duty against a hand calculation
 # ------------------------------------------------------------------------------
 
 def test_edges_by_linear_interpolation():

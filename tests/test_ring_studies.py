@@ -280,7 +280,7 @@ TAIL_A = 35e-6
 
 
 def enable_waves(first_dip=-12e-3, second_dip=-10e-3, bump=0.0, delay=6e-9):
-    """EN high, low for 1 us and high again, with OUT, VBN and a tail current built by hand."""
+    """EN high, low for 1 us and high again, with OUT, VBN and a tail current written in the test."""
     points, stop = enable.enable_sequence(VDD, PERIOD)
     time = np.arange(0, stop, 0.02e-9)
     en = np.interp(time, *zip(*points))

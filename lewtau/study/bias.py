@@ -218,12 +218,4 @@ def main(argv):
                      for seed in range(1, arguments.seeds + 1) for temp in POWER_TEMPS_C for vdd in SUPPLIES_V}
         cases_run |= {case_name(f"{spread_label(temp, vdd)}: ") for temp in POWER_TEMPS_C for vdd in SUPPLIES_V}
     failures, listed = misses.sort_failures(failures, listed_cases, cases_run, case_name)
-    for failure in listed:
-        print(f"MISS listed in {arguments.pending}: {failure}")
-    if failures:
-        for failure in failures:
-            print(f"FAIL {failure}")
-        print(f"lewtau study bias: {len(failures)} failures")
-        return 1
-    print(f"lewtau study bias: every bound met but {len(listed)} listed misses")
-    return 0
+    return misses.verdict("bias", failures, listed, arguments.pending)

@@ -145,12 +145,4 @@ def main(argv):
 
     cases_run = {case_name(f"{label(*point)}: ") for point in bench.points()}
     failures, listed = misses.sort_failures(found, listed_cases, cases_run, case_name)
-    for failure in listed:
-        print(f"MISS listed in {arguments.pending}: {failure}")
-    if failures:
-        for failure in failures:
-            print(f"FAIL {failure}")
-        print(f"lewtau study buffer: {len(failures)} failures")
-        return 1
-    print(f"lewtau study buffer: every bound met but {len(listed)} listed misses")
-    return 0
+    return misses.verdict("buffer", failures, listed, arguments.pending)

@@ -239,12 +239,4 @@ def main(argv):
     if "reltol" in chosen:
         cases_run.add(case_name(f"{reltol_label(RELTOL_CORNER)}: "))
     failures, listed = misses.sort_failures(found, listed_cases, cases_run, case_name)
-    for failure in listed:
-        print(f"MISS listed in {arguments.pending}: {failure}")
-    if failures:
-        for failure in failures:
-            print(f"FAIL {failure}")
-        print(f"lewtau study enable: {len(failures)} failures")
-        return 1
-    print(f"lewtau study enable: every bound met but {len(listed)} listed misses")
-    return 0
+    return misses.verdict("enable", failures, listed, arguments.pending)

@@ -36,3 +36,16 @@ def sort_failures(failures, misses, cases_run, case_name):
     for case in sorted((misses & cases_run) - failing):
         new.append(f"listed miss {case} now passes: drop its lewtau:miss row")
     return new, listed
+
+
+def verdict(study, failures, listed, pending=PENDING):
+    """Print the listed misses and the failures of a study, and return its exit status."""
+    for failure in listed:
+        print(f"MISS listed in {pending}: {failure}")
+    if failures:
+        for failure in failures:
+            print(f"FAIL {failure}")
+        print(f"lewtau study {study}: {len(failures)} failures")
+        return 1
+    print(f"lewtau study {study}: every bound met but {len(listed)} listed misses")
+    return 0
