@@ -5,6 +5,7 @@
 import os
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 import klayout.db as kdb
@@ -149,7 +150,8 @@ def test_mirror_is_matched_in_its_own_well(written):
     assert mirror.polarity == "p" and mirror.ring_net == "VDD"
     names = [finger.device for segment in mirror.segments for finger in segment.fingers]
     assert names[0] == "" and names[-1] == ""
-    assert sorted(names[1:-1]) == sorted(["MPD0", "MPO0"])
+    fingers = tomllib.loads(Path(DESIGN).read_text())["mirror"]["fingers"]
+    assert sorted(names[1:-1]) == sorted([f"{kind}{index}" for kind in ("MPD", "MPO") for index in range(fingers)])
     others = [finger.device for group in cell.groups if group is not mirror
               for segment in group.segments for finger in segment.fingers]
     assert not any(name.startswith(("MPD", "MPO")) for name in others)
@@ -205,7 +207,8 @@ def test_garbled_schematic_fails(tmp_path):
 
 
 def test_stale_schematic_fails(tmp_path):
-    design = changed_design(tmp_path, {("converter", "tail_fingers"): 2})
+    fingers = tomllib.loads(Path(DESIGN).read_text())["converter"]["tail_fingers"]
+    design = changed_design(tmp_path, {("converter", "tail_fingers"): fingers + 1})
     script = tmp_path / "b.tcl"
     with pytest.raises(LewtauError, match="differs from the netlist.*lewtau netlist out-buffer"):
         out_buffer.write_out_buffer(design, SCHEMATIC, script, tmp_path / "b.gds")
