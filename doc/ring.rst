@@ -70,8 +70,8 @@ top cell once ring4 is laid out.
 3.1 Circuit
 -----------
 
-The converter is an nfet_01v8 pair (XMA, XMB, two fingers each of 1 um by
-0.15 um, AB over BA with end dummies) on a tail of unit fingers (XMT, 1 um by
+The converter is an nfet_01v8 pair (XMA, XMB, four fingers each of 1 um by
+0.3 um, AB over BA with end dummies) on a tail of unit fingers (XMT, 1 um by
 1 um, the delay cell's tail length on VBN) over the enable switch XMS. Its load
 is a pfet_01v8_lvt mirror with the diode XMPD on the A side (node D) and the
 output XMPO on the B side (node X). The pfet_01v8_lvt mirror keeps the input
@@ -121,7 +121,9 @@ XMCP (each through its gate-drain resistance, as Miller's theorem gives it)
 give the converter's pole and its gain-bandwidth. The tail fingers are added
 until the mirror pole is at least 4 times the ring frequency, the
 gain-bandwidth at least 5 times, and X slews 0.4 V within 10% of the
-period. One finger meets all three, as the next table shows.
+period. One finger gives a mirror pole of 596 MHz, under 4 times the ring, so
+the sizer takes two. The next table gives the figures of the sized
+converter.
 
 .. list-table:: Converter at ss, -40 C, 1.62 V (designs/out_buffer.toml)
    :header-rows: 1
@@ -129,57 +131,102 @@ period. One finger meets all three, as the next table shows.
    * - figure
      - value
    * - converter current
-     - 8.7 uA
+     - 16.4 uA
    * - gain gm ro
-     - 9.7
+     - 20.3
    * - OCT terms D, X, Cgd of XMPO, Cgd of XMCP
-     - 229, 954, 4, 47 ps
+     - 202, 1293, 10, 32 ps
    * - OCT pole
-     - 129 MHz
+     - 104 MHz
    * - gain-bandwidth
-     - 1256 MHz (8.1 times the ring)
+     - 2106 MHz (13.5 times the ring)
    * - mirror pole
-     - 694 MHz (4.5 times the ring)
+     - 790 MHz (5.1 times the ring)
    * - slew time for 0.4 V on X
-     - 384 ps (6.0% of the period)
+     - 253 ps (3.9% of the period)
    * - switch drop
-     - 7.3 mV
+     - 13.8 mV
 
 An .ac run of the same bench, with the inputs driven in antiphase, gives a
-low-frequency gain of 9.5 at X and a -3 dB frequency of 153 MHz, against 9.7
-and the OCT pole of 129 MHz, which is a lower bound of the dominant pole
+low-frequency gain of 19.8 at X and a -3 dB frequency of 121 MHz, against 20.3
+and the OCT pole of 104 MHz, which is a lower bound of the dominant pole
 (tests/test_out_buffer.py).
 
 The ratio of the pull-down mirror XMCN to XMCW is then chosen for the duty
 cycle. A sine pair of the ring's amplitude drives the buffer alone at the
 fastest and the slowest corner (ff, 75.8 MHz), and of every ratio from 1:4 to
-4:1 fingers the one with the smaller worst distance from 50% is kept. Two
-XMCN over three XMCW gave 48.6% at ss and 50.8% at ff. A static balance of
+4:1 fingers the one with the smaller worst distance from 50% is kept. Four
+XMCN over three XMCW gave 48.7% at ss and 50.9% at ff. A static balance of
 the two drive currents, tried first, chose seven XMCN over one XMCW and gave
 35% to 42% in the ring, because the W node keeps XMCN on after D has risen.
 
 The sizing also runs the balanced operating point at every corner and both
 supplies, and at ss, -40 C, 1.62 V and ff, 125 C, 1.98 V with the corner
 passives. The input pair and the tail must keep VDS 0.15 V over VDSAT. The
-least is 0.28 V (XMA0, sf, 125 C, 1.62 V). At ss, -40 C, 1.62 V the pair keeps
-0.31 V, and at ff, 125 C, 1.98 V it keeps 0.55 V.
+least is 0.295 V (XMA0, ss, -40 C, 1.62 V), and at ff, 125 C, 1.98 V the pair
+keeps 0.60 V.
 
 At the balanced point X sits at D's level, so the margin of XMPO equals that of
 the diode, which is about the pfet_01v8_lvt threshold. At ff and 125 C that
-threshold is near zero, and the margin is -0.035 V at both supplies. The sizer
+threshold is near zero, and the margin is -0.037 V at both supplies. The sizer
 prints it and does not hold it, because X is the high-gain node and leaves
 that point once the input is steered. The buffer study holds every converter
 device, so these two points stand as listed misses
 (lewtau:miss:buffer_ff_p125_162 and _198). No sizing of a diode-connected
 pfet_01v8_lvt reaches 0.15 V there.
 
-3.3 Layout
+3.3 Duty cycle under mismatch
+-----------------------------
+
+The first sizing had a pair of two 1 um by 0.15 um fingers a side, one mirror
+finger and a 0.5 um by 0.15 um pull-down mirror. It met the duty row at every
+corner, but over the 30 mismatch samples at tt the duty cycle spread from
+41.3% to 56.3% (sigma 3.72%), and 5 samples fell outside 45% to 55%. The
+stretch row duty_cycle_mismatch of signoff/ring.toml holds this. The
+converter's offset moves the edges, at about 0.1% of duty per millivolt at the
+ring's crossing slope, so the matched devices were made larger, one step at a
+time. Each step was sized by ``lewtau size out-buffer`` and run with
+``signoff sim signoff/ring.toml osc --corner tt --schematic --samples 30`` on a
+copy of the project on 2026-12-25, with the results below.
+
+.. list-table:: Duty cycle over 30 mismatch samples at tt, by sizing step
+   :header-rows: 1
+
+   * - step
+     - duty sigma (%)
+     - least and greatest (%)
+   * - first sizing
+     - 3.72
+     - 41.3, 56.3
+   * - pull-down mirror 1 um by 0.5 um
+     - 2.90
+     - 43.6, 55.0
+   * - and two mirror fingers
+     - 2.71
+     - 46.0, 56.5
+   * - and four pair fingers
+     - 2.35
+     - 47.1, 55.3
+   * - and a pair length of 0.3 um (this sizing)
+     - 1.77
+     - 47.6, 54.8
+
+Two other steps failed the sizer's margin check: a pair of two 2 um by
+0.3 um fingers and one of four 2 um by 0.15 um fingers, with one mirror
+finger, left XMA0 0.127 V and 0.093 V over saturation at sf, 125 C, 1.62 V.
+The wider pair loads D, the sizer then needs three tail fingers for the mirror
+pole, and the larger mirror VSG lowers D. The present sizing costs about
+7 uA more than the first, most of it in the second tail finger, and the ring
+runs 2.6 MHz slower at tt from the larger gate load (108.6 MHz against
+111.2 MHz in the same runs).
+
+3.4 Layout
 ----------
 
-The layout is described in *Output buffer layout*. The cell is 36.75 um by
-16.2 um (595.35 um2) in the delay cell's frame, and it passes drc, lvs and pex
-in ``signoff run signoff/ring.toml --only drc,lvs,pex`` on this sizing. The
-dummy pair cell out_buffer_dummy is 194.4 um2 and passes the same checks.
+The layout is described in *Output buffer layout*. The cell is 674.73 um2 in
+the delay cell's frame, 16.2 um tall, and it passes drc, lvs and pex in
+``signoff run signoff/ring.toml --only drc,lvs,pex`` on this sizing. The dummy
+pair cell out_buffer_dummy is 186.3 um2 and passes the same checks.
 
 4 Enable and hold
 =================

@@ -282,7 +282,7 @@ def test_converter_gain_and_pole_against_an_ac_run(tmp_path):
     a0 = magnitude[0]
     f3db = np.interp(-a0 / math.sqrt(2), -magnitude, frequency)
 
-    # The OCT pole is a lower bound of the dominant pole: 128 MHz against
-    # 153 MHz from .ac, with a0 9.7 against 9.5.
+    # The OCT pole is a lower bound of the dominant pole: 104 MHz against
+    # 121 MHz from .ac, with a0 20.3 against 19.8.
     assert a0 == pytest.approx(stage.gain, rel=0.1, abs=0)
     assert stage.oct_pole <= f3db < 1.3 * stage.oct_pole
