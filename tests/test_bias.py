@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lewtau import LewtauError, files, kit
+from lewtau import LewtauError, files, kit, spice
 from lewtau.measure import bias as bench
 from lewtau.measure.waveform import phase_margin
 from lewtau.schematic import bias as schematic
@@ -169,6 +169,30 @@ def test_bad_design_is_refused(design):
         schematic.render(missing)
 
 
+def test_bias_good_waits_for_vbn(rendered, design):
+    cards = instances(rendered)
+    mirror, startup = design["mirror"], design["startup"]
+
+    # the start-up injector keeps the core flag
+    assert cards["XMSU"][0] == ["X1", "CGOOD", "VDD", "VDD"]
+    assert cards["XMIP"][0][:2] == ["CGOOD", "ST"] and cards["XMIN"][0][:2] == ["CGOOD", "ST"]
+
+    # detector: one mirror finger against a sink on VBN
+    assert cards["XMPV"][0] == ["VDET", "VG", "VDD", "VDD"]
+    assert (float(cards["XMPV"][2]["W"]), float(cards["XMPV"][2]["L"])) == (mirror["w"], mirror["l"])
+    assert cards["XMNV"][0] == ["VDET", "VBN", "VSS", "VSS"]
+    assert (float(cards["XMNV"][2]["W"]), float(cards["XMNV"][2]["L"])) == (startup["detect_w"], startup["detect_l"])
+
+    # BGOOD = CGOOD and not VDET
+    assert cards["XMLP"][0][:2] == ["VOK", "VDET"] and cards["XMLN"][0][:2] == ["VOK", "VDET"]
+    assert [cards[name][0] for name in ("XMAP0", "XMAP1", "XMAN0", "XMAN1")] == [
+        ["BGN", "CGOOD", "VDD", "VDD"], ["BGN", "VOK", "VDD", "VDD"], ["BGN", "CGOOD", "BGS", "VSS"],
+        ["BGS", "VOK", "VSS", "VSS"]]
+    assert cards["XMBP"][0] == ["BGOOD", "BGN", "VDD", "VDD"] and cards["XMBN"][0] == ["BGOOD", "BGN", "VSS", "VSS"]
+    drivers = [name for name, card in cards.items() if name.startswith("XM") and card[0][0] == "BGOOD"]
+    assert sorted(drivers) == ["XMBN", "XMBP"]
+
+
 def test_exempt_devices_exist(rendered):
     names = {name.lower() for name in instances(rendered)}
     assert set(bench.EXEMPT) <= names
@@ -185,6 +209,39 @@ def test_working_points_for_every_loop_condition(design):
         assert 0.5 < point["vbn"] < 1.2
     with pytest.raises(LewtauError, match="no working point"):
         bench.working_point(design, 0.0, 1.7)
+
+
+# ------------------------------------------------------------------------------
+# Flag against a forced VBN
+# ------------------------------------------------------------------------------
+
+# VBN is swept down from its working value by a source on the port, and a
+# delay cell's tail on the same line gives the tail current at the trip. The
+# detector sink carries about 1.25 times the mirror finger at the working
+# point, so the trip must fall near 80% of the working tail current.
+def test_flag_trips_near_four_fifths_of_the_tail_current(design, rendered, tmp_path):
+    corner = kit.corner("tt")
+    tail = files.read_design("designs/delay_cell.toml")["tail"]
+    working = bench.working_point(design, corner.temp, corner.vdd)["vbn"]
+    (tmp_path / "bias.spice").write_text(rendered)
+    nodeset = bench.stored_nodeset(design, corner.temp, corner.vdd,
+                                   lambda net: [] if net.upper() == "VBN" else [bench.port_name(net)])
+    deck = "\n".join([
+        "Bias flag against a forced VBN", *kit.model_lines(corner), f".temp {corner.temp:g}", '.include "bias.spice"',
+        f"VDD VDD 0 {corner.vdd}", f"VB VBN 0 {working:.5f}", "X1 VDD 0 VBN BGOOD VREF bias",
+        "VT TD 0 0.5", f"XT TD VBN 0 0 sky130_fd_pr__nfet_01v8 W={tail['w']} L={tail['l']} nf=1", nodeset,
+        ".control", "set num_threads=1", f"dc VB {working:.5f} 0.5 -0.5m", "wrdata flag.txt v(bgood) i(vt)", ".endc",
+        ".end"])
+    spice.run(deck, tmp_path, "flag")
+    data = np.loadtxt(tmp_path / "flag.txt")
+    vbn, bgood, current = data[:, 0], data[:, 1], -data[:, 3]
+    assert bgood[0] > bench.BGOOD_FRACTION * corner.vdd and bgood[-1] < 0.1 * corner.vdd
+    low = np.where(bgood < corner.vdd / 2)[0]
+    first = int(low[0])
+    assert np.all(bgood[first:] < corner.vdd / 2), "BGOOD must fall once as VBN falls"
+    trip = np.interp(corner.vdd / 2, bgood[first - 1:first + 1][::-1], vbn[first - 1:first + 1][::-1])
+    share = np.interp(trip, vbn[::-1], current[::-1]) / current[0]
+    assert 0.72 < share < 0.85
 
 
 # ------------------------------------------------------------------------------
@@ -227,6 +284,41 @@ def test_compound_resistor_keeps_share():
     high = piece["segments"] * (fits["high"].head + fits["high"].per_um * piece["high_l"])
     assert xhigh == pytest.approx(32e3, abs=20)
     assert high == pytest.approx(68e3, abs=20 * piece["segments"])
+
+
+def margins_by_count(table):
+    asked = []
+
+    def margin(count):
+        asked.append(count)
+        return table[count]
+    return margin, asked
+
+
+def test_finger_count_takes_the_fewest_that_meet_the_margin():
+    target = sizing.PHASE_SIZING_DEG
+    table = {count: target - 3 + count for count in range(1, sizing.MOSCAP_LIMIT + 1)}
+    margin, asked = margins_by_count(table)
+    assert sizing.finger_count(margin, 5) == 3
+    assert asked == [5, 4, 3, 2]
+
+    # just under the target at 3, so 4 stands
+    table[3] = target - 1e-6
+    assert sizing.finger_count(margins_by_count(table)[0], 1) == 4
+
+
+def test_finger_count_keeps_its_floor():
+    table = {count: sizing.PHASE_SIZING_DEG + count for count in range(1, sizing.MOSCAP_LIMIT + 1)}
+    margin, asked = margins_by_count(table)
+    assert sizing.finger_count(margin, 2, floor=8) == 8
+    assert min(asked) == 8
+    assert sizing.FEWEST_FINGERS["vbn"] == 8 and sizing.FEWEST_FINGERS["x1"] == 1
+
+
+def test_finger_count_past_the_limit_fails():
+    margin, _ = margins_by_count({count: 0.0 for count in range(1, sizing.MOSCAP_LIMIT + 1)})
+    with pytest.raises(LewtauError, match="more than"):
+        sizing.finger_count(margin, 1, name="replica")
 
 
 def two_pole(gain, first, second):

@@ -49,8 +49,18 @@ EXEMPT = {
     "xmlk":   "start-up pull-up, off or in triode once released",
     "xmsu":   "start-up injector, off once released",
     "xmcs":   "gate capacitance on ST, drain and source at VDD",
-    "xmip":   "flag inverter, off while BGOOD is high",
-    "xmin":   "flag inverter, in triode while BGOOD is high",
+    "xmip":   "core-good inverter, off while CGOOD is high",
+    "xmin":   "core-good inverter, in triode while CGOOD is high",
+    "xmpv":   "VBN detector, a current comparator with its output at a rail in either state",
+    "xmnv":   "VBN detector, in triode once VBN is good",
+    "xmlp":   "detector inverter, logic",
+    "xmln":   "detector inverter, logic",
+    "xmap0":  "flag NAND, logic",
+    "xmap1":  "flag NAND, logic",
+    "xman0":  "flag NAND, logic",
+    "xman1":  "flag NAND, logic",
+    "xmbp":   "flag inverter, logic",
+    "xmbn":   "flag inverter, logic",
 }
 
 BRANCH_UA        = (3.5, 7.5)
@@ -272,7 +282,7 @@ def budget(devices, design):
         "core_and_reference": total(["xmpa", "xmpb", "xmpr", "xmnr"]),
         "amplifiers": total(["xmpd", "xmpt", "xmrpa", "xmrpb", "xmrpo", "xmrpm"]),
         "replica": total(["xmrt0"]),
-        "startup_and_flag": total(["xmps", "xmpk", "xmlk", "xmsu", "xmip"]),
+        "startup_and_flag": total(["xmps", "xmpk", "xmlk", "xmsu", "xmip", "xmpv"]),
     }
 
 

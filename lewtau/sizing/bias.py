@@ -50,6 +50,11 @@ SWING_TOLERANCE    = 0.5e-3
 CURRENT_TOLERANCE  = 0.01
 ITERATIONS         = 12
 
+# The VBN capacitor also takes the kick of the ring's tail switches when EN
+# rises. With 6 fingers, the fewest the replica loop's margin allows, VBN
+# drooped 14.97 mV at sf, 125 C, 1.62 V, at the enable study's 15 mV bound.
+FEWEST_FINGERS = {"x1": 1, "vbn": 8}
+
 # Zero-bias emitter capacitance of one pnp_05v5 W3p40L3p40 unit, from the kit's card
 PNP_CJE_F     = 7.4079e-16 * 3.4 * 3.4 + 9.88e-17 * 4 * 3.4
 FORWARD_SCALE = 1.3
@@ -66,7 +71,7 @@ START = {
     "startup":     {"pair_w": 16.0, "pair_l": 1.0, "tail_w": 4.0, "tail_l": 2.0, "mirror_w": 1.0, "mirror_l": 1.0,
                     "hysteresis_w": 0.42, "hysteresis_l": 0.5, "release_w": 0.42, "release_l": 1.0,
                     "leak_w": 0.42, "leak_l": 10.0, "inject_w": 0.42, "inject_l": 4.0, "hold_w": 4.0, "hold_l": 4.0,
-                    "flag_pw": 0.84, "flag_nw": 0.42, "flag_l": 0.15},
+                    "flag_pw": 0.84, "flag_nw": 0.42, "flag_l": 0.15, "detect_w": 2.0, "detect_l": 16.0},
 }
 
 
@@ -337,13 +342,7 @@ def size(folder, jobs=3, log=print):
                 log(f"{name} loop: {trial} MOS capacitor fingers, worst phase margin {measured[trial]:.1f} degrees")
             return measured[trial]
 
-        while margin(count) < PHASE_SIZING_DEG:
-            count += 1
-            if count > MOSCAP_LIMIT:
-                raise LewtauError(f"{name} loop needs more than {MOSCAP_LIMIT} MOS capacitor fingers for "
-                                  f"{PHASE_SIZING_DEG} degrees")
-        while count > 1 and margin(count - 1) >= PHASE_SIZING_DEG:
-            count -= 1
+        count = finger_count(margin, count, FEWEST_FINGERS[key], name)
         design["caps"][key] = capacitor(count)
         log(f"{name} loop: {count} MOS capacitor fingers")
 
@@ -374,6 +373,19 @@ def size(folder, jobs=3, log=print):
         design["caps"][key]["ff"] = design["caps"][key]["fingers"] * fingers[key] * 1e15
     design["prediction"] = report
     return design
+
+
+def finger_count(margin, start, floor=1, name="the"):
+    """Fewest compensation fingers, never under floor, for the sizing phase margin; margin(count) measures it."""
+    count = max(start, floor)
+    while margin(count) < PHASE_SIZING_DEG:
+        count += 1
+        if count > MOSCAP_LIMIT:
+            raise LewtauError(f"{name} loop needs more than {MOSCAP_LIMIT} MOS capacitor fingers for "
+                              f"{PHASE_SIZING_DEG} degrees")
+    while count > floor and margin(count - 1) >= PHASE_SIZING_DEG:
+        count -= 1
+    return count
 
 
 def bias_key(row):

@@ -16,7 +16,7 @@ from lewtau.study import misses
 
 AGREE_V         = 1e-3
 AGREE_LOGIC_V   = 20e-3
-LOGIC_NODES     = ("ka", "kx", "kh", "ks", "st", "bgood")
+LOGIC_NODES     = ("ka", "kx", "kh", "ks", "st", "cgood", "vdet", "vok", "bgn", "bgs", "bgood")
 
 
 # ------------------------------------------------------------------------------
