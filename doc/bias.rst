@@ -10,8 +10,9 @@ gate line VBN, so that I_T R_L is 0.4 V at every corner, temperature and
 supply. It has four parts: a delta-VBE core that makes a current I from a PTAT
 and a CTAT part, a swing reference V_REF = VDD - I_REF R_REF, a quarter-scale
 replica of the delay cell whose load node a second amplifier holds at V_REF by
-driving VBN, and a start-up that senses the delta-VBE branch and raises the
-bias-good flag BGOOD. The cell is powered whenever VDD is present and holds
+driving VBN, and a start-up that senses the delta-VBE branch. The bias-good
+flag BGOOD rises once the core carries its current and VBN sets most of the
+working tail current. The cell is powered whenever VDD is present and holds
 no ideal element.
 
 The core has two branches fed by matched PMOS fingers on the gate line VG.
@@ -75,8 +76,28 @@ released, the mirror is 1:1 and it re-arms only when TS falls to SB, that is
 below a tenth of the branch current. While the start-up runs, a long PMOS
 (XMSU) injects current into X1, and it stops when XMGD pulls the start node ST
 low. The gate capacitance XMCS ties ST to VDD during the supply ramp, and XMLK
-(gate at TS) pulls ST up whenever the sense branch carries no current. BGOOD
-is ST inverted (XMIP, XMIN).
+(gate at TS) pulls ST up whenever the sense branch carries no current. The
+core-good flag CGOOD is ST inverted (XMIP, XMIN), and it is CGOOD that
+switches XMSU off.
+
+BGOOD is CGOOD qualified by VBN. The core is up about 0.4 us before the
+replica loop has charged VBN, and a flag taken from the core alone released
+the first stage's hold (*lewtau architecture*, section 2.7) before any tail
+conducted, so the ring started late from its own asymmetry. A PMOS finger on
+VG (XMPV, the size of a branch finger) sources a quarter of the branch
+current into the detector node VDET, against an NMOS sink on VBN (XMNV,
+2 um by 16 um). At the working point the sink could carry about 1.25 times
+the finger's current, so VDET rests near VSS, and it rises to VDD whenever
+the tail current that VBN sets falls below about 80% of its working value.
+The fraction holds over corners, because the finger copies I and the tail
+current I_T = I_REF R_REF / R_L follows I through a ratio of like resistors.
+An inverter (XMLP, XMLN) turns VDET into VOK, and a NAND of CGOOD and VOK
+(XMAP0, XMAP1, XMAN0, XMAN1) with an output inverter (XMBP, XMBN) drives
+BGOOD. The logic draws no static current, and the finger adds 1.26 uA at tt,
+27 C, 1.8 V (1.51 uA at ss, -40 C, 1.98 V). A DC sweep of VBN forced on the
+port at tt, 27 C, 1.8 V (test_flag_trips_near_four_fifths_of_the_tail_current
+in tests/test_bias.py) drops BGOOD at VBN = 0.831 V, where a delay cell's tail
+carries 78.5% of its current at the working VBN of 0.864 V.
 
 The ports are given in the table below, in the order of the subcircuit.
 
@@ -98,7 +119,8 @@ The ports are given in the table below, in the order of the subcircuit.
      - tail gate line of the delay cells, held by the replica loop
    * - BGOOD
      - output
-     - CMOS level, high once the delta-VBE branch carries its current
+     - CMOS level, high once the delta-VBE branch carries its current and VBN
+       sets at least about 80% of the working tail current
    * - VREF
      - output
      - V_REF = VDD - I_REF R_REF, about VDD - 0.41 V, for a probe of the bias current
@@ -126,11 +148,16 @@ lewtau.sizing.bias. The sizing steps are listed below.
    (the replica tail as a common-source stage from VBN into 4 R_L, the output
    device as one from X1 into the mirror diode, and the mirror poles as
    1 / (R C) terms), and is then set by the loop study at every corner for a
-   worst phase margin of at least 63 degrees. The OCT estimate leaves out the
-   PNP nodes and the amplifier tails.
+   worst phase margin of at least 63 degrees, with no fewer than 8 fingers on
+   VBN. The OCT estimate leaves out the PNP nodes and the amplifier tails.
 5. Every device is checked for 0.15 V over saturation at every corner,
    temperature and supply, and the tt working points are stored for the
    nodesets of the studies.
+
+The VBN capacitor also takes the kick of the ring's tail switches when EN
+rises. With the 6 fingers that the replica loop's margin alone allows, VBN
+drooped by 14.97 mV at sf, 125 C, 1.62 V in ``lewtau study enable``, at its
+15 mV bound, against 11.65 mV with 8 fingers.
 
 The node A MiM (XCA) matches the zero-bias emitter capacitance of the eight B
 units, 30% up for forward bias. Without it a fast change of the branch
@@ -156,8 +183,8 @@ series with the given number of res_high_po segments 0.69 um wide.
      - 19.66
      - 2
    * - R2 top, each branch
-     - 112.48 kOhm
-     - 24.34
+     - 112.47 kOhm
+     - 24.33
      - 31.36
      - 5
    * - R2 middle, each branch
@@ -166,19 +193,19 @@ series with the given number of res_high_po segments 0.69 um wide.
      - 31.36
      - 2
    * - R2 bottom, each branch
-     - 104.98 kOhm
+     - 104.97 kOhm
      - 22.71
-     - 36.78
+     - 36.77
      - 4
    * - R_REF (XRR)
-     - 78.65 kOhm
-     - 17.01
-     - 36.73
+     - 78.62 kOhm
+     - 17.00
+     - 36.72
      - 3
    * - sense (XRS)
      - 94.48 kOhm
-     - 20.44
-     - 32.99
+     - 20.43
+     - 32.98
      - 4
    * - X1 capacitor (XMCX0-9)
      - 3.02 pF
@@ -257,7 +284,15 @@ The transistors are given in the next table, W and L in um.
    * - XMIP, XMIN
      - pfet, nfet
      - 0.84 / 0.15, 0.42 / 0.15
-     - flag inverter
+     - core-good inverter, ST to CGOOD
+   * - XMPV, XMNV
+     - pfet, nfet
+     - 4 / 2, 2 / 16
+     - VBN detector, mirror finger against the sink on VBN
+   * - XMLP, XMAP0-1, XMBP; XMLN, XMAN0-1, XMBN
+     - pfet; nfet
+     - 0.84 / 0.15; 0.42 / 0.15
+     - detector inverter, NAND of CGOOD and VOK, BGOOD inverter
    * - XMCX0-9, XMCV0-7
      - nfet_01v8_lvt
      - 10 / 5
@@ -266,6 +301,7 @@ The transistors are given in the next table, W and L in um.
 The replica tail is 4 um wide, as the delay cell's tail, and 5 um long for a
 quarter of its current. A tail of W 1 um, L 1 um gave a swing 13% to 26% above
 0.4 V, because its narrow-width threshold shift differs from the 4 um tail.
+The detector sink is kept 2 um wide for the same reason.
 
 The figures of the same run at tt, 27 C, 1.8 V are given below.
 
@@ -283,10 +319,10 @@ The figures of the same run at tt, 27 C, 1.8 V are given below.
      - 9.12
      -
    * - VDD - V_REF at -40 C, 27 C, 125 C
-     - 407.9, 409.6, 407.9
+     - 407.8, 409.5, 407.8
      - mV
    * - I_T R_L of a delay cell biased by VBN
-     - 399.9
+     - 399.7
      - mV
    * - core loop: OCT gain, X1 pole, VG pole, mirror pole
      - 42.1 dB, 8.3 kHz, 12.8 MHz, 6.9 MHz
@@ -295,7 +331,7 @@ The figures of the same run at tt, 27 C, 1.8 V are given below.
      - 51.3 dB, 5.9 kHz, 131 MHz, 10.2 MHz
      -
    * - bias supply current
-     - 50.7
+     - 51.9
      - uA
 
 3 Operating point
@@ -308,9 +344,9 @@ nodesets at 0 V with the supply at 0 V and ramps the supply to its value in
 run fails if VREF or VBN still moves by 1 mV in the last 2 us. The second run
 is a plain .op from nodesets at the stored tt working point of the same
 temperature and supply. The two must agree within 1 mV on every node (20 mV on
-the comparator and flag nodes KA, KH, KS, KX, ST and BGOOD, which sit near a
-rail). Any node outside the supply rails fails the run as the res_xhigh_po
-spurious state. The bounds of each point are given below.
+the comparator, detector and flag nodes KA, KH, KS, KX, ST, CGOOD, VDET, VOK,
+BGN, BGS and BGOOD, which sit near a rail). Any node outside the supply rails
+fails the run as the res_xhigh_po spurious state. The bounds of each point are given below.
 
 .. list-table::
    :header-rows: 1
@@ -359,12 +395,17 @@ with the reason.
    * - XMCS
      - gate capacitance on ST, drain and source at VDD
    * - XMIP, XMIN
-     - flag inverter, one device off and one in triode while BGOOD is high
+     - core-good inverter, one device off and one in triode while CGOOD is high
+   * - XMPV, XMNV
+     - VBN detector, a current comparator whose output sits near a rail in
+       either state, with XMNV in triode once VBN is good
+   * - XMLP, XMLN, XMAP0-1, XMAN0-1, XMBP, XMBN
+     - flag logic, one device of each pair off and the other in triode
    * - XMCX0-9, XMCV0-7
      - compensation capacitors, drain and source at VSS
 
 The results of ``lewtau study bias --only op --only loop --only replica
---folder build/study/bias`` on 2026-12-25 are summarized below. Every point
+--folder build/study/bias_check`` on 2026-12-25 are summarized below. Every point
 met every bound.
 
 .. list-table::
@@ -390,13 +431,13 @@ met every bound.
      - 1.58 to 3.41 uA
      - ff -40 C; ss 125 C
    * - VDD - V_REF
-     - 403.4 to 413.7 mV
+     - 403.3 to 413.6 mV
      - ss -40 C 1.62 V; ff 27 C 1.98 V
    * - largest disagreement of the two runs
      - 0.51 mV at KX, 0.03 mV elsewhere
      - sf, 27 C, 1.62 V
    * - bias supply current
-     - 42.1 to 61.0 uA
+     - 43.3 to 62.5 uA
      - ff 125 C 1.62 V; ss -40 C 1.98 V
 
 4 Loop stability
@@ -422,55 +463,55 @@ below.
      - tt
      - 41.8
      - 1.00
-     - 67.7
+     - 67.5
    * - core
      - ss
      - 43.0
      - 1.43
-     - 64.0
+     - 63.8
    * - core
      - ff
      - 39.5
      - 0.67
-     - 71.2
+     - 71.0
    * - core
      - sf
      - 40.0
      - 0.74
-     - 70.7
+     - 70.5
    * - core
      - fs
      - 42.9
      - 1.29
-     - 64.6
+     - 64.3
    * - replica
      - tt
      - 50.2
-     - 2.89
-     - 70.8
+     - 2.65
+     - 73.5
    * - replica
      - ss
      - 49.8
-     - 3.69
-     - 71.8
+     - 3.38
+     - 74.3
    * - replica
      - ff
      - 49.7
-     - 2.12
-     - 71.4
+     - 1.94
+     - 73.9
    * - replica
      - sf
      - 47.9
-     - 1.99
-     - 75.5
+     - 1.82
+     - 77.6
    * - replica
      - fs
      - 52.0
-     - 3.95
-     - 64.7
+     - 3.62
+     - 68.0
 
 The OCT estimate put the core loop at 76 degrees and the replica loop at 77
-degrees at tt, above the measured 67.7 and 70.8 degrees, because it leaves out
+degrees at tt, above the measured 67.5 and 73.5 degrees, because it leaves out
 the PNP and tail nodes.
 
 5 Power-up
@@ -516,13 +557,14 @@ branch current at the lower tap, and its release threshold is estimated
 working point at -40 C. The comparator mirror is 2:1 while the
 start-up runs and 1:1 once released, so the start-up re-arms only below a
 tenth of the branch current. ST is tied to VDD by XMCS during the supply
-ramp, so BGOOD stays low until the comparator releases. The next figure shows
-the same seed with the repaired cell.
+ramp, so CGOOD, and with it BGOOD, stays low until the comparator releases.
+The next figure shows the same seed with the repaired cell.
 
 .. figure:: bias_power_up_after.png
 
-   Power-up of the repaired cell, mismatch seed 3, -40 C, 1.98 V, from the
-   run of ``make power-up`` on 2026-12-25, drawn in the same way.
+   Power-up of the repaired cell before BGOOD waited for VBN, mismatch seed 3,
+   -40 C, 1.98 V, from the run of ``make power-up`` on 2026-12-25, drawn in
+   the same way. The BGOOD of that cell is the CGOOD of the present one.
 
 Two interim versions failed in ways that set the final circuit. With the X1
 capacitor from X1 to VDD, the supply ramp dragged X1 up and VG down to 0 V,
@@ -555,38 +597,43 @@ by temperature and supply are given below.
      - 1.62
      - 30
      - 0
-     - 396.3
-     - 19.08
-     - 4.81
-     - 1.59 to 1.63
+     - 393.2
+     - 17.32
+     - 4.40
+     - 2.08 to 2.18
    * - -40
      - 1.98
      - 30
      - 0
-     - 403.5
-     - 19.26
-     - 4.77
-     - 1.16 to 1.17
+     - 400.3
+     - 17.41
+     - 4.35
+     - 1.60 to 1.68
    * - 125
      - 1.62
      - 30
      - 0
-     - 398.8
-     - 15.78
-     - 3.96
-     - 1.40 to 1.42
+     - 396.8
+     - 14.92
+     - 3.76
+     - 1.92 to 2.00
    * - 125
      - 1.98
      - 30
      - 0
-     - 403.8
-     - 15.87
-     - 3.93
-     - 1.12 to 1.13
+     - 401.7
+     - 14.98
+     - 3.73
+     - 1.60 to 1.67
 
-The swing spread went from about 11% to 4.8% at -40 C and from 9% to 3.9% at
-125 C. At -40 C it misses the 4% aim, and both supplies stand as listed misses
-(lewtau:miss:bias_swing_spread_m40_162 and _198). In runs of 60 seeds at
+The swing spread went from about 11% to 4.4% at -40 C and from 9% to 3.8% at
+125 C. The devices of the bias-good flag of section 1 changed the mismatch
+that each seed draws (seed 2 at -40 C, 1.62 V moved from 411.5 mV to
+399.6 mV), so the fall from 4.8% at -40 C in the run before the flag is a
+new sample and not an improvement. BGOOD now rises about 0.5 us later than
+before the flag, once VBN is up. At -40 C the spread misses the 4% aim, and
+both supplies stand as listed misses (lewtau:miss:bias_swing_spread_m40_162
+and _198). In runs of 60 seeds at
 -40 C, 1.98 V with one group of devices scaled up by 2 in W and L at a time,
 the sigma fell from 5.5% to 4.0% for the mirror fingers and to 5.0% for the
 amplifier loads, and did not move for the NMOS mirror or the resistors. These
@@ -598,9 +645,10 @@ bring to about 13 MHz, so the next step is a mirror whose gate line is driven
 by more than the diode, not a larger finger. Seed 12 is the worst seed at
 every temperature and supply.
 
-Note that BGOOD still follows VDD to about 0.7 V early in the ramp, while VDD
-is below about 0.8 V and no device can hold ST, as the figure shows. This
-stays below half of either final supply.
+Note that BGOOD still follows VDD to about 0.7 V early in the ramp (0.70 V at
+most over the 120 runs), while VDD is below about 0.8 V and no device can
+hold it low, as the figure shows. This stays below half of either final
+supply.
 
 6 Replica offset
 ================
@@ -621,29 +669,29 @@ run of section 3 are given below.
      - error (%)
    * - tt
      - 1.80
-     - 399.8
+     - 399.7
      - 409.5
-     - -0.04
+     - -0.07
    * - ss
      - 1.62
-     - 390.5
-     - 403.4
-     - -2.37
+     - 390.4
+     - 403.3
+     - -2.39
    * - ff
      - 1.98
-     - 409.4
-     - 411.1
-     - +2.35
+     - 409.3
+     - 411.0
+     - +2.32
    * - sf
      - 1.62
-     - 407.4
-     - 404.8
-     - +1.84
+     - 407.2
+     - 404.7
+     - +1.81
    * - fs
      - 1.98
-     - 388.1
+     - 388.0
      - 411.7
-     - -2.98
+     - -3.00
 
 Up to 1.8% of each error is the supply dependence of V_REF, which moves by
 +7 mV from 1.62 V to 1.98 V, mostly through the output conductance of XMNR.
@@ -680,25 +728,26 @@ section 6.
      - 10.8
      - 11
    * - start-up and flag
-     - 6.5
+     - 7.8
      - 2
-     - 7.9
+     - 9.4
      - 3
    * - total
-     - 50.7
+     - 51.9
      - 47
-     - 61.0
+     - 62.5
      - 57
 
-The start-up is 4.5 uA over its budget, because the sense branch now copies
-the whole branch current with four matched fingers, and the bias total is
-3.7 uA over at tt and 4.0 uA over at the worst corner. Half the sense current
-would do with two fingers and a resistor twice as long, at the cost of the
-sense branch's matching. The figures come from operating points of the
+The start-up and flag are 5.8 uA over their budget at tt. The sense branch
+copies the whole branch current with four matched fingers, and the VBN
+detector's mirror finger adds 1.26 uA (1.51 uA at the worst corner). The
+bias total is 4.9 uA over at tt and 5.5 uA over at the worst corner. Half the
+sense current would do with two fingers and a resistor twice as long, at the
+cost of the sense branch's matching. The figures come from operating points of the
 design at tt, 27 C, 1.8 V and ss, -40 C, 1.98 V.
 
 With the four tails (140 uA and 165 uA) and the buffer (30 uA and 40 uA) of
-the budget, ring4 comes to about 221 uA at tt and 266 uA at the worst corner.
+the budget, ring4 comes to about 222 uA at tt and 268 uA at the worst corner.
 
 8 Layout
 ========
@@ -713,9 +762,11 @@ PMOS), and a p+ ring to VSS encloses the cell. The MiMs sit over other blocks
 where every connection stays reachable, and the wiring between blocks runs on
 metal3 and metal4.
 
-The cell is 130.2 um by 86.0 um (11197 um2), up from 8067 um2 before the
-repair of section 5. ``signoff run signoff/ring.toml --only drc,lvs,pex`` on
-2026-12-25 passed it in drc (the kit's KLayout deck and Magic's full rules),
+The cell is 125.3 um by 92.3 um (11565 um2). It was 11197 um2 before the
+VBN detector and the flag logic of section 1 were added and 8067 um2 before
+the repair of section 5. XMPV is placed in the mirror row and the other new
+devices in the rows of single devices. ``signoff run signoff/ring.toml --only
+drc,lvs,pex -j 2`` on 2026-12-25 passed it in drc (the kit's KLayout deck and Magic's full rules),
 lvs and pex with parasitics "rc". The pins are listed below, in um from the
 lower left corner.
 
@@ -728,7 +779,7 @@ lower left corner.
      - position
    * - VDD
      - metal1
-     - rail, y 85.4 to 86.0, full width
+     - rail, y 91.7 to 92.3, full width
    * - VSS
      - metal1
      - rail, y 0 to 0.6, full width
@@ -745,9 +796,10 @@ lower left corner.
 The three MiMs of the earlier design (2350 um2 of metal3 and metal4, two of
 them over no circuit) are gone but for XCA. The compensation is now 18 fingers
 of nfet_01v8_lvt gate capacitance (900 um2 of gate), and the mirror, the core
-amplifier and the resistor pieces grew for matching. The placed groups cover
-5757 um2 of the 11197 um2, and the floor plan leaves the rest as channels, so
-the placement rather than the design now sets the area. The MOS capacitors
+amplifier and the resistor pieces grew for matching. The bounding boxes of
+the placed groups cover 7586 um2 of the 11565 um2, and the floor plan leaves
+the rest as channels, so the placement rather than the design now sets the
+area. The MOS capacitors
 are drawn as plain rows, because the layout generator has no capacitor array
 of its own. Metal3 and metal4 are used across the cell, so the tiler's metal4
 straps must pass round it or over it on metal5. The rings meet the guard-ring

@@ -420,8 +420,13 @@ given below, each with the case that shows it, the figure and the proposed fix.
        -5.5e8 V; with every node set to 0 V the normal state is found
      - none; the benches keep their nodesets at 0 V
 
-Findings 1 to 4 stand open. Finding 1 is the listed miss of *Bias*, section
-5.2, and findings 2 to 4 break no bound that the bias studies check today,
-because the power-up bench ramps once in 1 us and ends with the supply high.
-They are carried into the enable and hold work, where BGOOD releases the
-ring.
+Findings 1, 3 and 4 stand open. Finding 1 is the listed miss of *Bias*,
+section 5.2, and findings 3 and 4 break no bound that the bias studies check
+today, because the power-up bench ramps once in 1 us and ends with the supply
+high. They are carried into the enable and hold work, where BGOOD releases
+the ring. Finding 2 is repaired as *Bias*, section 1 describes. The mirror
+finger works against a sink 2 um by 16 um on VBN in place of the copy of
+XMRT0, and a NAND of the core flag and the inverted detector node, with an
+inverter, takes the place of the NOR of ST. In ``lewtau study enable`` the
+ring with EN high now settles 2.3 ns to 4.3 ns after BGOOD rises at tt,
+-40 C and 125 C, 1.62 V and 1.98 V.

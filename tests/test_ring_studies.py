@@ -570,6 +570,19 @@ def test_buffer_duty_against_the_whole_ring(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Launch at power-up, simulated
+# ------------------------------------------------------------------------------
+
+# BGOOD waits for VBN, so the hold's sink conducts before it is released and
+# the ring settles within the start-up row of BGOOD rising.
+def test_power_up_launches_at_bgood(tmp_path):
+    period = declared_period(files.read_design(RING_DESIGN), kit.corner("tt"), tmp_path / "period")
+    row = enable.power_run(files.read_design("designs/bias.toml"), -40.0, 1.98, period, tmp_path / "run")
+    assert enable.power_failures(row, enable.start_limit()) == []
+    assert 0 < row["first_rise_ns"] < enable.start_limit() * 1e9
+
+
+# ------------------------------------------------------------------------------
 # Listed misses, simulated
 # ------------------------------------------------------------------------------
 
@@ -589,15 +602,3 @@ def test_buffer_mirror_margin_at_ff_misses(tmp_path, vdd):
         raise LewtauError(f"the ff point fails beyond its listed miss: {'; '.join(others)}")
     assert found == []
 
-
-# BGOOD rises while VBN is still near 0 V, so the hold, whose sink is biased
-# by VBN, is released before any tail conducts.
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss lewtau:miss:power_up_launch_m40_198: with EN high the ring settles about "
-                          "0.43 us after BGOOD rises, because VBN reaches 90% only about 0.37 us later")
-def test_power_up_launch_misses(tmp_path):
-    period = declared_period(files.read_design(RING_DESIGN), kit.corner("tt"), tmp_path / "period")
-    row = enable.power_run(files.read_design("designs/bias.toml"), -40.0, 1.98, period, tmp_path / "run")
-    if row["bgood_rises"] != 1:
-        raise LewtauError(f"BGOOD rises {row['bgood_rises']} times, not once")
-    assert enable.power_failures(row, enable.start_limit()) == []

@@ -51,8 +51,9 @@ CURRENT_TOLERANCE  = 0.01
 ITERATIONS         = 12
 
 # The VBN capacitor also takes the kick of the ring's tail switches when EN
-# rises. With 6 fingers, the fewest the replica loop's margin allows, VBN
-# drooped 14.97 mV at sf, 125 C, 1.62 V, at the enable study's 15 mV bound.
+# rises. With 6 fingers, the fewest that the replica loop's margin allows,
+# VBN drooped 14.97 mV at sf, 125 C, 1.62 V, at the enable study's 15 mV
+# bound, and 11.65 mV with 8.
 FEWEST_FINGERS = {"x1": 1, "vbn": 8}
 
 # Zero-bias emitter capacitance of one pnp_05v5 W3p40L3p40 unit, from the kit's card
