@@ -495,7 +495,7 @@ def test_power_up_cold_seeds(tmp_path, seed, vdd):
 # Swing spread at -40 C over the 30 seeds of make power-up, each supply a
 # listed miss lewtau:miss:bias_swing_spread_m40_162 and _m40_198
 @pytest.mark.xfail(strict=True, reason="listed misses lewtau:miss:bias_swing_spread_m40_*: sigma of VDD - V_REF "
-                   "is about 4.8% of the mean at -40 C, over the 4% aim")
+                   "is about 4.4% of the mean at -40 C, over the 4% aim")
 @pytest.mark.parametrize("vdd", [1.62, 1.98])
 def test_swing_spread_cold_misses(tmp_path, vdd):
     design = files.read_design("designs/bias.toml")
