@@ -266,9 +266,11 @@ M2, M11 and M12), the reason is given instead.
        section 2.7).
      - benches/study/ring_power_up.sp (lewtau study enable --only power-up, EN
        high from a 1 us ramp at -40 and 125 C and both supplies, and make
-       power-up-slow for a 100 us ramp); tests/test_ring_studies.py; the
-       launch misses at every point, because BGOOD rises about 0.4 us before
-       VBN (lewtau:miss:power_up_launch_*)
+       power-up-slow for a 100 us ramp); tests/test_ring_studies.py. The
+       first bias raised BGOOD about 0.4 us before VBN, so the hold held
+       nothing; BGOOD now also waits for VBN, and the ring settles 2.3 ns to
+       4.3 ns after BGOOD. In the 100 us ramp the periods settle only with the
+       supply (lewtau:miss:power_up_launch_p125_162_100us*)
    * - M10
      - moderate
      - The proof table could not tell a run that shows no oscillation from a

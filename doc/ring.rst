@@ -393,7 +393,13 @@ on numerical noise.
 
 The same study ramps VDD from 0 V in 1 us with EN high, at tt, -40 C and
 125 C, 1.62 V and 1.98 V. The ring must be settled within 50 ns of BGOOD
-rising. It misses at every point, as the table shows.
+rising. In the first bias, BGOOD rose while VBN was still about 12 mV,
+because the start-up senses the delta-VBE branch and the replica loop, with
+its dominant pole on VBN, needed about 0.4 us more. The hold's sink is biased
+by VBN, so it held nothing, and the ring settled 421 ns to 531 ns after BGOOD.
+The bias now raises BGOOD only once VBN sets about 80% of the working tail
+current as well (see *Bias*), so the hold is effective when it is released.
+The study of 2026-12-25 on the bias-good repair gave the figures below.
 
 .. list-table:: Power-up with EN high (lewtau study enable, 2026-12-25)
    :header-rows: 1
@@ -401,45 +407,42 @@ rising. It misses at every point, as the table shows.
    * - temp (C)
      - vdd (V)
      - BGOOD rises (us)
+     - first OUT rise after BGOOD (ns)
      - settled after BGOOD (ns)
-     - VBN at 90% after BGOOD (ns)
-     - OUT high before BGOOD (us)
+     - VBN at 90%, before BGOOD (ns)
    * - -40
      - 1.62
-     - 1.613
-     - 467.7
-     - 414.8
-     - 1.090
+     - 2.140
+     - 3.4
+     - 3.4
+     - 88.5
    * - -40
      - 1.98
-     - 1.169
-     - 421.2
-     - 372.6
-     - 0.668
+     - 1.656
+     - 1.1
+     - 2.3
+     - 90.3
    * - 125
      - 1.62
-     - 1.413
-     - 528.3
-     - 448.4
-     - 0.913
+     - 1.977
+     - 4.3
+     - 4.3
+     - 89.0
    * - 125
      - 1.98
-     - 1.128
-     - 474.1
-     - 398.9
-     - 0.628
+     - 1.647
+     - 4.0
+     - 4.0
+     - 94.9
 
-BGOOD rises while VBN is still about 12 mV, because the start-up senses the
-delta-VBE branch and the replica loop, with its dominant pole on VBN, needs
-about 0.4 us more. The hold's sink is biased by VBN, so it holds nothing and
-is released before any tail conducts. The ring starts from the circuit's own
-asymmetry about 50 ns after VBN comes up. The start-up moved by 0.14 ns with
-reltol at 1e-4, so that start is not numerical noise either, but it is not the
-launch by BGOOD that the design intends. The four points are listed misses
-(lewtau:miss:power_up_launch_*). The repair is a bias-good flag that also
-waits for VBN. With EN high, OUT also follows VDD from about 0.8 V until VBN
-rises, because Y is undriven while the converter has no current. No row
-bounds that.
+In a 100 us ramp at 125 C and 1.62 V (make power-up-slow, outside CI) BGOOD
+still rises early in the ramp, at 60.83 us with VDD at 0.986 V, but VBN is
+then already up and OUT rises 8.9 ns later (8.1 ns with mismatch seed 33).
+The periods follow the rising supply and settle only 39.1 us (36.8 us) after
+BGOOD, so both runs stand as listed misses
+(lewtau:miss:power_up_launch_p125_162_100us and _seed33). With EN high, OUT
+also follows VDD from about 0.8 V until VBN rises, because Y is undriven
+while the converter has no current. No row bounds that.
 
 6.4 Supply current budget
 -------------------------
@@ -499,11 +502,13 @@ The items below stay in signoff/pending.
    * - every row after extraction
      - ring4 has no layout, so no row is held on the extracted netlist
        (ring:spec:*)
-   * - power-up with EN high
-     - the ring starts 0.42 us to 0.53 us after BGOOD (lewtau:miss:power_up_launch_*)
+   * - power-up with EN high in a 100 us ramp
+     - OUT rises 8 ns to 9 ns after BGOOD, but the periods settle only with
+       the supply (lewtau:miss:power_up_launch_p125_162_100us*)
    * - buffer mirror margin at ff, 125 C
      - -0.035 V at the balanced point (lewtau:miss:buffer_ff_p125_*)
    * - duty cycle under mismatch
-     - held by the own stretch row duty_cycle_mismatch only
+     - held by the own stretch row duty_cycle_mismatch only; 47.6% to 54.8%
+       over 30 samples at tt
    * - jitter bench
      - not built (lewtau:build:benches)
