@@ -137,6 +137,17 @@ its sign, and the own rows below hold both standby figures from both sides.
      - 30 mismatch samples at tt
      - as standby_current
 
+The first operating point of ring4 does not converge by plain Newton
+iteration, even from nodesets at the exact solution of a converged run, so
+ngspice steps. Both of its stepping methods sometimes drive the res_xhigh_po
+bodies through values that overflow the kit's resistor equation, which is an
+ngspice error and voids the run. Gmin stepping did so in one of the 86 runs
+of the sign-off (the supply bench at ss, -40 C), and source stepping in none
+of them on this design and in one on an earlier sizing of the buffer. The
+[spice] options of signoff/ring.toml therefore turn gmin stepping off. This
+remains fragile, because the path of the stepping changes with every edit of
+the netlists.
+
 The zero-current state fails the swing's minimum, and the spurious state
 fails the standby current's minimum. In the extracted netlist the ring is
 flat, so the bias nets become xdut.xb_NET (x1/n becomes x1_n). The nodeset
