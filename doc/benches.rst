@@ -125,7 +125,7 @@ its sign, and the own rows below hold both standby figures from both sides.
      - osc.bias_ua
      - 55 to 130 uA
      - as bias_swing
-     - the corner spread (72 to 101 uA) widened by 30% each way
+     - the corner spread of the first run (72 to 101 uA) widened by 30% each way
    * - bias_swing_mismatch
      - osc.swing_mv
      - 320 to 480 mV

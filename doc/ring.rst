@@ -242,7 +242,7 @@ state, and the hold is released as the tails switch on, so the first edge is
 launched by EN.
 
 With EN low the supply current is the bias, the hold and the leakage of the
-rest. It is the osc bench's osc.bias_ua, 72 uA to 101 uA over the corners
+rest. It is the osc bench's osc.bias_ua, 73 uA to 102 uA over the corners
 (section 5).
 
 5 Schematic results
@@ -255,13 +255,15 @@ spec/values.csv. The benches, their figures and the own rows are described in
 *Sign-off benches*.
 
 Every binding row is met on the schematic. The start-up time is 4.7 ns to
-8.4 ns against 50 ns, the frequency at tt is 111.2 MHz in the 85 MHz to
-115 MHz window, the drift is -6.6% to +4.3% against +/-12%, the supply
-sensitivity is 2.59 %/V to 2.79 %/V against 10 %/V, and the supply current is
-177.8 uA to 260.9 uA against 300 uA. Of the stretch rows, the process spread
-is missed at ss (147.2 MHz against 125 MHz), the Monte Carlo sigma(f)/f is
-0.92% against 2%, and the duty cycle is 47.6% to 53.1% against 45% to 55%.
-The jitter row has no bench yet. These figures hold before wiring and MiM
+8.6 ns against 50 ns, the frequency at tt is 108.6 MHz in the 85 MHz to
+115 MHz window, the drift is -6.5% to +4.3% against +/-12%, the supply
+sensitivity is 2.67 %/V to 3.10 %/V against 10 %/V, and the supply current is
+185.2 uA to 272.2 uA against 300 uA. The own rows are met, the swing at
+403 mV to 413 mV and the standby current at 73 uA to 102 uA over the corners.
+Of the stretch rows, the process spread is missed at ss (143.3 MHz against
+125 MHz), the Monte Carlo sigma(f)/f is 1.01% against 2%, and the duty cycle
+is 48.1% to 52.3% over the corners and 47.3% to 54.0% over the mismatch
+samples against 45% to 55%. The jitter row has no bench yet. These figures hold before wiring and MiM
 trimming. The MiM is set on the extracted ring once the tiler exists.
 
 .. include:: ring_schematic.rst
@@ -279,7 +281,7 @@ OUT must toggle full swing 7 to 9 times in 8 periods, and the duty cycle must
 lie within the duty row. The run of 2026-12-25 on this sizing gave the figures
 below.
 
-.. list-table:: Buffer alone (lewtau study buffer, 2026-12-25)
+.. list-table:: Buffer alone (lewtau study buffer in .ci/run at commit f39e938, 2026-12-25)
    :header-rows: 1
 
    * - corner
@@ -294,40 +296,40 @@ below.
      - 1.62 / 1.80 / 1.98
      - 8.782
      - 8 / 8 / 8
-     - 50.23 / 50.35 / 50.45
-     - 0.283 (XMPD0)
+     - 50.09 / 50.35 / 50.58
+     - 0.281 (XMPD0)
    * - ss
      - -40
      - 1.62 / 1.98
      - 6.417
      - 8 / 8
-     - 48.34 / 48.92
-     - 0.311 (XMT0) / 0.348 (XMA0)
+     - 48.52 / 49.40
+     - 0.296 / 0.341 (XMA0)
    * - ff
      - 125
      - 1.62 / 1.98
      - 13.192
      - 8 / 8
-     - 50.87 / 50.83
-     - -0.035 (XMPD0), listed
+     - 50.47 / 50.86
+     - -0.037 / -0.036 (XMPD0), listed
    * - sf
      - 125
      - 1.62 / 1.98
      - 10.140
      - 8 / 8
-     - 48.68 / 49.04
-     - 0.265 (XMPD0)
+     - 48.50 / 49.17
+     - 0.263 (XMPD0)
    * - fs
      - -40
      - 1.62 / 1.98
      - 8.427
      - 8 / 8
-     - 52.98 / 53.02
-     - 0.232 (XMPD0)
+     - 52.07 / 52.35
+     - 0.230 (XMPD0)
 
-The input pair keeps at least 0.279 V (sf, 125 C, 1.62 V) in this study,
-against the sizer's 0.282 V at the same point with the corner's own bias
-current. The buffer-alone duty agrees with OUT of the whole ring within
+The input pair keeps at least 0.296 V (ss, -40 C, 1.62 V and sf, 125 C,
+1.62 V) in this study, against the sizer's 0.295 V at ss with the corner's
+own tail current. The buffer-alone duty agrees with OUT of the whole ring within
 0.7 points at every corner, which a test checks at ss.
 
 6.2 Enable
@@ -342,7 +344,7 @@ value, and the start-up time is osc.t_start_ns. The bounds are a droop of
 within 10% of its settled value, OUT under 0.1 VDD while EN is low, and the
 start-up row's 50 ns.
 
-.. list-table:: EN high, low for 1 us, high (lewtau study enable, 2026-12-25)
+.. list-table:: EN high, low for 1 us, high (lewtau study enable in .ci/run at commit f39e938, 2026-12-25)
    :header-rows: 1
 
    * - corner
@@ -353,39 +355,39 @@ start-up row's 50 ns.
      - tail at 10 ns, 1st / 2nd (% of settled)
    * - tt
      - 0.865
-     - -10.97
-     - 6.27 / 6.23
-     - 8.975
-     - -6.7 / -6.4
+     - -10.93
+     - 6.31 / 6.29
+     - 9.191
+     - -6.6 / -6.3
    * - ss
      - 0.920
-     - -10.21
-     - 4.88 / 4.87
-     - 6.543
-     - -6.7 / -6.5
+     - -10.18
+     - 4.90 / 4.88
+     - 6.717
+     - -6.4 / -6.1
    * - ff
      - 0.805
-     - -11.70
-     - 8.23 / 8.23
-     - 12.258
+     - -11.69
+     - 8.38 / 8.37
+     - 12.521
      - -6.5 / -6.4
    * - sf
      - 0.827
      - -12.21
-     - 6.80 / 6.79
-     - 9.561
-     - -6.2 / -6.1
+     - 6.91 / 6.91
+     - 9.800
+     - -5.9 / -5.9
    * - fs
      - 0.899
-     - -9.66
-     - 5.94 / 5.90
-     - 8.639
-     - -7.0 / -6.7
+     - -9.61
+     - 5.95 / 5.94
+     - 8.841
+     - -6.9 / -6.6
 
-Every bound is met. The second start-up equals the first within 0.04 ns,
+Every bound is met. The second start-up equals the first within 0.02 ns,
 so the held state is restored after 1 us of standby. With reltol tightened
-from the default to 1e-4 the start-up time at tt moves from 6.268 ns to
-6.248 ns, 0.021 ns against a period of 8.991 ns, so the launch does not rest
+from the default to 1e-4 the start-up time at tt moves from 6.308 ns to
+6.307 ns, 0.001 ns against a period of 9.213 ns, so the launch does not rest
 on numerical noise.
 
 6.3 Power-up with EN high
@@ -399,43 +401,39 @@ its dominant pole on VBN, needed about 0.4 us more. The hold's sink is biased
 by VBN, so it held nothing, and the ring settled 421 ns to 531 ns after BGOOD.
 The bias now raises BGOOD only once VBN sets about 80% of the working tail
 current as well (see *Bias*), so the hold is effective when it is released.
-The study of 2026-12-25 on the bias-good repair gave the figures below.
+The ring now settles 4.0 ns to 4.3 ns after BGOOD, as the table shows.
 
-.. list-table:: Power-up with EN high (lewtau study enable, 2026-12-25)
+.. list-table:: Power-up with EN high (lewtau study enable in .ci/run at commit f39e938, 2026-12-25)
    :header-rows: 1
 
    * - temp (C)
      - vdd (V)
      - BGOOD rises (us)
-     - first OUT rise after BGOOD (ns)
      - settled after BGOOD (ns)
      - VBN at 90%, before BGOOD (ns)
    * - -40
      - 1.62
-     - 2.140
-     - 3.4
-     - 3.4
-     - 88.5
+     - 2.141
+     - 4.3
+     - 88.6
    * - -40
      - 1.98
-     - 1.656
-     - 1.1
-     - 2.3
-     - 90.3
+     - 1.657
+     - 4.0
+     - 90.4
    * - 125
      - 1.62
-     - 1.977
+     - 1.978
      - 4.3
-     - 4.3
-     - 89.0
+     - 89.1
    * - 125
      - 1.98
-     - 1.647
-     - 4.0
-     - 4.0
-     - 94.9
+     - 1.648
+     - 4.1
+     - 95.0
 
-In a 100 us ramp at 125 C and 1.62 V (make power-up-slow, outside CI) BGOOD
+In a 100 us ramp at 125 C and 1.62 V (make power-up-slow, outside CI, run on
+the bias-good repair) BGOOD
 still rises early in the ramp, at 60.83 us with VDD at 0.986 V, but VBN is
 then already up and OUT rises 8.9 ns later (8.1 ns with mismatch seed 33).
 The periods follow the rising supply and settle only 39.1 us (36.8 us) after
@@ -452,7 +450,7 @@ own and measures the mean current of each block over the last five periods.
 The figures are given below against the budget of *lewtau architecture*,
 section 6.
 
-.. list-table:: Supply current by block (lewtau study budget, 2026-12-25)
+.. list-table:: Supply current by block (lewtau study budget in .ci/run at commit f39e938, 2026-12-25)
    :header-rows: 1
 
    * - block
@@ -461,33 +459,38 @@ section 6.
      - ss, -40 C, 1.98 V (uA)
      - budget worst (uA)
    * - four tails
-     - 136.8
+     - 136.0
      - 140
-     - 166.9
+     - 166.2
      - 165
    * - bias
-     - 50.5
+     - 51.8
      - 47
-     - 60.9
+     - 62.4
      - 57
    * - buffer, with the hold off
-     - 28.6
+     - 36.4
      - 30
-     - 32.7
+     - 41.8
      - 40
    * - total
-     - 215.9
+     - 224.2
      - 217
-     - 260.5
+     - 270.4
      - 262
 
-The total is within the budget at both points. With EN low the tails are
-open, so the stages' supply carries only the hold current. It is 34.3 uA at tt
-against one tail of 34.2 uA, and 36.8 uA at ss, -40 C, 1.98 V against
-41.7 uA. The study fails a hold current outside 0.7 to 1.3 times one tail. The bias is 3.5 uA and 3.9 uA
-over its part, from the start-up's sense branch (see *Bias*, section 7), and
-the tails are 1.9 uA over at the worst point. In the sign-off run of section 5 the osc bench's supply current at ss,
--40 C, 1.98 V is 260.0 uA, which agrees with the study's total of 260.5 uA.
+The total is 7.2 uA over the budget at tt and 8.4 uA over at the worst point,
+still 29.6 uA under the 300 uA row there. The bias is 4.8 uA and 5.4 uA over
+its part, from the start-up's sense branch and the VBN detector of the
+bias-good flag (see *Bias*). The buffer is 6.4 uA over at tt, from its second
+tail finger, which the resizing for the duty cycle under mismatch brought
+(section 3.3). In the same sign-off run the osc bench's supply current at ss,
+-40 C, 1.98 V is 270.4 uA, which agrees with the study's total.
+
+With EN low the tails are open, so the stages' supply carries only the hold
+current. It is 34.3 uA at tt against one tail of 34.0 uA, and 36.8 uA at ss,
+-40 C, 1.98 V against 41.6 uA. The study fails a hold current outside 0.7 to
+1.3 times one tail.
 
 7 Open items
 ============
