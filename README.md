@@ -21,12 +21,12 @@ On such a machine two commands build and check the project:
 
 `make` installs the package into a local virtual environment (.venv) and builds the netlists and the leaf layouts (delay cell, bias, output buffer and its dummy pair), and its last line names what it built. `make check` builds every layout and netlist from source, runs pytest, runs `signoff run signoff/ring.toml` whole and prints signoff/pending. Both stop with a line that names the cause when PDK_ROOT is unset or the kit lacks one of the files above.
 
-The wall times below were measured on 2026-12-25 on this 8-core machine, from a fresh clone of commit a591690 with an empty HOME.
+The wall times below were measured on 2026-12-25 on this 8-core machine with an empty HOME, each from a fresh clone of the commit named.
 
-| command | wall time |
-|---|---|
-| make | 33 s, most of it the virtual environment from PyPI |
-| make check (after make) | 310 s (580 s of user CPU time) |
+| command | commit | wall time |
+|---|---|---|
+| make | a591690 | 33 s, most of it the virtual environment from PyPI |
+| make check, as .ci/run calls it, virtual environment included | f39e938 | 778 s (1993 s of user CPU time) |
 
 ## 2. Tools
 
