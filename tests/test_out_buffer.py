@@ -286,3 +286,13 @@ def test_converter_gain_and_pole_against_an_ac_run(tmp_path):
     # 121 MHz from .ac, with a0 20.3 against 19.8.
     assert a0 == pytest.approx(stage.gain, rel=0.1, abs=0)
     assert stage.oct_pole <= f3db < 1.3 * stage.oct_pole
+
+
+def test_subcircuit_body_of_a_netlist():
+    from lewtau.schematic import body
+    text = schematic.text(design())
+    names = [words[0] for words in body(text, "out_buffer_dummy")]
+    assert names and all(name.startswith(("XMA", "XMB", "XMT")) for name in names)
+    assert "XMPD0" in [words[0] for words in body(text, "out_buffer")]
+    with pytest.raises(LewtauError, match="no .subckt absent_cell"):
+        body(text, "absent_cell")

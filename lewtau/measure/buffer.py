@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lewtau import LewtauError, kit, spice
+from lewtau import LewtauError, kit, schematic, spice
 from lewtau.measure import bias, fill, osc, waveform
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -59,16 +59,9 @@ def duty_bounds(limits=kit.LIMITS):
 
 def converter_devices(text):
     """(instance, model) of the converter devices of the out_buffer subcircuit, from its netlist."""
-    inside, found = False, []
-    for line in text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == "out_buffer"
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and CONVERTER.match(words[0].lower()):
+    found = []
+    for words in schematic.body(text, "out_buffer"):
+        if CONVERTER.match(words[0].lower()):
             model = next((word for word in words if word.startswith("sky130_fd_pr__")), None)
             if model is None:
                 raise LewtauError(f"{words[0]} in the out_buffer subcircuit names no kit device")

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lewtau import LewtauError, kit, spice
+from lewtau import LewtauError, kit, schematic, spice
 from lewtau.measure import bias, fill, osc, waveform
 from lewtau.schematic import bias as bias_schematic
 
@@ -66,17 +66,9 @@ def start_limit(limits=kit.LIMITS):
 
 def tail_device(text):
     """ngspice name of the tail MOSFET of stage X1, from the delay cell netlist."""
-    inside, found = False, []
-    for line in text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == "delay_cell"
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and words[0].upper().startswith("XM") and len(words) > 5 and words[2] == "VBN":
-            found.append((words[0].lower(), next(word for word in words if word.startswith("sky130_fd_pr__"))))
+    found = [(words[0].lower(), next(word for word in words if word.startswith("sky130_fd_pr__")))
+             for words in schematic.body(text, "delay_cell")
+             if words[0].upper().startswith("XM") and len(words) > 5 and words[2] == "VBN"]
     if len(found) != 1:
         raise LewtauError(f"the delay cell has {len(found)} devices with the gate on VBN, not one tail")
     name, model = found[0]

@@ -59,3 +59,22 @@ def render(template, context):
         keep_trailing_newline=True,
     )
     return environment.get_template(template).render(**context)
+
+
+def body(text, subckt):
+    """Instance lines of one subcircuit of a netlist, each split into words."""
+    inside, found, seen = False, [], False
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == subckt
+            seen = seen or inside
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "Xx":
+            found.append(words)
+    if not seen:
+        raise LewtauError(f"the netlist holds no .subckt {subckt}")
+    return found
