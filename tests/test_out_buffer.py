@@ -11,6 +11,7 @@ import numpy as np
 import pytest
 
 from lewtau import LewtauError, kit
+from lewtau.measure import osc
 from lewtau.netlist import out_buffer as buffer_netlist
 from lewtau.netlist import ring as ring_netlist
 from lewtau.schematic import out_buffer as schematic
@@ -196,16 +197,16 @@ def square(high_share, period=10e-9, periods=8, rise=0.2e-9, vdd=1.8, step=10e-1
 
 def test_duty_by_hand_on_a_written_wave():
     time, output = square(0.30)
-    assert sizing.duty_of(time, output, 1.8) == pytest.approx(0.30, abs=2e-3)
+    assert osc.duty(time, output, 1.8) == pytest.approx(0.30, abs=2e-3)
 
     # the inverted wave has the other share, so a swapped edge is caught
-    assert sizing.duty_of(time, 1.8 - output, 1.8) == pytest.approx(0.70, abs=2e-3)
+    assert osc.duty(time, 1.8 - output, 1.8) == pytest.approx(0.70, abs=2e-3)
 
 
 def test_duty_of_a_quiet_output_fails():
     time = np.linspace(0, 100e-9, 1001)
-    with pytest.raises(LewtauError, match="does not toggle"):
-        sizing.duty_of(time, np.full_like(time, 0.05), 1.8)
+    with pytest.raises(LewtauError, match="no oscillation"):
+        osc.duty(time, np.full_like(time, 0.05), 1.8)
 
 
 def test_duty_of_a_glitching_output_fails():
@@ -214,7 +215,7 @@ def test_duty_of_a_glitching_output_fails():
     output = output.copy()
     output[glitch] = 0.0
     with pytest.raises(LewtauError, match="not steady"):
-        sizing.duty_of(time, output, 1.8)
+        osc.duty(time, output, 1.8)
 
 
 def wave_of(periods, share=0.5, vdd=1.8, step=5e-12):
@@ -232,10 +233,10 @@ def test_duty_period_spread_either_side_of_the_bound(last, steady):
     # with five periods of 10 ns and one of x, the spread passes 10% at x = 11.22 ns
     time, output = wave_of([10e-9] * 6 + [last, 10e-9])
     if steady:
-        assert sizing.duty_of(time, output, 1.8, periods=6) == pytest.approx(0.5, abs=2e-3)
+        assert osc.duty(time, output, 1.8, periods=6) == pytest.approx(0.5, abs=2e-3)
     else:
         with pytest.raises(LewtauError, match="not steady"):
-            sizing.duty_of(time, output, 1.8, periods=6)
+            osc.duty(time, output, 1.8, periods=6)
 
 
 def test_group_of_a_missing_device_fails():

@@ -8,10 +8,10 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
 from lewtau import LewtauError, analysis, files, kit, ring, spice
-from lewtau.measure.waveform import read_raw, rising_crossings
+from lewtau.measure import osc
+from lewtau.measure.waveform import read_raw
+from lewtau.schematic import body
 from lewtau.schematic import out_buffer as schematic
 from lewtau.sizing import delay_cell as cell_sizing
 
@@ -35,7 +35,6 @@ DUTY_PERIODS      = 5
 STEPS_PER_PERIOD  = 400
 DUTY_WAVES        = "duty_waves.raw"
 RATIO_FINGERS     = 4
-PERIOD_SPREAD     = 0.10
 
 DELAY_DESIGN = files.ROOT / "designs" / "delay_cell.toml"
 
@@ -90,13 +89,9 @@ def fastest(rings):
 # ------------------------------------------------------------------------------
 
 def devices_of(design):
-    """Instance names of the rendered buffer, lower case, under xdut."""
-    names = []
-    for line in schematic.text(design).split(".ends out_buffer")[0].splitlines():
-        words = line.split()
-        if words and words[0].lower().rstrip("0123456789") in READ:
-            names.append(f"xdut.{words[0].lower()}")
-    return names
+    """Instance names of the rendered buffer that the sizing reads, lower case, under xdut."""
+    return [f"xdut.{words[0].lower()}" for words in body(schematic.text(design), "out_buffer")
+            if words[0].lower().rstrip("0123456789") in READ]
 
 
 def buffer_circuit(cell_path, delay_design, corner, tail_current, vdd=None):
@@ -239,27 +234,6 @@ def duty_circuit(cell_path, delay_design, entry):
     ])
 
 
-def duty_of(time, output, vdd, periods=DUTY_PERIODS):
-    """High time over period of the last whole periods, both edges at VDD / 2."""
-    level = vdd / 2
-    rising = rising_crossings(time, output, level)
-    falling = rising_crossings(time, -output, -level)
-    if len(rising) < periods + 1:
-        raise LewtauError(f"OUT rises {len(rising)} times, fewer than the {periods + 1} needed: it does not toggle")
-    window = rising[-(periods + 1):]
-    lengths = np.diff(window)
-    if np.max(np.abs(lengths / np.mean(lengths) - 1)) > PERIOD_SPREAD:
-        raise LewtauError(f"OUT periods from {lengths.min() * 1e9:.3f} to {lengths.max() * 1e9:.3f} ns differ by "
-                          f"more than {PERIOD_SPREAD:.0%}, so the output is not steady")
-    highs = []
-    for start, end in zip(window[:-1], window[1:]):
-        fall = falling[(falling > start) & (falling < end)]
-        if len(fall) != 1:
-            raise LewtauError(f"OUT falls {len(fall)} times in the period from {start * 1e9:.2f} ns")
-        highs.append(fall[0] - start)
-    return float(np.sum(highs) / (window[-1] - window[0]))
-
-
 def duty_run(design, delay_design, entry, folder):
     """Duty cycle at OUT for a sine input at one ring corner."""
     folder = Path(folder).resolve()
@@ -273,7 +247,7 @@ def duty_run(design, delay_design, entry, folder):
                        entry.corner, "sky130A", control)
     spice.run(deck, folder, "duty")
     time, (output,) = read_raw(folder / DUTY_WAVES, ["v(out)"])
-    return duty_of(time, output, entry.corner.vdd)
+    return osc.duty(time, output, entry.corner.vdd, DUTY_PERIODS)
 
 
 def _duty_job(arguments):
