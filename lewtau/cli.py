@@ -34,6 +34,9 @@ COMMANDS = {
         "out-buffer":       ("lewtau.layout.out_buffer", "write the output buffer script"),
         "out-buffer-dummy": ("lewtau.layout.out_buffer:main_dummy", "write the dummy pair script"),
     }),
+    "floorplan": ("print a block floor plan from its leaf layouts", {
+        "ring":             ("lewtau.layout.floorplan", "print the floor plan of ringN and judge its area"),
+    }),
     "ring": ("ring predictions for N = 2 to 6", {
         "predict":          ("lewtau.study.predict:declare", "print the declared predictions at a corner"),
         "factor":           ("lewtau.ring", "print the large-signal factor F(m)"),

@@ -4,11 +4,13 @@
 
 import argparse
 import math
+import random
 from pathlib import Path
 
 import numpy as np
 
 from lewtau import LewtauError, files
+from lewtau.layout import floorplan
 from lewtau.layout.groups import (MIM, MIM_M3_SPACE, MIM_SIDE, MIN_FINGER_W, MIN_SHARED_L, MOS_KINDS, PNP,
                                   RES_KINDS, RES_MARGIN, RES_WIDEN, Capacitor, Finger, MosRow, Piece, PnpArray,
                                   ResistorBlock, Segment, Strip, arrange_shared, chains_of, fingers_of, runs_of,
@@ -32,13 +34,74 @@ LINES         = {"EN": 1.0, "VBN": 1.5}
 LINE_WIDTH    = 0.3
 PIN_LENGTH    = 1.6
 EDGE          = 1.2
-GROUP_GAP     = 1.4
+GROUP_GAP     = 0.35
+WELL_GAP      = 1.4
 ASPECT        = 2.0
+PACK_TRIES    = 2000
+PACK_SEED     = 20
+SWAPS_PER_TRY = 10
 
 
 def design_devices(design):
     """The bias subcircuit as the netlister writes it from the design, so with the design's sizes."""
     return parse_subckt(schematic.render(design), "the bias design")
+
+
+# ------------------------------------------------------------------------------
+# Packing
+# ------------------------------------------------------------------------------
+
+def free_packing(slots):
+    """Slots packed at the strip width that gives the least area within the aspect limit."""
+    slots = sorted(slots, key=lambda slot: (-slot[2], -slot[1]))
+    widest = max(slot[1] for slot in slots)
+    area = sum(slot[1] * slot[2] for slot in slots)
+    best = None
+    for width in range(widest, max(widest, int(2.5 * math.sqrt(area))) + 1):
+        places, height = skyline(slots, width)
+        used = max(x + slot[1] for slot, (x, _) in zip(slots, places))
+        score = (max(used, height) > ASPECT * min(used, height), used * height, abs(used - height))
+        if best is None or score < best[0]:
+            best = (score, places)
+    return slots, best[1]
+
+
+def width_packing(slots, columns, tries=PACK_TRIES, seed=PACK_SEED):
+    """Slots packed into a strip of the given columns at the least height.
+
+    The orders tried are the slots by height, width, area and longest side,
+    then a fixed number of seeded shuffles. The first order that reaches the
+    least height is then improved by seeded swaps of two slots. Returns the ordered slots and their places, or
+    None for places when a slot is wider than the strip.
+    """
+    if max(slot[1] for slot in slots) > columns:
+        return slots, None
+    keys = (lambda slot: (-slot[2], -slot[1]), lambda slot: (-slot[1], -slot[2]),
+            lambda slot: -slot[1] * slot[2], lambda slot: -max(slot[1], slot[2]))
+    orders = [sorted(slots, key=key) for key in keys]
+    shuffler = random.Random(seed)
+    for _ in range(tries):
+        order = list(slots)
+        shuffler.shuffle(order)
+        orders.append(order)
+    best = None
+    for order in orders:
+        places, height = skyline(order, columns)
+        if best is None or height < best[0]:
+            best = (height, order, places)
+
+    # swaps of two slots, each kept where the height does not grow
+    height, order, places = best
+    order = list(order)
+    for _ in range(tries * SWAPS_PER_TRY):
+        first, second = shuffler.randrange(len(order)), shuffler.randrange(len(order))
+        order[first], order[second] = order[second], order[first]
+        trial, trial_height = skyline(order, columns)
+        if trial_height <= height:
+            height, places = trial_height, trial
+        else:
+            order[first], order[second] = order[second], order[first]
+    return order, places
 
 
 # ------------------------------------------------------------------------------
@@ -62,8 +125,9 @@ proc fixed {cell kind} {
 
 
 class BiasCell:
-    def __init__(self, name, ports, devices):
+    def __init__(self, name, ports, devices, width=None):
         self.name = name
+        self.target_width = width
         self.ports = ports
         self.devices = devices
         known = set(MOS_KINDS) | set(RES_KINDS) | {PNP, MIM}
@@ -192,7 +256,8 @@ class BiasCell:
             if l < MOS_KINDS[device.model][3]:
                 raise LewtauError(f"{device.name} length {l} um is below the kit's {MOS_KINDS[device.model][3]} um")
             key = (device.model, w, l, device.nets[2], device.nets[3])
-            # MOS capacitors of each gate net get a row of their own
+            # MOS capacitors of each gate net get a row of their own, with no
+            # end dummies, since a capacitor needs no matched edge
             if device.nets[0] == device.nets[2]:
                 key += (device.nets[1],)
             keyed.setdefault(key, []).append(device)
@@ -213,7 +278,8 @@ class BiasCell:
                 segments = [Segment(w, l, [Finger(device.name, device.nets[1], device.nets[0], source)])
                             for device in members for _ in range(fingers_of(device))]
             else:
-                segments = [Segment(w, l, fingers) for fingers in arrange_shared(members, source)]
+                capacitor = len(key) > 5
+                segments = [Segment(w, l, fingers) for fingers in arrange_shared(members, source, not capacitor)]
             rows.setdefault(model, []).append(segments)
 
         index = 0
@@ -243,32 +309,34 @@ class BiasCell:
         slots = []
         for group in self.groups:
             left, bottom, right, top = group.bounds()
+            gap = WELL_GAP if group.well else GROUP_GAP
             shift_x = math.ceil(-left / PITCH - 1e-6)
             shift_y = math.ceil(-bottom / PITCH - 1e-6)
-            width = math.ceil((shift_x * PITCH + right + GROUP_GAP) / PITCH - 1e-6)
-            height = math.ceil((shift_y * PITCH + top + GROUP_GAP) / PITCH - 1e-6)
+            width = math.ceil((shift_x * PITCH + right + gap) / PITCH - 1e-6)
+            height = math.ceil((shift_y * PITCH + top + gap) / PITCH - 1e-6)
             slots.append((group, width, height, shift_x, shift_y))
-        slots.sort(key=lambda slot: (-slot[2], -slot[1]))
-
-        widest = max(slot[1] for slot in slots)
-        area = sum(slot[1] * slot[2] for slot in slots)
-        best = None
-        for width in range(widest, max(widest, int(2.5 * math.sqrt(area))) + 1):
-            places, height = skyline(slots, width)
-            used = max(x + slot[1] for slot, (x, _) in zip(slots, places))
-            score = (max(used, height) > ASPECT * min(used, height), used * height, abs(used - height))
-            if best is None or score < best[0]:
-                best = (score, places)
 
         origin_x = grid_up(EDGE, GRID_X) - GRID_X
         origin_y = grid_up(base, GRID_Y) - GRID_Y
+        if self.target_width is None:
+            slots, places = free_packing(slots)
+        else:
+            columns = math.floor((self.target_width - EDGE - GRID_X - origin_x) / PITCH + 1e-6)
+            slots, places = width_packing(slots, columns)
+            if places is None:
+                widest = max(slot[1] for slot in slots) * PITCH + GRID_X + origin_x + EDGE
+                raise LewtauError(f"the bias outline {self.target_width} um wide is narrower than its widest "
+                                  f"group, which needs {widest:.2f} um")
+
         right = top = 0.0
-        for (group, width, height, shift_x, shift_y), (x, y) in zip(slots, best[1]):
+        for (group, width, height, shift_x, shift_y), (x, y) in zip(slots, places):
             group.place(round(GRID_X + origin_x + (x + shift_x) * PITCH, 3),
                         round(GRID_Y + origin_y + (y + shift_y) * PITCH, 3))
             right, top = max(right, group.right), max(top, group.top)
 
         self.width = math.ceil((right + EDGE) / 0.05 - 1e-6) * 0.05
+        if self.target_width is not None:
+            self.width = self.target_width
         self.height = grid_up(top + EDGE, GRID_Y) + RAIL_WIDTH / 2
         self.vdd_row = Router.row_of(self.height - RAIL_WIDTH / 2)
 
@@ -431,9 +499,9 @@ class BiasCell:
 # Command
 # ------------------------------------------------------------------------------
 
-def write_bias(design_path, schematic_path, script_path, gds_path):
+def write_bias(design_path, schematic_path, script_path, gds_path, width=None):
     name, ports, devices = design_devices(files.read_design(design_path))
-    cell = BiasCell(name, ports, devices)
+    cell = BiasCell(name, ports, devices, width)
     check_schematic(ports, devices, schematic_path)
     cell.layout()
     sources = f"{Path(design_path).as_posix()} and {Path(schematic_path).as_posix()}"
@@ -451,6 +519,13 @@ def main(argv):
     parser.add_argument("--gds", required=True, help="GDS file that the script makes Magic write")
     parser.add_argument("--schematic", default="cells/bias.spice",
                         help="committed bias subcircuit, which must match the design")
+    parser.add_argument("--rows", nargs="+", metavar="GDS",
+                        help="GDS of the row leaves (delay_cell, out_buffer, out_buffer_dummy); the bias then "
+                             "takes the width of the block floor plan, else it packs to its own aspect")
+    parser.add_argument("--stages", type=int, default=4, help="stages of the ring whose floor plan sets the width")
     arguments = parser.parse_args(argv)
-    write_bias(arguments.design, arguments.schematic, arguments.script, arguments.gds)
+    width = None
+    if arguments.rows:
+        width = floorplan.bias_width(arguments.stages, floorplan.outlines_of(arguments.rows, floorplan.ROW_LEAVES))
+    write_bias(arguments.design, arguments.schematic, arguments.script, arguments.gds, width)
     return 0

@@ -38,8 +38,8 @@ SEGMENT_GAP   = 0.6
 TRACK_OVER    = 0.4
 MIN_SHARED_L  = 0.26
 
-RES_PITCH     = 1.1
-RES_SPACE     = 0.41
+RES_PITCH     = 0.9
+RES_SPACE     = 0.21
 RES_STUB      = 0.3
 RES_MARGIN    = 0.35
 RES_WIDEN     = 4.0
@@ -64,6 +64,8 @@ MIM_M4_SPACE  = 0.5
 
 class Group:
     """A block laid out about an anchor that sits on a grid node."""
+
+    well = False
 
     def bounds(self):
         """Extent about the anchor, measured with the anchor on a grid node."""
@@ -124,11 +126,12 @@ def fingers_of(device):
     return int(number(device, "nf", 1)) * int(number(device, "m", 1))
 
 
-def arrange_shared(devices, source):
+def arrange_shared(devices, source, dummies=True):
     """Fingers sharing their source strips, two fingers about each drain strip, mirrored about the centre.
 
     A drain with an odd finger count takes one end of a row; past two such
-    drains a further row of diffusion is started.
+    drains a further row of diffusion is started. Each row ends in a dummy
+    finger at both sides unless dummies is false.
     """
     drains = {}
     for device in devices:
@@ -168,6 +171,8 @@ def arrange_shared(devices, source):
         if singles:
             extra.append(finger(singles.pop(0), False))
         rows.append(extra)
+    if not dummies:
+        return [row for row in rows if row]
     for fingers in rows:
         fingers.insert(0, Finger("", fingers[0].left, fingers[0].left, fingers[0].left))
         fingers.append(Finger("", fingers[-1].right, fingers[-1].right, fingers[-1].right))
@@ -185,6 +190,7 @@ class MosRow(Group):
         self.model = model
         self.polarity, self.shift, self.contact, _ = MOS_KINDS[model]
         self.ring_net = "VSS" if self.polarity == "n" else "VDD"
+        self.well = self.polarity == "p"
         self.segments = segments
 
         x = TAP_HALF + RING_GAP_X
@@ -500,6 +506,7 @@ class PnpArray(Group):
         self.ground = ground
         self.span = 2 * PNP_PITCH + PNP_UNIT
         self.cell = "bias_pnp"
+        self.well = True
 
     def place(self, x, y):
         self.x, self.y = x, y

@@ -1,0 +1,248 @@
+# ==============================================================================
+# floorplan.py    block floor plan of a ring from its leaf outlines
+# ==============================================================================
+
+import argparse
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from lewtau import LewtauError, kit
+
+# ------------------------------------------------------------------------------
+# Block frame, um
+# ------------------------------------------------------------------------------
+
+# A side channel holds the turn-around links of the fold, the VBN and EN
+# risers to the far row and the VDD and VSS straps above them on metal4 and
+# metal5, clear of the MiM capacitors of the rows.
+CHANNEL       = 4.2
+GRID          = 0.05
+BUDGET_UM2    = 12000.0
+AREA_ROW      = "area"
+
+DELAY_CELL    = "delay_cell"
+BUFFER        = "out_buffer"
+DUMMY         = "out_buffer_dummy"
+BIAS          = "bias"
+ROW_LEAVES    = (DELAY_CELL, BUFFER, DUMMY)
+LEAVES        = ROW_LEAVES + (BIAS,)
+
+
+@dataclass(frozen=True)
+class Outline:
+    name: str
+    width: float
+    height: float
+
+
+@dataclass
+class Place:
+    instance: str
+    leaf: str
+    x: float
+    y: float
+    width: float
+    height: float
+    flip_x: bool = False
+    flip_y: bool = False
+
+    @property
+    def area(self):
+        return self.width * self.height
+
+
+@dataclass
+class Plan:
+    stages: int
+    places: list
+    width: float
+    height: float
+
+    @property
+    def area(self):
+        return self.width * self.height
+
+    @property
+    def leaf_area(self):
+        return sum(place.area for place in self.places)
+
+    @property
+    def channel_share(self):
+        return 1.0 - self.leaf_area / self.area
+
+    def place(self, instance):
+        for place in self.places:
+            if place.instance == instance:
+                return place
+        raise LewtauError(f"the floor plan has no instance {instance}")
+
+
+def snap_up(value):
+    return round(math.ceil(value / GRID - 1e-6) * GRID, 3)
+
+
+# ------------------------------------------------------------------------------
+# Leaf outlines
+# ------------------------------------------------------------------------------
+
+def read_outline(path):
+    """Name and size of the one top cell of a GDS file."""
+    import klayout.db as db
+
+    path = Path(path)
+    if not path.is_file():
+        raise LewtauError(f"leaf layout {path} does not exist")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise LewtauError(f"leaf layout {path} cannot be read: {str(error).splitlines()[0]}") from error
+    tops = [cell for cell in layout.top_cells()]
+    if len(tops) != 1:
+        raise LewtauError(f"leaf layout {path} has {len(tops)} top cells, not one")
+    box = tops[0].dbbox()
+    if box.empty() or box.width() <= 0 or box.height() <= 0:
+        raise LewtauError(f"leaf layout {path} has an empty top cell {tops[0].name}")
+    return Outline(tops[0].name, round(box.width(), 3), round(box.height(), 3))
+
+
+def outlines_of(paths, needed=LEAVES):
+    """Outlines by leaf name; every needed leaf exactly once."""
+    found = {}
+    for path in paths:
+        outline = read_outline(path)
+        if outline.name in found:
+            raise LewtauError(f"leaf {outline.name} is given twice")
+        found[outline.name] = outline
+    missing = [name for name in needed if name not in found]
+    if missing:
+        raise LewtauError(f"the floor plan needs the leaf layouts of {', '.join(missing)}")
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Folded rows
+# ------------------------------------------------------------------------------
+
+def fold(stages, outlines):
+    """Instances of the two facing rows, each listed left to right.
+
+    Stages 1 to ceil(N / 2) run left to right in the near row, the rest
+    right to left in the far row, so that the last stage sits above the
+    first. Each stage but the last is followed by its dummy pair, the last
+    stage drives the buffer at the far row's left end, and dummies move from
+    the longer row to the end of the shorter one while that narrows the block.
+    """
+    if stages < 2:
+        raise LewtauError(f"a ring needs at least two stages, not {stages}")
+    heights = {outlines[name].height for name in ROW_LEAVES}
+    if len(heights) != 1:
+        raise LewtauError("the row leaves " + ", ".join(f"{name} {outlines[name].height} um" for name in ROW_LEAVES)
+                          + " differ in height, so their rails cannot abut")
+    near_count = math.ceil(stages / 2)
+    near, far = [], []
+    for stage in range(1, stages + 1):
+        row = near if stage <= near_count else far
+        row.append((f"X{stage}", DELAY_CELL))
+        if stage < stages:
+            row.append((f"D{stage}", DUMMY))
+    far.append(("XO", BUFFER))
+    far.reverse()
+
+    def width(row):
+        return sum(outlines[leaf].width for _, leaf in row)
+
+    while True:
+        longer, shorter = (near, far) if width(near) > width(far) else (far, near)
+        movable = [item for item in longer if item[1] == DUMMY]
+        if not movable:
+            break
+        item = movable[-1] if longer is near else movable[0]
+        wider = max(width(longer) - outlines[DUMMY].width, width(shorter) + outlines[DUMMY].width)
+        if wider >= width(longer) - 1e-9:
+            break
+        longer.remove(item)
+        if shorter is near:
+            shorter.append(item)
+        else:
+            shorter.insert(0, item)
+    return near, far
+
+
+def row_width(row, outlines):
+    return sum(outlines[leaf].width for _, leaf in row)
+
+
+def bias_width(stages, outlines):
+    """Width that the bias takes so that it spans the folded rows and their side channels."""
+    near, far = fold(stages, outlines)
+    return snap_up(max(row_width(near, outlines), row_width(far, outlines)) + 2 * CHANNEL)
+
+
+# ------------------------------------------------------------------------------
+# Block
+# ------------------------------------------------------------------------------
+
+def plan(stages, outlines):
+    """Bias at the bottom with its VBN line on top, the near row on the shared VSS rail, the far
+    row flipped onto the shared VDD rail."""
+    near, far = fold(stages, outlines)
+    bias = outlines[BIAS]
+    rows_width = max(row_width(near, outlines), row_width(far, outlines))
+    width = snap_up(max(rows_width + 2 * CHANNEL, bias.width))
+    row_height = outlines[DELAY_CELL].height
+
+    places = [Place("XB", BIAS, 0.0, 0.0, bias.width, bias.height, flip_y=True)]
+    for index, row in enumerate((near, far)):
+        x = CHANNEL
+        y = bias.height + index * row_height
+        for instance, leaf in row:
+            outline = outlines[leaf]
+            places.append(Place(instance, leaf, round(x, 3), round(y, 3), outline.width, outline.height,
+                                flip_x=index == 1, flip_y=index == 1))
+            x += outline.width
+    return Plan(stages, places, width, round(bias.height + 2 * row_height, 3))
+
+
+def area_limit(limits=kit.LIMITS):
+    low, high = kit.spec_bounds(AREA_ROW, limits)
+    if high is None:
+        raise LewtauError(f"the {AREA_ROW} row of {limits} has no maximum")
+    return high
+
+
+def report(block, limit):
+    """Lines of the floor plan table and the verdict against the area row."""
+    lines = [f"{'instance':10s} {'leaf':18s} {'x (um)':>8s} {'y (um)':>8s} {'w (um)':>8s} {'h (um)':>8s}  flip"]
+    for place in block.places:
+        flips = "".join(axis for axis, flipped in (("x", place.flip_x), ("y", place.flip_y)) if flipped) or "-"
+        lines.append(f"{place.instance:10s} {place.leaf:18s} {place.x:8.2f} {place.y:8.2f} {place.width:8.2f} "
+                     f"{place.height:8.2f}  {flips}")
+    lines.append(f"outline {block.width:.2f} um by {block.height:.2f} um = {block.area:.0f} um2, "
+                 f"leaves {block.leaf_area:.0f} um2, channels {100 * block.channel_share:.1f}%")
+    lines.append(f"budget {BUDGET_UM2:.0f} um2: {'within' if block.area <= BUDGET_UM2 else 'over'} "
+                 f"by {abs(BUDGET_UM2 - block.area):.0f} um2")
+    verdict = "within" if block.area <= limit else "over"
+    lines.append(f"area row {limit:.0f} um2: {verdict} by {abs(limit - block.area):.0f} um2")
+    return lines, verdict == "within"
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="lewtau floorplan ring",
+                                     formatter_class=argparse.ArgumentDefaultsHelpFormatter,
+                                     description="Print the block floor plan of ringN from the leaf layouts and "
+                                                 "judge its outline against the area row; exit 1 when over it.")
+    parser.add_argument("leaves", nargs="+", help="leaf GDS files: delay_cell, out_buffer, out_buffer_dummy, bias")
+    parser.add_argument("--stages", type=int, default=4, help="stages of the ring")
+    parser.add_argument("--limits", default=kit.LIMITS, help="limits file that holds the area row")
+    arguments = parser.parse_args(argv)
+    block = plan(arguments.stages, outlines_of(arguments.leaves))
+    lines, within = report(block, area_limit(arguments.limits))
+    print(f"ring{arguments.stages} floor plan")
+    print("\n".join(lines))
+    return 0 if within else 1
