@@ -15,6 +15,7 @@ CONFIG      := signoff/ring.toml
 LEAVES      := delay_cell bias out_buffer
 CELLS       := delay_cell bias out_buffer
 LEAF_GDS    := $(LEAVES:%=build/gds/%.gds) build/gds/out_buffer_dummy.gds
+ROW_GDS     := build/gds/delay_cell.gds build/gds/out_buffer.gds build/gds/out_buffer_dummy.gds
 LEAF_SPICE  := $(CELLS:%=cells/%.spice)
 
 RINGS       := 2 3 4 5 6
@@ -37,7 +38,7 @@ LAYOUT      := lewtau/layout/magic.py lewtau/layout/subckt.py lewtau/layout/rout
 # A cell name in a command is written with hyphens: delay_cell is delay-cell.
 command_name = $(subst _,-,$(1))
 
-.PHONY: all kit venv size size-buffer size-bias netlists layouts rebuilt extract study power-up power-up-slow \
+.PHONY: all kit venv size size-buffer size-bias netlists layouts floorplan rebuilt extract study power-up power-up-slow \
         predict check test signoff pending clean
 
 all: venv netlists layouts
@@ -130,11 +131,12 @@ rebuilt: build/designs/delay_cell.toml build/cells/delay_cell.spice $(RING_BUILT
 layouts: venv $(LEAF_GDS)
 
 # The old GDS is removed first, so that a Magic run that fails never leaves
-# a stale layout behind a target that looks built. The argument is the cell.
+# a stale layout behind a target that looks built. The arguments are the cell
+# and any further options of its layout command.
 define magic_layout
 	rm -f $@
 	mkdir -p build/mag build/gds
-	$(LEWTAU) layout $(call command_name,$(1)) $< build/mag/$(1).tcl --gds $@
+	$(LEWTAU) layout $(call command_name,$(1)) $< build/mag/$(1).tcl --gds $@ $(2)
 	cd build/mag && magic -dnull -noconsole -rcfile $(MAGICRC) $(1).tcl < /dev/null > $(1).magic.log 2>&1 \
 		|| { tail -40 $(1).magic.log; echo "make: magic failed on build/mag/$(1).tcl"; exit 1; }
 	test -s $@ || { tail -40 build/mag/$(1).magic.log; echo "make: magic wrote no $@ (see build/mag/$(1).magic.log)"; exit 1; }
@@ -150,6 +152,14 @@ build/gds/out_buffer.gds: lewtau/layout/delay_cell.py
 build/gds/out_buffer_dummy.gds: designs/out_buffer.toml cells/out_buffer.spice lewtau/layout/out_buffer.py \
 		lewtau/layout/delay_cell.py $(LAYOUT) $(SCHEMATIC) | venv kit
 	$(call magic_layout,out_buffer_dummy)
+
+# The bias takes its width from the ring4 floor plan of the row leaves
+build/gds/bias.gds: designs/bias.toml cells/bias.spice lewtau/layout/bias.py lewtau/layout/groups.py \
+		lewtau/layout/floorplan.py $(LAYOUT) $(SCHEMATIC) $(ROW_GDS) | venv kit
+	$(call magic_layout,bias,--rows $(ROW_GDS))
+
+floorplan: venv $(LEAF_GDS)
+	$(LEWTAU) floorplan ring --stages 4 $(LEAF_GDS)
 
 # ------------------------------------------------------------------------------
 # Studies
@@ -206,7 +216,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-check: netlists layouts rebuilt test study predict signoff pending
+check: netlists layouts floorplan rebuilt test study predict signoff pending
 
 clean:
 	rm -rf build
