@@ -84,8 +84,8 @@ build/designs/out_buffer.toml: designs/out_buffer.start.toml designs/delay_cell.
 BIAS_BENCHES := benches/study/bias_op.sp benches/study/loop_stability.sp benches/study/replica_offset.sp
 
 build/designs/bias.toml: designs/delay_cell.toml cells/delay_cell.spice lewtau/sizing/bias.py lewtau/measure/bias.py \
-		lewtau/measure/waveform.py lewtau/schematic/bias.py lewtau/templates/bias.spice.j2 $(BIAS_BENCHES) \
-		$(SIZING) | venv kit
+		lewtau/measure/common.py lewtau/measure/waveform.py lewtau/schematic/bias.py lewtau/templates/bias.spice.j2 \
+		$(BIAS_BENCHES) $(SIZING) | venv kit
 	$(LEWTAU) size bias --output $@ --folder build/bias/sizing
 
 # ------------------------------------------------------------------------------

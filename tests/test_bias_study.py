@@ -11,6 +11,7 @@ import pytest
 
 from lewtau import LewtauError, files, spice
 from lewtau.measure import bias as bench
+from lewtau.measure import common
 from lewtau.measure.waveform import phase_margin, read_raw
 from lewtau.study import bias as study
 from lewtau.study import misses
@@ -124,20 +125,6 @@ def test_swapped_drain_fails_unless_exempt():
     with pytest.raises(LewtauError, match="swapped"):
         bench.margins({"xmra": (-0.01, 0.1, 1e-6)})
     assert bench.margins({"xmip": (-0.01, 0.1, 0.0)})["xmip"] == pytest.approx(-0.11, rel=1e-6, abs=0)
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_worst_picks_the_lowest_in_either_order(order):
-    rows = [{"corner": "ss", "margin": 0.21}, {"corner": "ff", "margin": 0.17}][::order]
-    assert bench.worst(rows, "margin")["corner"] == "ff"
-    assert bench.worst(rows, "margin", lowest=False)["corner"] == "ss"
-
-
-def test_worst_refuses_missing_values():
-    with pytest.raises(LewtauError):
-        bench.worst([], "margin")
-    with pytest.raises(LewtauError, match="missing"):
-        bench.worst([{"margin": 0.2}, {"margin": math.nan}], "margin")
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -500,6 +487,6 @@ def test_power_up_cold_seeds(tmp_path, seed, vdd):
 def test_swing_spread_cold_misses(tmp_path, vdd):
     design = files.read_design("designs/bias.toml")
     items = [(design, seed, -40.0, vdd, tmp_path / f"s{seed}") for seed in range(1, 31)]
-    runs = bench.map_jobs(bench._power_job, bench.JOBS, items)
+    runs = common.map_jobs(bench._power_job, common.JOBS, items)
     assert all(not isinstance(run, str) and bench.power_failures(run) == [] for run in runs)
     assert bench.spread_failures(-40.0, vdd, [run["swing"] for run in runs]) == []

@@ -91,6 +91,17 @@ def circles(edges):
     return found
 
 
+def edges_below(edges, name):
+    """Every module that a module imports, directly or through others."""
+    found, waiting = set(), [name]
+    while waiting:
+        for target in edges.get(waiting.pop(), ()):
+            if target not in found:
+                found.add(target)
+                waiting.append(target)
+    return found
+
+
 def upward(edges, steps=STEPS):
     return sorted((name, target) for name, targets in edges.items() for target in targets
                   if step_of(target, steps) > step_of(name, steps))
@@ -117,7 +128,14 @@ def test_the_graph_sees_the_package():
     edges = graph()
     assert "lewtau.files" in edges["lewtau.sizing.delay_cell"]
     assert "lewtau.measure.bias" in edges["lewtau.sizing.bias"]
+    assert "lewtau.measure.common" in edges["lewtau.measure.buffer"]
     assert "lewtau.schematic.ring_core" in edges["lewtau.ring"]
+
+
+@pytest.mark.parametrize("name", ["lewtau.measure.buffer", "lewtau.measure.enable", "lewtau.study.buffer",
+                                  "lewtau.study.enable"])
+def test_buffer_and_enable_leave_the_bias_bench_alone(name):
+    assert "lewtau.measure.bias" not in edges_below(graph(), name)
 
 
 # ------------------------------------------------------------------------------
@@ -157,6 +175,13 @@ def test_a_downward_import_passes(tmp_path):
     write(package, {"__init__.py": "", "spice.py": "from lewtau import kit\n", "kit.py": ""})
     assert upward(graph(package)) == []
     assert circles(graph(package)) == []
+
+
+def test_an_import_through_another_module_is_found(tmp_path):
+    package = tmp_path / "lewtau"
+    write(package, {"__init__.py": "", "a.py": "import lewtau.b\n", "b.py": "from lewtau.c import x\n", "c.py": "",
+                    "d.py": ""})
+    assert edges_below(graph(package), "lewtau.a") == {"lewtau.b", "lewtau.c"}
 
 
 def test_a_module_outside_every_step_fails():

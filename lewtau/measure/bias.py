@@ -2,14 +2,14 @@
 # bias.py    bias cell benches and their figures
 # ==============================================================================
 
-import dataclasses
 import math
 import shutil
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from lewtau import LewtauError, kit, spice
 from lewtau.measure import fill, waveform
+from lewtau.measure.common import (BGOOD_FRACTION, JOBS, MARGIN_V, RAIL_V, VBN_V, inner, map_jobs, point_corner,
+                                   port_name, stored_nodeset, within, working_point_key)
 from lewtau.schematic import bias as schematic
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -27,7 +27,6 @@ DELAY_CELL = ROOT / "cells" / "delay_cell.spice"
 # ------------------------------------------------------------------------------
 
 SWING_V          = 0.4
-MARGIN_V         = 0.15
 PHASE_TARGET_DEG = 60.0
 
 TEMPERATURES_C = (-40.0, 27.0, 125.0)
@@ -66,11 +65,8 @@ EXEMPT = {
 BRANCH_UA        = (3.5, 7.5)
 PTAT_UA          = (1.4, 4.0)
 PTAT_RATIO       = (1.1, 1.45)
-VBN_V            = (0.70, 1.10)
-BGOOD_FRACTION   = 0.9
 SWING_ERROR      = 0.05
 PHASE_FLOOR_DEG  = 45.0
-RAIL_V           = 0.1
 RAMP_S           = 5e-6
 SETTLE_S         = 10e-6
 CHECK_S          = 2e-6
@@ -83,7 +79,6 @@ POWER_LATE_S     = 3e-6
 STEADY_V         = 10e-3
 SPREAD_LIMIT     = 0.04
 SEEDS            = 5
-JOBS             = 3
 
 POWER_TEMPS_C = (-40.0, 125.0)
 
@@ -111,40 +106,13 @@ def thermal_voltage(temp_c):
     return BOLTZMANN_Q * (temp_c + 273.15)
 
 
-def working_point_key(temp, vdd):
-    return f"tt_{'m' if temp < 0 else 'p'}{abs(int(temp))}_{int(round(vdd * 100))}"
-
-
-def working_point(design, temp, vdd):
-    """Stored node voltages of tt at the temperature and supply, for nodesets."""
-    key = working_point_key(temp, vdd)
-    table = design.get("working_point", {}).get(key)
-    if not table:
-        raise LewtauError(f"bias design holds no working point {key}; run make size-bias")
-    return {name: float(value) for name, value in table.items()}
-
-
 def resistances(design):
     return {name: design["resistors"][name]["ohms"] for name in schematic.RESISTORS}
-
-
-def point_corner(name, temp, vdd):
-    return dataclasses.replace(kit.corner(name), temp=float(temp), vdd=float(vdd))
-
-
-def within(value, bounds):
-    low, high = bounds
-    return low <= value <= high
 
 
 # ------------------------------------------------------------------------------
 # Deck fields
 # ------------------------------------------------------------------------------
-
-def inner(device, model):
-    kind = "q" if "pnp" in model else "m"
-    return f"@{kind}.{device}.{kind}{model}"
-
 
 def device_names(text, prefix="x1"):
     return [(f"{prefix}.{name}", model) for name, model in schematic.devices(text)]
@@ -168,22 +136,8 @@ def saves_and_prints(text, prefix="x1", nets=None, extra=(), indexed=True):
     return " ".join(saves), "\n".join(prints)
 
 
-def port_name(net, prefix="x1"):
-    return net.lower() if net.upper() in ("VBN", "VREF", "BGOOD") else f"{prefix}.{net.lower()}"
-
-
 def zero_nodeset(text, prefix="x1"):
     return ".nodeset " + " ".join(f"v({port_name(net, prefix)})=0" for net in schematic.nodes(text))
-
-
-def stored_nodeset(design, temp, vdd, names):
-    """.nodeset of the stored working point; names maps each stored net to deck nodes."""
-    point = working_point(design, temp, vdd)
-    entries = []
-    for net, value in point.items():
-        for node in names(net):
-            entries.append(f"v({node})={value:.5f}")
-    return ".nodeset " + " ".join(entries)
 
 
 def cell_nodeset(cells, vdd):
@@ -228,20 +182,6 @@ def margins(devices):
             raise LewtauError(f"{name} runs with source and drain swapped (VDS = {vds:.3g} V)")
         found[name] = vds - vdsat
     return found
-
-
-def worst(rows, key, lowest=True):
-    """The row with the lowest (or highest) value of key; ties keep the first."""
-    if not rows:
-        raise LewtauError(f"no rows to pick the worst {key} from")
-    pick = None
-    for row in rows:
-        value = row[key]
-        if value is None or (isinstance(value, float) and math.isnan(value)):
-            raise LewtauError(f"{key} is missing in a row")
-        if pick is None or (value < pick[key] if lowest else value > pick[key]):
-            pick = row
-    return pick
 
 
 def figures(result, design, temp, vdd):
@@ -348,11 +288,6 @@ def op_run(design, corner_name, temp, vdd, mode, folder):
 
 def _op_job(arguments):
     return op_run(*arguments)
-
-
-def map_jobs(function, jobs, items):
-    with ProcessPoolExecutor(max_workers=max(1, min(jobs, JOBS))) as pool:
-        return list(pool.map(function, items))
 
 
 def points():

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from lewtau import LewtauError, kit, schematic, spice
-from lewtau.measure import bias, fill, osc, waveform
+from lewtau.measure import common, fill, osc, waveform
 
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "study" / "buffer.sp"
@@ -22,7 +22,7 @@ WAVES = "buffer_waves.raw"
 # ------------------------------------------------------------------------------
 
 SWING_V          = 0.4
-MARGIN_V         = bias.MARGIN_V
+MARGIN_V         = common.MARGIN_V
 SETTLE_PERIODS   = 2
 MEASURED_PERIODS = 8
 STEPS_PER_PERIOD = 200
@@ -74,7 +74,7 @@ def converter_devices(text):
 
 
 def value_name(device, model, key, prefix="xo"):
-    return f"{bias.inner(f'{prefix}.{device}', model)}[{key}]"
+    return f"{common.inner(f'{prefix}.{device}', model)}[{key}]"
 
 
 # ------------------------------------------------------------------------------
@@ -146,9 +146,9 @@ def check_bias(records, vdd):
     for key in ("v(vbn)", "v(vref)", "v(bgood)"):
         if key not in records:
             raise LewtauError(f"ngspice printed no value for {key}")
-        if not -bias.RAIL_V <= records[key] <= vdd + bias.RAIL_V:
+        if not -common.RAIL_V <= records[key] <= vdd + common.RAIL_V:
             raise LewtauError(f"{key} is {records[key]:.4g} V, outside the rails: the bias is in a spurious state")
-    if not bias.within(records["v(vbn)"], bias.VBN_V) or records["v(bgood)"] < bias.BGOOD_FRACTION * vdd:
+    if not common.within(records["v(vbn)"], common.VBN_V) or records["v(bgood)"] < common.BGOOD_FRACTION * vdd:
         raise LewtauError(f"the bias is not at its working point (VBN {records['v(vbn)']:.3f} V, "
                           f"BGOOD {records['v(bgood)']:.3f} V)")
 
@@ -190,15 +190,14 @@ def failures(row, bounds):
 # ------------------------------------------------------------------------------
 
 def nodeset(design, temp, vdd):
-    return bias.stored_nodeset(design, temp, vdd,
-                               lambda net: [bias.port_name(net, "xb")])
+    return common.stored_nodeset(design, temp, vdd, lambda net: [common.port_name(net, "xb")])
 
 
 def run(design, corner_name, temp, vdd, period, folder):
     """One buffer.sp run at a corner, temperature and supply, driven at the given period."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    corner = bias.point_corner(corner_name, temp, vdd)
+    corner = common.point_corner(corner_name, temp, vdd)
     text = BUFFER_CELL.read_text()
     devices = converter_devices(text)
     prints = ["print v(vbn) v(vref) v(bgood)"]

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from lewtau import LewtauError, kit, schematic, spice
-from lewtau.measure import bias, fill, osc, waveform
+from lewtau.measure import common, fill, osc, waveform
 from lewtau.schematic import bias as bias_schematic
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -72,17 +72,17 @@ def tail_device(text):
     if len(found) != 1:
         raise LewtauError(f"the delay cell has {len(found)} devices with the gate on VBN, not one tail")
     name, model = found[0]
-    return f"{bias.inner(f'xdut.x1.{name}', model)}[id]"
+    return f"{common.inner(f'xdut.x1.{name}', model)}[id]"
 
 
 def ring_nodeset(design, temp, vdd):
     """Nodesets of the ring's bias at the stored working point of the temperature and supply."""
-    return bias.stored_nodeset(design, temp, vdd, lambda net: [f"xdut.{bias.port_name(net, 'xb')}"])
+    return common.stored_nodeset(design, temp, vdd, lambda net: [f"xdut.{common.port_name(net, 'xb')}"])
 
 
 def zero_nodeset():
     text = CELLS["bias"].read_text()
-    return ".nodeset " + " ".join(f"v(xdut.{bias.port_name(net, 'xb')})=0" for net in bias_schematic.nodes(text))
+    return ".nodeset " + " ".join(f"v(xdut.{common.port_name(net, 'xb')})=0" for net in bias_schematic.nodes(text))
 
 
 def cell_fields():
@@ -334,7 +334,7 @@ def power_run(design, temp, vdd, period, folder, ramp=POWER_RAMP_S, seed=None, l
     """One ring_power_up.sp run; a seed turns on the kit's mismatch models."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    corner = bias.point_corner("tt", temp, vdd)
+    corner = common.point_corner("tt", temp, vdd)
     stop = ramp + BGOOD_WAIT_S + LAUNCH_PERIODS * period
     largest = period / STEPS_PER_PERIOD if largest is None else largest
     deck = fill(POWER_DECK, {

@@ -13,7 +13,8 @@ import numpy as np
 
 from lewtau import LewtauError, analysis, files, kit, spice
 from lewtau.measure import bias as bench
-from lewtau.measure.bias import CORNERS, MARGIN_V, SWING_V, thermal_voltage
+from lewtau.measure.bias import CORNERS, SWING_V, thermal_voltage
+from lewtau.measure.common import JOBS, MARGIN_V, working_point_key
 from lewtau.measure.waveform import phase_margin
 from lewtau.schematic import snap
 from lewtau.sizing.resistors import fit_line
@@ -390,7 +391,7 @@ def finger_count(margin, start, floor=1, name="the"):
 
 
 def bias_key(row):
-    return bench.working_point_key(row["temp"], row["vdd"])
+    return working_point_key(row["temp"], row["vdd"])
 
 
 def estimate_loop(name, point, design, c_mim):
@@ -470,10 +471,10 @@ def main(argv):
                                                  "temperature and supply; reads designs/delay_cell.toml.")
     parser.add_argument("--output", default=str(DESIGN), help="sized design file to write")
     parser.add_argument("--folder", default="build/bias/sizing", help="run folder of the ngspice runs")
-    parser.add_argument("--jobs", type=int, default=bench.JOBS, help=f"parallel ngspice runs, at most {bench.JOBS}")
+    parser.add_argument("--jobs", type=int, default=JOBS, help=f"parallel ngspice runs, at most {JOBS}")
     arguments = parser.parse_args(argv)
     files.writable(arguments.output)
-    design = size(arguments.folder, min(arguments.jobs, bench.JOBS))
+    design = size(arguments.folder, min(arguments.jobs, JOBS))
     files.write_text(arguments.output, design_text(design))
     print(f"wrote {arguments.output}")
     return 0

@@ -8,9 +8,10 @@ import re
 from pathlib import Path
 
 from lewtau import LewtauError, files
-from lewtau.measure.bias import (JOBS, MISS_REASONS, PHASE_TARGET_DEG, POWER_TEMPS_C, SEEDS, SPREAD_LIMIT,
-                                 SUPPLIES_V, loop_study, map_jobs, op_failures, op_run, points, power_failures,
-                                 power_label, power_study, replica_study, spread_label)
+from lewtau.measure.bias import (MISS_REASONS, PHASE_TARGET_DEG, POWER_TEMPS_C, SEEDS, SPREAD_LIMIT, SUPPLIES_V,
+                                 loop_study, op_failures, op_run, points, power_failures, power_label, power_study,
+                                 replica_study, spread_label)
+from lewtau.measure.common import JOBS, map_jobs
 from lewtau.netlist.bias import DESIGN
 from lewtau.study import misses
 

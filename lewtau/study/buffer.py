@@ -8,8 +8,8 @@ import re
 from pathlib import Path
 
 from lewtau import LewtauError, files, kit
-from lewtau.measure import bias
 from lewtau.measure import buffer as bench
+from lewtau.measure import common
 from lewtau.netlist.bias import DESIGN as BIAS_DESIGN
 from lewtau.study import misses
 from lewtau.study.predict import RING_DESIGN, declared_period
@@ -32,7 +32,7 @@ def _period_job(arguments):
 def periods(design, folder, jobs, names=None):
     """Declared ring period of each named corner (default every corner), or the message of its failure."""
     names = names or [corner.name for corner in kit.corners()]
-    runs = bias.map_jobs(_period_job, jobs, [(design, name, Path(folder) / name) for name in names])
+    runs = common.map_jobs(_period_job, jobs, [(design, name, Path(folder) / name) for name in names])
     return dict(zip(names, runs))
 
 
@@ -47,14 +47,14 @@ def label(corner, temp, vdd):
     return f"{corner} {temp:g} C {vdd:.2f} V"
 
 
-def study(bias_design, ring_design, folder, jobs=bias.JOBS):
+def study(bias_design, ring_design, folder, jobs=common.JOBS):
     """Rows of the completed runs and every failure, each named after its point."""
     folder = Path(folder)
     found = periods(ring_design, folder / "period", jobs)
     failures = [f"declared period at {name}: {period}" for name, period in found.items() if isinstance(period, str)]
     items = [(bias_design, corner, temp, vdd, found[corner], folder / f"{corner}_{temp:g}_{vdd:g}")
              for corner, temp, vdd in bench.points() if not isinstance(found[corner], str)]
-    runs = bias.map_jobs(_buffer_job, jobs, items)
+    runs = common.map_jobs(_buffer_job, jobs, items)
     bounds = bench.duty_bounds()
     rows = []
     for item, run in zip(items, runs):
@@ -124,12 +124,12 @@ def main(argv):
     parser.add_argument("--bias-design", default=str(BIAS_DESIGN), help="sized bias design file, for the nodesets")
     parser.add_argument("--ring-design", default=str(RING_DESIGN),
                         help="sized delay cell design file, for the declared period")
-    parser.add_argument("--jobs", type=int, default=bias.JOBS, help=f"parallel ngspice runs, at most {bias.JOBS}")
+    parser.add_argument("--jobs", type=int, default=common.JOBS, help=f"parallel ngspice runs, at most {common.JOBS}")
     parser.add_argument("--pending", default=str(misses.PENDING),
                         help="pending list whose lewtau:miss rows are listed misses")
     arguments = parser.parse_args(argv)
     folder = files.folder(arguments.folder)
-    jobs = max(1, min(arguments.jobs, bias.JOBS))
+    jobs = max(1, min(arguments.jobs, common.JOBS))
     listed_cases = misses.listed_misses(arguments.pending)
 
     rows, found = study(files.read_design(arguments.bias_design), files.read_design(arguments.ring_design),

@@ -8,7 +8,7 @@ import re
 from pathlib import Path
 
 from lewtau import LewtauError, files, kit
-from lewtau.measure import bias
+from lewtau.measure import common
 from lewtau.measure import enable as bench
 from lewtau.netlist.bias import DESIGN as BIAS_DESIGN
 from lewtau.study import misses
@@ -71,7 +71,7 @@ def items_of(chosen, design, found, folder, power_points, ramp, seed, largest):
     return items
 
 
-def study(chosen, bias_design, ring_design, folder, jobs=bias.JOBS, power_points=None,
+def study(chosen, bias_design, ring_design, folder, jobs=common.JOBS, power_points=None,
           ramp=bench.POWER_RAMP_S, seed=None, largest=None):
     """Rows of each chosen study and every failure, each named after its run."""
     folder = Path(folder)
@@ -83,7 +83,7 @@ def study(chosen, bias_design, ring_design, folder, jobs=bias.JOBS, power_points
     if broken:
         return {name: [] for name in chosen}, broken
     items = items_of(chosen, bias_design, found, folder, power_points, ramp, seed, largest)
-    runs = bias.map_jobs(_job, jobs, [job for _, job in items])
+    runs = common.map_jobs(_job, jobs, [job for _, job in items])
     limit = bench.start_limit()
 
     rows = {name: [] for name in chosen}
@@ -185,7 +185,7 @@ def main(argv):
     parser.add_argument("--bias-design", default=str(BIAS_DESIGN), help="sized bias design file, for the nodesets")
     parser.add_argument("--ring-design", default=str(RING_DESIGN),
                         help="sized delay cell design file, for the declared period")
-    parser.add_argument("--jobs", type=int, default=bias.JOBS, help=f"parallel ngspice runs, at most {bias.JOBS}")
+    parser.add_argument("--jobs", type=int, default=common.JOBS, help=f"parallel ngspice runs, at most {common.JOBS}")
     parser.add_argument("--only", choices=STUDIES, action="append",
                         help="run this study alone; may be given more than once (default: every study)")
     parser.add_argument("--temp", type=float, action="append",
@@ -202,7 +202,7 @@ def main(argv):
     if arguments.ramp_us <= 0 or (arguments.largest_ns is not None and arguments.largest_ns <= 0):
         parser.error("--ramp-us and --largest-ns must be positive")
     folder = files.folder(arguments.folder)
-    jobs = max(1, min(arguments.jobs, bias.JOBS))
+    jobs = max(1, min(arguments.jobs, common.JOBS))
     chosen = arguments.only or list(STUDIES)
     temps = arguments.temp or list(bench.POWER_TEMPS_C)
     supplies = arguments.vdd or list(bench.SUPPLIES_V)
