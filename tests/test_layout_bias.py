@@ -159,3 +159,67 @@ def test_gds_ports_are_labelled_on_metal(written):
                 labels.setdefault(shape.text_string, set()).add(info.layer)
     assert set(cell.ports) <= set(labels)
     assert labels["VDD"] == {68} and labels["VSS"] == {68}
+
+
+# ------------------------------------------------------------------------------
+# Outline from the floor plan
+# ------------------------------------------------------------------------------
+
+WIDTH = 109.15
+
+
+@pytest.fixture(scope="module")
+def fitted(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("bias_fitted")
+    return bias.write_bias(DESIGN, SCHEMATIC, folder / "bias.tcl", folder / "bias.gds", WIDTH)
+
+
+def test_fitted_cell_takes_the_given_width(fitted):
+    assert fitted.width == pytest.approx(WIDTH, abs=0)
+    assert max(group.right for group in fitted.groups) + bias.EDGE <= WIDTH + 1e-9
+    assert min(group.left for group in fitted.groups) >= 0.0
+
+
+def test_fitted_groups_keep_their_gaps(fitted):
+    placed = fitted.groups
+    for index, first in enumerate(placed):
+        for second in placed[index + 1:]:
+            apart = (first.right + bias.GROUP_GAP <= second.left + 1e-9 or second.right + bias.GROUP_GAP
+                     <= first.left + 1e-9 or first.top + bias.GROUP_GAP <= second.bottom + 1e-9
+                     or second.top + bias.GROUP_GAP <= first.bottom + 1e-9)
+            assert apart, (first.title(), second.title())
+
+
+def test_width_under_the_widest_group_fails(tmp_path):
+    with pytest.raises(LewtauError, match="narrower than its widest group"):
+        bias.write_bias(DESIGN, SCHEMATIC, tmp_path / "bias.tcl", tmp_path / "bias.gds", 40.0)
+
+
+def slot(name, width, height):
+    return (name, width, height, 0, 0)
+
+
+def test_width_packing_fills_the_least_height():
+    # two half-width slots side by side under a full-width one, whatever the order given
+    slots = [slot("wide", 10, 2), slot("left", 5, 3), slot("right", 5, 3)]
+    for order in (slots, slots[::-1]):
+        packed, places = bias.width_packing(order, 10, tries=4)
+        assert groups.skyline(packed, 10)[1] == 5
+        assert len(places) == 3
+
+
+def test_width_packing_of_a_slot_wider_than_the_strip_gives_no_places():
+    _, places = bias.width_packing([slot("wide", 11, 2), slot("small", 2, 2)], 10, tries=4)
+    assert places is None
+
+
+def test_capacitor_rows_have_no_end_dummies(fitted):
+    rows = [group for group in fitted.groups if isinstance(group, groups.MosRow)]
+    capacitors = [row for row in rows if all(finger.left == finger.right for segment in row.segments
+                                             for finger in segment.fingers)]
+    assert capacitors
+    for row in capacitors:
+        assert all(finger.device for segment in row.segments for finger in segment.fingers)
+    matched = [row for row in rows if any(not finger.device for segment in row.segments
+                                          for finger in segment.fingers)]
+    assert matched
