@@ -97,10 +97,10 @@ carries each fix.
        at every corner); buffer half: benches/study/buffer.sp (lewtau study
        buffer, every corner at both supplies, failing if OUT does not toggle,
        with the margin of every converter device) and the margin points of
-       lewtau size out-buffer; tests/test_ring_studies.py and
-       tests/test_out_buffer.py; the pfet_01v8_lvt mirror at ff, 125 C is a
-       listed miss (lewtau:miss:buffer_ff_p125_*), the input pair keeps at
-       least 0.28 V
+       lewtau size out-buffer; tests/test_ring_studies.py,
+       tests/test_out_buffer.py and tests/test_out_buffer_sizing.py; the
+       pfet_01v8_lvt mirror at ff, 125 C is a listed miss
+       (lewtau:miss:buffer_ff_p125_*), the input pair keeps at least 0.28 V
    * - R5
      - serious
      - The first OCT sum counted Cgs twice (as RL' Cgs and inside C_N), used a

@@ -145,14 +145,6 @@ def test_worst_margin_picks_the_least_in_either_order():
         sizing.worst_margin({})
 
 
-def converter(mirror_pole, bandwidth, slew):
-    """A Converter with the given mirror pole (Hz), gain-bandwidth (Hz) and 0.4 V slew time (s)."""
-    current = 10e-6
-    return sizing.Converter(
-        r_mirror=1.0, c_mirror=1.0 / (2 * math.pi * mirror_pole), r_output=1e5, c_output=slew * current / 0.4,
-        terms={"output": 1e5 * 10.0 / (2 * math.pi * bandwidth * 1e5)}, gm=1e-4, current=current)
-
-
 def test_converter_figures_by_hand():
     stage = sizing.Converter(r_mirror=10e3, c_mirror=10e-15, r_output=100e3, c_output=5e-15,
                              terms={"mirror": 1e-10, "output": 5e-10}, gm=100e-6, current=10e-6)
@@ -164,26 +156,6 @@ def test_converter_figures_by_hand():
     # output grows as pi GBW (2 pi f A) t^2
     delay = stage.delay(100e6, 0.3, 0.4)
     assert math.pi * stage.bandwidth * 2 * math.pi * 100e6 * 0.3 * delay ** 2 == pytest.approx(0.4, rel=1e-9, abs=0)
-
-
-@pytest.mark.parametrize("mirror, bandwidth, slew, reason", [
-    (0.99 * sizing.MIRROR_RATIO, 20.0, 0.05, "mirror pole"),
-    (20.0, 0.99 * sizing.BANDWIDTH_RATIO, 0.05, "gain-bandwidth"),
-    (20.0, 20.0, 1.01 * sizing.SLEW_SHARE, "slew time"),
-])
-def test_converter_just_past_each_bound_misses(mirror, bandwidth, slew, reason):
-    frequency = 100e6
-    target = entry("ss", frequency)
-    stage = converter(mirror * frequency, bandwidth * frequency, slew / frequency)
-    reasons = sizing.meets(stage, target)
-    assert len(reasons) == 1 and reasons[0].startswith(reason)
-
-
-def test_converter_just_inside_every_bound_meets():
-    frequency = 100e6
-    stage = converter(1.01 * sizing.MIRROR_RATIO * frequency, 1.01 * sizing.BANDWIDTH_RATIO * frequency,
-                      0.99 * sizing.SLEW_SHARE / frequency)
-    assert sizing.meets(stage, entry("ss", frequency)) == []
 
 
 def square(high_share, period=10e-9, periods=8, rise=0.2e-9, vdd=1.8, step=10e-12):

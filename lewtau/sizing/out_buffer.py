@@ -275,6 +275,17 @@ def worst_margin(values):
     return name, values[name]
 
 
+def judge_margins(rows):
+    """Worst converter margin as (corner, temp, vdd, device, margin) and the least mirror margin over the rows."""
+    worst = min(((name, temp, vdd, *worst_margin(values)) for name, temp, vdd, values, _ in rows),
+                key=lambda row: row[4])
+    mirror = min(row[4] for row in rows)
+    if worst[4] < MARGIN_V:
+        raise LewtauError(f"{worst[3]} keeps {worst[4]:.3f} V over saturation at {worst[0]} {worst[1]:g} C "
+                          f"{worst[2]:g} V, under {MARGIN_V} V")
+    return worst, mirror
+
+
 def margin_points(corners):
     """Every corner at both supplies with its own temperature, plus the two named extremes."""
     points = [(corner, vdd) for corner in corners for vdd in SUPPLIES_V]
@@ -309,6 +320,44 @@ def meets(stage, target):
     return reasons
 
 
+def converter_tail(stage_at, target, log=print):
+    """Fewest converter tail fingers, up to FINGER_LIMIT, whose stage meets the target ring, and that stage."""
+    for fingers in range(1, FINGER_LIMIT + 1):
+        stage = stage_at(fingers)
+        reasons = meets(stage, target)
+        log(f"converter tail {fingers} fingers: {stage.current * 1e6:.1f} uA, "
+            f"mirror pole {stage.mirror_pole / 1e6:.0f} MHz, GBW {stage.bandwidth / 1e9:.2f} GHz"
+            + (f" ({'; '.join(reasons)})" if reasons else ""))
+        if not reasons:
+            return fingers, stage
+    raise LewtauError(f"the converter misses the ring up to {FINGER_LIMIT} tail fingers: {reasons[0]}")
+
+
+def ratio_choices():
+    """Pull-down mirror finger counts as (diode, sink), each from 1 to RATIO_FINGERS."""
+    return [(diode, sink) for diode in range(1, RATIO_FINGERS + 1) for sink in range(1, RATIO_FINGERS + 1)]
+
+
+def pick_ratio(choices, duties):
+    """Choice whose worse duty error of the two corners is least, fewer fingers on a tie, with its two duties.
+
+    duties holds the fastest and then the slowest corner's duty of each choice in turn.
+    """
+    errors = {choice: max(abs(duties[2 * index] - 0.5), abs(duties[2 * index + 1] - 0.5))
+              for index, choice in enumerate(choices)}
+    best = min(choices, key=lambda choice: (round(errors[choice], 4), sum(choice)))
+    chosen = choices.index(best)
+    return best, (duties[2 * chosen], duties[2 * chosen + 1])
+
+
+def switch_drop(point):
+    """Drop across the converter switch, held to SWITCH_DROP_V."""
+    drop = point.nodes["xdut.st"]
+    if drop > SWITCH_DROP_V:
+        raise LewtauError(f"the converter switch drops {drop * 1e3:.1f} mV, over {SWITCH_DROP_V * 1e3:.0f} mV")
+    return drop
+
+
 def size(design, folder, jobs=JOBS, log=print):
     """Size the buffer in place and return (design, report)."""
     folder = Path(folder)
@@ -333,23 +382,16 @@ def size(design, folder, jobs=JOBS, log=print):
         raise LewtauError(f"the unit finger length {unit['l']} um must equal the tail's {delay_design['tail']['l']} um")
 
     # converter current for its poles
-    design["converter"]["tail_fingers"] = 1
-    while True:
-        point = operating_point(design, delay_design, target.corner, target.tail_current, folder / "converter")
-        stage = converter(point)
-        reasons = meets(stage, target)
-        log(f"converter tail {design['converter']['tail_fingers']} fingers: {stage.current * 1e6:.1f} uA, "
-            f"mirror pole {stage.mirror_pole / 1e6:.0f} MHz, GBW {stage.bandwidth / 1e9:.2f} GHz"
-            + (f" ({'; '.join(reasons)})" if reasons else ""))
-        if not reasons:
-            break
-        design["converter"]["tail_fingers"] += 1
-        if design["converter"]["tail_fingers"] > FINGER_LIMIT:
-            raise LewtauError(f"the converter misses the ring up to {FINGER_LIMIT} tail fingers: {reasons[0]}")
+    def stage_at(fingers):
+        design["converter"]["tail_fingers"] = fingers
+        return converter(operating_point(design, delay_design, target.corner, target.tail_current,
+                                         folder / "converter"))
+
+    design["converter"]["tail_fingers"], stage = converter_tail(stage_at, target, log)
 
     # pull-down mirror ratio for the duty cycle nearest 50% at the fastest and the slowest corner
     slowest = min(rings, key=lambda entry: entry.frequency)
-    choices = [(diode, sink) for diode in range(1, RATIO_FINGERS + 1) for sink in range(1, RATIO_FINGERS + 1)]
+    choices = ratio_choices()
     jobs_list = []
     for diode, sink in choices:
         trial = {**design, "gain": {**design["gain"], "diode_fingers": diode, "sink_fingers": sink}}
@@ -357,21 +399,15 @@ def size(design, folder, jobs=JOBS, log=print):
                       for entry in (target, slowest)]
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         duties = list(pool.map(_duty_job, jobs_list))
-    errors = {choice: max(abs(duties[2 * index] - 0.5), abs(duties[2 * index + 1] - 0.5))
-              for index, choice in enumerate(choices)}
     for index, (diode, sink) in enumerate(choices):
         log(f"pull-down {sink}:{diode} fingers: duty {duties[2 * index]:.1%} at {target.corner.name}, "
             f"{duties[2 * index + 1]:.1%} at {slowest.corner.name}")
-    best = min(choices, key=lambda choice: (round(errors[choice], 4), sum(choice)))
+    best, duty = pick_ratio(choices, duties)
     design["gain"]["diode_fingers"], design["gain"]["sink_fingers"] = best
-    chosen = choices.index(best)
-    duty = (duties[2 * chosen], duties[2 * chosen + 1])
     point = operating_point(design, delay_design, target.corner, target.tail_current, folder / "sized")
 
     # switch drop at the fastest corner
-    drop = point.nodes["xdut.st"]
-    if drop > SWITCH_DROP_V:
-        raise LewtauError(f"the converter switch drops {drop * 1e3:.1f} mV, over {SWITCH_DROP_V * 1e3:.0f} mV")
+    drop = switch_drop(point)
 
     # saturation margins at every corner and both supplies
     points = margin_points(corners)
@@ -379,15 +415,10 @@ def size(design, folder, jobs=JOBS, log=print):
         rows = list(pool.map(_margin_job, [(design, delay_design, corner, vdd,
                                             folder / "margin" / f"{corner.name}_{vdd:g}")
                                            for corner, vdd in points]))
-    worst = min(((name, temp, vdd, *worst_margin(values)) for name, temp, vdd, values, _ in rows),
-                key=lambda row: row[4])
-    mirror = min(row[4] for row in rows)
     for name, temp, vdd, values, mirror_margin in rows:
         device, value = worst_margin(values)
         log(f"margin at {name} {temp:g} C {vdd:g} V: {value:.3f} V ({device}), mirror {mirror_margin:.3f} V")
-    if worst[4] < MARGIN_V:
-        raise LewtauError(f"{worst[3]} keeps {worst[4]:.3f} V over saturation at {worst[0]} {worst[1]:g} C "
-                          f"{worst[2]:g} V, under {MARGIN_V} V")
+    worst, mirror = judge_margins(rows)
 
     report = {
         "rings": rings, "target": target, "slowest": slowest, "stage": stage, "duty": duty,
