@@ -762,12 +762,12 @@ PMOS), and a p+ ring to VSS encloses the cell. The MiMs sit over other blocks
 where every connection stays reachable, and the wiring between blocks runs on
 metal3 and metal4.
 
-The cell is 125.3 um by 92.3 um (11565 um2). It was 11197 um2 before the
-VBN detector and the flag logic of section 1 were added and 8067 um2 before
-the repair of section 5. XMPV is placed in the mirror row and the other new
-devices in the rows of single devices. ``signoff run signoff/ring.toml --only
-drc,lvs,pex -j 2`` on 2026-12-25 passed it in drc (the kit's KLayout deck and Magic's full rules),
-lvs and pex with parasitics "rc". The pins are listed below, in um from the
+The cell takes its width from the ring4 floor plan (*Ring4*, section 7), so
+that it spans the two folded rows of stages and their side channels, and its
+groups are packed to that width at the least height (section 8.1). It is
+109.15 um by 86.0 um (9387 um2). ``signoff run signoff/ring.toml --only
+drc,lvs,pex`` on 2026-12-25 passed it in drc (the kit's KLayout deck and
+Magic's full rules), lvs and pex with parasitics "rc". The pins are listed below, in um from the
 lower left corner.
 
 .. list-table::
@@ -779,7 +779,7 @@ lower left corner.
      - position
    * - VDD
      - metal1
-     - rail, y 91.7 to 92.3, full width
+     - rail, y 85.4 to 86.0, full width
    * - VSS
      - metal1
      - rail, y 0 to 0.6, full width
@@ -796,15 +796,13 @@ lower left corner.
 The three MiMs of the earlier design (2350 um2 of metal3 and metal4, two of
 them over no circuit) are gone but for XCA. The compensation is now 18 fingers
 of nfet_01v8_lvt gate capacitance (900 um2 of gate), and the mirror, the core
-amplifier and the resistor pieces grew for matching. The bounding boxes of
-the placed groups cover 7586 um2 of the 11565 um2, and the floor plan leaves
-the rest as channels, so the placement rather than the design now sets the
-area. The MOS capacitors
-are drawn as plain rows, because the layout generator has no capacitor array
-of its own. Metal3 and metal4 are used across the cell, so the tiler's metal4
-straps must pass round it or over it on metal5. The rings meet the guard-ring
-rule (*lewtau architecture*, section 4.5) by construction only, because the
-rule itself (lewtau:build:guard_ring_rule) is not built.
+amplifier and the resistor pieces grew for matching. The MOS capacitors are
+drawn as plain rows without end dummies, because a capacitor needs no matched
+edge and the layout generator has no capacitor array of its own. Metal3 and
+metal4 are used across the cell, so the tiler's metal4 straps must pass round
+it or over it on metal5. The rings meet the guard-ring rule (*lewtau
+architecture*, section 4.5) by construction only, because the rule itself
+(lewtau:build:guard_ring_rule) is not built.
 
 The layout keeps these groups matched and enclosed.
 
@@ -838,6 +836,70 @@ fingers XMCX0-9 and XMCV0-7 each form a row of their own. VBN
 leaves the cell as a labelled pin, and VREF and BGOOD are labelled for the
 probes of the osc bench. The PNP collectors are the substrate, so the array
 needs its own p+ ring to VSS and nothing else inside it.
+
+8.1 Outline
+-----------
+
+The bounding boxes of the placed groups cover 6903 um2 of the cell, so 26.5%
+of it is channel. Each group takes a slot on the 0.7 um routing grid with a gap
+of 0.35 um on its right and top, or 1.4 um for a group with an n-well, since
+n-wells must stay 1.27 um apart. The slots are packed bottom-left into the
+given width. The orders tried are the slots by height, width, area and longest
+side and 2000 seeded shuffles, and the eight lowest are improved by 4000
+seeded swaps each. The groups start above the VBN line, and above the two pin
+lanes only at the left edge.
+
+The floor plan asks for at most 8500 um2. The attempts below were made on
+2026-12-25, each built by ``make`` and passed in drc and lvs by ``signoff run
+--only drc,lvs`` on the bias cell alone. The share of channel is taken against
+the bounding boxes of the groups.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 20 10 10
+
+   * - step
+     - change
+     - outline (um)
+     - area (um2)
+     - channel
+   * - 0
+     - earlier layout, free aspect, gap 1.4 um, resistor pitch w + 0.41 um
+     - 125.3 by 92.3
+     - 11565
+     - 34%
+   * - 1
+     - gap 0.35 um (1.4 um round n-wells), resistor pitch w + 0.21 um (poly
+       spacing)
+     - 133.8 by 80.4
+     - 10758
+     - 33%
+   * - 2
+     - packed to the floor plan's width, lowest of 2004 orders
+     - 109.15 by 91.6
+     - 9998
+     - 28%
+   * - 3
+     - MOS capacitor rows without end dummies, swaps of two slots
+     - 109.15 by 86.7
+     - 9463
+     - 27%
+   * - 4
+     - groups down to the VBN line beside the pin lanes, eight swap climbs
+     - 109.15 by 86.0
+     - 9387
+     - 26.5%
+
+The budget is missed by 887 um2 (lewtau:miss:bias_area_budget). The slots
+alone cover about 8300 um2 with their gaps and grid rounding, and at the
+floor plan's width the packing reaches 91% of the height that a perfect fill
+would give, so a packing search cannot reach 8500 um2. Splitting the MOS
+capacitor rows and the large high_po block into halves was tried on the slot
+sizes at widths of 100 um to 110 um and gave no lower outline. The next
+levers are in the groups themselves: the metal2 track columns of the resistor
+blocks (eight columns of 0.7 um beside the high_po block), the single-device
+rows whose strip and gate tracks stack above and below small devices, and the
+compensation fingers, which could sit under a MiM of their own.
 
 9 Notes
 =======

@@ -323,6 +323,15 @@ ideal R and C (*lewtau design review*, section 3).
    * - ring2 with this cell
      - does not oscillate
 
+The area figure held for the devices, not for the floor plan. The bias grew
+to 11565 um2 in its start-up repair, so the area row's budget is now the
+floor plan of *Ring4*, section 7. ``make floorplan`` judges the ring4 outline
+against the area row in every ``make check``, and tests/test_floorplan.py holds
+the outline just over the row, the bias within 8500 um2 and the outline
+within 12000 um2. The last two are strict expected failures, listed as
+lewtau:miss:bias_area_budget and lewtau:miss:ring4_floorplan_budget, because
+the bias packs to 9387 um2 and the outline to 12923 um2.
+
 5 Second review of the plan
 ===========================
 

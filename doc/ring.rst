@@ -492,7 +492,111 @@ current. It is 34.3 uA at tt against one tail of 34.0 uA, and 36.8 uA at ss,
 -40 C, 1.98 V against 41.6 uA. The study fails a hold current outside 0.7 to
 1.3 times one tail.
 
-7 Open items
+7 Floor plan
+============
+
+ring4 is placed as two facing rows of stages above the bias.
+``lewtau floorplan ring`` reads the outlines of the leaf layouts from their
+GDS and places them. Stages 1 and 2 run left to right in the near row, and
+stages 3 and 4 right to left in the far row, which is flipped about both axes
+so that the two rows share the VDD rail and stage 4 sits above stage 1. Each
+stage but the last drives a dummy pair placed after it, and the buffer takes
+the far row's left end beside stage 4. The dummy pair of stage 3 is moved to
+the end of the near row, because that narrows the block by 11.5 um. A side
+channel of 4.2 um at each end of the rows holds the turn-around links of the
+fold, the VBN and EN risers to the far row, and the VDD and VSS straps on
+metal4 and metal5 above them. The bias is flipped about its horizontal axis,
+so that its VBN line lies under the near row's VSS rail, and it takes the
+width of the rows and channels.
+
+The placement below was printed by ``make floorplan`` on 2026-12-25 from the
+leaves that ``make`` built. Positions are the lower left corners of the
+placed outlines in um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 24 12 12 12 12 14
+
+   * - instance
+     - leaf
+     - x
+     - y
+     - width
+     - height
+     - flipped
+   * - XB
+     - bias
+     - 0
+     - 0
+     - 109.15
+     - 86.0
+     - y
+   * - X1
+     - delay_cell
+     - 4.2
+     - 86.0
+     - 29.55
+     - 16.2
+     - no
+   * - D1
+     - out_buffer_dummy
+     - 33.75
+     - 86.0
+     - 11.5
+     - 16.2
+     - no
+   * - X2
+     - delay_cell
+     - 45.25
+     - 86.0
+     - 29.55
+     - 16.2
+     - no
+   * - D2
+     - out_buffer_dummy
+     - 74.8
+     - 86.0
+     - 11.5
+     - 16.2
+     - no
+   * - D3
+     - out_buffer_dummy
+     - 86.3
+     - 86.0
+     - 11.5
+     - 16.2
+     - no
+   * - XO
+     - out_buffer
+     - 4.2
+     - 102.2
+     - 41.65
+     - 16.2
+     - x and y
+   * - X4
+     - delay_cell
+     - 45.85
+     - 102.2
+     - 29.55
+     - 16.2
+     - x and y
+   * - X3
+     - delay_cell
+     - 75.4
+     - 102.2
+     - 29.55
+     - 16.2
+     - x and y
+
+The outline is 109.15 um by 118.4 um, 12923 um2, within the 15000 um2 area
+row by 2077 um2 before the tiler's wiring. The plan's budget of 12000 um2 for
+the outline with channels and straps is missed by 923 um2
+(lewtau:miss:ring4_floorplan_budget), all of it in the bias, which is 9387
+um2 against its 8500 um2 (*Bias*, section 8.1). Before this floor plan the
+bias was 125.3 um by 92.3 um, and the same rows placed beside or under it
+needed at least 15625 um2.
+
+8 Open items
 ============
 
 The items below stay in signoff/pending.

@@ -177,3 +177,42 @@ def test_command_exits_one_over_the_row(tmp_path, leaf_files, capsys):
     assert floorplan.main([str(path) for path in leaf_files[:3]] + [str(tall)]) == 1
     printed = capsys.readouterr().out
     assert "area row 15000 um2: within" in printed and "area row 15000 um2: over" in printed
+
+
+# ------------------------------------------------------------------------------
+# Budgets of the committed design
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def committed(tmp_path_factory):
+    from lewtau.layout import bias, delay_cell, out_buffer
+
+    folder = tmp_path_factory.mktemp("floorplan")
+    cells = {
+        floorplan.DELAY_CELL: delay_cell.write_delay_cell("designs/delay_cell.toml", folder / "delay_cell.tcl",
+                                                          folder / "delay_cell.gds"),
+        floorplan.BUFFER: out_buffer.write_out_buffer("designs/out_buffer.toml", "cells/out_buffer.spice",
+                                                      folder / "out_buffer.tcl", folder / "out_buffer.gds"),
+        floorplan.DUMMY: out_buffer.write_out_buffer("designs/out_buffer.toml", "cells/out_buffer.spice",
+                                                     folder / "dummy.tcl", folder / "dummy.gds", floorplan.DUMMY),
+    }
+    found = {name: floorplan.Outline(name, round(cell.width, 3), delay_cell.CELL_HEIGHT if name == floorplan.DELAY_CELL
+                                     else round(cell.height, 3)) for name, cell in cells.items()}
+    width = floorplan.bias_width(4, found)
+    fitted = bias.write_bias("designs/bias.toml", "cells/bias.spice", folder / "bias.tcl", folder / "bias.gds", width)
+    found[floorplan.BIAS] = floorplan.Outline(floorplan.BIAS, fitted.width, round(fitted.height, 3))
+    return floorplan.plan(4, found)
+
+
+def test_ring4_outline_within_the_area_row(committed):
+    assert committed.area <= LIMIT
+
+
+@pytest.mark.xfail(strict=True, reason="lewtau:miss:bias_area_budget, the bias packs to about 9390 um2")
+def test_bias_within_its_budget(committed):
+    assert committed.place("XB").area <= floorplan.BIAS_BUDGET
+
+
+@pytest.mark.xfail(strict=True, reason="lewtau:miss:ring4_floorplan_budget, the outline is about 12920 um2")
+def test_ring4_outline_within_its_budget(committed):
+    assert committed.area <= floorplan.BUDGET_UM2

@@ -39,7 +39,8 @@ WELL_GAP      = 1.4
 ASPECT        = 2.0
 PACK_TRIES    = 2000
 PACK_SEED     = 20
-SWAPS_PER_TRY = 10
+CLIMBS        = 8
+SWAPS         = 4000
 
 
 def design_devices(design):
@@ -51,14 +52,17 @@ def design_devices(design):
 # Packing
 # ------------------------------------------------------------------------------
 
-def free_packing(slots):
-    """Slots packed at the strip width that gives the least area within the aspect limit."""
+def free_packing(slots, floor):
+    """Slots packed at the strip width that gives the least area within the aspect limit.
+
+    floor(columns) gives the skyline's starting line for a strip width.
+    """
     slots = sorted(slots, key=lambda slot: (-slot[2], -slot[1]))
     widest = max(slot[1] for slot in slots)
     area = sum(slot[1] * slot[2] for slot in slots)
     best = None
     for width in range(widest, max(widest, int(2.5 * math.sqrt(area))) + 1):
-        places, height = skyline(slots, width)
+        places, height = skyline(slots, width, floor(width))
         used = max(x + slot[1] for slot, (x, _) in zip(slots, places))
         score = (max(used, height) > ASPECT * min(used, height), used * height, abs(used - height))
         if best is None or score < best[0]:
@@ -66,12 +70,12 @@ def free_packing(slots):
     return slots, best[1]
 
 
-def width_packing(slots, columns, tries=PACK_TRIES, seed=PACK_SEED):
+def width_packing(slots, columns, floor=None, tries=PACK_TRIES, seed=None):
     """Slots packed into a strip of the given columns at the least height.
 
     The orders tried are the slots by height, width, area and longest side,
-    then a fixed number of seeded shuffles. The first order that reaches the
-    least height is then improved by seeded swaps of two slots. Returns the ordered slots and their places, or
+    then a fixed number of seeded shuffles. The lowest few are then improved
+    by seeded swaps of two slots, and the lowest result is kept. Returns the ordered slots and their places, or
     None for places when a slot is wider than the strip.
     """
     if max(slot[1] for slot in slots) > columns:
@@ -79,29 +83,33 @@ def width_packing(slots, columns, tries=PACK_TRIES, seed=PACK_SEED):
     keys = (lambda slot: (-slot[2], -slot[1]), lambda slot: (-slot[1], -slot[2]),
             lambda slot: -slot[1] * slot[2], lambda slot: -max(slot[1], slot[2]))
     orders = [sorted(slots, key=key) for key in keys]
-    shuffler = random.Random(seed)
+    shuffler = random.Random(PACK_SEED if seed is None else seed)
     for _ in range(tries):
         order = list(slots)
         shuffler.shuffle(order)
         orders.append(order)
-    best = None
-    for order in orders:
-        places, height = skyline(order, columns)
-        if best is None or height < best[0]:
-            best = (height, order, places)
+    def score(order):
+        places, height = skyline(order, columns, floor)
+        return height, places
 
-    # swaps of two slots, each kept where the height does not grow
-    height, order, places = best
-    order = list(order)
-    for _ in range(tries * SWAPS_PER_TRY):
-        first, second = shuffler.randrange(len(order)), shuffler.randrange(len(order))
-        order[first], order[second] = order[second], order[first]
-        trial, trial_height = skyline(order, columns)
-        if trial_height <= height:
-            height, places = trial_height, trial
-        else:
+    ranked = sorted((score(order)[0], index) for index, order in enumerate(orders))
+
+    # swaps of two slots from each of the best starts, each kept where the score does not grow
+    best = None
+    for _, index in ranked[:CLIMBS]:
+        order = list(orders[index])
+        current, places = score(order)
+        for _ in range(SWAPS):
+            first, second = shuffler.randrange(len(order)), shuffler.randrange(len(order))
             order[first], order[second] = order[second], order[first]
-    return order, places
+            trial, trial_places = score(order)
+            if trial <= current:
+                current, places = trial, trial_places
+            else:
+                order[first], order[second] = order[second], order[first]
+        if best is None or current < best[0]:
+            best = (current, list(order), places)
+    return best[1], best[2]
 
 
 # ------------------------------------------------------------------------------
@@ -303,7 +311,9 @@ class BiasCell:
     def floorplan(self):
         self.lines = [port for port in self.ports if port in LINES]
         self.lanes = [port for port in self.ports if port not in SUPPLIES and port not in LINES]
-        base = Router.y(LANE_ROW + len(self.lanes) - 1) + TRACK / 2 + GROUP_GAP
+        # groups start above the lines, and above the pin lanes only at the left edge
+        lane_top = Router.y(LANE_ROW + len(self.lanes) - 1) + TRACK / 2 + GROUP_GAP
+        line_top = max([LINES[port] + LINE_WIDTH / 2 for port in self.lines] + [RAIL_WIDTH]) + GROUP_GAP
 
         # slots on the grid: each anchor sits on a node, the slot takes the gap on its right and top
         slots = []
@@ -317,12 +327,18 @@ class BiasCell:
             slots.append((group, width, height, shift_x, shift_y))
 
         origin_x = grid_up(EDGE, GRID_X) - GRID_X
-        origin_y = grid_up(base, GRID_Y) - GRID_Y
+        origin_y = grid_up(line_top, GRID_Y) - GRID_Y
+        lane_columns = math.ceil((PIN_LENGTH + GROUP_GAP - GRID_X - origin_x) / PITCH - 1e-6)
+        lane_rows = math.ceil((lane_top - GRID_Y - origin_y) / PITCH - 1e-6) if self.lanes else 0
+
+        def floor(columns):
+            return [(0, lane_columns, lane_rows), (lane_columns, columns - lane_columns, 0)]
+
         if self.target_width is None:
-            slots, places = free_packing(slots)
+            slots, places = free_packing(slots, floor)
         else:
             columns = math.floor((self.target_width - EDGE - GRID_X - origin_x) / PITCH + 1e-6)
-            slots, places = width_packing(slots, columns)
+            slots, places = width_packing(slots, columns, floor(columns))
             if places is None:
                 widest = max(slot[1] for slot in slots) * PITCH + GRID_X + origin_x + EDGE
                 raise LewtauError(f"the bias outline {self.target_width} um wide is narrower than its widest "

@@ -19,6 +19,7 @@ from lewtau import LewtauError, kit
 CHANNEL       = 4.2
 GRID          = 0.05
 BUDGET_UM2    = 12000.0
+BIAS_BUDGET   = 8500.0
 AREA_ROW      = "area"
 
 DELAY_CELL    = "delay_cell"
@@ -221,8 +222,10 @@ def report(block, limit):
                      f"{place.height:8.2f}  {flips}")
     lines.append(f"outline {block.width:.2f} um by {block.height:.2f} um = {block.area:.0f} um2, "
                  f"leaves {block.leaf_area:.0f} um2, channels {100 * block.channel_share:.1f}%")
-    lines.append(f"budget {BUDGET_UM2:.0f} um2: {'within' if block.area <= BUDGET_UM2 else 'over'} "
-                 f"by {abs(BUDGET_UM2 - block.area):.0f} um2")
+    bias = block.place("XB")
+    for label, area, budget in (("bias budget", bias.area, BIAS_BUDGET), ("block budget", block.area, BUDGET_UM2)):
+        lines.append(f"{label} {budget:.0f} um2: {'within' if area <= budget else 'over'} "
+                     f"by {abs(budget - area):.0f} um2")
     verdict = "within" if block.area <= limit else "over"
     lines.append(f"area row {limit:.0f} um2: {verdict} by {abs(limit - block.area):.0f} um2")
     return lines, verdict == "within"

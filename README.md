@@ -51,7 +51,8 @@ The Makefile targets below build and check the project. Each builds what it need
 | target | what it does |
 |---|---|
 | make | virtual environment, netlists and the leaf layouts |
-| make check | netlists, layouts and the sized designs rebuilt from source, pytest, the studies, the predictor tables, `signoff run` whole, and signoff/pending |
+| make check | netlists, layouts, the floor plan and the sized designs rebuilt from source, pytest, the studies, the predictor tables, `signoff run` whole, and signoff/pending |
+| make floorplan | prints the ring4 floor plan from the leaf layouts and judges its outline against the area row |
 | make size | sizes the delay cell from ngspice operating points into designs/delay_cell.toml |
 | make size-bias | sizes the bias cell into designs/bias.toml |
 | make size-buffer | sizes the output buffer against the ring frequency into designs/out_buffer.toml |
@@ -69,6 +70,7 @@ The targets call the `lewtau` command, which has one command a step of the flow 
 | lewtau size | delay-cell, bias, out-buffer | sizes a cell from ngspice operating points into its design file |
 | lewtau netlist | delay-cell, ring-core, bias, out-buffer, ring, nodeset | writes a subcircuit from its design file into cells/ |
 | lewtau layout | delay-cell, bias, out-buffer, out-buffer-dummy | writes the Magic script that draws a cell and writes its GDS |
+| lewtau floorplan | ring | prints the block floor plan of ringN from the leaf GDS and exits 1 when its outline is over the area row |
 | lewtau ring | predict, factor | declared ring predictions at a corner, and the large-signal factor F(m) |
 | lewtau study | ring4-ideal-tail, capacitance, bias, buffer, enable, budget | runs an own study and prints its table |
 | lewtau predict | | prints the predictor proof tables against ngspice |
