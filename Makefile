@@ -38,6 +38,9 @@ LAYOUT      := lewtau/layout/magic.py lewtau/layout/subckt.py lewtau/layout/rout
 # A cell name in a command is written with hyphens: delay_cell is delay-cell.
 command_name = $(subst _,-,$(1))
 
+# Each step of make check prints its core time, ngspice runs included
+timed = /usr/bin/time -f "$(1) core time: user %U s, system %S s, wall %e s"
+
 .PHONY: all kit venv size size-buffer size-bias netlists layouts floorplan rebuilt extract study power-up power-up-slow \
         predict check test signoff pending clean
 
@@ -75,19 +78,19 @@ size-bias: venv | kit
 	$(LEWTAU) size bias --output designs/bias.toml --folder build/bias/sizing
 
 build/designs/delay_cell.toml: designs/delay_cell.start.toml lewtau/sizing/delay_cell.py $(SIZING) | venv kit
-	$(LEWTAU) size delay-cell $< $@ --folder build/sizing
+	$(call timed,lewtau size delay-cell) $(LEWTAU) size delay-cell $< $@ --folder build/sizing
 
 build/designs/out_buffer.toml: designs/out_buffer.start.toml designs/delay_cell.toml lewtau/sizing/out_buffer.py \
 		lewtau/schematic/out_buffer.py lewtau/templates/out_buffer.spice.j2 lewtau/measure/waveform.py \
 		lewtau/sizing/delay_cell.py $(SIZING) | venv kit
-	$(LEWTAU) size out-buffer $< $@ --folder build/buffer/sizing
+	$(call timed,lewtau size out-buffer) $(LEWTAU) size out-buffer $< $@ --folder build/buffer/sizing
 
 BIAS_BENCHES := benches/study/bias_op.sp benches/study/loop_stability.sp benches/study/replica_offset.sp
 
 build/designs/bias.toml: designs/delay_cell.toml cells/delay_cell.spice lewtau/sizing/bias.py lewtau/measure/bias.py \
 		lewtau/measure/common.py lewtau/measure/waveform.py lewtau/schematic/bias.py lewtau/templates/bias.spice.j2 \
 		$(BIAS_BENCHES) $(SIZING) | venv kit
-	$(LEWTAU) size bias --output $@ --folder build/bias/sizing
+	$(call timed,lewtau size bias) $(LEWTAU) size bias --output $@ --folder build/bias/sizing
 
 # ------------------------------------------------------------------------------
 # Netlists
@@ -159,7 +162,7 @@ build/gds/bias.gds: designs/bias.toml cells/bias.spice lewtau/layout/bias.py lew
 	$(call magic_layout,bias,--rows $(ROW_GDS))
 
 floorplan: venv $(LEAF_GDS)
-	$(LEWTAU) floorplan ring --stages 4 $(LEAF_GDS)
+	$(call timed,lewtau floorplan) $(LEWTAU) floorplan ring --stages 4 $(LEAF_GDS)
 
 # ------------------------------------------------------------------------------
 # Studies
@@ -168,12 +171,10 @@ floorplan: venv $(LEAF_GDS)
 extract: netlists layouts
 	$(SIGNOFF) extract $(CONFIG) delay_cell
 
-# Each ring study prints its own core time, ngspice runs included
-timed = /usr/bin/time -f "$(1) core time: user %U s, system %S s, wall %e s"
 
 study: extract netlists | kit
-	$(LEWTAU) study ring4-ideal-tail --folder build/study/ring4_ideal_tail
-	$(LEWTAU) study bias --folder build/study/bias
+	$(call timed,lewtau study ring4-ideal-tail) $(LEWTAU) study ring4-ideal-tail --folder build/study/ring4_ideal_tail
+	$(call timed,lewtau study bias) $(LEWTAU) study bias --folder build/study/bias
 	$(call timed,lewtau study buffer) $(LEWTAU) study buffer --folder build/study/buffer
 	$(call timed,lewtau study enable) $(LEWTAU) study enable --folder build/study/enable
 	$(call timed,lewtau study budget) $(LEWTAU) study budget --folder build/study/budget
@@ -192,20 +193,21 @@ power-up-slow: netlists | kit
 		--folder build/study/ring_power_up_slow_33
 
 predict: venv netlists | kit
-	$(LEWTAU) predict --folder build/predict/cs_stage
+	$(call timed,lewtau predict) $(LEWTAU) predict --folder build/predict/cs_stage
 
 # ------------------------------------------------------------------------------
 # Checks
 # ------------------------------------------------------------------------------
 
 test: venv | kit
-	$(PYTHON) -m pytest -q
+	$(call timed,pytest) $(PYTHON) -m pytest -q
 
 signoff: netlists layouts rebuilt
 	@mkdir -p build
 	@/usr/bin/time -f "signoff run core time: user %U s, system %S s, wall %e s" -o build/signoff.time \
 		$(SIGNOFF) run $(CONFIG) > build/signoff.out 2>&1; \
 	cat build/signoff.out build/signoff.time; \
+	$(LEWTAU) times build/signoff/ring/report.json || exit 1; \
 	verdict=$$(tail -n 1 build/signoff.out); \
 	case "$$verdict" in \
 		"SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit 0 ;; \

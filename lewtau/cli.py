@@ -50,6 +50,7 @@ COMMANDS = {
         "enable":           ("lewtau.study.enable", "ring4 enable sequence, power-up with EN high and reltol"),
     }),
     "predict": ("print the predictor proof tables against ngspice", "lewtau.study.predict"),
+    "times": ("print the wall time of each sign-off check from its report", "lewtau.report"),
 }
 
 
