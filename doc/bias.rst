@@ -767,7 +767,15 @@ that it spans the two folded rows of stages and their side channels, and its
 groups are packed to that width at the least height (section 8.1). It is
 109.15 um by 86.0 um (9387 um2). ``signoff run signoff/ring.toml --only
 drc,lvs,pex`` on 2026-12-25 passed it in drc (the kit's KLayout deck and
-Magic's full rules), lvs and pex with parasitics "rc". The pins are listed below, in um from the
+Magic's full rules), lvs and pex with parasitics "rc". The plan view below
+was drawn from the GDS that ``make`` built at the same commit, with
+``doc/figures/plan_view.py build/gds/bias.gds doc/bias_plan.png``. It shows the
+cell as drawn, before the floor plan flips it.
+
+.. image:: bias_plan.png
+   :width: 100%
+
+The pins are listed below, in um from the
 lower left corner.
 
 .. list-table::
