@@ -159,3 +159,89 @@ extracted ring.
 
 The figures of every row at every corner, with the run that made them, are
 given in *Ring4*, section 5.
+
+5 Planted faults
+================
+
+Each fault is a patch in tests/faults that the faults check of signoff applies
+to a copy of the project. The entry's build command remakes what the patch
+touches in that copy, and the named check is run there. An entry is caught
+when an item of that check passes on the clean project and fails on the copy.
+The plan counts a catch only when a bound fails. A row that fails because a
+run gave no value (a ring that stops, an operating point that ngspice cannot
+find) is a void run, and it catches nothing even where signoff reports the
+entry as caught.
+
+The layout and bias entries are listed in the table below.
+
+.. list-table:: Layout and bias faults
+   :header-rows: 1
+   :widths: 20 26 16 38
+
+   * - entry
+     - patch and build
+     - must fail
+     - result
+   * - resistor_half_length_lvs
+     - res_high_po piece of each load drawn at 7.69 um instead of 15.38 um
+       (lewtau.layout.delay_cell), delay cell GDS remade
+     - lvs:delay_cell
+     - caught, XRHP and XRHN are L=7.69 in the layout against L=15.38 in
+       the schematic
+   * - mim_plate_open_lvs
+     - metal4 bridge from the top plate of cap_p to the OUTP line left out
+       (lewtau.layout.delay_cell), delay cell GDS remade
+     - lvs:delay_cell
+     - caught, OUTP lacks one cap_mim_m3_1 top plate and the plate is a net
+       of its own
+   * - pair_poly_spacing
+     - gates of the lower pair row extended into the channel to 0.15 um from
+       the end caps of the upper row (lewtau.layout.delay_cell), delay cell
+       GDS remade
+     - drc:delay_cell
+     - caught by poly.2 (0.21 um poly spacing), four violations
+   * - pnp_ratio_drift
+     - one of the eight outer PNP units left on E2 and seven with the
+       emitter on VSS, in the bias netlist and the bias layout; bias netlist,
+       nodesets and bias GDS remade
+     - spec:temperature_drift
+     - missed; signoff reports a catch, but 11 of 20 runs give no value and
+       the other 9 keep the drift within -6.4% to +6.9%
+   * - pnp_ratio_current
+     - as pnp_ratio_drift
+     - spec:supply_current
+     - missed; signoff reports a catch, but 11 of 20 runs give no value and
+       the other 9 draw 103 to 180 uA, under 300 uA
+   * - pnp_ratio_swing
+     - as pnp_ratio_drift
+     - spec:bias_swing
+     - missed; 15 of the 18 runs that give a value are under 320 mV, but
+       two runs give none, so the row is an error and not a failed bound
+
+The three delay cell faults leave the cell buildable in Magic and each is
+caught by the item that it names. The half-length resistor and the opened
+plate also move the frequency, and their entries against spec:frequency need
+the extracted ring4, so they wait for its layout.
+
+The PNP entries run on the ring4 schematic with the patched bias netlist,
+because ring4 has no layout yet. At an area ratio of 1 the PTAT half of the
+reference current is gone. In the 14 osc runs at tt, ss, sf and ff that settle
+with a positive standby current, the swing reference lies at 188 mV to 288 mV
+and the standby current at 39 uA to 66 uA. The other runs that give a value
+settle in false states or run at fs. The ring frequency is set by R_L C_N and
+moves by -6.4% to +6.9% from its 27 C value wherever the ring runs, and the
+supply current falls, so neither required row can fail a bound, as the design
+review expected (*Design review findings*, R7).
+
+In 11 of the 20 drift runs, and for the frequency and the current in 11 of the
+20 osc runs, the ring does not run (at 125 C everywhere but ff at 1.62 V, and
+at fs, -40 C) or ngspice finds no operating point. Those runs give no value, and signoff reports the drift and current entries as
+caught for that reason alone. The swing entry fails in signoff because two of
+its runs give no value, which makes the row an error. Each of the three PNP
+entries stands as a miss in the open-item list.
+
+The figures of this section come from ``signoff run signoff/ring.toml --only
+faults --out build/signoff/faults -j 3`` on commit df0409b. The faults check
+also runs the whole spec check once on the clean copy. The run took 594 s of
+wall time and 934 s of core time (user and system, measured with
+/usr/bin/time), and the clean spec check took 459 s of that wall time.

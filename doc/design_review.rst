@@ -144,8 +144,11 @@ carries each fix.
        reason. A third entry holds the fault against the own swing and
        bias-current rows, and a catch must come from a failed bound (*lewtau
        architecture*, section 4.4).
-     - pending: lewtau:fault:pnp_ratio_drift; pending:
-       lewtau:fault:pnp_ratio_current
+     - the faults pnp_ratio_drift, pnp_ratio_current and pnp_ratio_swing
+       (tests/faults/pnp_ratio_one.patch, *Sign-off benches*, section 5),
+       none of them caught by a failed bound; pending:
+       lewtau:fault:pnp_ratio_drift; pending: lewtau:fault:pnp_ratio_current;
+       pending: ring:faults:pnp_ratio_swing
    * - R8
      - serious
      - The guard-ring rule as first written passed with the pair's ring

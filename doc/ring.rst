@@ -619,3 +619,8 @@ The items below stay in signoff/pending.
        over 30 samples at tt
    * - jitter bench
      - not built (lewtau:build:benches)
+   * - bias PNP ratio fault
+     - no row fails a bound at an area ratio of 1 (*Sign-off benches*,
+       section 5; ring:faults:pnp_ratio_swing, lewtau:fault:pnp_ratio_*)
+   * - layout faults against the frequency
+     - wait for the ring4 layout (lewtau:fault:*_freq)

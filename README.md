@@ -92,4 +92,4 @@ The package is laid out by the steps of the flow, and a module imports only its 
 
 ## 5. Documents
 
-The design documents are in doc/: ring4 with its buffer, enable and schematic results (ring.rst), the sign-off benches (benches.rst), the delay cell (delay_cell.rst), the bias (bias.rst), the buffer layout (out_buffer_layout.rst), the stage analysis and its proof (analysis.rst), the ring predictor (predictor.rst), and the project's table of the design review (design_review.rst). The specification's limits are copied unchanged into signoff/ring.limits.toml.
+The design documents are in doc/: ring4 with its buffer, enable and schematic results (ring.rst), the sign-off benches and the planted faults (benches.rst), the delay cell (delay_cell.rst), the bias (bias.rst), the buffer layout (out_buffer_layout.rst), the stage analysis and its proof (analysis.rst), the ring predictor (predictor.rst), and the project's table of the design review (design_review.rst). The specification's limits are copied unchanged into signoff/ring.limits.toml.
