@@ -20,7 +20,7 @@ STEPS = [
     ("sizing",           ["lewtau.sizing"]),
     ("netlist",          ["lewtau.netlist"]),
     ("layout",           ["lewtau.layout"]),
-    ("study",            ["lewtau.study"]),
+    ("study",            ["lewtau.study", "lewtau.report"]),
     ("command",          ["lewtau.cli", "lewtau.__main__"]),
 ]
 
