@@ -28,11 +28,12 @@ COMMANDS = {
         "ring":             ("lewtau.netlist.ring", "write cells/ringN.spice for N = 2 to 6"),
         "nodeset":          ("lewtau.netlist.nodeset", "write the benches' bias nodesets for ring4"),
     }),
-    "layout": ("write the Magic script of a cell layout", {
+    "layout": ("write the Magic script of a cell layout, or tile a block from the leaf layouts", {
         "delay-cell":       ("lewtau.layout.delay_cell", "write the delay cell script"),
         "bias":             ("lewtau.layout.bias", "write the bias cell script"),
         "out-buffer":       ("lewtau.layout.out_buffer", "write the output buffer script"),
         "out-buffer-dummy": ("lewtau.layout.out_buffer:main_dummy", "write the dummy pair script"),
+        "ring":             ("lewtau.layout.tiler", "place and wire ringN from the leaf GDS into its GDS"),
     }),
     "floorplan": ("print a block floor plan from its leaf layouts", {
         "ring":             ("lewtau.layout.floorplan", "print the floor plan of ringN and judge its area"),

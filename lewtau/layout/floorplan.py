@@ -13,10 +13,12 @@ from lewtau import LewtauError, kit
 # Block frame, um
 # ------------------------------------------------------------------------------
 
-# A side channel holds the turn-around links of the fold, the VBN and EN
-# risers to the far row and the VDD and VSS straps above them on metal4 and
-# metal5, clear of the MiM capacitors of the rows.
+# A side channel holds the turn-around links of the fold, the VBN, EN, BGOOD
+# and hold risers, and the supply straps. The bias is narrower than the block
+# by a column at each side, where its lanes and its VDD rail are reached
+# without crossing its own metal3 and metal4.
 CHANNEL       = 4.2
+COLUMN        = 2.1
 GRID          = 0.05
 BUDGET_UM2    = 12000.0
 BIAS_BUDGET   = 8500.0
@@ -129,11 +131,10 @@ def outlines_of(paths, needed=LEAVES):
 def fold(stages, outlines):
     """Instances of the two facing rows, each listed left to right.
 
-    Stages 1 to ceil(N / 2) run left to right in the near row, the rest
-    right to left in the far row, so that the last stage sits above the
-    first. Each stage but the last is followed by its dummy pair, the last
-    stage drives the buffer at the far row's left end, and dummies move from
-    the longer row to the end of the shorter one while that narrows the block.
+    Stages 1 to ceil(N / 2) run left to right in the near row and the rest
+    right to left in the far row, each followed by its dummy pair, so that
+    every link between stages in a row crosses one dummy. The last stage
+    drives the buffer at the far row's left end.
     """
     if stages < 2:
         raise LewtauError(f"a ring needs at least two stages, not {stages}")
@@ -146,28 +147,8 @@ def fold(stages, outlines):
     for stage in range(1, stages + 1):
         row = near if stage <= near_count else far
         row.append((f"X{stage}", DELAY_CELL))
-        if stage < stages:
-            row.append((f"D{stage}", DUMMY))
-    far.append(("XO", BUFFER))
+        row.append((f"D{stage}", DUMMY) if stage < stages else ("XO", BUFFER))
     far.reverse()
-
-    def width(row):
-        return sum(outlines[leaf].width for _, leaf in row)
-
-    while True:
-        longer, shorter = (near, far) if width(near) > width(far) else (far, near)
-        movable = [item for item in longer if item[1] == DUMMY]
-        if not movable:
-            break
-        item = movable[-1] if longer is near else movable[0]
-        wider = max(width(longer) - outlines[DUMMY].width, width(shorter) + outlines[DUMMY].width)
-        if wider >= width(longer) - 1e-9:
-            break
-        longer.remove(item)
-        if shorter is near:
-            shorter.append(item)
-        else:
-            shorter.insert(0, item)
     return near, far
 
 
@@ -175,10 +156,24 @@ def row_width(row, outlines):
     return sum(outlines[leaf].width for _, leaf in row)
 
 
-def bias_width(stages, outlines):
-    """Width that the bias takes so that it spans the folded rows and their side channels."""
+def row_spans(stages, outlines):
+    """Left ends of the near and far rows and the width that they span.
+
+    The far row ends above the output edge of the last near stage, so that
+    both turn-around links run straight up, and the buffer overhangs the
+    near row at the left.
+    """
     near, far = fold(stages, outlines)
-    return snap_up(max(row_width(near, outlines), row_width(far, outlines)) + 2 * CHANNEL)
+    turn = sum(outlines[leaf].width for _, leaf in near[:-1])
+    far_left = turn - row_width(far, outlines)
+    left = min(0.0, far_left)
+    right = max(row_width(near, outlines), turn)
+    return round(-left, 3), round(far_left - left, 3), round(right - left, 3)
+
+
+def bias_width(stages, outlines):
+    """Width that the bias takes so that it spans the rows and channels less a column at each side."""
+    return snap_up(row_spans(stages, outlines)[2] + 2 * CHANNEL - 2 * COLUMN)
 
 
 # ------------------------------------------------------------------------------
@@ -190,13 +185,13 @@ def plan(stages, outlines):
     row flipped onto the shared VDD rail."""
     near, far = fold(stages, outlines)
     bias = outlines[BIAS]
-    rows_width = max(row_width(near, outlines), row_width(far, outlines))
-    width = snap_up(max(rows_width + 2 * CHANNEL, bias.width))
+    near_left, far_left, span = row_spans(stages, outlines)
+    width = snap_up(max(span + 2 * CHANNEL, bias.width + 2 * COLUMN))
     row_height = outlines[DELAY_CELL].height
 
-    places = [Place("XB", BIAS, 0.0, 0.0, bias.width, bias.height, flip_y=True)]
-    for index, row in enumerate((near, far)):
-        x = CHANNEL
+    places = [Place("XB", BIAS, COLUMN, 0.0, bias.width, bias.height, flip_y=True)]
+    for index, (row, left) in enumerate(((near, near_left), (far, far_left))):
+        x = CHANNEL + left
         y = bias.height + index * row_height
         for instance, leaf in row:
             outline = outlines[leaf]
