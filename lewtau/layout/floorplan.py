@@ -16,9 +16,12 @@ from lewtau import LewtauError, kit
 # A side channel holds the turn-around links of the fold, the VBN, EN, BGOOD
 # and hold risers, and the supply straps. The bias is narrower than the block
 # by a column at each side, where its lanes and its VDD rail are reached
-# without crossing its own metal3 and metal4.
+# without crossing its own metal3 and metal4. The column is 2.45 um, not the
+# 2.1 um that the wiring needs, because Magic's resistance extraction of the
+# bias packed 127.95, 127.6 and 129.0 um wide adds a PNP, while at 127.25 um
+# (and 128.3 um) it matches.
 CHANNEL       = 4.2
-COLUMN        = 2.1
+COLUMN        = 2.45
 GRID          = 0.05
 BUDGET_UM2    = 12000.0
 BIAS_BUDGET   = 8500.0
@@ -181,23 +184,24 @@ def bias_width(stages, outlines):
 # ------------------------------------------------------------------------------
 
 def plan(stages, outlines):
-    """Bias at the bottom with its VBN line on top, the near row on the shared VSS rail, the far
-    row flipped onto the shared VDD rail."""
+    """Near row at the bottom, the far row flipped onto the shared VDD rail, and the bias on top of
+    the far row's VSS rail in its own orientation."""
     near, far = fold(stages, outlines)
     bias = outlines[BIAS]
     near_left, far_left, span = row_spans(stages, outlines)
     width = snap_up(max(span + 2 * CHANNEL, bias.width + 2 * COLUMN))
     row_height = outlines[DELAY_CELL].height
 
-    places = [Place("XB", BIAS, COLUMN, 0.0, bias.width, bias.height, flip_y=True)]
+    places = []
     for index, (row, left) in enumerate(((near, near_left), (far, far_left))):
         x = CHANNEL + left
-        y = bias.height + index * row_height
+        y = index * row_height
         for instance, leaf in row:
             outline = outlines[leaf]
             places.append(Place(instance, leaf, round(x, 3), round(y, 3), outline.width, outline.height,
                                 flip_x=index == 1, flip_y=index == 1))
             x += outline.width
+    places.append(Place("XB", BIAS, COLUMN, round(2 * row_height, 3), bias.width, bias.height))
     return Plan(stages, places, width, round(bias.height + 2 * row_height, 3))
 
 

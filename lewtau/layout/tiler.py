@@ -14,7 +14,7 @@ from lewtau.layout import floorplan
 # ------------------------------------------------------------------------------
 
 DRAWN         = {"m1": (68, 20), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44),
-                 "m4": (71, 20), "m5": (72, 20)}
+                 "m4": (71, 20), "m5": (72, 20), "psdm": (94, 20)}
 PIN           = {"m1": (68, 16), "m2": (69, 16), "m3": (70, 16)}
 LABEL         = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5)}
 CAPM          = (89, 44)
@@ -32,6 +32,10 @@ OVERLAP       = 0.2
 SNAP          = 0.001
 TOLERANCE     = 2.0
 TOP           = "ring4"
+
+# Every leaf has its p+ implant ring this far inside its outline, so that two
+# abutted leaves leave twice the inset between rings, under the implant spacing.
+IMPLANT_INSET = 0.09
 
 # Offsets of the link legs from the edge that they leave, chosen so that the
 # two nets of a turn clear each other by the metal3 spacing and the leaves'
@@ -245,11 +249,11 @@ def check_abutment(block, leaves, drives, tolerance=SNAP):
     bias = block.place("XB")
     if len(rows) != 2:
         raise LewtauError(f"the block has {len(rows)} rows of leaves, not two")
-    if abs(rows[0][0].y - (bias.y + bias.height)) > tolerance:
-        raise LewtauError(f"the near row at y = {rows[0][0].y} um does not sit on the bias top at "
-                          f"{bias.y + bias.height} um")
     if abs(rows[1][0].y - (rows[0][0].y + rows[0][0].height)) > tolerance:
         raise LewtauError(f"the far row at y = {rows[1][0].y} um does not share the near row's VDD rail")
+    if abs(bias.y - (rows[1][0].y + rows[1][0].height)) > tolerance:
+        raise LewtauError(f"the bias at y = {bias.y} um does not sit on the far row's VSS rail at "
+                          f"{rows[1][0].y + rows[1][0].height} um")
     for row in rows:
         for left, right in zip(row, row[1:]):
             gap = right.x - (left.x + left.width)
@@ -362,6 +366,22 @@ def wire_left_turn(drawing, block, stages, pins, height):
             drawing.segment(net, "m2", *in_frame(frame, [(0.0, y), (OVERLAP, y)]))
 
 
+def fill_implant(drawing, block, height):
+    """Join the p+ implant rings of abutted leaves across every shared edge."""
+    inset = IMPLANT_INSET
+    near_row, far_row = rows_of(block)
+    for row in (near_row, far_row):
+        for left, right in zip(row, row[1:]):
+            edge = right.x
+            drawing.box("VSS", "psdm", edge - inset, left.y + inset, edge + inset, left.y + height - inset)
+    bias = block.place("XB")
+    spans = [(near_row[0].y + height, far_row, near_row), (bias.y, [bias], far_row)]
+    for boundary, upper, lower in spans:
+        low = max(min(place.x for place in upper), min(place.x for place in lower))
+        high = min(max(place.x + place.width for place in upper), max(place.x + place.width for place in lower))
+        drawing.box("VSS", "psdm", low + inset, boundary - inset, high - inset, boundary + inset)
+
+
 def wire_block(block, leaves):
     """Stage links, hold, bias lines, enable, supply straps and labels of the block."""
     stages = block.stages
@@ -373,7 +393,7 @@ def wire_block(block, leaves):
     height = cell.height
     width = block.width
     bias = block.place("XB")
-    near_y = bias.y + bias.height
+    near_y = block.place("X1").y
 
     # stage links
     for stage, _, kind in stage_links(stages):
@@ -404,10 +424,10 @@ def wire_block(block, leaves):
     buffer_bgood = pin_at(block, leaves, "XO", "BGOOD")
     first_stage = block.place("X1")
     drawing.route("VBN", [("m2", [(bias.x + OVERLAP, bias_vbn[1]), (VBN_X, bias_vbn[1])]),
-                          ("m3", [(VBN_X, bias_vbn[1]), (VBN_X, far_vbn[1])]),
-                          ("m2", [(VBN_X, far_vbn[1]), (buffer.x + OVERLAP, far_vbn[1])])])
-    drawing.route("VBN", [("m2", [(first_stage.x + OVERLAP, near_vbn[1]), (VBN_X, near_vbn[1])]),
-                          ("m3", [(VBN_X, near_vbn[1]), (VBN_X, near_vbn[1] + PAD)])])
+                          ("m3", [(VBN_X, bias_vbn[1]), (VBN_X, near_vbn[1])]),
+                          ("m2", [(VBN_X, near_vbn[1]), (first_stage.x + OVERLAP, near_vbn[1])])])
+    drawing.route("VBN", [("m2", [(buffer.x + OVERLAP, far_vbn[1]), (VBN_X, far_vbn[1])]),
+                          ("m3", [(VBN_X, far_vbn[1]), (VBN_X, far_vbn[1] - PAD)])])
     drawing.route("BGOOD", [("m2", [(bias.x + OVERLAP, bias_bgood[1]), (BGOOD_X, bias_bgood[1])]),
                             ("m3", [(BGOOD_X, bias_bgood[1]), (BGOOD_X, buffer_bgood[1])]),
                             ("m2", [(BGOOD_X, buffer_bgood[1]), (buffer.x + OVERLAP, buffer_bgood[1])])])
@@ -431,18 +451,22 @@ def wire_block(block, leaves):
                          ("m2", [(riser, far_en[1]), (far_end - OVERLAP, far_en[1])])])
     drawing.pin("EN", "m2", near_end + 0.1, near_en[1] - half, riser - PAD / 2 - 0.1, near_en[1] + half)
 
-    # supplies, VDD down the right column to the bias rail, VSS down the left channel
+    # supplies, VDD up the right column to the bias top rail, VSS up the left channel
     rail = WIDTH["m1"]
     shared = near_y + height
+    top = bias.y + bias.height
     left, right = width - VDD_X[0], width - VDD_X[1]
-    drawing.box("VDD", "m1", left, 0.0, right, shared + rail / 2)
-    drawing.box("VDD", "m1", bias.x + bias.width - 0.5, 0.0, right, 0.6)
+    drawing.box("VDD", "m1", left, shared - rail / 2, right, top)
+    drawing.box("VDD", "m1", bias.x + bias.width - 0.5, top - 0.6, right, top)
     drawing.box("VDD", "m1", near_end - OVERLAP, shared - rail / 2, right, shared + rail / 2)
-    drawing.pin("VDD", "m1", left, 1.0, right, 2.2)
-    top = near_y + 2 * height
-    drawing.box("VSS", "m1", VSS_X[0], near_y - 0.6, VSS_X[1], top)
-    drawing.box("VSS", "m1", VSS_X[0], top - 0.6, buffer.x + OVERLAP, top)
+    drawing.pin("VDD", "m1", left, shared + 2.0, right, shared + 3.2)
+    joint = bias.y
+    drawing.box("VSS", "m1", VSS_X[0], near_y, VSS_X[1], joint + 0.6)
+    drawing.box("VSS", "m1", VSS_X[0], near_y, first_stage.x + OVERLAP, near_y + 0.6)
+    drawing.box("VSS", "m1", VSS_X[0], joint - 0.6, buffer.x + OVERLAP, joint)
     drawing.pin("VSS", "m1", VSS_X[0], near_y + 2.0, VSS_X[1], near_y + 3.2)
+
+    fill_implant(drawing, block, height)
 
     # probe labels
     drawing.label("VBN", "m2", (VBN_X + buffer.x) / 2, far_vbn[1])
