@@ -17,6 +17,7 @@ CELLS       := delay_cell bias out_buffer
 LEAF_GDS    := $(LEAVES:%=build/gds/%.gds) build/gds/out_buffer_dummy.gds
 ROW_GDS     := build/gds/delay_cell.gds build/gds/out_buffer.gds build/gds/out_buffer_dummy.gds
 LEAF_SPICE  := $(CELLS:%=cells/%.spice)
+RING_GDS    := build/gds/ring4.gds
 
 RINGS       := 2 3 4 5 6
 RING_SPICE  := $(RINGS:%=cells/ring_core_%.spice)
@@ -42,7 +43,7 @@ command_name = $(subst _,-,$(1))
         predict check test signoff pending clean
 
 all: venv netlists layouts
-	@echo "make: built the virtual environment $(VENV), the netlists $(LEAF_SPICE) $(RING_SPICE) and the layouts $(LEAF_GDS)"
+	@echo "make: built the virtual environment $(VENV), the netlists $(LEAF_SPICE) $(RING_SPICE) and the layouts $(LEAF_GDS) $(RING_GDS)"
 
 # ------------------------------------------------------------------------------
 # Kit and environment
@@ -128,7 +129,7 @@ rebuilt: build/designs/delay_cell.toml build/cells/delay_cell.spice $(RING_BUILT
 # Layouts
 # ------------------------------------------------------------------------------
 
-layouts: venv $(LEAF_GDS)
+layouts: venv $(LEAF_GDS) $(RING_GDS)
 
 # The old GDS is removed first, so that a Magic run that fails never leaves
 # a stale layout behind a target that looks built. The arguments are the cell
@@ -157,6 +158,11 @@ build/gds/out_buffer_dummy.gds: designs/out_buffer.toml cells/out_buffer.spice l
 build/gds/bias.gds: designs/bias.toml cells/bias.spice lewtau/layout/bias.py lewtau/layout/groups.py \
 		lewtau/layout/floorplan.py $(LAYOUT) $(SCHEMATIC) $(ROW_GDS) | venv kit
 	$(call magic_layout,bias,--rows $(ROW_GDS))
+
+# The ring is tiled from the leaf GDS with klayout.db, with no Magic run
+$(RING_GDS): $(LEAF_GDS) lewtau/layout/tiler.py lewtau/layout/floorplan.py | venv
+	rm -f $@
+	$(LEWTAU) layout ring --stages 4 $(LEAF_GDS) --gds $@
 
 floorplan: venv $(LEAF_GDS)
 	$(LEWTAU) floorplan ring --stages 4 $(LEAF_GDS)

@@ -28,7 +28,7 @@ def write_gds(path, name, width, height):
 @pytest.fixture
 def leaf_files(tmp_path):
     sizes = {"delay_cell": (29.55, 16.2), "out_buffer": (41.65, 16.2), "out_buffer_dummy": (11.5, 16.2),
-             "bias": (109.15, 60.0)}
+             "bias": (127.25, 60.0)}
     return [write_gds(tmp_path / f"{name}.gds", name, *size) for name, size in sizes.items()]
 
 
@@ -38,43 +38,57 @@ def leaf_files(tmp_path):
 
 def test_two_stage_outline_is_the_hand_sum():
     block = floorplan.plan(2, outlines())
-    # near row X1 D1 = 13 um, far row XO X2 = 22 um, side channels 4.2 um each
-    assert block.width == pytest.approx(22.0 + 2 * 4.2, abs=1e-9)
+    # near row X1 D1 = 13 um, far row XO X2 = 22 um ending above X1's output
+    # edge at 10 um, so the rows span 25 um; side channels 4.2 um each
+    assert block.width == pytest.approx(25.0 + 2 * 4.2, abs=1e-9)
     assert block.height == pytest.approx(8.0 + 2 * 5.0, abs=1e-9)
-    assert block.area == pytest.approx(30.4 * 18.0, abs=1e-6)
+    assert block.area == pytest.approx(33.4 * 18.0, abs=1e-6)
     assert block.leaf_area == pytest.approx(20 * 8 + 2 * 10 * 5 + 12 * 5 + 3 * 5, abs=1e-6)
-    assert [place.instance for place in block.places] == ["XB", "X1", "D1", "XO", "X2"]
+    assert [place.instance for place in block.places] == ["X1", "D1", "XO", "X2", "XB"]
     far = block.place("X2")
-    assert far.flip_x and far.flip_y and far.y == pytest.approx(13.0, abs=1e-9)
+    assert far.flip_x and far.flip_y and far.y == pytest.approx(5.0, abs=1e-9)
     assert far.x == pytest.approx(4.2 + 12.0, abs=1e-9)
+    bias = block.place("XB")
+    assert not bias.flip_y and bias.y == pytest.approx(10.0, abs=1e-9)
+    assert bias.x == pytest.approx(floorplan.COLUMN, abs=1e-9)
 
 
-def test_four_stage_fold_moves_a_dummy_to_the_shorter_row():
+def test_four_stage_fold_puts_a_dummy_between_the_stages_of_each_row():
     block = floorplan.plan(4, outlines())
-    near = [place.instance for place in block.places if place.y == pytest.approx(8.0, abs=1e-9)]
-    far = [place.instance for place in block.places if place.y == pytest.approx(13.0, abs=1e-9)]
-    assert near == ["X1", "D1", "X2", "D2", "D3"]
-    assert far == ["XO", "X4", "X3"]
+    near = [place.instance for place in block.places if place.y == pytest.approx(0.0, abs=1e-9)]
+    far = [place.instance for place in block.places if place.y == pytest.approx(5.0, abs=1e-9)]
+    assert near == ["X1", "D1", "X2", "D2"]
+    assert far == ["XO", "X4", "D3", "X3"]
+
+
+def test_turns_run_straight_up_at_both_ends():
+    # the buffer overhangs the near row at the left, and D2 overhangs the far row at the right
+    for buffer in ((12.0, 5.0), (30.0, 5.0)):
+        block = floorplan.plan(4, outlines(buffer=buffer))
+        first, second, third, last = (block.place(f"X{stage}") for stage in range(1, 5))
+        assert last.x == pytest.approx(first.x, abs=1e-9)
+        assert third.x + third.width == pytest.approx(second.x + second.width, abs=1e-9)
+        assert block.place("XO").x == pytest.approx(floorplan.CHANNEL, abs=1e-9)
 
 
 def test_width_is_the_wider_of_bias_and_rows_in_both_orders():
+    # rows span 12 um of buffer overhang and 26 um of near row
     narrow_bias = floorplan.plan(4, outlines(bias=(20.0, 8.0)))
-    assert narrow_bias.width == pytest.approx(32.0 + 2 * 4.2, abs=1e-9)
+    assert narrow_bias.width == pytest.approx(38.0 + 2 * 4.2, abs=1e-9)
     wide_bias = floorplan.plan(4, outlines(bias=(50.0, 8.0)))
-    assert wide_bias.width == pytest.approx(50.0, abs=1e-9)
+    assert wide_bias.width == pytest.approx(50.0 + 2 * floorplan.COLUMN, abs=1e-9)
 
 
-def test_fold_takes_the_longer_row_in_both_orders():
-    # a wide dummy makes the near row the longer one, a wide buffer the far row
-    near_long = floorplan.fold(4, outlines(dummy=(9.0, 5.0)))
-    assert [name for name, _ in near_long[0]] == ["X1", "D1", "X2", "D2"]
-    far_long = floorplan.fold(4, outlines(buffer=(30.0, 5.0)))
-    assert [name for name, _ in far_long[0]] == ["X1", "D1", "X2", "D2", "D3"]
-    assert [name for name, _ in far_long[1]] == ["XO", "X4", "X3"]
+def test_rows_span_the_buffer_overhang_and_the_near_row():
+    # the near row always ends past the far row, by its last dummy
+    wide = floorplan.row_spans(4, outlines(dummy=(9.0, 5.0)))
+    assert wide == (pytest.approx(12.0, abs=1e-9), pytest.approx(0.0, abs=1e-9), pytest.approx(12.0 + 38.0, abs=1e-9))
+    narrow = floorplan.row_spans(4, outlines(dummy=(1.0, 5.0)))
+    assert narrow == (pytest.approx(12.0, abs=1e-9), pytest.approx(0.0, abs=1e-9), pytest.approx(12.0 + 22.0, abs=1e-9))
 
 
-def test_bias_width_spans_the_rows_and_channels():
-    assert floorplan.bias_width(4, outlines()) == pytest.approx(32.0 + 2 * 4.2, abs=1e-9)
+def test_bias_width_spans_the_rows_and_channels_less_the_columns():
+    assert floorplan.bias_width(4, outlines()) == pytest.approx(38.0 + 2 * 4.2 - 2 * floorplan.COLUMN, abs=1e-9)
 
 
 def test_row_leaves_of_unequal_height_fail():
@@ -92,13 +106,13 @@ def test_one_stage_fails():
 # ------------------------------------------------------------------------------
 
 def area_case(bias_height):
-    # rows 100.75 um plus two channels, bias as wide
-    block = floorplan.plan(4, outlines((29.55, 16.2), (41.65, 16.2), (11.5, 16.2), (109.15, bias_height)))
+    # rows span 123.75 um, plus two channels
+    block = floorplan.plan(4, outlines((29.55, 16.2), (41.65, 16.2), (11.5, 16.2), (127.25, bias_height)))
     return block, floorplan.report(block, LIMIT)
 
 
 def test_outline_just_over_the_row_is_reported_over():
-    height = LIMIT / 109.15 - 32.4
+    height = LIMIT / 132.15 - 32.4
     block, (lines, within) = area_case(height + 0.01)
     assert LIMIT < block.area < LIMIT + 2.0
     assert not within
@@ -106,7 +120,7 @@ def test_outline_just_over_the_row_is_reported_over():
 
 
 def test_outline_just_under_the_row_is_within():
-    height = LIMIT / 109.15 - 32.4
+    height = LIMIT / 132.15 - 32.4
     block, (lines, within) = area_case(height - 0.01)
     assert within and lines[-1].startswith("area row 15000 um2: within")
 
@@ -173,7 +187,7 @@ def test_leaf_given_twice_fails(leaf_files):
 def test_command_exits_one_over_the_row(tmp_path, leaf_files, capsys):
     assert floorplan.main([str(path) for path in leaf_files]) == 0
     (tmp_path / "tall").mkdir()
-    tall = write_gds(tmp_path / "tall" / "bias.gds", "bias", 109.15, 120.0)
+    tall = write_gds(tmp_path / "tall" / "bias.gds", "bias", 127.25, 90.0)
     assert floorplan.main([str(path) for path in leaf_files[:3]] + [str(tall)]) == 1
     printed = capsys.readouterr().out
     assert "area row 15000 um2: within" in printed and "area row 15000 um2: over" in printed
@@ -208,11 +222,11 @@ def test_ring4_outline_within_the_area_row(committed):
     assert committed.area <= LIMIT
 
 
-@pytest.mark.xfail(strict=True, reason="lewtau:miss:bias_area_budget, the bias packs to about 9390 um2")
+@pytest.mark.xfail(strict=True, reason="lewtau:miss:bias_area_budget, the bias packs to about 9250 um2")
 def test_bias_within_its_budget(committed):
     assert committed.place("XB").area <= floorplan.BIAS_BUDGET
 
 
-@pytest.mark.xfail(strict=True, reason="lewtau:miss:ring4_floorplan_budget, the outline is about 12920 um2")
+@pytest.mark.xfail(strict=True, reason="lewtau:miss:ring4_floorplan_budget, the outline is about 13890 um2")
 def test_ring4_outline_within_its_budget(committed):
     assert committed.area <= floorplan.BUDGET_UM2

@@ -546,13 +546,14 @@ def write_gds(block, drawing, found, output):
     return output
 
 
-def report(block, links, limit):
+def report(block, drawing, links, limit):
     lines = [f"{'wire':8s} {'length (um)':>12s}"]
     for name, length in links.items():
         lines.append(f"{name:8s} {length:12.2f}")
     spread = max(links.values()) - min(links.values())
     lines.append(f"stage wires {min(links.values()):.2f} um to {max(links.values()):.2f} um, "
                  f"{spread:.2f} um apart within {TOLERANCE} um")
+    lines.append(f"hold branch of N1 to XO.HOLD {drawing.lengths['hold']:.2f} um")
     verdict = "within" if block.area <= limit else "over"
     lines.append(f"outline {block.width:.2f} um by {block.height:.2f} um = {block.area:.0f} um2, "
                  f"area row {limit:.0f} um2: {verdict}")
@@ -575,5 +576,5 @@ def main(argv):
     block, drawing, links, found = build(arguments.leaves, arguments.stages)
     write_gds(block, drawing, found, arguments.gds)
     print(f"ring{arguments.stages} tiled into {arguments.gds}")
-    print("\n".join(report(block, links, floorplan.area_limit(arguments.limits))))
+    print("\n".join(report(block, drawing, links, floorplan.area_limit(arguments.limits))))
     return 0
