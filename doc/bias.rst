@@ -765,8 +765,8 @@ metal3 and metal4.
 The cell takes its width from the ring4 floor plan (*Ring4*, section 7), so
 that it spans the two folded rows of stages and their side channels, and its
 groups are packed to that width at the least height (section 8.1). It is
-109.15 um by 86.0 um (9387 um2). ``signoff run signoff/ring.toml --only
-drc,lvs,pex`` on 2026-12-25 passed it in drc (the kit's KLayout deck and
+127.25 um by 72.7 um (9251 um2). ``signoff run signoff/ring.toml --only
+drc,lvs,pex --out build/signoff/tiler`` on 2026-12-25 passed it in drc (the kit's KLayout deck and
 Magic's full rules), lvs and pex with parasitics "rc". The pins are listed below, in um from the
 lower left corner.
 
@@ -779,7 +779,7 @@ lower left corner.
      - position
    * - VDD
      - metal1
-     - rail, y 85.4 to 86.0, full width
+     - rail, y 72.1 to 72.7, full width
    * - VSS
      - metal1
      - rail, y 0 to 0.6, full width
@@ -889,8 +889,14 @@ the bounding boxes of the groups.
      - 109.15 by 86.0
      - 9387
      - 26.5%
+   * - 5
+     - the same packing at the width of the ring4 fold with equal stage
+       wires (*Ring4*, section 7.1)
+     - 127.25 by 72.7
+     - 9251
+     - not measured
 
-The budget is missed by 887 um2 (lewtau:miss:bias_area_budget). The slots
+The budget is missed by 751 um2 (lewtau:miss:bias_area_budget). The slots
 alone cover about 8300 um2 with their gaps and grid rounding, and at the
 floor plan's width the packing reaches 91% of the height that a perfect fill
 would give, so a packing search cannot reach 8500 um2. Splitting the MOS

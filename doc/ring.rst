@@ -264,7 +264,7 @@ Of the stretch rows, the process spread is missed at ss (143.3 MHz against
 125 MHz), the Monte Carlo sigma(f)/f is 1.01% against 2%, and the duty cycle
 is 48.1% to 52.3% over the corners and 47.3% to 54.0% over the mismatch
 samples against 45% to 55%. The jitter row has no bench yet. These figures hold before wiring and MiM
-trimming. The MiM is set on the extracted ring once the tiler exists.
+trimming. The MiM is set on the extracted ring4, which the tiler now builds.
 
 .. include:: ring_schematic.rst
 
@@ -492,26 +492,36 @@ current. It is 34.3 uA at tt against one tail of 34.0 uA, and 36.8 uA at ss,
 -40 C, 1.98 V against 41.6 uA. The study fails a hold current outside 0.7 to
 1.3 times one tail.
 
-7 Floor plan
-============
+7 Floor plan and tiler
+======================
 
-ring4 is placed as two facing rows of stages above the bias.
+7.1 Placement
+-------------
+
+ring4 is placed as two facing rows of stages under the bias. Stages 1 and 2
+run left to right in the near row at the bottom, and stages 3 and 4 right to
+left in the far row, which is flipped about both axes so that the two rows
+share the VDD rail. Each stage but the last is followed by its dummy pair,
+whose inputs abut the stage's outputs, and the buffer's inputs abut the
+outputs of stage 4 at the far row's left end. The far row ends above the
+output edge of stage 2, so that stage 4 sits above stage 1, stage 3 above
+stage 2, and both turn-around links run straight up. The buffer then
+overhangs the near row by its own width at the left, and D2 overhangs the far
+row at the right. A side channel of 4.2 um at each end holds the risers and
+the supply straps.
+
+The bias sits on the far row's VSS rail in its own orientation. It is
+narrower than the block by a column of 2.45 um at each side, where its pin
+lanes and its VDD rail are reached outside its own metal3 and metal4, and it
+is packed to the resulting 127.25 um. Magic's resistance extraction of the
+bias flipped about its horizontal axis, and of the bias packed 127.95 um,
+127.6 um or 129.0 um wide, splits the VSS connection of two PNPs of its
+array off the rest of the net, so those outlines are avoided.
+
 ``lewtau floorplan ring`` reads the outlines of the leaf layouts from their
-GDS and places them. Stages 1 and 2 run left to right in the near row, and
-stages 3 and 4 right to left in the far row, which is flipped about both axes
-so that the two rows share the VDD rail and stage 4 sits above stage 1. Each
-stage but the last drives a dummy pair placed after it, and the buffer takes
-the far row's left end beside stage 4. The dummy pair of stage 3 is moved to
-the end of the near row, because that narrows the block by 11.5 um. A side
-channel of 4.2 um at each end of the rows holds the turn-around links of the
-fold, the VBN and EN risers to the far row, and the VDD and VSS straps on
-metal4 and metal5 above them. The bias is flipped about its horizontal axis,
-so that its VBN line lies under the near row's VSS rail, and it takes the
-width of the rows and channels.
-
-The placement below was printed by ``make floorplan`` on 2026-12-25 from the
-leaves that ``make`` built. Positions are the lower left corners of the
-placed outlines in um.
+GDS and places them. The placement below was printed by ``make floorplan`` on
+2026-12-25 from the leaves that ``make`` built. Positions are the lower left
+corners of the placed outlines in um.
 
 .. list-table::
    :header-rows: 1
@@ -524,77 +534,218 @@ placed outlines in um.
      - width
      - height
      - flipped
-   * - XB
-     - bias
-     - 0
-     - 0
-     - 109.15
-     - 86.0
-     - y
    * - X1
      - delay_cell
-     - 4.2
-     - 86.0
+     - 45.85
+     - 0
      - 29.55
      - 16.2
      - no
    * - D1
      - out_buffer_dummy
-     - 33.75
-     - 86.0
+     - 75.4
+     - 0
      - 11.5
      - 16.2
      - no
    * - X2
      - delay_cell
-     - 45.25
-     - 86.0
+     - 86.9
+     - 0
      - 29.55
      - 16.2
      - no
    * - D2
      - out_buffer_dummy
-     - 74.8
-     - 86.0
-     - 11.5
-     - 16.2
-     - no
-   * - D3
-     - out_buffer_dummy
-     - 86.3
-     - 86.0
+     - 116.45
+     - 0
      - 11.5
      - 16.2
      - no
    * - XO
      - out_buffer
      - 4.2
-     - 102.2
+     - 16.2
      - 41.65
      - 16.2
      - x and y
    * - X4
      - delay_cell
      - 45.85
-     - 102.2
+     - 16.2
      - 29.55
+     - 16.2
+     - x and y
+   * - D3
+     - out_buffer_dummy
+     - 75.4
+     - 16.2
+     - 11.5
      - 16.2
      - x and y
    * - X3
      - delay_cell
-     - 75.4
-     - 102.2
+     - 86.9
+     - 16.2
      - 29.55
      - 16.2
      - x and y
+   * - XB
+     - bias
+     - 2.45
+     - 32.4
+     - 127.25
+     - 72.7
+     - no
 
-The outline is 109.15 um by 118.4 um, 12923 um2, within the 15000 um2 area
-row by 2077 um2 before the tiler's wiring. The plan's budget of 12000 um2 for
-the outline with channels and straps is missed by 923 um2
-(lewtau:miss:ring4_floorplan_budget), all of it in the bias, which is 9387
-um2 against its 8500 um2 (*Bias*, section 8.1). Before this floor plan the
-bias was 125.3 um by 92.3 um, and the same rows placed beside or under it
-needed at least 15625 um2.
+The outline is 132.15 um by 105.1 um, 13889 um2, within the 15000 um2 area
+row by 1111 um2. The plan's budget of 12000 um2 is missed by 1889 um2
+(lewtau:miss:ring4_floorplan_budget). The bias is 9251 um2 against its
+8500 um2, and the free corners left by the two overhangs hold about 860 um2.
+The earlier fold, with the buffer and both far stages abutted in one row,
+gave 12923 um2, but its links ran from 0 um (X3 abutted to X4) to about
+60 um.
+
+7.2 Wiring
+----------
+
+``lewtau layout ring`` (the tiler) reads the leaf GDS with klayout.db into
+one layout, where a subcell name that two leaves share is renamed so that
+each keeps its own content, and places each leaf as a cell instance in the
+top cell ring4. It checks the placement rules below, draws the top-level
+wiring and labels, and writes build/gds/ring4.gds. It refuses to write a
+block that breaks a rule.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - rule
+     - limit
+   * - abutment
+     - every row leaf within 1 nm of its neighbour, the far row on the near
+       row's top, the bias on the far row's top, and each driven pin pair
+       (stage outputs to dummy or buffer inputs) at the same height and within
+       0.4 um across the shared edge
+   * - equal stage wires
+     - the centreline length of each stage net from the driving pin edge to
+       the receiving pin edge within 2.0 um of the longest
+   * - no wire over a MiM
+     - no block shape on metal3, metal4 or metal5 overlaps a MiM (capm) of
+       any leaf
+
+The dummy pairs and the buffer's inputs take their stage nets by abutment.
+The nets that the tiler draws are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - net
+     - route
+   * - P1, N1, P3, N3
+     - over the stage's dummy pair on metal4, with metal3 risers whose height
+       pads the link to 22.4 um
+   * - P2, N2
+     - straight up beside D2 on metal3, with metal2 legs to the pins
+   * - P4, N4
+     - crossed, straight down left of X1 on metal3, with metal2 legs that
+       cross the other net's riser
+   * - N1 to XO.HOLD
+     - from the N1 link over the bottom of X1 on metal4, up the left
+       channel on metal3
+   * - VBN
+     - from the bias line through the left column and channel on metal3 to
+       the VBN lines of both rows
+   * - BGOOD
+     - from the bias lane up the left column on metal3 to XO.BGOOD
+   * - EN
+     - from the near row's EN line up the right channel on metal3 to the far
+       row's EN line
+   * - VDD
+     - metal1 strap in the right channel and column, from the shared rail of
+       the rows to the bias's top rail
+   * - VSS
+     - metal1 strap in the left channel, from the near row's rail to the far
+       row's and the bias's shared rail
+
+The p+ implant rings of the leaves lie 0.09 um inside their outlines, so two
+abutted leaves leave 0.18 um between rings, under the kit's 0.38 um implant
+spacing. The tiler joins the rings with p+ implant across every shared edge.
+
+The stage wires below were printed by ``make build/gds/ring4.gds`` on
+2026-12-25, and the wiring capacitance of each net, leaf wiring included, was
+summed from the netlist of ``signoff run signoff/ring.toml --only
+drc,lvs,pex --out build/signoff/tiler`` on the same day.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - link
+     - net
+     - length (um)
+     - wiring (fF)
+   * - X1 to X2
+     - P1, N1
+     - 22.4, 22.4
+     - 23.1, 34.8
+   * - X2 to X3
+     - P2, N2
+     - 22.3, 22.3
+     - 23.6, 24.0
+   * - X3 to X4
+     - P3, N3
+     - 22.4, 22.4
+     - 23.1, 24.0
+   * - X4 to X1
+     - P4, N4
+     - 23.1, 21.7
+     - 24.6, 24.3
+
+The stage wires lie 1.4 um apart. N1 carries 11.7 fF more than P1, because
+its branch to the buffer's hold input is 101.7 um long. The hold pin sits at
+the buffer's output edge, at the block's left end, and N1 leaves stage 1 at
+its right edge, so the branch cannot be short in this fold.
+
+The ports and probe nets are labelled on metal in the top cell as listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - label
+     - layer
+     - place
+   * - VDD
+     - metal1 pin
+     - right channel strap
+   * - VSS
+     - metal1 pin
+     - left channel strap
+   * - EN
+     - metal2 pin
+     - right end of the near row's EN line
+   * - OUT
+     - metal2 pin
+     - left edge of the block, at the buffer's OUT
+   * - VBN, BGOOD
+     - metal2 label
+     - their wires to the buffer in the left channel
+   * - VREF
+     - metal2 label
+     - stub on the bias lane in the left column
+
+7.3 Sign-off
+------------
+
+``signoff run signoff/ring.toml --only drc,lvs,pex --out
+build/signoff/tiler`` on 2026-12-25 passed ring4 in drc (the kit's KLayout
+deck and Magic's full rules), in lvs with 289 devices and 4 ports matched,
+and in pex with parasitics "rc" at 1814 fF of wiring. Its area figure
+(ring4.area_um2) is 13857 um2. The spec benches were not run on the extracted
+ring4.
 
 8 Open items
 ============
@@ -607,8 +758,10 @@ The items below stay in signoff/pending.
    * - item
      - state
    * - every row after extraction
-     - ring4 has no layout, so no row is held on the extracted netlist
-       (ring:spec:*)
+     - ring4 has a layout that passes drc, lvs and pex, but the spec benches
+       have not been run on its extracted netlist (ring:spec:*)
+   * - hold branch on N1
+     - 101.7 um, 11.7 fF more wiring on N1 than on P1 (section 7.2)
    * - power-up with EN high in a 100 us ramp
      - OUT rises 8 ns to 9 ns after BGOOD, but the periods settle only with
        the supply (lewtau:miss:power_up_launch_p125_162_100us*)

@@ -19,7 +19,7 @@ On such a machine two commands build and check the project:
     make
     make check
 
-`make` installs the package into a local virtual environment (.venv) and builds the netlists and the leaf layouts (delay cell, bias, output buffer and its dummy pair), and its last line names what it built. `make check` builds every layout and netlist from source, runs pytest, runs `signoff run signoff/ring.toml` whole and prints signoff/pending. Both stop with a line that names the cause when PDK_ROOT is unset or the kit lacks one of the files above.
+`make` installs the package into a local virtual environment (.venv) and builds the netlists, the leaf layouts (delay cell, bias, output buffer and its dummy pair) and the ring4 layout tiled from them, and its last line names what it built. `make check` builds every layout and netlist from source, runs pytest, runs `signoff run signoff/ring.toml` whole and prints signoff/pending. Both stop with a line that names the cause when PDK_ROOT is unset or the kit lacks one of the files above.
 
 The wall times below were measured on 2026-12-25 on this 8-core machine with an empty HOME, each from a fresh clone of the commit named.
 
@@ -50,7 +50,7 @@ The Makefile targets below build and check the project. Each builds what it need
 
 | target | what it does |
 |---|---|
-| make | virtual environment, netlists and the leaf layouts |
+| make | virtual environment, netlists, the leaf layouts and the ring4 layout |
 | make check | netlists, layouts, the floor plan and the sized designs rebuilt from source, pytest, the studies, the predictor tables, `signoff run` whole, and signoff/pending |
 | make floorplan | prints the ring4 floor plan from the leaf layouts and judges its outline against the area row |
 | make size | sizes the delay cell from ngspice operating points into designs/delay_cell.toml |
@@ -69,7 +69,7 @@ The targets call the `lewtau` command, which has one command a step of the flow 
 |---|---|---|
 | lewtau size | delay-cell, bias, out-buffer | sizes a cell from ngspice operating points into its design file |
 | lewtau netlist | delay-cell, ring-core, bias, out-buffer, ring, nodeset | writes a subcircuit from its design file into cells/ |
-| lewtau layout | delay-cell, bias, out-buffer, out-buffer-dummy | writes the Magic script that draws a cell and writes its GDS |
+| lewtau layout | delay-cell, bias, out-buffer, out-buffer-dummy, ring | writes the Magic script that draws a leaf and writes its GDS; ring tiles ringN from the leaf GDS and exits 1 when a placement rule fails |
 | lewtau floorplan | ring | prints the block floor plan of ringN from the leaf GDS and exits 1 when its outline is over the area row |
 | lewtau ring | predict, factor | declared ring predictions at a corner, and the large-signal factor F(m) |
 | lewtau study | ring4-ideal-tail, capacitance, bias, buffer, enable, budget | runs an own study and prints its table |
