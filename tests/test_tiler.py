@@ -159,6 +159,18 @@ def test_built_wires_fail_a_tolerance_just_under_their_spread(built):
         tiler.check_lengths(links, spread - 0.01)
 
 
+def test_row_link_just_inside_its_row_passes_and_just_past_fails(built):
+    block = built[0]
+    pins = leaf_objects(built)["delay_cell"].pins
+    # N1 leaves at 6.15 um, so its metal4 reaches the lowest pad centre at a target of 11.5 + 2 (6.15 - 0.19)
+    limit = 11.5 + 2 * (6.15 - tiler.PAD / 2)
+    tiler.wire_row_link(tiler.Drawing(), block, 1, pins, 11.5, limit)
+    with pytest.raises(LewtauError, match="outside its row"):
+        tiler.wire_row_link(tiler.Drawing(), block, 1, pins, 11.5, limit + 0.02)
+    with pytest.raises(LewtauError, match="no link across it is as short as 11.4 um"):
+        tiler.wire_row_link(tiler.Drawing(), block, 1, pins, 11.5, 11.4)
+
+
 def test_route_length_is_the_sum_of_its_legs():
     drawing = tiler.Drawing()
     length = drawing.route("P1", [("m2", [(0, 0), (1, 0)]), ("m3", [(1, 0), (1, 5)]), ("m4", [(1, 5), (4, 5)])],

@@ -18,8 +18,9 @@ from lewtau import LewtauError, kit
 # by a column at each side, where its lanes and its VDD rail are reached
 # without crossing its own metal3 and metal4. The column is 2.45 um, not the
 # 2.1 um that the wiring needs, because Magic's resistance extraction of the
-# bias packed 127.95, 127.6 and 129.0 um wide adds a PNP, while at 127.25 um
-# (and 128.3 um) it matches.
+# bias packed 127.95, 127.6 or 129.0 um wide, or flipped about its horizontal
+# axis, leaves the VSS node of two PNPs of its array unconnected. At 127.25 um
+# in its own orientation the extraction matches.
 CHANNEL       = 4.2
 COLUMN        = 2.45
 GRID          = 0.05

@@ -315,12 +315,16 @@ def stage_links(stages):
     return links
 
 
-def wire_row_link(drawing, block, stage, pins, width):
+def wire_row_link(drawing, block, stage, pins, width, target=ROW_TARGET):
     """Over the stage's own dummy pair on metal4, with metal3 risers that pad the wire to the target length."""
     frame = block.place(f"D{stage}")
-    rise = (ROW_TARGET - width) / 2
+    rise = (target - width) / 2
+    if rise < 0:
+        raise LewtauError(f"the dummy pair is {width} um wide, so no link across it is as short as {target} um")
     for net, y, sign in ((f"P{stage}", pins["OUTP"][1], 1), (f"N{stage}", pins["OUTN"][1], -1)):
         level = round(y + sign * rise, 3)
+        if not PAD / 2 <= level <= frame.height - PAD / 2:
+            raise LewtauError(f"the {target} um link of {net} needs metal4 at {level} um, outside its row")
         near, far = ROW_VIA, width - ROW_VIA
         legs = [("m2", [(0.0, y), (near, y)]), ("m3", [(near, y), (near, level)]),
                 ("m4", [(near, level), (far, level)]), ("m3", [(far, level), (far, y)]),
@@ -443,7 +447,8 @@ def wire_block(block, leaves):
     near_row, far_row = rows_of(block)
     near_end = near_row[-1].x + near_row[-1].width
     far_end = far_row[-1].x + far_row[-1].width
-    near_en = pin_at(block, leaves, near_row[-1].instance.replace("D", "X"), "EN")
+    near_stage = [place for place in near_row if place.leaf == floorplan.DELAY_CELL][-1]
+    near_en = pin_at(block, leaves, near_stage.instance, "EN")
     far_en = pin_at(block, leaves, far_row[-1].instance, "EN")
     riser = width - EN_X
     drawing.route("EN", [("m2", [(near_end - OVERLAP, near_en[1]), (riser, near_en[1])]),
