@@ -13,10 +13,16 @@ from lewtau import LewtauError, kit
 # Block frame, um
 # ------------------------------------------------------------------------------
 
-# A side channel holds the turn-around links of the fold, the VBN and EN
-# risers to the far row and the VDD and VSS straps above them on metal4 and
-# metal5, clear of the MiM capacitors of the rows.
+# A side channel holds the turn-around links of the fold, the VBN, EN, BGOOD
+# and hold risers, and the supply straps. The bias is narrower than the block
+# by a column at each side, where its lanes and its VDD rail are reached
+# without crossing its own metal3 and metal4. The column is 2.45 um, not the
+# 2.1 um that the wiring needs, because Magic's resistance extraction of the
+# bias packed 127.95, 127.6 or 129.0 um wide, or flipped about its horizontal
+# axis, leaves the VSS node of two PNPs of its array unconnected. At 127.25 um
+# in its own orientation the extraction matches.
 CHANNEL       = 4.2
+COLUMN        = 2.45
 GRID          = 0.05
 BUDGET_UM2    = 12000.0
 BIAS_BUDGET   = 8500.0
@@ -129,11 +135,10 @@ def outlines_of(paths, needed=LEAVES):
 def fold(stages, outlines):
     """Instances of the two facing rows, each listed left to right.
 
-    Stages 1 to ceil(N / 2) run left to right in the near row, the rest
-    right to left in the far row, so that the last stage sits above the
-    first. Each stage but the last is followed by its dummy pair, the last
-    stage drives the buffer at the far row's left end, and dummies move from
-    the longer row to the end of the shorter one while that narrows the block.
+    Stages 1 to ceil(N / 2) run left to right in the near row and the rest
+    right to left in the far row, each followed by its dummy pair, so that
+    every link between stages in a row crosses one dummy. The last stage
+    drives the buffer at the far row's left end.
     """
     if stages < 2:
         raise LewtauError(f"a ring needs at least two stages, not {stages}")
@@ -146,28 +151,8 @@ def fold(stages, outlines):
     for stage in range(1, stages + 1):
         row = near if stage <= near_count else far
         row.append((f"X{stage}", DELAY_CELL))
-        if stage < stages:
-            row.append((f"D{stage}", DUMMY))
-    far.append(("XO", BUFFER))
+        row.append((f"D{stage}", DUMMY) if stage < stages else ("XO", BUFFER))
     far.reverse()
-
-    def width(row):
-        return sum(outlines[leaf].width for _, leaf in row)
-
-    while True:
-        longer, shorter = (near, far) if width(near) > width(far) else (far, near)
-        movable = [item for item in longer if item[1] == DUMMY]
-        if not movable:
-            break
-        item = movable[-1] if longer is near else movable[0]
-        wider = max(width(longer) - outlines[DUMMY].width, width(shorter) + outlines[DUMMY].width)
-        if wider >= width(longer) - 1e-9:
-            break
-        longer.remove(item)
-        if shorter is near:
-            shorter.append(item)
-        else:
-            shorter.insert(0, item)
     return near, far
 
 
@@ -175,10 +160,24 @@ def row_width(row, outlines):
     return sum(outlines[leaf].width for _, leaf in row)
 
 
-def bias_width(stages, outlines):
-    """Width that the bias takes so that it spans the folded rows and their side channels."""
+def row_spans(stages, outlines):
+    """Left ends of the near and far rows and the width that they span.
+
+    The far row ends above the output edge of the last near stage, so that
+    both turn-around links run straight up, and the buffer overhangs the
+    near row at the left.
+    """
     near, far = fold(stages, outlines)
-    return snap_up(max(row_width(near, outlines), row_width(far, outlines)) + 2 * CHANNEL)
+    turn = sum(outlines[leaf].width for _, leaf in near[:-1])
+    far_left = turn - row_width(far, outlines)
+    left = min(0.0, far_left)
+    right = max(row_width(near, outlines), turn)
+    return round(-left, 3), round(far_left - left, 3), round(right - left, 3)
+
+
+def bias_width(stages, outlines):
+    """Width that the bias takes so that it spans the rows and channels less a column at each side."""
+    return snap_up(row_spans(stages, outlines)[2] + 2 * CHANNEL - 2 * COLUMN)
 
 
 # ------------------------------------------------------------------------------
@@ -186,23 +185,24 @@ def bias_width(stages, outlines):
 # ------------------------------------------------------------------------------
 
 def plan(stages, outlines):
-    """Bias at the bottom with its VBN line on top, the near row on the shared VSS rail, the far
-    row flipped onto the shared VDD rail."""
+    """Near row at the bottom, the far row flipped onto the shared VDD rail, and the bias on top of
+    the far row's VSS rail in its own orientation."""
     near, far = fold(stages, outlines)
     bias = outlines[BIAS]
-    rows_width = max(row_width(near, outlines), row_width(far, outlines))
-    width = snap_up(max(rows_width + 2 * CHANNEL, bias.width))
+    near_left, far_left, span = row_spans(stages, outlines)
+    width = snap_up(max(span + 2 * CHANNEL, bias.width + 2 * COLUMN))
     row_height = outlines[DELAY_CELL].height
 
-    places = [Place("XB", BIAS, 0.0, 0.0, bias.width, bias.height, flip_y=True)]
-    for index, row in enumerate((near, far)):
-        x = CHANNEL
-        y = bias.height + index * row_height
+    places = []
+    for index, (row, left) in enumerate(((near, near_left), (far, far_left))):
+        x = CHANNEL + left
+        y = index * row_height
         for instance, leaf in row:
             outline = outlines[leaf]
             places.append(Place(instance, leaf, round(x, 3), round(y, 3), outline.width, outline.height,
                                 flip_x=index == 1, flip_y=index == 1))
             x += outline.width
+    places.append(Place("XB", BIAS, COLUMN, round(2 * row_height, 3), bias.width, bias.height))
     return Plan(stages, places, width, round(bias.height + 2 * row_height, 3))
 
 
