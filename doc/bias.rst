@@ -854,8 +854,8 @@ needs its own p+ ring to VSS and nothing else inside it.
 8.1 Outline
 -----------
 
-The bounding boxes of the placed groups cover 6903 um2 of the cell, so 26.5%
-of it is channel. Each group takes a slot on the 0.7 um routing grid with a gap
+The bounding boxes of the placed groups cover 6903 um2 of the 9251 um2 cell,
+so 25.4% of it is channel. Each group takes a slot on the 0.7 um routing grid with a gap
 of 0.35 um on its right and top, or 1.4 um for a group with an n-well, since
 n-wells must stay 1.27 um apart. The slots are packed bottom-left into the
 given width. The orders tried are the slots by height, width, area and longest
@@ -908,7 +908,7 @@ the bounding boxes of the groups.
        wires (*Ring4*, section 7.1)
      - 127.25 by 72.7
      - 9251
-     - not measured
+     - 25.4%
 
 The budget is missed by 751 um2 (lewtau:miss:bias_area_budget). The slots
 alone cover about 8300 um2 with their gaps and grid rounding, and at the

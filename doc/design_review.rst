@@ -236,8 +236,9 @@ M2, M11 and M12), the reason is given instead.
        architecture*, section 2.3). The study bench runs four extracted delay
        cells with an ideal tail bias, and the delay cell document compares its
        frequency with the sizing prediction. The final C_MiM on the extracted
-       ring4 waits for the tiler.
-     - benches/study/ring4_ideal_tail.sp; pending: lewtau:build:tiler
+       ring4 is not set yet; ring4 is laid out and extracted, and the step
+       that sets the MiM on it is not built.
+     - benches/study/ring4_ideal_tail.sp; pending: lewtau:build:sizing
    * - M6
      - moderate
      - At gm RL' = 5 and a source resistance of 20 kOhm, dropping the Miller
@@ -252,7 +253,9 @@ M2, M11 and M12), the reason is given instead.
        last stage alone.
      - The stages are placed in a folded row with equal stage-to-stage wires
        (*lewtau architecture*, section 3.6).
-     - pending: lewtau:build:tiler
+     - lewtau layout ring (the tiler refuses a block whose stage wires differ
+       by more than 2.0 um; 21.7 um to 23.1 um on ring4, *Ring4*, section
+       7.2); tests/test_tiler.py
    * - M8
      - moderate
      - With EN low the hold NMOS would sink (VDD - V) / R_L, 150 uA to 230 uA.
@@ -333,7 +336,7 @@ against the area row in every ``make check``, and tests/test_floorplan.py holds
 the outline just over the row, the bias within 8500 um2 and the outline
 within 12000 um2. The last two are strict expected failures, listed as
 lewtau:miss:bias_area_budget and lewtau:miss:ring4_floorplan_budget, because
-the bias packs to 9387 um2 and the outline to 12923 um2.
+the bias packs to 9251 um2 and the outline to 13889 um2.
 
 5 Second review of the plan
 ===========================

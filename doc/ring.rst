@@ -606,6 +606,14 @@ The earlier fold, with the buffer and both far stages abutted in one row,
 gave 12923 um2, but its links ran from 0 um (X3 abutted to X4) to about
 60 um.
 
+The plan view below was drawn from the GDS that ``make`` built on 2026-12-25,
+with ``doc/figures/plan_view.py build/gds/ring4.gds doc/ring4_plan.png``. The
+bias fills the upper part, the far row with the buffer at its left end lies
+under it, and the near row is at the bottom.
+
+.. image:: ring4_plan.png
+   :width: 100%
+
 7.2 Wiring
 ----------
 
