@@ -18,6 +18,7 @@ LEAF_GDS    := $(LEAVES:%=build/gds/%.gds) build/gds/out_buffer_dummy.gds
 ROW_GDS     := build/gds/delay_cell.gds build/gds/out_buffer.gds build/gds/out_buffer_dummy.gds
 LEAF_SPICE  := $(CELLS:%=cells/%.spice)
 RING_GDS    := build/gds/ring4.gds
+RING_SIM    := build/extracted/ring4_sim.spice
 
 RINGS       := 2 3 4 5 6
 RING_SPICE  := $(RINGS:%=cells/ring_core_%.spice)
@@ -33,7 +34,8 @@ RING_INPUTS := designs/delay_cell.toml lewtau/netlist/ring_core.py lewtau/schema
 WHOLE_INPUTS := designs/delay_cell.toml designs/out_buffer.toml lewtau/netlist/ring.py lewtau/schematic/ring.py \
                lewtau/schematic/ring_core.py lewtau/schematic/delay_cell.py lewtau/schematic/out_buffer.py \
                lewtau/templates/ring.spice.j2 $(SCHEMATIC)
-NODESET_INPUTS := designs/bias.toml designs/delay_cell.toml cells/ring4.spice cells/bias.spice lewtau/netlist/nodeset.py lewtau/files.py
+NODESET_INPUTS := designs/bias.toml designs/delay_cell.toml cells/ring4.spice cells/bias.spice lewtau/netlist/nodeset.py lewtau/files.py \
+                  lewtau/schematic/__init__.py
 LAYOUT      := lewtau/layout/magic.py lewtau/layout/subckt.py lewtau/layout/router.py lewtau/layout/groups.py
 
 # A cell name in a command is written with hyphens: delay_cell is delay-cell.
@@ -208,7 +210,15 @@ predict: venv netlists | kit
 test: venv | kit
 	$(call timed,pytest) $(PYTHON) -m pytest -q
 
-signoff: netlists layouts rebuilt
+# The benches simulate ring4 as signoff extracts it with "rc", its supply
+# pieces joined into VDD and VSS (lewtau/layout/supplies.py)
+build/extracted/ring4.spice: $(LEAF_GDS) $(RING_GDS) $(LEAF_SPICE) cells/ring4.spice cells/out_buffer.spice | kit
+	$(SIGNOFF) extract $(CONFIG) ring4 -D ring4_sim="" --to build/extracted --out build/signoff/extract
+
+$(RING_SIM): build/extracted/ring4.spice lewtau/layout/supplies.py | venv
+	$(LEWTAU) layout ideal-supplies $< $@
+
+signoff: netlists layouts rebuilt $(RING_SIM)
 	@mkdir -p build
 	@/usr/bin/time -f "signoff run core time: user %U s, system %S s, wall %e s" -o build/signoff.time \
 		$(SIGNOFF) run $(CONFIG) > build/signoff.out 2>&1; \

@@ -34,6 +34,7 @@ COMMANDS = {
         "out-buffer":       ("lewtau.layout.out_buffer", "write the output buffer script"),
         "out-buffer-dummy": ("lewtau.layout.out_buffer:main_dummy", "write the dummy pair script"),
         "ring":             ("lewtau.layout.tiler", "place and wire ringN from the leaf GDS into its GDS"),
+        "ideal-supplies":   ("lewtau.layout.supplies", "join the supply pieces of an extracted netlist"),
     }),
     "floorplan": ("print a block floor plan from its leaf layouts", {
         "ring":             ("lewtau.layout.floorplan", "print the floor plan of ringN and judge its area"),

@@ -7,6 +7,7 @@ import re
 from pathlib import Path
 
 from lewtau import LewtauError, files
+from lewtau.schematic import body
 
 DESIGN = files.ROOT / "designs" / "bias.toml"
 RING   = files.ROOT / "cells" / "ring4.spice"
@@ -104,6 +105,23 @@ def standby_entries(ring_text, share, instance=INSTANCE):
     return rows
 
 
+def high_po_joints(text):
+    """Bias nets that join two res_high_po pieces and nothing else.
+
+    The layout joins such pieces inside one resistor block, so the net has no
+    name in the extracted netlist, and a linear resistor needs no nodeset.
+    """
+    ends = {}
+    for words in body(text, "bias"):
+        plain = [word for word in words[1:] if "=" not in word]
+        model, nets = plain[-1], [net.lower() for net in plain[:-1]]
+        terminals = nets[:2] if "res_" in model else nets
+        for net in terminals:
+            ends.setdefault(net, []).append(model)
+    return {net for net, models in ends.items()
+            if len(models) == 2 and all(model.endswith("res_high_po") for model in models)}
+
+
 def stored_point(design, key):
     table = design.get("working_point", {}).get(key)
     if not table:
@@ -124,9 +142,10 @@ def entries(design, ring_text, bias_text, instance=INSTANCE):
     if set(low) != set(high):
         raise LewtauError(f"working points {LOW_POINT} and {HIGH_POINT} do not hold the same nets")
 
+    joints = high_po_joints(bias_text)
     rows = []
     for net in sorted(low):
-        if net in ("vdd", "vss"):
+        if net in ("vdd", "vss") or net in joints:
             continue
         slope = (high[net] - low[net]) / (HIGH_VDD - LOW_VDD)
         offset = low[net] - slope * LOW_VDD
