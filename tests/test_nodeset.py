@@ -51,7 +51,10 @@ def test_values_meet_the_stored_points(key, vdd):
     assert found["xdut.xb.a"][0] + found["xdut.xb.a"][1] * vdd == pytest.approx(stored["a"], abs=2e-6, rel=0)
     bias_nodes = [node for node in found if node.startswith("xdut.xb.") or node in ("xdut.vbn", "xdut.vref",
                                                                                      "xdut.bgood")]
-    assert len(bias_nodes) == len(stored)
+    joints = nodeset.high_po_joints(Path("cells/bias.spice").read_text())
+    assert len(joints) == 22
+    assert len(bias_nodes) == len(stored) - len(joints)
+    assert not any(f"xdut.xb.{net}" in found for net in joints)
 
 
 def test_ring_nets_take_the_ring_names():
@@ -135,3 +138,16 @@ def test_missing_netlist_fails(tmp_path):
     with pytest.raises(LewtauError, match="does not exist"):
         nodeset.write(output_path=tmp_path / "out.spice", ring_path=tmp_path / "ring4.spice")
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_high_po_joints_only_between_two_high_po_pieces():
+    text = """.subckt bias VDD VSS A
+XR1 A J1 VSS sky130_fd_pr__res_high_po W=0.69 L=10
+XR2 J1 J2 VSS sky130_fd_pr__res_high_po W=0.69 L=10
+XR3 J2 J3 VSS sky130_fd_pr__res_xhigh_po W=0.69 L=2
+XR4 J3 VSS VSS sky130_fd_pr__res_high_po W=0.69 L=10
+XM1 J3 A VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1
+.ends bias
+"""
+    # J1 joins two res_high_po pieces; J2 meets a res_xhigh_po; J3 also meets a transistor
+    assert nodeset.high_po_joints(text) == {"j1"}
