@@ -245,8 +245,11 @@ With EN low the supply current is the bias, the hold and the leakage of the
 rest. It is the osc bench's osc.bias_ua, 73 uA to 102 uA over the corners
 (section 5).
 
-5 Schematic results
-===================
+5 Results
+=========
+
+5.1 Schematic
+-------------
 
 Every binding row of the specification and the own rows were held on the
 ring4 schematic at every corner where the row applies. The tables of this
@@ -264,9 +267,39 @@ Of the stretch rows, the process spread is missed at ss (143.3 MHz against
 125 MHz), the Monte Carlo sigma(f)/f is 1.01% against 2%, and the duty cycle
 is 48.1% to 52.3% over the corners and 47.3% to 54.0% over the mismatch
 samples against 45% to 55%. The jitter row has no bench yet. These figures hold before wiring and MiM
-trimming. The MiM is set on the extracted ring4, which the tiler now builds.
+trimming.
 
 .. include:: ring_schematic.rst
+
+5.2 Extracted ring4
+-------------------
+
+The same rows were held on the extracted ring4 of section 7, which signoff
+extracts with "rc" (1814 fF of wiring). The benches simulate it with its VDD
+and VSS pieces joined into the ports (``lewtau layout ideal-supplies``),
+because the tap rings leave about 61,000 resistors on VSS and one 100 ns osc
+run on the full network takes about an hour, against 27 s with the supplies
+joined. The signal nets keep their resistance and every capacitance is kept.
+
+
+Every binding row is met after extraction. The start-up time is 6.6 ns to
+11.0 ns against 50 ns, the frequency at tt is 90.9 MHz in the 85 MHz to
+115 MHz window, the drift is -6.4% to +4.1% against +/-12%, the supply
+sensitivity is 2.34 %/V to 2.83 %/V against 10 %/V, the supply current is
+188.8 uA to 277.3 uA against 300 uA, and the area is 13857 um2 against
+15000 um2. The own rows are met, the swing at 404 mV to 414 mV and the
+standby current at 73 uA to 102 uA over the corners, and 384 mV to 451 mV and
+80 uA to 95 uA over the 30 mismatch samples. Of the stretch rows, the process
+spread is missed at ff (72.1 MHz against 75 MHz), the duty cycle is missed at
+fs, -40 C, 1.98 V (55.5% against 55%), the Monte Carlo sigma(f)/f is 0.80%
+against 2%, and the duty cycle over the mismatch samples is 49.2% to 54.7%.
+The wiring lowers the frequency at tt from 108.6 MHz to 90.9 MHz, which uses
+most of the window below 100 MHz, so the MiM must still be set on the
+extracted ring4 (lewtau:build:sizing). In every bench ngspice reached some
+operating points only by its transient fallback, which signoff notes, so a
+node may have started unsettled there.
+
+.. include:: ring_extracted.rst
 
 6 Studies
 =========

@@ -50,3 +50,10 @@ def test_garbled_value_fails(tmp_path):
         tables.read_values(tmp_path / "other.csv")
     with pytest.raises(SystemExit, match="does not exist"):
         tables.read_values(tmp_path / "absent.csv")
+
+
+def test_values_of_the_other_netlist_fail(tmp_path):
+    path = write(tmp_path / "values.csv", [("start_up", "tt temp=-40 vdd=1.62", 6.1, "ns", "layout")])
+    with pytest.raises(SystemExit, match="of the layout netlist, not the schematic"):
+        tables.read_values(path)
+    assert tables.read_values(path, "layout") == {"start_up": {"tt temp=-40 vdd=1.62": 6.1}}
