@@ -73,7 +73,7 @@ The targets call the `lewtau` command, which has one command a step of the flow 
 |---|---|---|
 | lewtau size | delay-cell, bias, out-buffer | sizes a cell from ngspice operating points into its design file |
 | lewtau netlist | delay-cell, ring-core, bias, out-buffer, ring, nodeset | writes a subcircuit from its design file into cells/ |
-| lewtau layout | delay-cell, bias, out-buffer, out-buffer-dummy, ring | writes the Magic script that draws a leaf and writes its GDS; ring tiles ringN from the leaf GDS and exits 1 when a placement rule fails |
+| lewtau layout | delay-cell, bias, out-buffer, out-buffer-dummy, ring, ideal-supplies | writes the Magic script that draws a leaf and writes its GDS; ring tiles ringN from the leaf GDS; ideal-supplies joins the VDD and VSS pieces of the extracted ring4 for the netlist that the benches simulate and exits 1 when a placement rule fails |
 | lewtau floorplan | ring | prints the block floor plan of ringN from the leaf GDS and exits 1 when its outline is over the area row |
 | lewtau ring | predict, factor | declared ring predictions at a corner, and the large-signal factor F(m) |
 | lewtau study | ring4-ideal-tail, capacitance, bias, buffer, enable, budget | runs an own study and prints its table |
@@ -96,4 +96,4 @@ The package is laid out by the steps of the flow, and a module imports only its 
 
 ## 5. Documents
 
-The design documents are in doc/: ring4 with its buffer, enable and schematic results (ring.rst), the sign-off benches and the planted faults (benches.rst), the delay cell (delay_cell.rst), the bias (bias.rst), the buffer layout (out_buffer_layout.rst), the stage analysis and its proof (analysis.rst), the ring predictor (predictor.rst), and the project's table of the design review (design_review.rst). The specification's limits are copied unchanged into signoff/ring.limits.toml.
+The design documents are in doc/: ring4 with its buffer, enable, floor plan, layout and results on the schematic and after extraction (ring.rst), the sign-off benches and the planted faults (benches.rst), the delay cell (delay_cell.rst), the bias (bias.rst), the buffer layout (out_buffer_layout.rst), the stage analysis and its proof (analysis.rst), the ring predictor (predictor.rst), and the project's table of the design review (design_review.rst). The specification's limits are copied unchanged into signoff/ring.limits.toml.
