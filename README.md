@@ -78,6 +78,7 @@ The targets call the `lewtau` command, which has one command a step of the flow 
 | lewtau ring | predict, factor | declared ring predictions at a corner, and the large-signal factor F(m) |
 | lewtau study | ring4-ideal-tail, capacitance, bias, buffer, enable, budget | runs an own study and prints its table |
 | lewtau predict | | prints the predictor proof tables against ngspice |
+| lewtau times | | prints the wall time of each sign-off check from its report.json |
 
 The package is laid out by the steps of the flow, and a module imports only its own step and those below it (tests/test_imports.py holds the order).
 
