@@ -280,7 +280,37 @@ and VSS pieces joined into the ports (``lewtau layout ideal-supplies``),
 because the tap rings leave about 61,000 resistors on VSS and one 100 ns osc
 run on the full network takes about an hour, against 27 s with the supplies
 joined. The signal nets keep their resistance and every capacitance is kept.
+The two netlists were compared once, on the osc deck at tt that signoff wrote
+for the run below, each run by ngspice alone and measured by
+lewtau.measure.osc. The table gives the figures.
 
+.. list-table:: osc bench at tt on the two extracted netlists
+   :header-rows: 1
+
+   * - figure
+     - full rc network
+     - supplies joined
+   * - frequency (MHz)
+     - 90.67
+     - 90.91
+   * - start-up (ns)
+     - 8.48
+     - 8.41
+   * - duty cycle (%)
+     - 51.8
+     - 52.0
+   * - swing reference (mV)
+     - 411.5
+     - 410.2
+   * - supply current (uA)
+     - 227.5
+     - 228.4
+   * - run time (s, one core)
+     - 3030
+     - 27
+
+The frequencies differ by 0.26%, so the supply resistance that the joined
+netlist leaves out moves no row by more than a fraction of its margin.
 
 Every binding row is met after extraction. The start-up time is 6.6 ns to
 11.0 ns against 50 ns, the frequency at tt is 90.9 MHz in the 85 MHz to
