@@ -309,8 +309,9 @@ lewtau.measure.osc. The table gives the figures.
      - 3030
      - 27
 
-The frequencies differ by 0.26%, so the supply resistance that the joined
-netlist leaves out moves no row by more than a fraction of its margin.
+At tt the supply resistance that the joined netlist leaves out moves the
+frequency by 0.26% and the other figures by under 1%. The other corners were
+not compared, because each full run takes about 50 minutes of one core.
 
 Every binding row is met after extraction. The start-up time is 6.6 ns to
 11.0 ns against 50 ns, the frequency at tt is 90.9 MHz in the 85 MHz to
