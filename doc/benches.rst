@@ -167,7 +167,7 @@ Each fault is a patch in tests/faults that the faults check of signoff applies
 to a copy of the project. The entry's build command remakes what the patch
 touches in that copy, and the named check is run there. An entry is caught
 when an item of that check passes on the clean project and fails on the copy.
-The plan counts a catch only when a bound fails. A row that fails because a
+*lewtau architecture*, section 4.4, counts a catch only when a bound fails. A row that fails because a
 run gave no value (a ring that stops, an operating point that ngspice cannot
 find) is a void run, and it catches nothing even where signoff reports the
 entry as caught.

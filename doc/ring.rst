@@ -663,7 +663,8 @@ corners of the placed outlines in um.
      - no
 
 The outline is 132.15 um by 105.1 um, 13889 um2, within the 15000 um2 area
-row by 1111 um2. The plan's budget of 12000 um2 is missed by 1889 um2
+row by 1111 um2. The budget of 12000 um2 (*lewtau architecture*, section 6)
+is missed by 1889 um2
 (lewtau:miss:ring4_floorplan_budget). The bias is 9251 um2 against its
 8500 um2, and the free corners left by the two overhangs hold about 860 um2.
 The earlier fold, with the buffer and both far stages abutted in one row,

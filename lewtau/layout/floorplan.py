@@ -93,8 +93,8 @@ def snap_up(value):
 # Leaf outlines
 # ------------------------------------------------------------------------------
 
-def read_outline(path):
-    """Name and size of the one top cell of a GDS file."""
+def read_top(path):
+    """Layout and the one top cell of a leaf GDS file, which must not be empty."""
     import klayout.db as db
 
     path = Path(path)
@@ -105,13 +105,20 @@ def read_outline(path):
         layout.read(str(path))
     except RuntimeError as error:
         raise LewtauError(f"leaf layout {path} cannot be read: {str(error).splitlines()[0]}") from error
-    tops = [cell for cell in layout.top_cells()]
+    tops = list(layout.top_cells())
     if len(tops) != 1:
         raise LewtauError(f"leaf layout {path} has {len(tops)} top cells, not one")
     box = tops[0].dbbox()
     if box.empty() or box.width() <= 0 or box.height() <= 0:
         raise LewtauError(f"leaf layout {path} has an empty top cell {tops[0].name}")
-    return Outline(tops[0].name, round(box.width(), 3), round(box.height(), 3))
+    return layout, tops[0]
+
+
+def read_outline(path):
+    """Name and size of the one top cell of a GDS file."""
+    _, top = read_top(path)
+    box = top.dbbox()
+    return Outline(top.name, round(box.width(), 3), round(box.height(), 3))
 
 
 def outlines_of(paths, needed=LEAVES):

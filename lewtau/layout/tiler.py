@@ -136,20 +136,8 @@ def leaf_of(path):
     import klayout.db as db
 
     path = Path(path)
-    if not path.is_file():
-        raise LewtauError(f"leaf layout {path} does not exist")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LewtauError(f"leaf layout {path} cannot be read: {str(error).splitlines()[0]}") from error
-    tops = list(layout.top_cells())
-    if len(tops) != 1:
-        raise LewtauError(f"leaf layout {path} has {len(tops)} top cells, not one")
-    top = tops[0]
+    layout, top = floorplan.read_top(path)
     box = top.dbbox()
-    if box.empty() or box.width() <= 0 or box.height() <= 0:
-        raise LewtauError(f"leaf layout {path} has an empty top cell {top.name}")
     if box.left != 0 or box.bottom != 0:
         raise LewtauError(f"leaf layout {path} has its outline at ({box.left}, {box.bottom}), not at the origin")
 
