@@ -220,11 +220,17 @@ The layout and bias entries are listed in the table below.
 
 The three delay cell faults leave the cell buildable in Magic and each is
 caught by the item that it names. The half-length resistor and the opened
-plate also move the frequency, and their entries against spec:frequency need
-the extracted ring4, so they wait for its layout.
+plate also move the frequency, but their entries against spec:frequency are
+not built. ring4 is simulated on the netlist that ``signoff extract`` writes
+(*Ring4*, section 5.2), and that command refuses a layout that does not match
+its schematic, so a fault build cannot make it.
 
-The PNP entries run on the ring4 schematic with the patched bias netlist,
-because ring4 has no layout yet. At an area ratio of 1 the PTAT half of the
+The PNP entries were run on the ring4 schematic with the patched bias netlist,
+before ring4 was laid out. They now stand out of signoff/ring.toml, because
+before a spec entry the faults check reruns the whole spec group of a clean
+copy one run at a time. On the extracted ring4 that is about 70 minutes,
+over CI's 60 (seen on 2026-12-26 with -j 7). The patch and its tests stay, and
+the three entries stand on tool rows of signoff/pending. At an area ratio of 1 the PTAT half of the
 reference current is gone. In the 14 osc runs at tt, ss, sf and ff that settle
 with a positive standby current, the swing reference lies at 188 mV to 288 mV
 and the standby current at 39 uA to 66 uA. The other runs that give a value

@@ -145,10 +145,11 @@ carries each fix.
        bias-current rows, and a catch must come from a failed bound (*lewtau
        architecture*, section 4.4).
      - the faults pnp_ratio_drift, pnp_ratio_current and pnp_ratio_swing
-       (tests/faults/pnp_ratio_one.patch, *Sign-off benches*, section 5),
-       none of them caught by a failed bound; pending:
-       lewtau:fault:pnp_ratio_drift; pending: lewtau:fault:pnp_ratio_current;
-       pending: ring:faults:pnp_ratio_swing
+       (tests/faults/pnp_ratio_one.patch, tests/test_faults.py, *Sign-off
+       benches*, section 5), none of them caught by a failed bound on the
+       schematic, and out of the sign-off configuration since ring4 is
+       extracted; pending: lewtau:fault:pnp_ratio_drift,
+       lewtau:fault:pnp_ratio_current and lewtau:fault:pnp_ratio_swing
    * - R8
      - serious
      - The guard-ring rule as first written passed with the pair's ring

@@ -70,11 +70,26 @@ def test_every_entry_names_one_thing_to_fail():
         assert ("fails" in fault) != ("command" in fault), fault["name"]
 
 
+# Patches whose entries stand out of the configuration, on a tool: row of
+# signoff/pending, because their spec entries would run past CI's time
+OUT_OF_CONFIG = {"pnp_ratio_one.patch"}
+
+
 @pytest.mark.parametrize("name", sorted(TOUCHED))
 def test_fault_touches_only_its_generator(name):
     path = ROOT / "tests" / "faults" / name
     assert set(patched_files(path)) == TOUCHED[name]
-    assert any(fault.get("patch") == f"tests/faults/{name}" for fault in faults())
+    entered = any(fault.get("patch") == f"tests/faults/{name}" for fault in faults())
+    assert entered == (name not in OUT_OF_CONFIG)
+
+
+@pytest.mark.parametrize("name", sorted(OUT_OF_CONFIG))
+def test_patch_out_of_the_configuration_still_applies(name):
+    path = ROOT / "tests" / "faults" / name
+    assert "deliberate test bug" in path.read_text().splitlines()[0].lower()
+    assert applies(path)
+    pending = (ROOT / "signoff" / "pending").read_text()
+    assert "tool: signoff's faults check reruns the whole spec group" in pending
 
 
 # ------------------------------------------------------------------------------
