@@ -825,28 +825,30 @@ ring4.
 
 The items below stay in signoff/pending.
 
-.. list-table:: Open items of ring4 after the schematic work
+.. list-table:: Open items of ring4 after extraction
    :header-rows: 1
 
    * - item
      - state
-   * - every row after extraction
-     - ring4 has a layout that passes drc, lvs and pex, but the spec benches
-       have not been run on its extracted netlist (ring:spec:*)
+   * - MiM set on the extracted ring4
+     - 90.9 MHz at tt after extraction against the 100 MHz +/-3% aim; the
+       step that sets the MiM is not built (lewtau:build:sizing)
    * - hold branch on N1
      - 101.7 um, 11.7 fF more wiring on N1 than on P1 (section 7.2)
+   * - duty cycle and process spread after extraction
+     - stretch rows missed at fs, -40 C, 1.98 V (55.5%) and at ff (72.1 MHz),
+       section 5.2
    * - power-up with EN high in a 100 us ramp
      - OUT rises 8 ns to 9 ns after BGOOD, but the periods settle only with
        the supply (lewtau:miss:power_up_launch_p125_162_100us*)
    * - buffer mirror margin at ff, 125 C
      - -0.035 V at the balanced point (lewtau:miss:buffer_ff_p125_*)
-   * - duty cycle under mismatch
-     - held by the own stretch row duty_cycle_mismatch only; 47.6% to 54.8%
-       over 30 samples at tt
    * - jitter bench
      - not built (lewtau:build:benches)
    * - bias PNP ratio fault
-     - no row fails a bound at an area ratio of 1 (*Sign-off benches*,
-       section 5; ring:faults:pnp_ratio_swing, lewtau:fault:pnp_ratio_*)
+     - no row failed a bound at an area ratio of 1 on the schematic, and the
+       entries stand out of the sign-off configuration for CI's time
+       (*Sign-off benches*, section 5; lewtau:fault:pnp_ratio_*)
    * - layout faults against the frequency
-     - wait for the ring4 layout (lewtau:fault:*_freq)
+     - not built, because the simulated netlist cannot be extracted from a
+       mismatching layout (lewtau:fault:*_freq)
