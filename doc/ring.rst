@@ -332,6 +332,39 @@ node may have started unsettled there.
 
 .. include:: ring_extracted.rst
 
+5.3 Budgets
+-----------
+
+The budgets of *lewtau architecture*, section 6, are set against the measured
+figures in the table below. The current and the area come from the run of
+section 5.2, and the CI time from ``.ci/run`` on a clean clone of commit
+51bc67a (2026-12-26) on this 8-core machine.
+
+.. list-table:: Budgets against the extracted ring4
+   :header-rows: 1
+
+   * - budget
+     - plan
+     - measured
+   * - supply current at tt, 27 C, 1.8 V
+     - 217 uA
+     - 228.4 uA
+   * - supply current at the worst corner
+     - 262 uA
+     - 277.3 uA (ss, 125 C, 1.98 V), under the 300 uA row
+   * - block area
+     - 12000 um2
+     - 13857 um2 laid out, under the 15000 um2 row
+   * - CI core time
+     - 60 minutes on two cores
+     - 5633 s of user and system time in make check, about 47 minutes on
+       two cores if every step ran on both; the wall time here was 1181 s
+
+The current is over the plan's figures by about 5%, which section 6.4 traces
+to the buffer and the bias. The area is over by the bias and the overhangs of
+the fold (section 7.1). The CI time leaves little room on two cores, and the
+spec check on the extracted ring4 is half of it.
+
 6 Studies
 =========
 

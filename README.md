@@ -30,7 +30,7 @@ The wall times below were measured on 2026-12-25 on this 8-core machine with an 
 | command | commit | wall time |
 |---|---|---|
 | make | a591690 | 33 s, most of it the virtual environment from PyPI |
-| make check, as .ci/run calls it, virtual environment included | f39e938 | 778 s (1993 s of user CPU time) |
+| make check, as .ci/run calls it, virtual environment included | 51bc67a | 1181 s (5553 s of user CPU time), of which the sign-off takes 602 s and its spec check on the extracted ring4 573 s |
 
 ## 2. Tools
 
