@@ -360,7 +360,7 @@ section 5.2, and the CI time from ``.ci/run`` on a clean clone of commit
      - 5633 s of user and system time in make check, about 47 minutes on
        two cores if every step ran on both; the wall time here was 1181 s
 
-The current is over the plan's figures by about 5%, which section 6.4 traces
+The current is over the budget by about 5%, which section 6.4 traces
 to the buffer and the bias. The area is over by the bias and the overhangs of
 the fold (section 7.1). The CI time leaves little room on two cores, and the
 spec check on the extracted ring4 is half of it.
