@@ -6,26 +6,21 @@ import argparse
 import sys
 from pathlib import Path
 
+import klayout.lay as lay
+
+from lewtau import LewtauError
+from lewtau.layout.floorplan import read_top
+
 WIDTH_PX  = 1000
 HEIGHT_PX = 800
 
 
 def render(gds, picture, width=WIDTH_PX, height=HEIGHT_PX):
     """Write a PNG of the one top cell of a GDS file, every level of hierarchy shown."""
-    import klayout.db as db
-    import klayout.lay as lay
-
-    gds = Path(gds)
-    if not gds.is_file():
-        raise SystemExit(f"plan_view: {gds} does not exist")
-    layout = db.Layout()
     try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise SystemExit(f"plan_view: {gds} cannot be read: {str(error).splitlines()[0]}")
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise SystemExit(f"plan_view: {gds} has {len(tops)} top cells, not one")
+        _, top = read_top(gds)
+    except LewtauError as error:
+        raise SystemExit(f"plan_view: {error}") from None
 
     view = lay.LayoutView()
     view.load_layout(str(gds))
@@ -33,8 +28,8 @@ def render(gds, picture, width=WIDTH_PX, height=HEIGHT_PX):
     view.zoom_fit()
     Path(picture).parent.mkdir(parents=True, exist_ok=True)
     view.save_image(str(picture), width, height)
-    box = tops[0].dbbox()
-    return tops[0].name, box.width(), box.height()
+    box = top.dbbox()
+    return top.name, box.width(), box.height()
 
 
 def main(argv):

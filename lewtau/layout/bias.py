@@ -70,39 +70,36 @@ def free_packing(slots, floor):
     return slots, best[1]
 
 
-def width_packing(slots, columns, floor=None, tries=PACK_TRIES, seed=None):
+def width_packing(slots, columns, floor=None, tries=PACK_TRIES):
     """Slots packed into a strip of the given columns at the least height.
 
     The orders tried are the slots by height, width, area and longest side,
     then a fixed number of seeded shuffles. The lowest few are then improved
-    by seeded swaps of two slots, and the lowest result is kept. Returns the ordered slots and their places, or
-    None for places when a slot is wider than the strip.
+    by seeded swaps of two slots, and the lowest result is kept. Returns the
+    ordered slots and their places, or None for places when a slot is wider
+    than the strip.
     """
     if max(slot[1] for slot in slots) > columns:
         return slots, None
     keys = (lambda slot: (-slot[2], -slot[1]), lambda slot: (-slot[1], -slot[2]),
             lambda slot: -slot[1] * slot[2], lambda slot: -max(slot[1], slot[2]))
     orders = [sorted(slots, key=key) for key in keys]
-    shuffler = random.Random(PACK_SEED if seed is None else seed)
+    shuffler = random.Random(PACK_SEED)
     for _ in range(tries):
         order = list(slots)
         shuffler.shuffle(order)
         orders.append(order)
-    def score(order):
-        places, height = skyline(order, columns, floor)
-        return height, places
+    ranked = sorted((skyline(order, columns, floor)[1], index) for index, order in enumerate(orders))
 
-    ranked = sorted((score(order)[0], index) for index, order in enumerate(orders))
-
-    # swaps of two slots from each of the best starts, each kept where the score does not grow
+    # swaps of two slots from each of the best starts, each kept where the height does not grow
     best = None
     for _, index in ranked[:CLIMBS]:
         order = list(orders[index])
-        current, places = score(order)
+        places, current = skyline(order, columns, floor)
         for _ in range(SWAPS):
             first, second = shuffler.randrange(len(order)), shuffler.randrange(len(order))
             order[first], order[second] = order[second], order[first]
-            trial, trial_places = score(order)
+            trial_places, trial = skyline(order, columns, floor)
             if trial <= current:
                 current, places = trial, trial_places
             else:
@@ -286,7 +283,7 @@ class BiasCell:
                 segments = [Segment(w, l, [Finger(device.name, device.nets[1], device.nets[0], source)])
                             for device in members for _ in range(fingers_of(device))]
             else:
-                capacitor = len(key) > 5
+                capacitor = all(device.nets[0] == device.nets[2] for device in members)
                 segments = [Segment(w, l, fingers) for fingers in arrange_shared(members, source, not capacitor)]
             rows.setdefault(model, []).append(segments)
 
