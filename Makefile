@@ -19,6 +19,7 @@ ROW_GDS     := build/gds/delay_cell.gds build/gds/out_buffer.gds build/gds/out_b
 LEAF_SPICE  := $(CELLS:%=cells/%.spice)
 RING_GDS    := build/gds/ring4.gds
 RING_SIM    := build/extracted/ring4_sim.spice
+MIM_RECORD  := designs/ring4_mim.toml
 
 RINGS       := 2 3 4 5 6
 RING_SPICE  := $(RINGS:%=cells/ring_core_%.spice)
@@ -44,7 +45,7 @@ command_name = $(subst _,-,$(1))
 # Each step of make check prints its core time, ngspice runs included
 timed = /usr/bin/time -f "$(1) core time: user %U s, system %S s, wall %e s"
 
-.PHONY: all kit venv size size-buffer size-bias netlists layouts floorplan rebuilt extract study power-up power-up-slow \
+.PHONY: all kit venv size size-buffer size-bias mim netlists layouts floorplan rebuilt extract study power-up power-up-slow \
         predict check test signoff pending clean
 
 all: venv netlists layouts
@@ -72,7 +73,8 @@ $(VENV)/.installed: pyproject.toml
 # ------------------------------------------------------------------------------
 
 size: venv | kit
-	$(LEWTAU) size delay-cell designs/delay_cell.start.toml designs/delay_cell.toml --folder build/sizing
+	$(LEWTAU) size delay-cell designs/delay_cell.start.toml designs/delay_cell.toml --folder build/sizing \
+		--extracted $(MIM_RECORD)
 
 size-buffer: venv | kit
 	$(LEWTAU) size out-buffer designs/out_buffer.start.toml designs/out_buffer.toml --folder build/buffer/sizing
@@ -80,8 +82,16 @@ size-buffer: venv | kit
 size-bias: venv | kit
 	$(LEWTAU) size bias --output designs/bias.toml --folder build/bias/sizing
 
-build/designs/delay_cell.toml: designs/delay_cell.start.toml lewtau/sizing/delay_cell.py $(SIZING) | venv kit
-	$(call timed,lewtau size delay-cell) $(LEWTAU) size delay-cell $< $@ --folder build/sizing
+build/designs/delay_cell.toml: designs/delay_cell.start.toml $(MIM_RECORD) lewtau/sizing/delay_cell.py $(SIZING) \
+		| venv kit
+	$(call timed,lewtau size delay-cell) $(LEWTAU) size delay-cell $< $@ --folder build/sizing --extracted $(MIM_RECORD)
+
+# One transient of the extracted ring4 at tt, added to the MiM record. A run
+# that misses 100 MHz +/-3% exits 3, and the cells are then sized again from
+# the record (make size size-bias size-buffer netlists) and laid out before
+# the next run.
+mim: $(RING_SIM) | venv kit
+	$(LEWTAU) size mim $(RING_SIM) --design designs/delay_cell.toml --record $(MIM_RECORD) --folder build/mim
 
 build/designs/out_buffer.toml: designs/out_buffer.start.toml designs/delay_cell.toml lewtau/sizing/out_buffer.py \
 		lewtau/schematic/out_buffer.py lewtau/templates/out_buffer.spice.j2 lewtau/measure/waveform.py \

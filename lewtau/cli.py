@@ -19,6 +19,7 @@ COMMANDS = {
         "delay-cell":       ("lewtau.sizing.delay_cell", "size the delay cell from its start values"),
         "bias":             ("lewtau.sizing.bias", "size the bias cell against the sized delay cell"),
         "out-buffer":       ("lewtau.sizing.out_buffer", "size the output buffer against the ring frequency"),
+        "mim":              ("lewtau.sizing.mim", "add a transient run of the extracted ring4 to the MiM record"),
     }),
     "netlist": ("write a subcircuit from its design file", {
         "delay-cell":       ("lewtau.netlist.delay_cell", "write cells/delay_cell.spice"),

@@ -264,6 +264,62 @@ def half_circuit(point, r_load, r_xhigh, caps):
 
 
 # ------------------------------------------------------------------------------
+# Calibration on the extracted ring
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Calibration:
+    """Wiring capacitance and measured-to-predicted ratio of one transient run."""
+    run: int
+    c_wire: float
+    ratio: float
+
+    @property
+    def aim(self):
+        """The small-signal frequency that puts the extracted ring at FREQUENCY_HZ."""
+        return FREQUENCY_HZ / self.ratio
+
+
+NO_CALIBRATION = Calibration(0, 0.0, 1.0)
+
+RUN_FIELDS = ("c_wire_mean_ff", "predicted_mhz", "measured_mhz", "met")
+
+
+def calibration(record):
+    """The last run of the MiM record that missed the aim, or no calibration.
+
+    The run that meets the aim was sized from the run before it, so a met run
+    never calibrates; the sizing then gives the side that was measured.
+    """
+    runs = record.get("run")
+    if not isinstance(runs, dict) or not runs:
+        raise LewtauError("the MiM record holds no [run.N] table")
+    try:
+        numbers = sorted(int(key) for key in runs)
+    except ValueError as error:
+        raise LewtauError(f"the MiM record has a run that is not numbered: {error}") from None
+    if numbers != list(range(1, len(numbers) + 1)):
+        raise LewtauError(f"the MiM record's runs are numbered {numbers}, not 1 to {len(numbers)}")
+    found = NO_CALIBRATION
+    for number in numbers:
+        run = runs[str(number)]
+        missing = [name for name in RUN_FIELDS if name not in run]
+        if missing:
+            raise LewtauError(f"MiM run {number} has no {', '.join(missing)}")
+        values = [run[name] for name in RUN_FIELDS[:3]]
+        if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+                   for value in values) or not isinstance(run["met"], bool):
+            raise LewtauError(f"MiM run {number} has a figure that is not a number or a met flag")
+        c_wire, predicted, measured = values
+        if c_wire < 0 or predicted <= 0 or measured <= 0:
+            raise LewtauError(f"MiM run {number} needs a wiring capacitance of at least 0 and positive "
+                              f"frequencies, not {c_wire}, {predicted} and {measured}")
+        if not run["met"]:
+            found = Calibration(number, c_wire * 1e-15, measured / predicted)
+    return found
+
+
+# ------------------------------------------------------------------------------
 # Sizing loop
 # ------------------------------------------------------------------------------
 
@@ -311,8 +367,12 @@ def headroom(design, corner, fits, folder):
     )
 
 
-def size(design, folder, log=print):
-    """Size the delay cell in place and return (design, report)."""
+def size(design, folder, log=print, calibrated=NO_CALIBRATION):
+    """Size the delay cell in place and return (design, report).
+
+    calibrated adds the extracted wiring to C_N and aims the small-signal
+    frequency so that the extracted ring runs at FREQUENCY_HZ.
+    """
     folder = Path(folder)
     typical = kit.corner("tt")
     coefficients = stated_coefficients()
@@ -358,7 +418,8 @@ def size(design, folder, log=print):
     for attempt in range(6):
         caps = capacitances(design, typical, folder / "caps")
         stage = half_circuit(point, r_total, r_xhigh, caps)
-        target = stage.mim_for(FREQUENCY_HZ)
+        stage.c_wire = calibrated.c_wire
+        target = stage.mim_for(calibrated.aim)
         sides.append(design["cap"]["w"])
         roots.append(math.sqrt(caps["c_mim"]))
         if abs(caps["c_mim"] - target) < 0.002 * target:
@@ -392,8 +453,22 @@ def size(design, folder, log=print):
         "switch_drop": drop,
         "figures": stage_figures(stage, point),
         "headroom": [cold, hot],
+        "calibration": calibrated,
     }
     return design, report
+
+
+def typical_stage(design, folder, c_wire=0.0):
+    """The OUTN half at tt with I_T at its target, as the MiM step sees it."""
+    folder = Path(folder)
+    typical = kit.corner("tt")
+    fits = fit_resistors(typical, folder / "fit_tt")
+    r_xhigh = fits["xhigh"].head + fits["xhigh"].per_um * design["load"]["xhigh_l"]
+    r_total = r_xhigh + fits["high"].head + fits["high"].per_um * design["load"]["high_l"]
+    point = cell_operating_point(design, typical, TAIL_CURRENT_A, typical.vdd - SWING_V / 2, folder / "typical")
+    stage = half_circuit(point, r_total, r_xhigh, capacitances(design, typical, folder / "caps"))
+    stage.c_wire = c_wire
+    return stage
 
 
 # ------------------------------------------------------------------------------
@@ -419,6 +494,7 @@ def design_text(design, report):
             "gain": stage.gain,
             "c_node_ff": stage.c_node * 1e15,
             "c_mim_ff": stage.c_mim * 1e15,
+            "c_wire_ff": stage.c_wire * 1e15,
             "c_gd_ff": stage.c_gd * 1e15,
             "c_res_mid_ff": stage.c_res_mid * 1e15,
             "tau_ns": report["tau"] * 1e9,
@@ -428,6 +504,13 @@ def design_text(design, report):
             **report["figures"],
         }),
     ]
+    calibrated = report["calibration"]
+    sections.append(("extracted", {
+        "calibration_run": calibrated.run,
+        "c_wire_ff": calibrated.c_wire * 1e15,
+        "ratio": calibrated.ratio,
+        "aim_mhz": calibrated.aim / 1e6,
+    }))
     for margins in report["headroom"]:
         sections.append((f"headroom.{margins.corner}", {
             "tail_current_ua": margins.tail_current_ua,
@@ -451,12 +534,19 @@ def main(argv):
     parser.add_argument("design", help="start design file, such as designs/delay_cell.start.toml")
     parser.add_argument("output", help="sized design file to write, such as designs/delay_cell.toml")
     parser.add_argument("--folder", default="build/sizing", help="run folder of the ngspice runs")
+    parser.add_argument("--extracted", metavar="RECORD",
+                        help="MiM record of transient runs on the extracted ring, such as designs/ring4_mim.toml; "
+                             "its last missed run calibrates the wiring and the frequency")
     arguments = parser.parse_args(argv)
     files.writable(arguments.output)
-    design, report = size(files.read_design(arguments.design), arguments.folder)
+    calibrated = NO_CALIBRATION
+    if arguments.extracted:
+        calibrated = calibration(files.read_design(arguments.extracted))
+    design, report = size(files.read_design(arguments.design), arguments.folder, calibrated=calibrated)
     files.write_text(arguments.output, design_text(design, report))
-    print(f"wrote {arguments.output}: {report['frequency'] / 1e6:.1f} MHz predicted, "
-          f"gm RL' {report['stage'].gain:.2f} at tt")
+    print(f"wrote {arguments.output}: {report['frequency'] / 1e6:.1f} MHz predicted with "
+          f"{calibrated.c_wire * 1e15:.1f} fF of wiring, aim {calibrated.aim / 1e6:.1f} MHz "
+          f"(calibration run {calibrated.run}), gm RL' {report['stage'].gain:.2f} at tt")
     return 0
 
 
