@@ -161,7 +161,9 @@ def test_headroom_just_past_a_limit_fails(changes, message):
 
 def test_committed_design_meets_its_targets():
     design = tomllib.loads(Path("designs/delay_cell.toml").read_text())
-    assert design["prediction"]["freq_mhz"] == pytest.approx(100.0, rel=5e-3, abs=0)
+    # the small-signal aim that the extracted ring's calibration gives
+    assert design["prediction"]["freq_mhz"] == pytest.approx(design["extracted"]["aim_mhz"], rel=5e-3, abs=0)
+    assert design["extracted"]["aim_mhz"] * design["extracted"]["ratio"] == pytest.approx(100.0, rel=1e-5, abs=0)
     assert design["headroom"]["ss_cold_low"]["gain"] >= sizing.GAIN_MINIMUM
     assert design["prediction"]["switch_drop_mv"] <= 30
     assert 0.5 <= design["prediction"]["share_high"] <= 0.8

@@ -193,7 +193,7 @@ def measured_frequency(extracted, folder):
 # ------------------------------------------------------------------------------
 
 def met(frequency):
-    return abs(frequency / delay_cell.FREQUENCY_HZ - 1) <= TOLERANCE
+    return abs(frequency - delay_cell.FREQUENCY_HZ) <= TOLERANCE * delay_cell.FREQUENCY_HZ
 
 
 def commit():
