@@ -765,24 +765,18 @@ metal3 and metal4.
 The cell takes its width from the ring4 floor plan (*Ring4*, section 7), so
 that it spans the two folded rows of stages and their side channels, and its
 groups are packed to that width at the least height (section 8.1). It is
-<<<<<<< HEAD
-109.15 um by 86.0 um (9387 um2). ``signoff run signoff/ring.toml --only
-drc,lvs,pex`` on 2026-12-25 passed it in drc (the kit's KLayout deck and
-Magic's full rules), lvs and pex with parasitics "rc". The plan view below
-was drawn from the GDS that ``make`` built at the same commit, with
-``doc/figures/plan_view.py build/gds/bias.gds doc/bias_plan.png``. It shows the
-cell as drawn, before the floor plan flips it.
+125.15 um by 74.8 um (9361 um2). ``signoff run signoff/ring.toml --only
+drc,lvs,pex --out build/signoff/layout_mim`` on 2026-12-26, at the layouts of
+commit 4da9ed4, passed it in drc (the kit's KLayout deck and Magic's full
+rules), lvs and pex with parasitics "rc". The plan view below was drawn from
+the GDS of the same build, with ``doc/figures/plan_view.py build/gds/bias.gds
+doc/bias_plan.png``. It shows the cell as drawn, in the orientation that the
+floor plan places it.
 
 .. image:: bias_plan.png
    :width: 100%
 
-The pins are listed below, in um from the
-=======
-127.25 um by 72.7 um (9251 um2). ``signoff run signoff/ring.toml --only
-drc,lvs,pex --out build/signoff/tiler`` on 2026-12-25 passed it in drc (the kit's KLayout deck and
-Magic's full rules), lvs and pex with parasitics "rc". The pins are listed below, in um from the
->>>>>>> issue12-tiler
-lower left corner.
+The pins are listed below, in um from the lower left corner.
 
 .. list-table::
    :header-rows: 1
@@ -793,7 +787,7 @@ lower left corner.
      - position
    * - VDD
      - metal1
-     - rail, y 72.1 to 72.7, full width
+     - rail, y 74.2 to 74.8, full width
    * - VSS
      - metal1
      - rail, y 0 to 0.6, full width
@@ -854,9 +848,9 @@ needs its own p+ ring to VSS and nothing else inside it.
 8.1 Outline
 -----------
 
-The bounding boxes of the placed groups cover 6903 um2 of the 9251 um2 cell,
-so 25.4% of it is channel. Each group takes a slot on the 0.7 um routing grid with a gap
-of 0.35 um on its right and top, or 1.4 um for a group with an n-well, since
+The bounding boxes of the placed groups cover 6903 um2 of the 9361 um2 cell,
+so 26.3% of it is channel. Each group takes a slot on the 0.7 um routing grid
+with a gap of 0.35 um on its right and top, or 1.4 um for a group with an n-well, since
 n-wells must stay 1.27 um apart. The slots are packed bottom-left into the
 given width. The orders tried are the slots by height, width, area and longest
 side and 2000 seeded shuffles, and the eight lowest are improved by 4000
@@ -909,8 +903,15 @@ the bounding boxes of the groups.
      - 127.25 by 72.7
      - 9251
      - 25.4%
+   * - 6
+     - the same packing at the fold's width after the MiM was set on the
+       extracted ring4, which narrowed the delay cell by 1.05 um
+       (``make floorplan``, 2026-12-26)
+     - 125.15 by 74.8
+     - 9361
+     - 26.3%
 
-The budget is missed by 751 um2 (lewtau:miss:bias_area_budget). The slots
+The budget is missed by 861 um2 (lewtau:miss:bias_area_budget). The slots
 alone cover about 8300 um2 with their gaps and grid rounding, and at the
 floor plan's width the packing reaches 91% of the height that a perfect fill
 would give, so a packing search cannot reach 8500 um2. Splitting the MOS

@@ -234,12 +234,15 @@ M2, M11 and M12), the reason is given instead.
      - The OCT start values predicted 100 MHz for a ring that ran at 114 MHz
        before wiring, which uses most of the +/-15% window.
      - C_MiM is set finally on a transient of the extracted netlist (*lewtau
-       architecture*, section 2.3). The study bench runs four extracted delay
-       cells with an ideal tail bias, and the delay cell document compares its
-       frequency with the sizing prediction. The final C_MiM on the extracted
-       ring4 is not set yet; ring4 is laid out and extracted, and the step
-       that sets the MiM on it is not built.
-     - benches/study/ring4_ideal_tail.sp; pending: lewtau:build:sizing
+       architecture*, section 2.3). ``lewtau size mim`` runs the osc bench at
+       tt on the extracted ring4 and records the wiring of each ring node, and
+       the sizing adds that wiring to C_N and scales its aim by the measured
+       to predicted ratio. The first run gave 90.9 MHz at a 7.79 um MiM, and
+       the second 100.76 MHz at 7.27 um, within 100 MHz +/-3% (*Delay cell*).
+       The own sign-off row frequency_set holds 97 MHz to 103 MHz at tt on the
+       extracted ring4.
+     - lewtau/sizing/mim.py, designs/ring4_mim.toml, tests/test_mim.py;
+       benches/study/ring4_ideal_tail.sp
    * - M6
      - moderate
      - At gm RL' = 5 and a source resistance of 20 kOhm, dropping the Miller
@@ -337,7 +340,8 @@ against the area row in every ``make check``, and tests/test_floorplan.py holds
 the outline just over the row, the bias within 8500 um2 and the outline
 within 12000 um2. The last two are strict expected failures, listed as
 lewtau:miss:bias_area_budget and lewtau:miss:ring4_floorplan_budget, because
-the bias packs to 9251 um2 and the outline to 13889 um2.
+the bias packs to 9361 um2 and the outline to 13941 um2 (``make
+floorplan`` after the MiM was set, 2026-12-26).
 
 5 Second review of the plan
 ===========================

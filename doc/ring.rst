@@ -610,15 +610,16 @@ the supply straps.
 The bias sits on the far row's VSS rail in its own orientation. It is
 narrower than the block by a column of 2.45 um at each side, where its pin
 lanes and its VDD rail are reached outside its own metal3 and metal4, and it
-is packed to the resulting 127.25 um. Magic's resistance extraction of the
+is packed to the resulting 125.15 um. Magic's resistance extraction of the
 bias flipped about its horizontal axis, and of the bias packed 127.95 um,
 127.6 um or 129.0 um wide, splits the VSS connection of two PNPs of its
-array off the rest of the net, so those outlines are avoided.
+array off the rest of the net, so those outlines are avoided. The extraction
+matches at 127.25 um, the width of the first sizing, and at 125.15 um.
 
 ``lewtau floorplan ring`` reads the outlines of the leaf layouts from their
 GDS and places them. The placement below was printed by ``make floorplan`` on
-2026-12-25 from the leaves that ``make`` built. Positions are the lower left
-corners of the placed outlines in um.
+2026-12-26 from the leaves that ``make`` built at commit 4da9ed4. Positions
+are the lower left corners of the placed outlines in um.
 
 .. list-table::
    :header-rows: 1
@@ -635,26 +636,26 @@ corners of the placed outlines in um.
      - delay_cell
      - 45.85
      - 0
-     - 29.55
+     - 28.5
      - 16.2
      - no
    * - D1
      - out_buffer_dummy
-     - 75.4
+     - 74.35
      - 0
      - 11.5
      - 16.2
      - no
    * - X2
      - delay_cell
-     - 86.9
+     - 85.85
      - 0
-     - 29.55
+     - 28.5
      - 16.2
      - no
    * - D2
      - out_buffer_dummy
-     - 116.45
+     - 114.35
      - 0
      - 11.5
      - 16.2
@@ -670,41 +671,43 @@ corners of the placed outlines in um.
      - delay_cell
      - 45.85
      - 16.2
-     - 29.55
+     - 28.5
      - 16.2
      - x and y
    * - D3
      - out_buffer_dummy
-     - 75.4
+     - 74.35
      - 16.2
      - 11.5
      - 16.2
      - x and y
    * - X3
      - delay_cell
-     - 86.9
+     - 85.85
      - 16.2
-     - 29.55
+     - 28.5
      - 16.2
      - x and y
    * - XB
      - bias
      - 2.45
      - 32.4
-     - 127.25
-     - 72.7
+     - 125.15
+     - 74.8
      - no
 
-The outline is 132.15 um by 105.1 um, 13889 um2, within the 15000 um2 area
-row by 1111 um2. The budget of 12000 um2 (*lewtau architecture*, section 6)
-is missed by 1889 um2
-(lewtau:miss:ring4_floorplan_budget). The bias is 9251 um2 against its
-8500 um2, and the free corners left by the two overhangs hold about 860 um2.
+The outline is 130.05 um by 107.2 um, 13941 um2, within the 15000 um2 area
+row by 1059 um2. The budget of 12000 um2 (*lewtau architecture*, section 6)
+is missed by 1941 um2 (lewtau:miss:ring4_floorplan_budget). The bias is
+9361 um2 against its 8500 um2, and the free corners left by the two overhangs
+hold about 860 um2. With the MiM set on the extracted ring4 the delay cell is
+1.05 um narrower than at the first sizing, and the bias, packed 2.1 um
+narrower, grew by 110 um2.
 The earlier fold, with the buffer and both far stages abutted in one row,
 gave 12923 um2, but its links ran from 0 um (X3 abutted to X4) to about
 60 um.
 
-The plan view below was drawn from the GDS that ``make`` built on 2026-12-25,
+The plan view below was drawn from the GDS that ``make`` built on 2026-12-26,
 with ``doc/figures/plan_view.py build/gds/ring4.gds doc/ring4_plan.png``. The
 bias fills the upper part, the far row with the buffer at its left end lies
 under it, and the near row is at the bottom.
@@ -780,9 +783,10 @@ abutted leaves leave 0.18 um between rings, under the kit's 0.38 um implant
 spacing. The tiler joins the rings with p+ implant across every shared edge.
 
 The stage wires below were printed by ``make build/gds/ring4.gds`` on
-2026-12-25, and the wiring capacitance of each net, leaf wiring included, was
-summed from the netlist of ``signoff run signoff/ring.toml --only
-drc,lvs,pex --out build/signoff/tiler`` on the same day.
+2026-12-26 at commit 4da9ed4, and the wiring capacitance of each net, leaf
+wiring included and every coupling counted once, was summed from the netlist
+of ``signoff run signoff/ring.toml --only drc,lvs,pex --out
+build/signoff/layout_mim`` on the same build.
 
 .. list-table::
    :header-rows: 1
@@ -795,22 +799,22 @@ drc,lvs,pex --out build/signoff/tiler`` on the same day.
    * - X1 to X2
      - P1, N1
      - 22.4, 22.4
-     - 23.1, 34.8
+     - 22.1, 33.7
    * - X2 to X3
      - P2, N2
      - 22.3, 22.3
-     - 23.6, 24.0
+     - 22.6, 23.0
    * - X3 to X4
      - P3, N3
      - 22.4, 22.4
-     - 23.1, 24.0
+     - 22.1, 23.0
    * - X4 to X1
      - P4, N4
      - 23.1, 21.7
-     - 24.6, 24.3
+     - 23.6, 23.3
 
-The stage wires lie 1.4 um apart. N1 carries 11.7 fF more than P1, because
-its branch to the buffer's hold input is 101.7 um long. The hold pin sits at
+The stage wires lie 1.4 um apart. N1 carries 11.6 fF more than P1, because
+its branch to the buffer's hold input is 100.65 um long. The hold pin sits at
 the buffer's output edge, at the block's left end, and N1 leaves stage 1 at
 its right edge, so the branch cannot be short in this fold.
 
@@ -847,11 +851,11 @@ below.
 ------------
 
 ``signoff run signoff/ring.toml --only drc,lvs,pex --out
-build/signoff/tiler`` on 2026-12-25 passed ring4 in drc (the kit's KLayout
-deck and Magic's full rules), in lvs with 289 devices and 4 ports matched,
-and in pex with parasitics "rc" at 1814 fF of wiring. Its area figure
-(ring4.area_um2) is 13857 um2. The spec benches were not run on the extracted
-ring4.
+build/signoff/layout_mim`` on 2026-12-26, at commit 4da9ed4's layouts, passed
+every cell, ring4 among them, in drc (the kit's KLayout deck and Magic's full
+rules), ring4 in lvs with 289 devices and 4 ports matched, and in pex with
+parasitics "rc" at 1678 fF of wiring. Its area figure (ring4.area_um2) is
+13909 um2. The spec rows on the extracted ring4 are given in section 5.2.
 
 8 Open items
 ============

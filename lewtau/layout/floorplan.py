@@ -20,7 +20,7 @@ from lewtau import LewtauError, kit
 # 2.1 um that the wiring needs, because Magic's resistance extraction of the
 # bias packed 127.95, 127.6 or 129.0 um wide, or flipped about its horizontal
 # axis, leaves the VSS node of two PNPs of its array unconnected. At 127.25 um
-# in its own orientation the extraction matches.
+# and at 125.15 um in its own orientation the extraction matches.
 CHANNEL       = 4.2
 COLUMN        = 2.45
 GRID          = 0.05

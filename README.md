@@ -19,11 +19,7 @@ On such a machine two commands build and check the project:
     make
     make check
 
-<<<<<<< HEAD
-`make` installs the package into a local virtual environment (.venv) and builds the netlists and the leaf layouts (delay cell, bias, output buffer and its dummy pair), and its last line names what it built. `make check` builds every layout and netlist from source, runs pytest, runs `signoff run signoff/ring.toml` whole and prints signoff/pending. Each sizer, study, pytest, the predictor tables and the floor plan print their core time (user and system CPU, ngspice included), and `lewtau times` prints the wall time of each sign-off check from its report, since signoff records core time only for its whole run. Both stop with a line that names the cause when PDK_ROOT is unset or the kit lacks one of the files above.
-=======
-`make` installs the package into a local virtual environment (.venv) and builds the netlists, the leaf layouts (delay cell, bias, output buffer and its dummy pair) and the ring4 layout tiled from them, and its last line names what it built. `make check` builds every layout and netlist from source, runs pytest, runs `signoff run signoff/ring.toml` whole and prints signoff/pending. Both stop with a line that names the cause when PDK_ROOT is unset or the kit lacks one of the files above.
->>>>>>> issue12-tiler
+`make` installs the package into a local virtual environment (.venv) and builds the netlists, the leaf layouts (delay cell, bias, output buffer and its dummy pair) and the ring4 layout tiled from them, and its last line names what it built. `make check` builds every layout and netlist from source, runs pytest, runs `signoff run signoff/ring.toml` whole and prints signoff/pending. Each sizer, study, pytest, the predictor tables and the floor plan print their core time (user and system CPU, ngspice included), and `lewtau times` prints the wall time of each sign-off check from its report, since signoff records core time only for its whole run. Both stop with a line that names the cause when PDK_ROOT is unset or the kit lacks one of the files above.
 
 The wall times below were measured on 2026-12-25 on this 8-core machine with an empty HOME, each from a fresh clone of the commit named.
 
