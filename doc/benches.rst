@@ -139,20 +139,26 @@ its sign, and the own rows below hold both standby figures from both sides.
 
 The first operating point of ring4 does not converge by plain Newton
 iteration, even from nodesets at the exact solution of a converged run, so
-ngspice steps. Both of its stepping methods sometimes drive the res_xhigh_po
-bodies through values that overflow the kit's resistor equation, which is an
-ngspice error and voids the run. Gmin stepping did so in one of the 86 runs
-of the sign-off (the supply bench at ss, -40 C), and source stepping in none
-of them on this design and in one on an earlier sizing of the buffer. The
-[spice] options of signoff/ring.toml therefore turn gmin stepping off. This
-remains fragile, because the path of the stepping changes with every edit of
-the netlists.
+ngspice steps, gmin stepping first and source stepping after it. Either
+method can drive the res_xhigh_po bodies through values that overflow the
+kit's resistor equation, which is an ngspice error and voids the run, or
+leave them in their spurious state. Gmin stepping once voided the supply
+bench at ss, -40 C, and the [spice] options of signoff/ring.toml turned it
+off. On the extracted ring4 with the MiM set, source stepping alone then put
+the osc bench at ff and at sf, -40 C, 1.62 V in the spurious state, with
+VREF near -1.2 V and 4 mA to 5 mA taken back from the supply, in
+``signoff run signoff/ring.toml --only spec --out build/signoff/spec_mim``
+on 2026-12-26. The same decks with gmin stepping on reached the working point
+there and in the supply bench at ss, -40 C, so the options were dropped and
+ngspice's default order is used. This remains fragile, because the path of
+the stepping changes with every edit of the netlists and layouts.
 
 The zero-current state fails the swing's minimum, and the spurious state
 fails the standby current's minimum. In the extracted netlist the ring is
 flat, so the bias nets become xdut.xb_NET (x1/n becomes x1_n). The nodeset
-include names the schematic's hierarchy and has not yet been run on an
-extracted ring.
+include names the schematic's hierarchy, and signoff renames its nets for the
+extracted ring4 in the same way (``lewtau size mim`` does so for its own
+osc run).
 
 4 Results
 =========
