@@ -69,7 +69,7 @@ Note that every node carries two bridges, Cgd of its own device to the gate
 and Cgd of the next stage's device to that stage's drain. With Cdg = Cgd the
 derivation puts 2 (1 + cos(pi/N)) Cgd = (2 cos(pi/2N))^2 Cgd on the node, where
 the declared form keeps one bridge at 2 cos(pi/2N). Together with Cdg, which
-is three times Cgd at the pair's bias, the phase solver lands 1.5% to 2% under
+is three times Cgd at the pair's bias, the phase solver lands 1.7% to 2.2% under
 the small-signal figure at tt (section 6.3). The declared form is kept as the
 plan sets it, and the difference stays inside the proof target.
 
@@ -277,11 +277,13 @@ frequency.
 6.3 Result
 ----------
 
-The tables below were printed on 2026-12-25 by ``.venv/bin/python -m lewtau
+The tables below were printed on 2026-12-26 by ``.venv/bin/python -m lewtau
 predict --folder build/predict/cs_stage`` (the command of ``make predict``),
-at tt, 27 C, 1.8 V, with ngspice 45. The stage of that run has I_T 35.02 uA,
-RL' 10.96 kOhm, gm 274.0 uS, gm RL' 3.004, C_N 140.35 fF, Cgd 0.956 fF and Cdg
-2.884 fF. The predictions are given first.
+at tt, 27 C, 1.8 V, with ngspice 45, on the schematic delay cell with the MiM
+of 7.27 um (*Delay cell*, section 5). The stage of that run has I_T 35.02 uA,
+RL' 10.96 kOhm, gm 274.0 uS, gm RL' 3.004, C_N 124.37 fF, Cgd 0.956 fF and Cdg
+2.884 fF. C_N holds no wiring, because the rings are simulated on the
+schematic. The predictions are given first.
 
 .. list-table::
    :header-rows: 1
@@ -301,39 +303,39 @@ RL' 10.96 kOhm, gm 274.0 uS, gm RL' 3.004, C_N 140.35 fF, Cgd 0.956 fF and Cdg
      -
      -
      -
-     - 1254.3
-     - 0.060
+     - 1332.9
+     - 0.067
    * - 3
      - 1.502
      - oscillates
-     - 177.0
+     - 199.5
      - 1.0464
-     - 185.3
-     - 173.7
-     - 3.44
+     - 208.7
+     - 195.3
+     - 3.45
    * - 4
      - 2.124
      - oscillates
-     - 102.1
+     - 115.1
      - 1.1148
-     - 113.9
-     - 100.6
+     - 128.3
+     - 113.1
      - 20.1
    * - 5
      - 2.431
      - oscillates
-     - 74.2
+     - 83.6
      - 1.1416
-     - 84.7
-     - 72.9
-     - 83.4
+     - 95.4
+     - 81.9
+     - 83.3
    * - 6
      - 2.602
      - oscillates
-     - 58.9
+     - 66.4
      - 1.1548
-     - 68.1
-     - 57.8
+     - 76.7
+     - 64.9
      - 305
 
 The simulated rings of the same run are given in the next table. The error is
@@ -356,34 +358,37 @@ the declared prediction over the simulated frequency, less one.
      -
      - agrees
    * - 3
-     - 177.0
-     - 185.3
-     - 180.0
-     - +2.9%
+     - 199.5
+     - 208.7
+     - 202.7
+     - +3.0%
      - pass
    * - 4
-     - 102.1
-     - 113.9
-     - 112.9
-     - +0.9%
+     - 115.1
+     - 128.3
+     - 127.2
+     - +0.8%
      - pass
    * - 5
-     - 74.2
-     - 84.7
-     - 85.6
-     - -1.0%
+     - 83.6
+     - 95.4
+     - 96.4
+     - -1.1%
      - pass
    * - 6
-     - 58.9
-     - 68.1
-     - 69.8
-     - -2.5%
+     - 66.4
+     - 76.7
+     - 78.7
+     - -2.6%
      - pass
 
 Every ring meets the 20% target, and ring2 comes to rest after the kick, as
 predicted. The small-signal figure alone is 1.6%, 9.5%, 13.3% and 15.6% low at
-N = 3 to 6. The simulated ring4 is the 112.9 MHz of the four-stage study deck
-with a 10 ps step (*Delay cell*, section 6), which the tests hold within 0.3%.
+N = 3 to 6. The simulated ring4 is the 127.2 MHz of the four-stage study deck
+with a 10 ps step (*Delay cell*, section 7), which the tests hold within 0.3%.
+The extracted ring4 with the same MiM runs at 100.8 MHz at tt, because its
+wiring adds about 29 fF to each node (*Delay cell*, section 5). The table on
+the extracted rings stands as an open item (lewtau:proof:predictor_table).
 The same figures, rounded, are kept in tests/cases/ring_table_tt.toml and
 tests/test_predictor_table.py holds a fresh run to them.
 

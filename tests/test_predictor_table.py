@@ -224,9 +224,9 @@ def test_live_table_meets_the_target(live):
 
 
 def test_live_ring4_against_the_four_stage_study(live):
-    # Delay cell, section 6: the four-stage study deck ran the schematic at
-    # 112.9 MHz at tt with a 10 ps step.
-    assert live.rows[2].simulated == pytest.approx(112.9e6, rel=3e-3, abs=0)
+    # Delay cell, section 7: the four-stage study deck ran the schematic at
+    # 127.2 MHz at tt with a 10 ps step.
+    assert live.rows[2].simulated == pytest.approx(127.2e6, rel=3e-3, abs=0)
 
 
 def test_live_table_is_the_saved_run(live):
