@@ -2,7 +2,8 @@
 # ring_stage_tt.toml    ring node of the sized cell at tt
 # ==============================================================================
 # Values of lewtau.ring.RingStage.from_stage on lewtau.sizing.predict at tt,
-# 27 C, 1.8 V for designs/delay_cell.toml, rounded to five figures.
+# 27 C, 1.8 V for the sized delay cell with the MiM of 7.79 um square,
+# rounded to five figures.
 
 gm         = 274.01e-6
 gds        = 3.6645e-6
