@@ -106,13 +106,13 @@ below.
      - sf
      - fs
    * - frequency (MHz)
-     - 113.9
-     - 155.8
-     - 75.8
-     - 98.6
-     - 118.7
+     - 128.3
+     - 175.3
+     - 85.1
+     - 110.6
+     - 133.6
 
-The converter is sized at the fastest corner, ss at 155.8 MHz, with the
+The converter is sized at the fastest corner, ss at 175.3 MHz, with the
 ring's differential amplitude from the describing function of the limiting
 pair (335 mV). From the operating point with both inputs at the ring's
 common mode, the open-circuit time constants of node D (R_D = 1 / gm of the
@@ -139,11 +139,11 @@ converter.
    * - OCT pole
      - 104 MHz
    * - gain-bandwidth
-     - 2106 MHz (13.5 times the ring)
+     - 2106 MHz (12.0 times the ring)
    * - mirror pole
-     - 790 MHz (5.1 times the ring)
+     - 790 MHz (4.5 times the ring)
    * - slew time for 0.4 V on X
-     - 253 ps (3.9% of the period)
+     - 253 ps (4.4% of the period)
    * - switch drop
      - 13.8 mV
 
@@ -154,9 +154,9 @@ and the OCT pole of 104 MHz, which is a lower bound of the dominant pole
 
 The ratio of the pull-down mirror XMCN to XMCW is then chosen for the duty
 cycle. A sine pair of the ring's amplitude drives the buffer alone at the
-fastest and the slowest corner (ff, 75.8 MHz), and of every ratio from 1:4 to
+fastest and the slowest corner (ff, 85.1 MHz), and of every ratio from 1:4 to
 4:1 fingers the one with the smaller worst distance from 50% is kept. Four
-XMCN over three XMCW gave 48.7% at ss and 50.9% at ff. A static balance of
+XMCN over three XMCW give 48.5% at ss and 51.1% at ff. A static balance of
 the two drive currents, tried first, chose seven XMCN over one XMCW and gave
 35% to 42% in the ring, because the W node keeps XMCN on after D has risen.
 
@@ -218,7 +218,7 @@ The wider pair loads D, the sizer then needs three tail fingers for the mirror
 pole, and the larger mirror VSG lowers D. The present sizing costs about
 7 uA more than the first, most of it in the second tail finger, and the ring
 runs 2.6 MHz slower at tt from the larger gate load (108.6 MHz against
-111.2 MHz in the same runs).
+111.2 MHz in the same runs, with the earlier MiM of 7.79 um).
 
 3.4 Layout
 ----------
@@ -375,10 +375,10 @@ spec check on the extracted ring4 is half of it.
 supplies, its inputs as sines of 0.2 V amplitude each about VDD - 0.2 V at the
 declared ring period, with VBN from the real bias cell at its working point.
 OUT must toggle full swing 7 to 9 times in 8 periods, and the duty cycle must
-lie within the duty row. The run of 2026-12-25 on this sizing gave the figures
+lie within the duty row. The run of 2026-12-26 on this sizing gave the figures
 below.
 
-.. list-table:: Buffer alone (lewtau study buffer in .ci/run at commit f39e938, 2026-12-25)
+.. list-table:: Buffer alone (lewtau study buffer --folder build/study/buffer --jobs 2 at commit 4da9ed4, 2026-12-26)
    :header-rows: 1
 
    * - corner
@@ -391,43 +391,81 @@ below.
    * - tt
      - 27
      - 1.62 / 1.80 / 1.98
-     - 8.782
+     - 7.795
      - 8 / 8 / 8
-     - 50.09 / 50.35 / 50.58
+     - 50.10 / 50.38 / 50.63
      - 0.281 (XMPD0)
    * - ss
      - -40
      - 1.62 / 1.98
-     - 6.417
+     - 5.704
      - 8 / 8
-     - 48.52 / 49.40
+     - 48.20 / 49.23
      - 0.296 / 0.341 (XMA0)
    * - ff
      - 125
      - 1.62 / 1.98
-     - 13.192
+     - 11.753
      - 8 / 8
-     - 50.47 / 50.86
+     - 50.59 / 51.01
      - -0.037 / -0.036 (XMPD0), listed
    * - sf
      - 125
      - 1.62 / 1.98
-     - 10.140
+     - 9.039
      - 8 / 8
-     - 48.50 / 49.17
+     - 48.33 / 49.08
      - 0.263 (XMPD0)
    * - fs
      - -40
      - 1.62 / 1.98
-     - 8.427
+     - 7.486
      - 8 / 8
-     - 52.07 / 52.35
+     - 52.31 / 52.59
      - 0.230 (XMPD0)
 
 The input pair keeps at least 0.296 V (ss, -40 C, 1.62 V and sf, 125 C,
 1.62 V) in this study, against the sizer's 0.295 V at ss with the corner's
-own tail current. The buffer-alone duty agrees with OUT of the whole ring within
-0.7 points at every corner, which a test checks at ss.
+own tail current.
+
+The buffer-alone duty is compared below with that of OUT of the whole ring,
+read with lewtau.measure.osc over the last five periods of the enable runs of
+section 6.2, at each corner's own temperature and supply. The two agree within
+0.3 points, and a test holds them within 1.5 points at ss.
+
+.. list-table:: Duty cycle of the buffer alone and of the whole ring (the runs of sections 6.1 and 6.2)
+   :header-rows: 1
+
+   * - corner
+     - temp (C)
+     - vdd (V)
+     - buffer alone (%)
+     - whole ring (%)
+   * - tt
+     - 27
+     - 1.80
+     - 50.38
+     - 50.21
+   * - ss
+     - -40
+     - 1.62
+     - 48.20
+     - 48.29
+   * - ff
+     - 125
+     - 1.98
+     - 51.01
+     - 51.06
+   * - sf
+     - 125
+     - 1.62
+     - 48.33
+     - 48.22
+   * - fs
+     - -40
+     - 1.98
+     - 52.59
+     - 52.30
 
 6.2 Enable
 ----------
@@ -441,7 +479,7 @@ value, and the start-up time is osc.t_start_ns. The bounds are a droop of
 within 10% of its settled value, OUT under 0.1 VDD while EN is low, and the
 start-up row's 50 ns.
 
-.. list-table:: EN high, low for 1 us, high (lewtau study enable in .ci/run at commit f39e938, 2026-12-25)
+.. list-table:: EN high, low for 1 us, high (lewtau study enable --folder build/study/enable --jobs 2 at commit 4da9ed4, 2026-12-26)
    :header-rows: 1
 
    * - corner
@@ -452,40 +490,40 @@ start-up row's 50 ns.
      - tail at 10 ns, 1st / 2nd (% of settled)
    * - tt
      - 0.865
-     - -10.93
-     - 6.31 / 6.29
-     - 9.191
-     - -6.6 / -6.3
+     - -10.94
+     - 5.76 / 5.73
+     - 8.192
+     - -6.4 / -6.1
    * - ss
      - 0.920
-     - -10.18
-     - 4.90 / 4.88
-     - 6.717
-     - -6.4 / -6.1
+     - -10.19
+     - 4.49 / 4.48
+     - 5.999
+     - -6.2 / -5.9
    * - ff
      - 0.805
      - -11.69
-     - 8.38 / 8.37
-     - 12.521
-     - -6.5 / -6.4
+     - 7.59 / 7.59
+     - 11.148
+     - -6.4 / -6.3
    * - sf
      - 0.827
      - -12.21
-     - 6.91 / 6.91
-     - 9.800
-     - -5.9 / -5.9
+     - 6.28 / 6.28
+     - 8.734
+     - -5.8 / -5.8
    * - fs
      - 0.899
-     - -9.61
-     - 5.95 / 5.94
-     - 8.841
-     - -6.9 / -6.6
+     - -9.62
+     - 5.45 / 5.42
+     - 7.880
+     - -6.9 / -6.5
 
-Every bound is met. The second start-up equals the first within 0.02 ns,
-so the held state is restored after 1 us of standby. With reltol tightened
-from the default to 1e-4 the start-up time at tt moves from 6.308 ns to
-6.307 ns, 0.001 ns against a period of 9.213 ns, so the launch does not rest
-on numerical noise.
+Every bound is met. The second start-up is within 0.03 ns of the first, so
+the held state is restored after 1 us of standby. With reltol tightened from
+the default to 1e-4 the start-up time at tt moves from 5.762 ns to 5.742 ns,
+0.019 ns against a period of 8.215 ns, so the launch does not rest on
+numerical noise.
 
 6.3 Power-up with EN high
 -------------------------
@@ -498,36 +536,44 @@ its dominant pole on VBN, needed about 0.4 us more. The hold's sink is biased
 by VBN, so it held nothing, and the ring settled 421 ns to 531 ns after BGOOD.
 The bias now raises BGOOD only once VBN sets about 80% of the working tail
 current as well (see *Bias*), so the hold is effective when it is released.
-The ring now settles 4.0 ns to 4.3 ns after BGOOD, as the table shows.
+The ring now settles 0.5 ns to 3.9 ns after BGOOD, as the table shows.
 
-.. list-table:: Power-up with EN high (lewtau study enable in .ci/run at commit f39e938, 2026-12-25)
+.. list-table:: Power-up with EN high (lewtau study enable --folder build/study/enable --jobs 2 at commit 4da9ed4, 2026-12-26)
    :header-rows: 1
 
    * - temp (C)
      - vdd (V)
      - BGOOD rises (us)
+     - first OUT rise after BGOOD (ns)
      - settled after BGOOD (ns)
      - VBN at 90%, before BGOOD (ns)
    * - -40
      - 1.62
      - 2.141
-     - 4.3
+     - 2.8
+     - 2.8
      - 88.6
    * - -40
      - 1.98
      - 1.657
-     - 4.0
-     - 90.4
+     - 4.7
+     - 0.5
+     - 90.5
    * - 125
      - 1.62
      - 1.978
-     - 4.3
+     - 3.9
+     - 3.9
      - 89.1
    * - 125
      - 1.98
      - 1.648
-     - 4.1
+     - 3.7
+     - 3.7
      - 95.0
+
+At -40 C and 1.98 V OUT is already high when BGOOD rises, and its first fall,
+0.5 ns after BGOOD, begins the settled periods.
 
 In a 100 us ramp at 125 C and 1.62 V (make power-up-slow, outside CI, run on
 the bias-good repair) BGOOD
@@ -547,7 +593,7 @@ own and measures the mean current of each block over the last five periods.
 The figures are given below against the budget of *lewtau architecture*,
 section 6.
 
-.. list-table:: Supply current by block (lewtau study budget in .ci/run at commit f39e938, 2026-12-25)
+.. list-table:: Supply current by block (lewtau study budget --folder build/study/budget at commit 4da9ed4, 2026-12-26)
    :header-rows: 1
 
    * - block
@@ -556,9 +602,9 @@ section 6.
      - ss, -40 C, 1.98 V (uA)
      - budget worst (uA)
    * - four tails
-     - 136.0
+     - 136.8
      - 140
-     - 166.2
+     - 166.4
      - 165
    * - bias
      - 51.8
@@ -566,26 +612,29 @@ section 6.
      - 62.4
      - 57
    * - buffer, with the hold off
-     - 36.4
+     - 37.4
      - 30
-     - 41.8
+     - 43.0
      - 40
    * - total
-     - 224.2
+     - 225.9
      - 217
-     - 270.4
+     - 271.9
      - 262
 
-The total is 7.2 uA over the budget at tt and 8.4 uA over at the worst point,
-still 29.6 uA under the 300 uA row there. The bias is 4.8 uA and 5.4 uA over
+The total is 8.9 uA over the budget at tt and 9.9 uA over at the worst point,
+still 28.1 uA under the 300 uA row there. The bias is 4.8 uA and 5.4 uA over
 its part, from the start-up's sense branch and the VBN detector of the
-bias-good flag (see *Bias*). The buffer is 6.4 uA over at tt, from its second
-tail finger, which the resizing for the duty cycle under mismatch brought
-(section 3.3). In the same sign-off run the osc bench's supply current at ss,
--40 C, 1.98 V is 270.4 uA, which agrees with the study's total.
+bias-good flag (see *Bias*). The buffer is 7.4 uA over at tt and 3.0 uA at the
+worst point, most of it from its second tail finger, which the resizing for
+the duty cycle under mismatch brought (section 3.3). The four tails are 1.4 uA
+over their part at the worst point. The osc bench gives 271.9 uA on the
+schematic at ss, -40 C, 1.98 V (``signoff sim signoff/ring.toml osc --corner ss
+--schematic --at temp=-40 --at vdd=1.98 --samples 0 -j 1`` at commit 4da9ed4,
+2026-12-26), which agrees with the study's total.
 
 With EN low the tails are open, so the stages' supply carries only the hold
-current. It is 34.3 uA at tt against one tail of 34.0 uA, and 36.8 uA at ss,
+current. It is 34.3 uA at tt against one tail of 34.2 uA, and 36.8 uA at ss,
 -40 C, 1.98 V against 41.6 uA. The study fails a hold current outside 0.7 to
 1.3 times one tail.
 
