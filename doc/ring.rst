@@ -575,15 +575,66 @@ The ring now settles 0.5 ns to 3.9 ns after BGOOD, as the table shows.
 At -40 C and 1.98 V OUT is already high when BGOOD rises, and its first fall,
 0.5 ns after BGOOD, begins the settled periods.
 
-In a 100 us ramp at 125 C and 1.62 V (make power-up-slow, outside CI, run on
-the bias-good repair) BGOOD
-still rises early in the ramp, at 60.83 us with VDD at 0.986 V, but VBN is
-then already up and OUT rises 8.9 ns later (8.1 ns with mismatch seed 33).
-The periods follow the rising supply and settle only 39.1 us (36.8 us) after
-BGOOD, so both runs stand as listed misses
-(lewtau:miss:power_up_launch_p125_162_100us and _seed33). With EN high, OUT
-also follows VDD from about 0.8 V until VBN rises, because Y is undriven
-while the converter has no current. No row bounds that.
+A 100 us ramp at 125 C and 1.62 V is run outside CI, nominal and with
+mismatch seed 33 of the bias review (make power-up-slow). BGOOD still rises
+early in the ramp, at 60.83 us with VDD at 0.985 V (60.63 us and 0.982 V with
+seed 33). VBN is then at 88% of its final value (87%) and passes 90% 73 ns
+later (120 ns), and OUT first rises 8.3 ns after BGOOD (7.4 ns).
+
+The make target holds the step under 1 ns, about a ninth of the period. At
+that step the single periods scatter by up to 9% about their mean even once
+VDD is flat, and the steady period is 6% to 8% longer than at a finer step, so
+the settling time of those runs is set by the step. The same runs with the
+step held under 0.2 ns give a steady period of 8.810 ns, within 0.2% of the
+1 us ramp at 125 C and 1.62 V above, whose step is 39 ps. In them the first
+periods after BGOOD are more than 10% off the steady one, and the ring settles
+0.63 us after BGOOD (1.06 us with seed 33) as VDD and VBN rise. Both runs
+stand as listed misses (lewtau:miss:power_up_launch_p125_162_100us and
+_seed33).
+
+The runs are ``lewtau study enable --only power-up --temp 125 --vdd 1.62
+--ramp-us 100`` with ``--largest-ns 1`` (make power-up-slow) or
+``--largest-ns 0.2``, and with ``--seed 33`` where the table shows it, all at
+commit 4da9ed4 on 2026-12-26. The seed 33 run at 1 ns stopped in the study
+with a period still off at the end, so its figures were read from its
+waveform with lewtau.measure. The table gives the figures of the four runs.
+
+.. list-table:: Power-up in a 100 us ramp at 125 C, 1.62 V (lewtau study enable at commit 4da9ed4, 2026-12-26)
+   :header-rows: 1
+
+   * - largest step (ns)
+     - seed
+     - BGOOD rises (us)
+     - first OUT rise after BGOOD (ns)
+     - settled after BGOOD (ns)
+     - steady period (ns)
+   * - 1
+     - none
+     - 60.833
+     - 8.3
+     - 40870
+     - 9.472
+   * - 1
+     - 33
+     - 60.635
+     - 7.4
+     - not within the run
+     - 9.252
+   * - 0.2
+     - none
+     - 60.834
+     - 8.3
+     - 627.5
+     - 8.810
+   * - 0.2
+     - 33
+     - 60.635
+     - 7.5
+     - 1056.8
+     - 8.693
+
+With EN high, OUT also follows VDD from about 0.8 V until VBN rises, because Y
+is undriven while the converter has no current. No row bounds that.
 
 6.4 Supply current budget
 -------------------------
