@@ -201,13 +201,14 @@ power-up: netlists | kit
 	$(LEWTAU) study bias --only power-up --seeds 30 --folder build/study/power_up_30
 
 # ring4 from a 100 us ramp at 125 C, 1.62 V with EN high, nominal and with
-# mismatch seed 33 of the bias review. Each takes about 4 core minutes with the
-# step held under 1 ns and set by the truncation error below that, so these
-# run outside CI.
+# mismatch seed 33 of the bias review. The step is held under 0.2 ns: at 1 ns
+# single periods scattered by up to 9% at a constant supply, which the
+# settling test took for the ring. Each run takes about 13 core minutes, so
+# these run outside CI.
 power-up-slow: netlists | kit
-	$(LEWTAU) study enable --only power-up --temp 125 --vdd 1.62 --ramp-us 100 --largest-ns 1 \
+	$(LEWTAU) study enable --only power-up --temp 125 --vdd 1.62 --ramp-us 100 --largest-ns 0.2 \
 		--folder build/study/ring_power_up_slow
-	$(LEWTAU) study enable --only power-up --temp 125 --vdd 1.62 --ramp-us 100 --largest-ns 1 --seed 33 \
+	$(LEWTAU) study enable --only power-up --temp 125 --vdd 1.62 --ramp-us 100 --largest-ns 0.2 --seed 33 \
 		--folder build/study/ring_power_up_slow_33
 
 predict: venv netlists | kit

@@ -139,19 +139,23 @@ its sign, and the own rows below hold both standby figures from both sides.
 
 The first operating point of ring4 does not converge by plain Newton
 iteration, even from nodesets at the exact solution of a converged run, so
-ngspice steps, gmin stepping first and source stepping after it. Either
-method can drive the res_xhigh_po bodies through values that overflow the
-kit's resistor equation, which is an ngspice error and voids the run, or
-leave them in their spurious state. Gmin stepping once voided the supply
-bench at ss, -40 C, and the [spice] options of signoff/ring.toml turned it
-off. On the extracted ring4 with the MiM set, source stepping alone then put
-the osc bench at ff and at sf, -40 C, 1.62 V in the spurious state, with
-VREF near -1.2 V and 4 mA to 5 mA taken back from the supply, in
-``signoff run signoff/ring.toml --only spec --out build/signoff/spec_mim``
-on 2026-12-26. The same decks with gmin stepping on reached the working point
-there and in the supply bench at ss, -40 C, so the options were dropped and
-ngspice's default order is used. This remains fragile, because the path of
-the stepping changes with every edit of the netlists and layouts.
+ngspice needs one of its fallbacks. Gmin stepping and source stepping can
+each drive the res_xhigh_po bodies through values that overflow the kit's
+resistor equation, which is an ngspice error and voids the run, or leave them
+in their spurious state. Gmin stepping once voided the supply bench at ss,
+-40 C, and was turned off. On the extracted ring4 with the MiM set, source
+stepping then put the osc bench at ff and at sf, -40 C, 1.62 V in the
+spurious state, with VREF near -1.2 V and 4 mA to 5 mA taken back from the
+supply (``signoff run signoff/ring.toml --only spec --out
+build/signoff/spec_mim``, 2026-12-26). With gmin stepping turned on again the
+same happened at tt, -40 C, 1.62 V, with 9 mA taken back (``--out
+build/signoff/spec_mim2``). The [spice] options of signoff/ring.toml now turn
+both off (gminsteps=0 srcsteps=0), so ngspice goes straight to its transient
+operating point, which ramps the sources with every capacitor in place. On
+the decks of those failing runs it reached the working point at all four
+points, and at tt, 27 C, 1.8 V it gave the frequency of the stepped run
+within 0.1%. signoff notes every run that takes this path. It remains a
+numerical path, not a proof that no other state exists.
 
 The zero-current state fails the swing's minimum, and the spurious state
 fails the standby current's minimum. In the extracted netlist the ring is

@@ -278,9 +278,11 @@ M2, M11 and M12), the reason is given instead.
        high from a 1 us ramp at -40 and 125 C and both supplies, and make
        power-up-slow for a 100 us ramp); tests/test_ring_studies.py. The
        first bias raised BGOOD about 0.4 us before VBN, so the hold held
-       nothing; BGOOD now also waits for VBN, and the ring settles 2.3 ns to
-       4.3 ns after BGOOD. In the 100 us ramp the periods settle only with the
-       supply (lewtau:miss:power_up_launch_p125_162_100us*)
+       nothing; BGOOD now also waits for VBN, and with the MiM set on the
+       extracted ring4 the ring settles 0.5 ns to 3.9 ns after BGOOD (*Ring4*,
+       section 6.3). In the 100 us ramp the periods settle 0.63 us and 1.06 us
+       after BGOOD, as VDD and VBN rise
+       (lewtau:miss:power_up_launch_p125_162_100us*)
    * - M10
      - moderate
      - The proof table could not tell a run that shows no oscillation from a
@@ -472,5 +474,6 @@ the ring. Finding 2 is repaired as *Bias*, section 1 describes. The mirror
 finger works against a sink 2 um by 16 um on VBN in place of the copy of
 XMRT0, and a NAND of the core flag and the inverted detector node, with an
 inverter, takes the place of the NOR of ST. In ``lewtau study enable`` the
-ring with EN high now settles 2.3 ns to 4.3 ns after BGOOD rises at tt,
--40 C and 125 C, 1.62 V and 1.98 V.
+ring with EN high then settled 2.3 ns to 4.3 ns after BGOOD rose at tt,
+-40 C and 125 C, 1.62 V and 1.98 V, and 0.5 ns to 3.9 ns with the MiM set on
+the extracted ring4 (*Ring4*, section 6.3).

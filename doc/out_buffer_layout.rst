@@ -114,17 +114,18 @@ unbiased tail XMT in a row of its own. Its schematic has no XMDA or XMDB, so
 each row end holds a dummy of the layout's own whose gate sits on its outer
 strip. The frame, the lines and the INP and INN pins are the buffer's, and
 only VDD, VSS, INP and INN are labelled. At the present sizes the cell is
-12.0 um by 16.2 um (194.4 um2).
+11.5 um by 16.2 um (186.3 um2).
 
 4 Results
 =========
 
-At the sizes of designs/out_buffer.toml the buffer is 36.75 um by 16.2 um
-(595.35 um2). ``signoff run signoff/ring.toml --only drc,lvs,pex -j 2`` on
-2026-12-25 passed both cells in drc (the kit's KLayout deck and Magic's full
-rules), lvs (35 devices and 9 ports, and 5 devices and 4 ports) and pex with
-parasitics "rc", and kept the delay cell and the bias passing. The extracted
-wiring is 97.3 fF in the buffer and 16.2 fF in the dummy pair.
+At the sizes of designs/out_buffer.toml the buffer is 41.65 um by 16.2 um
+(674.73 um2). ``signoff run signoff/ring.toml --only drc,lvs,pex --out
+build/signoff/layout_mim -j 3`` on 2026-12-26, at the layouts of commit
+4da9ed4, passed both cells in drc (the kit's KLayout deck and Magic's full
+rules), lvs (44 devices and 9 ports, and 10 devices and 4 ports) and pex with
+parasitics "rc", together with the delay cell, the bias and ring4. The
+extracted wiring is 114.3 fF in the buffer and 17.25 fF in the dummy pair.
 
 The wiring capacitance of the main nets was read at the buffer's earlier
 sizing (a sink on VBN in place of the push-pull gain stage, 527.3 um2), each

@@ -581,8 +581,9 @@ early in the ramp, at 60.83 us with VDD at 0.985 V (60.63 us and 0.982 V with
 seed 33). VBN is then at 88% of its final value (87%) and passes 90% 73 ns
 later (120 ns), and OUT first rises 8.3 ns after BGOOD (7.4 ns).
 
-The make target holds the step under 1 ns, about a ninth of the period. At
-that step the single periods scatter by up to 9% about their mean even once
+The make target held the step under 1 ns, about a ninth of the period, when
+these runs were made, and holds it under 0.2 ns since. At 1 ns the single
+periods scatter by up to 9% about their mean even once
 VDD is flat, and the steady period is 6% to 8% longer than at a finer step, so
 the settling time of those runs is set by the step. The same runs with the
 step held under 0.2 ns give a steady period of 8.810 ns, within 0.2% of the
@@ -593,8 +594,8 @@ stand as listed misses (lewtau:miss:power_up_launch_p125_162_100us and
 _seed33).
 
 The runs are ``lewtau study enable --only power-up --temp 125 --vdd 1.62
---ramp-us 100`` with ``--largest-ns 1`` (make power-up-slow) or
-``--largest-ns 0.2``, and with ``--seed 33`` where the table shows it, all at
+--ramp-us 100`` with ``--largest-ns 1`` (make power-up-slow then) or
+``--largest-ns 0.2`` (make power-up-slow now), and with ``--seed 33`` where the table shows it, all at
 commit 4da9ed4 on 2026-12-26. The seed 33 run at 1 ns stopped in the study
 with a period still off at the end, so its figures were read from its
 waveform with lewtau.measure. The table gives the figures of the four runs.

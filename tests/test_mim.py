@@ -167,12 +167,27 @@ def test_garbled_nodeset_fails():
 
 
 def test_osc_deck_holds_the_bench_after_the_corner(tmp_path):
-    deck = mim.osc_deck(tmp_path / "ring4_sim.spice", sizing.kit.corner("tt"), "gminsteps=0")
+    deck = mim.osc_deck(tmp_path / "ring4_sim.spice", sizing.kit.corner("tt"), "gminsteps=0",
+                        ["optran 0 0 0 100n 10u 2u"])
     lines = deck.splitlines()
     assert lines.index(".option gminsteps=0") < lines.index(".temp 27") < lines.index(".param vdd=1.8")
     assert f'.include "{tmp_path / "ring4_sim.spice"}"' in lines
     assert '.include "ring4_nodeset.spice"' in lines
-    assert "tran 50p 100n" in lines
+    assert lines.index(".control") + 1 == lines.index("optran 0 0 0 100n 10u 2u") < lines.index("tran 50p 100n")
+
+
+def test_committed_configuration_settings_are_read():
+    options, init = mim.spice_settings()
+    assert isinstance(options, str)
+    assert all(line.split()[0] == "optran" for line in init)
+
+
+@pytest.mark.parametrize("text", ['[spice]\ninit = "optran 0"\n', '[spice]\noptions = 3\n', "[spice\n"])
+def test_garbled_configuration_settings_fail(tmp_path, text):
+    path = tmp_path / "ring.toml"
+    path.write_text(text)
+    with pytest.raises(LewtauError, match="ngspice settings|needs options"):
+        mim.spice_settings(path)
 
 
 # ------------------------------------------------------------------------------

@@ -133,16 +133,30 @@ def wiring(text, stages=STAGES):
 # Transient on the extracted ring
 # ------------------------------------------------------------------------------
 
-def spice_options(config=CONFIG):
+def spice_settings(config=CONFIG):
+    """The [spice] options and init lines of the sign-off configuration."""
     try:
-        return tomllib.loads(Path(config).read_text()).get("spice", {}).get("options", "")
+        table = tomllib.loads(Path(config).read_text()).get("spice", {})
     except (OSError, tomllib.TOMLDecodeError) as error:
-        raise LewtauError(f"cannot read the ngspice options of {config}: {error}") from None
+        raise LewtauError(f"cannot read the ngspice settings of {config}: {error}") from None
+    options, init = table.get("options", ""), table.get("init", [])
+    if not isinstance(options, str) or not isinstance(init, list) or \
+            not all(isinstance(line, str) for line in init):
+        raise LewtauError(f"[spice] of {config} needs options as a string and init as a list of lines")
+    return options, init
 
 
-def osc_deck(extracted, corner, options):
-    """The sign-off osc bench on the extracted ring at one corner."""
+def osc_deck(extracted, corner, options, init=()):
+    """The sign-off osc bench on the extracted ring at one corner.
+
+    The init lines, which signoff writes to .spiceinit, open the bench's
+    control block, since lewtau's own .spiceinit is fixed.
+    """
     bench = DECK.read_text().splitlines()
+    controls = [index for index, line in enumerate(bench) if line.strip().lower() == ".control"]
+    if len(controls) != 1:
+        raise LewtauError(f"{DECK} needs one .control line, not {len(controls)}")
+    body = bench[1:controls[0] + 1] + list(init) + bench[controls[0] + 1:]
     return "\n".join([
         f"* MiM step: {DECK.name} at {corner.name}, {corner.vdd:g} V, {corner.temp:g} C on {extracted.name}",
         *kit.model_lines(corner),
@@ -150,7 +164,7 @@ def osc_deck(extracted, corner, options):
         f".temp {corner.temp:g}",
         f".param vdd={corner.vdd:g}",
         f'.include "{extracted}"',
-        *bench[1:],
+        *body,
         "",
     ])
 
@@ -180,7 +194,7 @@ def measured_frequency(extracted, folder):
     corner = kit.corner(CORNER)
     folder = files.folder(Path(folder).resolve())
     (folder / NODESET.name).write_text(flat_nodesets(NODESET.read_text()))
-    spice.run(osc_deck(Path(extracted).resolve(), corner, spice_options()), folder, "run")
+    spice.run(osc_deck(Path(extracted).resolve(), corner, *spice_settings()), folder, "run")
     figures = dict(osc.osc_figures(folder, corner.vdd))
     value = figures.get("freq_mhz")
     if not isinstance(value, float):
