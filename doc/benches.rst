@@ -137,25 +137,58 @@ its sign, and the own rows below hold both standby figures from both sides.
      - 30 mismatch samples at tt
      - as standby_current
 
-The first operating point of ring4 does not converge by plain Newton
+The first operating point of ring4 often does not converge by plain Newton
 iteration, even from nodesets at the exact solution of a converged run, so
-ngspice needs one of its fallbacks. Gmin stepping and source stepping can
-each drive the res_xhigh_po bodies through values that overflow the kit's
-resistor equation, which is an ngspice error and voids the run, or leave them
-in their spurious state. Gmin stepping once voided the supply bench at ss,
--40 C, and was turned off. On the extracted ring4 with the MiM set, source
-stepping then put the osc bench at ff and at sf, -40 C, 1.62 V in the
-spurious state, with VREF near -1.2 V and 4 mA to 5 mA taken back from the
-supply (``signoff run signoff/ring.toml --only spec --out
-build/signoff/spec_mim``, 2026-12-26). With gmin stepping turned on again the
-same happened at tt, -40 C, 1.62 V, with 9 mA taken back (``--out
-build/signoff/spec_mim2``). The [spice] options of signoff/ring.toml now turn
-both off (gminsteps=0 srcsteps=0), so ngspice goes straight to its transient
-operating point, which ramps the sources with every capacitor in place. On
-the decks of those failing runs it reached the working point at all four
-points, and at tt, 27 C, 1.8 V it gave the frequency of the stepped run
-within 0.1%. signoff notes every run that takes this path. It remains a
-numerical path, not a proof that no other state exists.
+ngspice needs one of its fallbacks. On the extracted ring4 each fallback
+alone left a res_xhigh_po body in the spurious state of the kit's equation
+at one corner or two, with the supply taking 0.9 mA to 9 mA back. The body's
+resistance in that equation falls with the voltage across it and turns
+negative past about 12 V across the 1.16 um load piece, so such a state
+solves the equations but is no state of the circuit. The runs below were
+made on 2026-12-26 with ``signoff run signoff/ring.toml --only spec``, each
+with one way to the operating point for every deck.
+
+.. list-table:: Ways to the operating point on the extracted ring4
+   :header-rows: 1
+
+   * - way
+     - run (build/signoff/)
+     - where it failed
+   * - source stepping (gmin stepping off)
+     - spec_mim
+     - osc at ff and sf, -40 C, 1.62 V, spurious state
+   * - gmin stepping, then source stepping
+     - spec_mim2
+     - every bench at tt, -40 C, 1.62 V, spurious state
+   * - transient from zero, 100 ns steps over 10 us
+     - spec_mim3
+     - tt and ss, -40 C, 1.98 V, stopped on a PNP (timestep too small)
+   * - the same with the sources ramped over 2 us
+     - spec_mim4
+     - tt and ss, -40 C, 1.98 V, spurious state
+   * - transient from zero, 10 ns steps over 10 us
+     - spec_mim5
+     - fs, -40 C, 1.98 V, the bias not settled (VDD - V(VREF) 263 mV) and
+       the ring at rest
+
+The benches therefore choose the way in their control blocks. Before each
+transient they take the operating point by gmin stepping, check that the
+supply draws current and that VDD - V(VREF) lies between 0.3 V and 0.5 V,
+and, where it does not, take it again by source stepping and then by a
+transient from zero in 10 ns steps over 10 us. The transient's own operating
+point then follows the last way set. The decks of every failing point above
+gave the working point and the expected figures this way (run by ngspice
+alone in /tmp, not committed), and the bounds of the swing and the standby
+current still fail a run in which all three ways go wrong. The drift bench's
+log then holds an operating point before each transient, so
+lewtau.measure.osc accepts repeated analysis temperatures as long as the
+temperature changes once, from the run's to 27 C.
+
+With the operating points chosen this way, the whole spec group
+(``--out build/signoff/spec_mim6``) failed in one transient only, the supply
+bench at ff, -40 C, 1.80 V, which stopped 0.2 ns after the EN edge with a
+timestep too small on a body node. The same deck ran through with reltol at
+1e-4, about 40% slower, and the [spice] options of signoff/ring.toml set it.
 
 The zero-current state fails the swing's minimum, and the spurious state
 fails the standby current's minimum. In the extracted netlist the ring is

@@ -242,9 +242,10 @@ the MiM is therefore set finally on a transient of the extracted ring4.
 1.8 V on build/extracted/ring4_sim.spice, which is ring4 as ``signoff extract``
 writes it with its supply pieces joined. The run uses the ngspice options of
 the sign-off configuration and the ring4 nodesets renamed for the flat
-netlist. Both runs below were made with gmin stepping turned off; the
-configuration has since turned source stepping off as well (*Sign-off
-benches*, section 3), which moved the frequency at tt by under 0.1%. The same step reads the extracted capacitance of each of the eight
+netlist. Both runs below were made with gmin stepping turned off in the
+sign-off configuration. The osc bench has since chosen its own way to the
+operating point (*Sign-off benches*, section 3), and at tt it gives the same
+100.76 MHz. The same step reads the extracted capacitance of each of the eight
 ring nodes P1 to N4 and predicts the OCT stage pole at tt with the mean of
 that wiring in C_N. Each run is appended to designs/ring4_mim.toml with its
 side, the wiring of every node, both frequencies and whether it met the aim

@@ -968,17 +968,13 @@ The items below stay in signoff/pending.
 
    * - item
      - state
-   * - MiM set on the extracted ring4
-     - 90.9 MHz at tt after extraction against the 100 MHz +/-3% aim; the
-       step that sets the MiM is not built (lewtau:build:sizing)
    * - hold branch on N1
-     - 101.7 um, 11.7 fF more wiring on N1 than on P1 (section 7.2)
-   * - duty cycle and process spread after extraction
-     - stretch rows missed at fs, -40 C, 1.98 V (55.5%) and at ff (72.1 MHz),
-       section 5.2
+     - 100.65 um, 11.6 fF more wiring on N1 than on P1 (section 7.2)
+   * - stretch rows after extraction
+     - STRETCH_ROWS
    * - power-up with EN high in a 100 us ramp
-     - OUT rises 8 ns to 9 ns after BGOOD, but the periods settle only with
-       the supply (lewtau:miss:power_up_launch_p125_162_100us*)
+     - OUT rises 7 ns to 8 ns after BGOOD, but the periods settle 0.63 us
+       and 1.06 us after it (lewtau:miss:power_up_launch_p125_162_100us*)
    * - buffer mirror margin at ff, 125 C
      - -0.035 V at the balanced point (lewtau:miss:buffer_ff_p125_*)
    * - jitter bench
@@ -989,4 +985,9 @@ The items below stay in signoff/pending.
        (*Sign-off benches*, section 5; lewtau:fault:pnp_ratio_*)
    * - layout faults against the frequency
      - not built, because the simulated netlist cannot be extracted from a
-       mismatching layout (lewtau:fault:*_freq)
+       mismatching layout (``lewtau:fault:*_freq``); the lvs entries of the
+       same patches are caught
+   * - operating point
+     - the benches choose among three ways to it, because each alone found
+       a spurious state of the res_xhigh_po equation at some corner
+       (*Sign-off benches*, section 3)

@@ -313,7 +313,17 @@ def test_drift_figures_from_written_files(tmp_path):
     assert figures["drift_pct"] == pytest.approx(100 * (10 / 9 - 1), rel=1e-9, abs=0)
 
 
-@pytest.mark.parametrize("temperatures", [[125, 125], [125], [27, 27, 27], []])
+@pytest.mark.parametrize("temperatures", [[125, 125, 27, 27], [125, 125, 125, 27], [-40, 27, 27]])
+def test_drift_with_operating_points_before_each_transient(tmp_path, temperatures):
+    write_run(tmp_path / "drift_run.raw", 1.62, 9e-9)
+    write_run(tmp_path / "drift_27.raw", 1.62, 10e-9)
+    analysis_log(tmp_path, temperatures)
+    figures = dict(osc.drift_figures(tmp_path, vdd=1.62, temp=float(temperatures[0])))
+    assert figures["drift_pct"] == pytest.approx(100 * (10 / 9 - 1), rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("temperatures", [[125, 125], [125], [27, 27, 27], [], [125, 27, 125, 27], [27, 125],
+                                          [-40, 27]])
 def test_drift_that_never_ran_at_27_c_fails(tmp_path, temperatures):
     write_run(tmp_path / "drift_run.raw", 1.62, 9e-9)
     write_run(tmp_path / "drift_27.raw", 1.62, 10e-9)

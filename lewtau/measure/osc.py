@@ -286,11 +286,26 @@ def osc_figures(folder, vdd=None, temp=None):
     ]
 
 
+def two_temperatures(temperatures, temp=None):
+    """Whether the analyses ran at the run's temperature and then at 27 C.
+
+    Each transient may follow one or more operating points of its own, so an
+    analysis can repeat its temperature, but the temperature changes once.
+    """
+    if not temperatures or abs(temperatures[-1] - DRIFT_REFERENCE_C) > 1e-6:
+        return False
+    if temp is not None and abs(temperatures[0] - temp) > 1e-6:
+        return False
+    changes = sum(1 for before, after in zip(temperatures, temperatures[1:]) if abs(after - before) > 1e-6)
+    if abs(temperatures[0] - DRIFT_REFERENCE_C) > 1e-6:
+        return changes == 1
+    return changes == 0 and len(temperatures) >= 2
+
+
 def drift_figures(folder, vdd=None, temp=None):
     """Frequencies at the run's temperature and at 27 C, from the deck's two transients."""
     temperatures = analysis_temperatures(folder)
-    if len(temperatures) != 2 or abs(temperatures[1] - DRIFT_REFERENCE_C) > 1e-6 or \
-            (temp is not None and abs(temperatures[0] - temp) > 1e-6):
+    if not two_temperatures(temperatures, temp):
         asked = f"{temp:g}" if temp is not None else "the run's"
         return [("drift_pct", LewtauError(f"the deck ran analyses at {temperatures} C, not at {asked} and then "
                                           f"{DRIFT_REFERENCE_C:g} C"))]
