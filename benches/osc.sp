@@ -7,10 +7,11 @@ ring4 oscillator bench: start-up, frequency, duty, supply current, swing and sta
 * working point. The deck writes osc.raw, and lewtau.measure.osc prints the
 * figures from it.
 * The operating point is taken by gmin stepping, then by source stepping,
-* then by a transient from zero, and the first that draws supply current with
+* then by a transient from zero, and the first that draws 20 uA to 400 uA with
 * VDD - V(VREF) between 0.3 V and 0.5 V is kept for the transient. Each method
-* alone left a res_xhigh_po body of the extracted ring4 in the spurious state
-* of the kit's equation at some corner, with the supply taking current back.
+* alone left a res_xhigh_po body of ring4 in the spurious state of the kit's
+* equation at some corner, with the supply taking current back or drawing
+* milliamperes.
 
 .include "ring4_nodeset.spice"
 
@@ -26,11 +27,11 @@ save v(vdd) v(en) v(out) i(vdd) v(xdut.vref)
 * operating point
 optran 1 1 0 10n 10u 0
 op
-let wrong = i(vdd) gt 0 or v(vdd) - v(xdut.vref) lt 0.3 or v(vdd) - v(xdut.vref) gt 0.5
+let wrong = -i(vdd) lt 20u or -i(vdd) gt 400u or v(vdd) - v(xdut.vref) lt 0.3 or v(vdd) - v(xdut.vref) gt 0.5
 if wrong
   optran 1 0 1 10n 10u 0
   op
-  let wrong = i(vdd) gt 0 or v(vdd) - v(xdut.vref) lt 0.3 or v(vdd) - v(xdut.vref) gt 0.5
+  let wrong = -i(vdd) lt 20u or -i(vdd) gt 400u or v(vdd) - v(xdut.vref) lt 0.3 or v(vdd) - v(xdut.vref) gt 0.5
 end
 if wrong
   optran 0 0 0 10n 10u 0

@@ -8,10 +8,11 @@ ring4 supply sensitivity bench: frequency at 1.62, 1.80 and 1.98 V
 * the nodesets follow it. lewtau.measure.osc prints the figures from
 * supply_162.raw, supply_180.raw and supply_198.raw.
 * The operating point is taken by gmin stepping, then by source stepping,
-* then by a transient from zero, and the first that draws supply current with
+* then by a transient from zero, and the first that draws 20 uA to 400 uA with
 * VDD - V(VREF) between 0.3 V and 0.5 V is kept for the transient. Each method
-* alone left a res_xhigh_po body of the extracted ring4 in the spurious state
-* of the kit's equation at some corner, with the supply taking current back.
+* alone left a res_xhigh_po body of ring4 in the spurious state of the kit's
+* equation at some corner, with the supply taking current back or drawing
+* milliamperes.
 
 .include "ring4_nodeset.spice"
 
@@ -31,11 +32,11 @@ alterparam vdd = 1.62
 reset
 optran 1 1 0 10n 10u 0
 op
-let wrong = i(vdd) gt 0 or v(vdd) - v(xdut.vref) lt 0.3 or v(vdd) - v(xdut.vref) gt 0.5
+let wrong = -i(vdd) lt 20u or -i(vdd) gt 400u or v(vdd) - v(xdut.vref) lt 0.3 or v(vdd) - v(xdut.vref) gt 0.5
 if wrong
   optran 1 0 1 10n 10u 0
   op
-  let wrong = i(vdd) gt 0 or v(vdd) - v(xdut.vref) lt 0.3 or v(vdd) - v(xdut.vref) gt 0.5
+  let wrong = -i(vdd) lt 20u or -i(vdd) gt 400u or v(vdd) - v(xdut.vref) lt 0.3 or v(vdd) - v(xdut.vref) gt 0.5
 end
 if wrong
   optran 0 0 0 10n 10u 0
@@ -48,11 +49,11 @@ alterparam vdd = 1.80
 reset
 optran 1 1 0 10n 10u 0
 op
-let wrong = i(vdd) gt 0 or v(vdd) - v(xdut.vref) lt 0.3 or v(vdd) - v(xdut.vref) gt 0.5
+let wrong = -i(vdd) lt 20u or -i(vdd) gt 400u or v(vdd) - v(xdut.vref) lt 0.3 or v(vdd) - v(xdut.vref) gt 0.5
 if wrong
   optran 1 0 1 10n 10u 0
   op
-  let wrong = i(vdd) gt 0 or v(vdd) - v(xdut.vref) lt 0.3 or v(vdd) - v(xdut.vref) gt 0.5
+  let wrong = -i(vdd) lt 20u or -i(vdd) gt 400u or v(vdd) - v(xdut.vref) lt 0.3 or v(vdd) - v(xdut.vref) gt 0.5
 end
 if wrong
   optran 0 0 0 10n 10u 0
@@ -65,11 +66,11 @@ alterparam vdd = 1.98
 reset
 optran 1 1 0 10n 10u 0
 op
-let wrong = i(vdd) gt 0 or v(vdd) - v(xdut.vref) lt 0.3 or v(vdd) - v(xdut.vref) gt 0.5
+let wrong = -i(vdd) lt 20u or -i(vdd) gt 400u or v(vdd) - v(xdut.vref) lt 0.3 or v(vdd) - v(xdut.vref) gt 0.5
 if wrong
   optran 1 0 1 10n 10u 0
   op
-  let wrong = i(vdd) gt 0 or v(vdd) - v(xdut.vref) lt 0.3 or v(vdd) - v(xdut.vref) gt 0.5
+  let wrong = -i(vdd) lt 20u or -i(vdd) gt 400u or v(vdd) - v(xdut.vref) lt 0.3 or v(vdd) - v(xdut.vref) gt 0.5
 end
 if wrong
   optran 0 0 0 10n 10u 0

@@ -275,60 +275,34 @@ trimming.
 -------------------
 
 The same rows were held on the extracted ring4 of section 7, which signoff
-extracts with "rc" (1814 fF of wiring). The benches simulate it with its VDD
-and VSS pieces joined into the ports (``lewtau layout ideal-supplies``),
-because the tap rings leave about 61,000 resistors on VSS and one 100 ns osc
-run on the full network takes about an hour, against 27 s with the supplies
-joined. The signal nets keep their resistance and every capacitance is kept.
-The two netlists were compared once, on the osc deck at tt that signoff wrote
-for the run below, each run by ngspice alone and measured by
-lewtau.measure.osc. The table gives the figures.
+extracts with "rc" (1678 fF of wiring), with the MiM set on it as *Delay
+cell*, section 5 describes. The benches simulate it with its VDD and VSS
+pieces joined into the ports (``lewtau layout ideal-supplies``), because the
+tap rings leave about 35,000 resistors in the supply nets. The signal nets
+keep their resistance and every capacitance is kept. The two netlists were
+compared on the osc deck at tt, each run by ngspice alone with the sign-off
+options and measured by lewtau.measure.osc. The table gives the figures,
+from the layouts of commit 4da9ed4 and the benches of commit ae5380b, with
+the first comparison, on the first layout, beside them.
 
-.. list-table:: osc bench at tt on the two extracted netlists
-   :header-rows: 1
+FULL_TABLE
 
-   * - figure
-     - full rc network
-     - supplies joined
-   * - frequency (MHz)
-     - 90.67
-     - 90.91
-   * - start-up (ns)
-     - 8.48
-     - 8.41
-   * - duty cycle (%)
-     - 51.8
-     - 52.0
-   * - swing reference (mV)
-     - 411.5
-     - 410.2
-   * - supply current (uA)
-     - 227.5
-     - 228.4
-   * - run time (s, one core)
-     - 3030
-     - 27
-
-At tt the supply resistance that the joined netlist leaves out moves the
-frequency by 0.26% and the other figures by under 1%. The other corners were
-not compared, because each full run takes about 50 minutes of one core.
-
-Every binding row is met after extraction. The start-up time is 6.6 ns to
-11.0 ns against 50 ns, the frequency at tt is 90.9 MHz in the 85 MHz to
-115 MHz window, the drift is -6.4% to +4.1% against +/-12%, the supply
-sensitivity is 2.34 %/V to 2.83 %/V against 10 %/V, the supply current is
-188.8 uA to 277.3 uA against 300 uA, and the area is 13857 um2 against
+Every binding row is met after extraction. The start-up time is 6.2 ns to
+10.1 ns against 50 ns, the frequency at tt is 100.76 MHz in the 85 MHz to
+115 MHz window and within the 97 MHz to 103 MHz of the own row
+frequency_set, the drift is -6.4% to +4.1% against +/-12%, the supply
+sensitivity is 2.44 %/V to 2.91 %/V against 10 %/V, the supply current is
+189.2 uA to 278.8 uA against 300 uA, and the area is 13909 um2 against
 15000 um2. The own rows are met, the swing at 404 mV to 414 mV and the
-standby current at 73 uA to 102 uA over the corners, and 384 mV to 451 mV and
-80 uA to 95 uA over the 30 mismatch samples. Of the stretch rows, the process
-spread is missed at ff (72.1 MHz against 75 MHz), the duty cycle is missed at
-fs, -40 C, 1.98 V (55.5% against 55%), the Monte Carlo sigma(f)/f is 0.80%
-against 2%, and the duty cycle over the mismatch samples is 49.2% to 54.7%.
-The wiring lowers the frequency at tt from 108.6 MHz to 90.9 MHz, which uses
-most of the window below 100 MHz, so the MiM must still be set on the
-extracted ring4 (lewtau:build:sizing). In every bench ngspice reached some
-operating points only by its transient fallback, which signoff notes, so a
-node may have started unsettled there.
+standby current at 73 uA to 102 uA over the corners, and 375 mV to 435 mV and
+77 uA to 94 uA over the 30 mismatch samples. Of the stretch rows, the process
+spread is missed at ss (130.2 MHz against 125 MHz, with ff at 80.0 MHz), the
+duty cycle is missed at fs, -40 C, 1.98 V (56.0% against 55%) and, over the
+mismatch samples, in 4 of 30 (up to 55.8%), and the Monte Carlo sigma(f)/f
+is 0.89% against 2%. Setting the MiM raised the frequency at every corner by
+about 11%, which moved the process spread's miss from ff (72.1 MHz before)
+to ss. The operating points were reached as *Sign-off benches*, section 3
+describes, and signoff noted no transient fallback in this run.
 
 .. include:: ring_extracted.rst
 
@@ -348,19 +322,19 @@ section 5.2, and the CI time from ``.ci/run`` on a clean clone of commit
      - measured
    * - supply current at tt, 27 C, 1.8 V
      - 217 uA
-     - 228.4 uA
+     - 229.3 uA
    * - supply current at the worst corner
      - 262 uA
-     - 277.3 uA (ss, 125 C, 1.98 V), under the 300 uA row
+     - 278.8 uA (ss, 125 C, 1.98 V), under the 300 uA row
    * - block area
      - 12000 um2
-     - 13857 um2 laid out, under the 15000 um2 row
+     - 13909 um2 laid out, under the 15000 um2 row
    * - CI core time
      - 60 minutes on two cores
      - 5633 s of user and system time in make check, about 47 minutes on
        two cores if every step ran on both; the wall time here was 1181 s
 
-The current is over the budget by about 5%, which section 6.4 traces
+The current is over the budget by about 6%, which section 6.4 traces
 to the buffer and the bias. The area is over by the bias and the overhangs of
 the fold (section 7.1). The CI time leaves little room on two cores, and the
 spec check on the extracted ring4 is half of it.
@@ -971,7 +945,8 @@ The items below stay in signoff/pending.
    * - hold branch on N1
      - 100.65 um, 11.6 fF more wiring on N1 than on P1 (section 7.2)
    * - stretch rows after extraction
-     - STRETCH_ROWS
+     - missed: process spread at ss (130.2 MHz), duty cycle at fs, -40 C,
+       1.98 V (56.0%) and in 4 of 30 mismatch samples (section 5.2)
    * - power-up with EN high in a 100 us ramp
      - OUT rises 7 ns to 8 ns after BGOOD, but the periods settle 0.63 us
        and 1.06 us after it (lewtau:miss:power_up_launch_p125_162_100us*)

@@ -53,7 +53,8 @@ The Makefile targets below build and check the project. Each builds what it need
 | make | virtual environment, netlists, the leaf layouts and the ring4 layout |
 | make check | netlists, layouts, the floor plan and the sized designs rebuilt from source, pytest, the studies, the predictor tables, `signoff run` whole, and signoff/pending |
 | make floorplan | prints the ring4 floor plan from the leaf layouts and judges its outline against the area row |
-| make size | sizes the delay cell from ngspice operating points into designs/delay_cell.toml |
+| make size | sizes the delay cell from ngspice operating points and the MiM record designs/ring4_mim.toml into designs/delay_cell.toml |
+| make mim | runs the osc bench at tt on the extracted ring4, reads the wiring of each ring node and adds the run to designs/ring4_mim.toml; exits 3 when the run misses 100 MHz +/-3% |
 | make size-bias | sizes the bias cell into designs/bias.toml |
 | make size-buffer | sizes the output buffer against the ring frequency into designs/out_buffer.toml |
 | make study | the ideal-tail ring study at tt, ss and ff on the extracted delay cell, the bias studies (operating points, loop stability, power-up with 5 seeds, replica offset), the buffer study, the enable, power-up and reltol studies of ring4, and the supply-current budget |
@@ -67,7 +68,7 @@ The targets call the `lewtau` command, which has one command a step of the flow 
 
 | command | cells | what it does |
 |---|---|---|
-| lewtau size | delay-cell, bias, out-buffer | sizes a cell from ngspice operating points into its design file |
+| lewtau size | delay-cell, bias, out-buffer, mim | sizes a cell from ngspice operating points into its design file; mim adds a transient run of the extracted ring4 to the MiM record |
 | lewtau netlist | delay-cell, ring-core, bias, out-buffer, ring, nodeset | writes a subcircuit from its design file into cells/ |
 | lewtau layout | delay-cell, bias, out-buffer, out-buffer-dummy, ring, ideal-supplies | writes the Magic script that draws a leaf and writes its GDS; ring tiles ringN from the leaf GDS; ideal-supplies joins the VDD and VSS pieces of the extracted ring4 for the netlist that the benches simulate and exits 1 when a placement rule fails |
 | lewtau floorplan | ring | prints the block floor plan of ringN from the leaf GDS and exits 1 when its outline is over the area row |
