@@ -7,8 +7,8 @@ ring4 temperature drift bench: frequency at the run's temperature and at 27 C
 * five measured periods and one spare, counted in the longest period expected
 * (14 ns, ff at 125 C on the extracted netlist). lewtau.measure.osc prints the
 * figures from drift_run.raw and drift_27.raw.
-* The operating point is taken by gmin stepping, then by source stepping,
-* then by a transient from zero, and the first that draws 20 uA to 400 uA with
+* The operating point is taken by gmin stepping, then by a transient from
+* zero, then by source stepping, and the first that draws 20 uA to 400 uA with
 * VDD - V(VREF) between 0.3 V and 0.5 V is kept for the transient. Each method
 * alone left a res_xhigh_po body of ring4 in the spurious state of the kit's
 * equation at some corner, with the supply taking current back or drawing
@@ -32,12 +32,12 @@ optran 1 1 0 10n 10u 0
 op
 let wrong = -i(vdd) lt 20u or -i(vdd) gt 400u or v(vdd) - v(xdut.vref) lt 0.3 or v(vdd) - v(xdut.vref) gt 0.5
 if wrong
-  optran 1 0 1 10n 10u 0
+  optran 0 0 0 10n 10u 0
   op
   let wrong = -i(vdd) lt 20u or -i(vdd) gt 400u or v(vdd) - v(xdut.vref) lt 0.3 or v(vdd) - v(xdut.vref) gt 0.5
 end
 if wrong
-  optran 0 0 0 10n 10u 0
+  optran 1 0 1 10n 10u 0
 end
 tran 50p $&stop
 write drift_run.raw
@@ -48,12 +48,12 @@ optran 1 1 0 10n 10u 0
 op
 let wrong = -i(vdd) lt 20u or -i(vdd) gt 400u or v(vdd) - v(xdut.vref) lt 0.3 or v(vdd) - v(xdut.vref) gt 0.5
 if wrong
-  optran 1 0 1 10n 10u 0
+  optran 0 0 0 10n 10u 0
   op
   let wrong = -i(vdd) lt 20u or -i(vdd) gt 400u or v(vdd) - v(xdut.vref) lt 0.3 or v(vdd) - v(xdut.vref) gt 0.5
 end
 if wrong
-  optran 0 0 0 10n 10u 0
+  optran 1 0 1 10n 10u 0
 end
 tran 50p $&stop
 write drift_27.raw

@@ -173,9 +173,16 @@ with one way to the operating point for every deck.
 
 The benches therefore choose the way in their control blocks. Before each
 transient they take the operating point by gmin stepping, check that the
-supply draws current and that VDD - V(VREF) lies between 0.3 V and 0.5 V,
-and, where it does not, take it again by source stepping and then by a
-transient from zero in 10 ns steps over 10 us. The transient's own operating
+supply draws 20 uA to 400 uA with EN low (73 uA to 102 uA is expected) and
+that VDD - V(VREF) lies between 0.3 V and 0.5 V, and, where it does not, take
+it again by a transient from zero in 10 ns steps over 10 us and then by
+source stepping. The draw is bounded from above because on the ring4
+schematic at sf, -40 C, 1.98 V gmin stepping found a state that draws 3.3 mA,
+with the load resistor chain of the bias's replica stage at 157 kV, while
+VREF sat at its working value. Source stepping comes last because on the
+schematic at ss, -40 C, 1.62 V it printed an overflow of the resistor
+equation on its way, an ngspice error that voids the run even though the
+stepping then completed. The transient's own operating
 point then follows the last way set. The decks of every failing point above
 gave the working point and the expected figures this way (run by ngspice
 alone in /tmp, not committed), and the bounds of the swing and the standby
