@@ -20,7 +20,7 @@ def run(met, c_wire=20.0, predicted=90.0, measured=99.0):
 
 
 # ------------------------------------------------------------------------------
-# Wiring by hand
+# Wiring against a hand calculation
 # ------------------------------------------------------------------------------
 
 def test_wiring_of_a_made_up_ring_by_hand():
