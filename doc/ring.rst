@@ -257,17 +257,21 @@ section are written by doc/figures/spec_tables.py from signoff's
 spec/values.csv. The benches, their figures and the own rows are described in
 *Sign-off benches*.
 
-Every binding row is met on the schematic. The start-up time is 4.7 ns to
-8.6 ns against 50 ns, the frequency at tt is 108.6 MHz in the 85 MHz to
-115 MHz window, the drift is -6.5% to +4.3% against +/-12%, the supply
-sensitivity is 2.67 %/V to 3.10 %/V against 10 %/V, and the supply current is
-185.2 uA to 272.2 uA against 300 uA. The own rows are met, the swing at
-403 mV to 413 mV and the standby current at 73 uA to 102 uA over the corners.
-Of the stretch rows, the process spread is missed at ss (143.3 MHz against
-125 MHz), the Monte Carlo sigma(f)/f is 1.01% against 2%, and the duty cycle
-is 48.1% to 52.3% over the corners and 47.3% to 54.0% over the mismatch
-samples against 45% to 55%. The jitter row has no bench yet. These figures hold before wiring and MiM
-trimming.
+The schematic run uses the delay cell with the MiM set on the extracted
+ring4 (*Delay cell*, section 5), so it runs faster than the extracted ring by
+the wiring that it lacks. The frequency at tt is 121.8 MHz, over the 85 MHz
+to 115 MHz window and the 97 MHz to 103 MHz of frequency_set, which both hold
+the extracted ring4 only. The other binding rows are met on the schematic.
+The start-up time is 4.3 ns to 7.8 ns against 50 ns, the drift is -6.6% to
++4.3% against +/-12%, the supply sensitivity is 2.87 %/V to 3.39 %/V against
+10 %/V, and the supply current is 186.3 uA to 273.2 uA against 300 uA. The
+own rows are met, the swing at 403 mV to 413 mV and the standby current at
+73 uA to 102 uA over the corners, and 357 mV to 433 mV and 74 uA to 90 uA
+over the mismatch samples. Of the stretch rows, the process spread is missed
+at ss (160.6 MHz against 125 MHz), the Monte Carlo sigma(f)/f is 1.02%
+against 2%, and the duty cycle is 47.9% to 52.5% over the corners and 47.3%
+to 54.2% over the mismatch samples against 45% to 55%. The jitter row has no
+bench yet.
 
 .. include:: ring_schematic.rst
 
@@ -285,7 +289,51 @@ options and measured by lewtau.measure.osc. The table gives the figures,
 from the layouts of commit 4da9ed4 and the benches of commit ae5380b, with
 the first comparison, on the first layout, beside them.
 
-FULL_TABLE
+.. list-table:: osc bench at tt on the two extracted netlists
+   :header-rows: 1
+
+   * - figure
+     - full rc network
+     - supplies joined
+     - full, first layout
+     - joined, first layout
+   * - frequency (MHz)
+     - 100.49
+     - 100.76
+     - 90.67
+     - 90.91
+   * - start-up (ns)
+     - 7.88
+     - 7.82
+     - 8.48
+     - 8.41
+   * - duty cycle (%)
+     - 51.9
+     - 52.2
+     - 51.8
+     - 52.0
+   * - swing reference (mV)
+     - 411.9
+     - 410.3
+     - 411.5
+     - 410.2
+   * - supply current (uA)
+     - 228.3
+     - 229.3
+     - 227.5
+     - 228.4
+   * - run time (s, one core)
+     - 1274
+     - 39
+     - 3030
+     - 27
+
+At tt the supply resistance that the joined netlist leaves out lowers the
+frequency by 0.27%, as it did by 0.26% on the first layout, and moves the
+other figures by under 1%. The other corners were not compared. The runs of
+the present layout used the deck of ``lewtau.sizing.mim.osc_deck`` with
+reltol at 1e-4, and the full run shared its core with other runs, so its
+time is an upper figure.
 
 Every binding row is met after extraction. The start-up time is 6.2 ns to
 10.1 ns against 50 ns, the frequency at tt is 100.76 MHz in the 85 MHz to
