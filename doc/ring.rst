@@ -350,7 +350,11 @@ mismatch samples, in 4 of 30 (up to 55.8%), and the Monte Carlo sigma(f)/f
 is 0.89% against 2%. Setting the MiM raised the frequency at every corner by
 about 11%, which moved the process spread's miss from ff (72.1 MHz before)
 to ss. The operating points were reached as *Sign-off benches*, section 3
-describes, and signoff noted no transient fallback in this run.
+describes. In that run the benches tried source stepping before the
+transient from zero, and signoff noted no transient fallback. With the
+present order, in ``.ci/run`` at commit bb244d1, every row gave the same
+verdict, and signoff notes the points that the transient from zero reached
+where gmin stepping failed the benches' check.
 
 .. include:: ring_extracted.rst
 
@@ -360,7 +364,7 @@ describes, and signoff noted no transient fallback in this run.
 The budgets of *lewtau architecture*, section 6, are set against the measured
 figures in the table below. The current and the area come from the run of
 section 5.2, and the CI time from ``.ci/run`` on a clean clone of commit
-51bc67a (2026-12-26) on this 8-core machine.
+bb244d1 (2026-12-26) on this 8-core machine.
 
 .. list-table:: Budgets against the extracted ring4
    :header-rows: 1
@@ -379,13 +383,13 @@ section 5.2, and the CI time from ``.ci/run`` on a clean clone of commit
      - 13909 um2 laid out, under the 15000 um2 row
    * - CI core time
      - 60 minutes on two cores
-     - 5633 s of user and system time in make check, about 47 minutes on
-       two cores if every step ran on both; the wall time here was 1181 s
+     - 6096 s of user and system time in make check, about 51 minutes on
+       two cores if every step ran on both; the wall time here was 1236 s
 
 The current is over the budget by about 6%, which section 6.4 traces
 to the buffer and the bias. The area is over by the bias and the overhangs of
 the fold (section 7.1). The CI time leaves little room on two cores, and the
-spec check on the extracted ring4 is half of it.
+spec check on the extracted ring4, now at reltol 1e-4, is most of it.
 
 6 Studies
 =========

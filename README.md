@@ -21,12 +21,12 @@ On such a machine two commands build and check the project:
 
 `make` installs the package into a local virtual environment (.venv) and builds the netlists, the leaf layouts (delay cell, bias, output buffer and its dummy pair) and the ring4 layout tiled from them, and its last line names what it built. `make check` builds every layout and netlist from source, runs pytest, runs `signoff run signoff/ring.toml` whole and prints signoff/pending. Each sizer, study, pytest, the predictor tables and the floor plan print their core time (user and system CPU, ngspice included), and `lewtau times` prints the wall time of each sign-off check from its report, since signoff records core time only for its whole run. Both stop with a line that names the cause when PDK_ROOT is unset or the kit lacks one of the files above.
 
-The wall times below were measured on 2026-12-25 on this 8-core machine with an empty HOME, each from a fresh clone of the commit named.
+The wall times below were measured on 2026-12-25 and 2026-12-26 on this 8-core machine with an empty HOME, each from a fresh clone of the commit named.
 
 | command | commit | wall time |
 |---|---|---|
 | make | a591690 | 33 s, most of it the virtual environment from PyPI |
-| make check, as .ci/run calls it, virtual environment included | 51bc67a | 1181 s (5553 s of user CPU time), of which the sign-off takes 602 s and its spec check on the extracted ring4 573 s |
+| make check, as .ci/run calls it, virtual environment included | bb244d1 | 1236 s (6016 s of user CPU time), of which the sign-off takes 667 s and its spec check on the extracted ring4 641 s |
 
 ## 2. Tools
 
