@@ -45,7 +45,7 @@ command_name = $(subst _,-,$(1))
 # Each step of make check prints its core time, ngspice runs included
 timed = /usr/bin/time -f "$(1) core time: user %U s, system %S s, wall %e s"
 
-.PHONY: all kit venv size size-buffer size-bias mim netlists layouts floorplan rebuilt extract study power-up power-up-slow \
+.PHONY: all kit venv size size-buffer size-bias mim netlists layouts floorplan rebuilt extract study power-up power-up-slow resistor-tc \
         predict check test signoff pending clean
 
 all: venv netlists layouts
@@ -199,6 +199,13 @@ study: extract netlists | kit
 
 power-up: netlists | kit
 	$(LEWTAU) study bias --only power-up --seeds 30 --folder build/study/power_up_30
+
+# The drift of the extracted ring4 at tt with the res_xhigh_po body as ngspice
+# simulates it and with the kit's stated coefficients on a linear resistor.
+# Eight runs of two transients each on the extracted ring, so outside CI.
+resistor-tc: $(RING_SIM) | kit
+	$(call timed,lewtau study resistor-tc) $(LEWTAU) study resistor-tc --extracted $(RING_SIM) \
+		--folder build/study/resistor_tc --jobs 2
 
 # ring4 from a 100 us ramp at 125 C, 1.62 V with EN high, nominal and with
 # mismatch seed 33 of the bias review. The step is held under 0.2 ns: at 1 ns

@@ -51,6 +51,7 @@ COMMANDS = {
         "budget":           ("lewtau.study.budget", "ring4 supply current by block against the budget"),
         "buffer":           ("lewtau.study.buffer", "output buffer alone at every corner and both supplies"),
         "enable":           ("lewtau.study.enable", "ring4 enable sequence, power-up with EN high and reltol"),
+        "resistor-tc":      ("lewtau.study.resistor_tc", "ring4 drift with the stated res_xhigh_po coefficients"),
     }),
     "predict": ("print the predictor proof tables against ngspice", "lewtau.study.predict"),
     "times": ("print the wall time of each sign-off check from its report", "lewtau.report"),
