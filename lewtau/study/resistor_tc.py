@@ -136,7 +136,7 @@ def kit_models(kit_name="sky130A"):
 # ------------------------------------------------------------------------------
 
 def point_label(reading, temp, vdd):
-    return re.sub(r"\W", "_", f"{reading}_{temp:g}_{vdd:g}").replace("-", "m")
+    return re.sub(r"\W", "_", f"{reading}_{temp:g}_{vdd:g}".replace("-", "m"))
 
 
 def deck(ring, nodeset, temp, vdd, options):
