@@ -23,6 +23,11 @@ READINGS       = ("kit", "stated")
 # Longest period expected, as in the drift bench
 PERIOD_S = 14e-9
 
+# The deck's own test of an operating point, with EN low
+STANDBY_A = (20e-6, 400e-6)
+SWING_V   = (0.3, 0.5)
+WAVES     = ("drift_run", "drift_27")
+
 KIT_CELL    = "sky130_fd_pr__res_xhigh_po"
 STATED      = "_stated"
 BODY_MODEL  = "resstated"
@@ -147,6 +152,33 @@ def deck(ring, nodeset, temp, vdd, options):
     })
 
 
+def point_failures(name, draw, swing):
+    """The standby draw (A) and VDD - V(VREF) (V) of one transient against the deck's test."""
+    found = []
+    if not STANDBY_A[0] <= draw <= STANDBY_A[1]:
+        found.append(f"{name} draws {draw * 1e6:.1f} uA with EN low, outside {STANDBY_A[0] * 1e6:g} uA to "
+                     f"{STANDBY_A[1] * 1e6:g} uA")
+    if not SWING_V[0] <= swing <= SWING_V[1]:
+        found.append(f"{name} holds VDD - V(VREF) at {swing * 1e3:.1f} mV, outside {SWING_V[0] * 1e3:g} mV to "
+                     f"{SWING_V[1] * 1e3:g} mV")
+    return found
+
+
+def operating_points(folder, vdd):
+    """Standby draw and swing of both transients; a point that fails the test is an error."""
+    found = {}
+    for name in WAVES:
+        time, waves, level = osc.read_run(Path(folder) / f"{name}.raw", vdd)
+        draw = osc.standby_mean(time, waves["idd"], waves["en"], level)
+        swing = osc.standby_mean(time, waves["vdd"] - waves["vref"], waves["en"], level)
+        problems = point_failures(name, draw, swing)
+        if problems:
+            raise LewtauError("; ".join(problems))
+        found[f"standby_ua_{name.split('_')[1]}"] = draw * 1e6
+        found[f"swing_mv_{name.split('_')[1]}"] = swing * 1e3
+    return found
+
+
 def run(arguments):
     """One drift run; returns its row, with a LewtauError for a figure that failed."""
     reading, temp, vdd, ring, folder, options = arguments
@@ -157,6 +189,7 @@ def run(arguments):
     try:
         spice.run(deck(ring, nodeset, temp, vdd, options), folder, "run")
         row.update(osc.drift_figures(folder, vdd, temp))
+        row.update(operating_points(folder, vdd))
     except LewtauError as error:
         row["drift_pct"] = error
     return row
@@ -177,7 +210,7 @@ def prepare(extracted, folder):
 def failures(rows):
     found = []
     for row in rows:
-        for key in ("f_run_mhz", "f_27_mhz", "drift_pct"):
+        for key in ("f_run_mhz", "f_27_mhz", "drift_pct", "standby_ua_run", "standby_ua_27"):
             if not isinstance(row.get(key), float):
                 found.append(f"{row['reading']} {row['temp']:g} C {row['vdd']:g} V: {key} {row.get(key)}")
                 break
@@ -188,11 +221,12 @@ def table(rows):
     def cell(value, form):
         return format(value, form) if isinstance(value, float) else "none"
 
-    lines = ["| reading | temp (C) | vdd (V) | f(T) (MHz) | f(27 C) (MHz) | drift (%) |",
-             "|---|---|---|---|---|---|"]
+    lines = ["| reading | temp (C) | vdd (V) | f(T) (MHz) | f(27 C) (MHz) | drift (%) | standby, T / 27 C (uA) |",
+             "|---|---|---|---|---|---|---|"]
     for row in rows:
         lines.append(f"| {row['reading']} | {row['temp']:g} | {row['vdd']:g} | {cell(row.get('f_run_mhz'), '.2f')} | "
-                     f"{cell(row.get('f_27_mhz'), '.2f')} | {cell(row.get('drift_pct'), '+.2f')} |")
+                     f"{cell(row.get('f_27_mhz'), '.2f')} | {cell(row.get('drift_pct'), '+.2f')} | "
+                     f"{cell(row.get('standby_ua_run'), '.1f')} / {cell(row.get('standby_ua_27'), '.1f')} |")
     return "\n".join(lines)
 
 
