@@ -716,6 +716,109 @@ current. It is 34.3 uA at tt against one tail of 34.2 uA, and 36.8 uA at ss,
 -40 C, 1.98 V against 41.6 uA. The study fails a hold current outside 0.7 to
 1.3 times one tail.
 
+6.5 Resistor coefficients
+-------------------------
+
+The kit's res_xhigh_po model states a body coefficient (tc1 = -1.47e-3 -
+5e-7 rs, which is -2.47e-3 /K at the nominal 2000 ohm/sq, tc2 = 2.7e-6 /K2 and
+tnom = 25 C), but the body's resistance is an equation of the voltage across
+it, and ngspice applies no tc1 or tc2 to such a resistor. The body is
+therefore flat over temperature in every signed-off run. ``lewtau study
+resistor-tc`` gives the drift of the extracted ring4 at tt under the stated
+coefficients as well. It copies the kit's res_xhigh_po subcircuit with its
+heads and parasitic capacitors, swaps the body for a linear resistor whose
+own model card carries the stated tc1, tc2 and tnom = 25 C, and moves each of
+the 25 res_xhigh_po instances of build/extracted/ring4_sim.spice to the copy.
+The linear body is given the value rbody / 0.995071, the card's factor
+1 + 2 tc1 + 4 tc2 at 27 C, so it equals the kit's body at 27 C and zero bias
+and moves by +17.8% at -40 C and -21.6% at 125 C. The voltage and substrate
+terms of the kit's body equation are left out. The copy exists only in the
+study's run folder and is never signed off.
+
+Both readings run the drift bench's control block with reltol at 1e-4, and
+lewtau.measure.osc measures the frequencies and the drift. A transient whose
+standby draw or VDD - V(VREF) fails the deck's own test of the operating
+point voids its run. The run gave the figures below.
+
+.. list-table:: Drift of the extracted ring4 at tt (make resistor-tc, that is lewtau study resistor-tc --extracted build/extracted/ring4_sim.spice --folder build/study/resistor_tc --jobs 2, at commit 0180823, 2026-12-26)
+   :header-rows: 1
+
+   * - reading
+     - temp (C)
+     - vdd (V)
+     - f(T) (MHz)
+     - f(27 C) (MHz)
+     - drift (%)
+     - standby, T / 27 C (uA)
+   * - kit
+     - -40
+     - 1.62
+     - 104.17
+     - 100.27
+     - +3.90
+     - 82.4 / 84.7
+   * - kit
+     - -40
+     - 1.98
+     - 105.16
+     - 101.21
+     - +3.90
+     - 83.6 / 85.8
+   * - kit
+     - 125
+     - 1.62
+     - 93.93
+     - 100.27
+     - -6.32
+     - 85.1 / 84.7
+   * - kit
+     - 125
+     - 1.98
+     - 94.86
+     - 101.21
+     - -6.27
+     - 86.6 / 85.8
+   * - stated
+     - -40
+     - 1.62
+     - 98.86
+     - 100.23
+     - -1.37
+     - 77.5 / 84.6
+   * - stated
+     - -40
+     - 1.98
+     - 99.77
+     - 101.17
+     - -1.39
+     - 78.6 / 85.8
+   * - stated
+     - 125
+     - 1.62
+     - 100.03
+     - 100.23
+     - -0.20
+     - 91.5 / 84.6
+   * - stated
+     - 125
+     - 1.98
+     - 101.01
+     - 101.17
+     - -0.16
+     - 93.2 / 85.8
+
+The kit reading gives the drift of the sign-off run at tt in section 5.2
+(+3.90%, -6.32% and -6.27%). With the stated coefficients the falling
+res_xhigh_po body offsets most of that drift, which stays within -1.39% to
+-0.16%, so the drift row of +/-12% holds at tt under both readings. At 27 C
+the two netlists differ by 0.04% in frequency, the share of the voltage and
+substrate terms that the linear body leaves out. The standby current also
+follows the stated body, from 77.5 uA at -40 C to 93.2 uA at 125 C, inside
+the 55 uA to 130 uA of the own row standby_current. The first operating
+point passed the deck's test in every run except the kit reading at -40 C,
+1.62 V, where the point of gmin stepping failed it and the transient from
+zero gave the working point. The other corners were not run.
+
 7 Floor plan and tiler
 ======================
 

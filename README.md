@@ -60,6 +60,7 @@ The Makefile targets below build and check the project. Each builds what it need
 | make study | the ideal-tail ring study at tt, ss and ff on the extracted delay cell, the bias studies (operating points, loop stability, power-up with 5 seeds, replica offset), the buffer study, the enable, power-up and reltol studies of ring4, and the supply-current budget |
 | make power-up-slow | ring4 from a 100 us supply ramp at 125 C, 1.62 V with EN high, nominal and with mismatch seed 33 (outside CI) |
 | make power-up | the bias power-up study with 30 mismatch seeds |
+| make resistor-tc | the drift of the extracted ring4 at tt with the res_xhigh_po body as ngspice simulates it and with the kit's stated coefficients (outside CI) |
 | make predict | the common-source stage against an ngspice .ac run, and the ring predictor table for N = 2 to 6 |
 
 ## 4. Command line
@@ -73,7 +74,7 @@ The targets call the `lewtau` command, which has one command a step of the flow 
 | lewtau layout | delay-cell, bias, out-buffer, out-buffer-dummy, ring, ideal-supplies | writes the Magic script that draws a leaf and writes its GDS; ring tiles ringN from the leaf GDS; ideal-supplies joins the VDD and VSS pieces of the extracted ring4 for the netlist that the benches simulate and exits 1 when a placement rule fails |
 | lewtau floorplan | ring | prints the block floor plan of ringN from the leaf GDS and exits 1 when its outline is over the area row |
 | lewtau ring | predict, factor | declared ring predictions at a corner, and the large-signal factor F(m) |
-| lewtau study | ring4-ideal-tail, capacitance, bias, buffer, enable, budget | runs an own study and prints its table |
+| lewtau study | ring4-ideal-tail, capacitance, bias, buffer, enable, budget, resistor-tc | runs an own study and prints its table |
 | lewtau predict | | prints the predictor proof tables against ngspice |
 | lewtau times | | prints the wall time of each sign-off check from its report.json |
 
