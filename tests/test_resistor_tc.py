@@ -57,6 +57,7 @@ def test_garbled_instance_fails():
     ".subckt ring4 VDD VSS EN OUT\nX0 a b VSS sky130_fd_pr__res_xhigh_po_0p69 l=1\n",
     ".subckt ring4 VDD VSS EN OUT\nX0 a b VSS sky130_fd_pr__res_high_po_0p69 l=1\n.ends ring4\n",
     ".subckt ring4 VDD VSS EN OUT\nX0 a b VSS sky130_fd_pr__res_xhigh_po_wide l=1\n.ends ring4\n",
+    ".subckt ring4 VDD VSS EN OUT\nX0 a b VSS\n+ sky130_fd_pr__res_xhigh_po_0p69 l=1\n.ends ring4\n",
 ])
 def test_missing_ring_or_body_fails(text):
     with pytest.raises(LewtauError):

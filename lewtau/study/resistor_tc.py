@@ -104,6 +104,8 @@ def swap_bodies(text):
     lines, widths, count = [], [], 0
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
+        if words and words[0].startswith("+") and "xhigh_po" in line.lower():
+            raise LewtauError(f"line {number} continues a res_xhigh_po instance, which the rewrite does not join")
         if words and words[0][0] in "Xx" and any("xhigh_po" in word.lower() for word in words[1:]):
             names = [index for index, word in enumerate(words) if index > 0 and "=" not in word]
             cell = words[names[-1]] if names else ""
