@@ -45,8 +45,8 @@ command_name = $(subst _,-,$(1))
 # Each step of make check prints its core time, ngspice runs included
 timed = /usr/bin/time -f "$(1) core time: user %U s, system %S s, wall %e s"
 
-.PHONY: all kit venv size size-buffer size-bias mim netlists layouts floorplan rebuilt extract study power-up power-up-slow \
-        predict check test signoff pending clean
+.PHONY: all kit venv size size-buffer size-bias mim netlists layouts floorplan guard rebuilt extract study power-up \
+        power-up-slow predict check test signoff pending clean
 
 all: venv netlists layouts
 	@echo "make: built the virtual environment $(VENV), the netlists $(LEAF_SPICE) $(RING_SPICE) and the layouts $(LEAF_GDS) $(RING_GDS)"
@@ -182,6 +182,17 @@ $(RING_GDS): $(LEAF_GDS) lewtau/layout/tiler.py lewtau/layout/floorplan.py | ven
 floorplan: venv $(LEAF_GDS)
 	$(call timed,lewtau floorplan) $(LEWTAU) floorplan ring --stages 4 $(LEAF_GDS)
 
+# The guard-ring rule on every leaf, each leaf's protected groups taken from
+# its design file. Every leaf is checked before the target fails.
+GUARD_LEAVES := delay_cell:delay_cell bias:bias out_buffer:out_buffer out_buffer_dummy:out_buffer
+
+guard: venv $(LEAF_GDS)
+	@status=0; \
+	for leaf in $(GUARD_LEAVES); do \
+		$(PYTHON) rules/guard_ring.py build/gds/$${leaf%%:*}.gds --design designs/$${leaf##*:}.toml || status=1; \
+	done; \
+	exit $$status
+
 # ------------------------------------------------------------------------------
 # Studies
 # ------------------------------------------------------------------------------
@@ -245,7 +256,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-check: netlists layouts floorplan rebuilt test study predict signoff pending
+check: netlists layouts guard floorplan rebuilt test study predict signoff pending
 
 clean:
 	rm -rf build
