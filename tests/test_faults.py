@@ -19,6 +19,7 @@ TOUCHED = {
     "resistor_half_length.patch": LAYOUT_ONLY,
     "mim_plate_open.patch":       LAYOUT_ONLY,
     "pair_poly_spacing.patch":    LAYOUT_ONLY,
+    "guard_ring_deleted.patch":   LAYOUT_ONLY,
     "pnp_ratio_one.patch":        PNP_FILES,
 }
 
