@@ -301,3 +301,130 @@ faults --out build/signoff/faults -j 3`` on commit df0409b. The faults check
 also runs the whole spec check once on the clean copy. The run took 594 s of
 wall time and 934 s of core time (user and system, measured with
 /usr/bin/time), and the clean spec check took 459 s of that wall time.
+
+6 Guard-ring rule
+=================
+
+Extraction does not see a missing guard ring, so rules/guard_ring.py checks
+every protected group of a leaf layout in its GDS with klayout.db. A
+protected group is a MOS group that the layout generator draws in a tap ring
+of its own: the input pair of the delay cell with its dummies, every MOS row
+of the bias, and the pair and every MOS row of the buffer and of its dummy
+pair. The rule takes the groups from the leaf's design file through the
+generator's own grouping, each group as the names of its device cells, and
+finds the group's diffusion in the instances of those cells in the top cell.
+A group whose diffusion lies in an n-well is a PMOS group, and a group with
+diffusion in and out of a well is undecided and fails.
+
+For each group the rule takes the innermost closed ring, which is the tap
+polygon with the smallest hole that holds all of the group's diffusion. The
+group passes when that ring meets every check in the table below.
+
+.. list-table:: Checks of the innermost ring
+   :header-rows: 1
+   :widths: 22 78
+
+   * - check
+     - requirement
+   * - closed
+     - the tap closes round the group, with licon on it and a closed li
+       loop over it round the group
+   * - alone
+     - its hole holds no diffusion of any other cell or of the top cell
+   * - near
+     - its inner edge lies within 1 um of the bounding box of the group's
+       diffusion on each of the four sides
+   * - kind
+     - p+ tap (psdm, outside any n-well) round an NMOS group, n-tap (nsdm,
+       inside an n-well) round a PMOS group
+   * - supply
+     - reaches the VSS label (NMOS) or the VDD label (PMOS) through licon,
+       li and the metal and via layers up to metal5, and not the other
+       supply
+
+Wells, diffusion and poly are left out of the connection, so a ring tied to
+its supply only through the substrate or a well fails. The cell's outer ring
+never stands in for a deleted group ring, because it is not the innermost
+ring once the group ring is there, and when it is, it holds the other
+devices of the cell. The rule prints one line for each group and exits 1
+when a group fails. A missing or unreadable file, a missing diffusion, tap,
+licon or li layer, a missing VSS or VDD label, a group cell absent from the
+layout and a top cell with no known groups each fail as well.
+
+``make guard`` runs the rule on the four leaf layouts, and ``make check``
+runs it after the layouts. On commit e038d66 every group passed, as listed
+in the table below with the largest gap of the inner edge.
+
+.. list-table:: Guard rings of the leaves
+   :header-rows: 1
+
+   * - leaf
+     - groups
+     - result
+   * - delay_cell
+     - delay_cell_pair
+     - pass, p+ tap on VSS, 0.705 um
+   * - bias
+     - bias_m0 to bias_m14 (9 NMOS, 6 PMOS rows)
+     - pass, p+ tap on VSS at 0.705 um, n-tap on VDD at 0.750 um
+   * - out_buffer
+     - pair, tail, mirror, gain, nand_n, nand_p, hold_n
+     - pass, p+ tap on VSS at 0.705 um, n-tap on VDD at 0.750 um
+   * - out_buffer_dummy
+     - pair, tail
+     - pass, p+ tap on VSS, 0.705 um
+
+Each largest gap lies below the pair's gate contacts, at the bottom side.
+The rule's cases are small layouts that tests/cases/guard_ring_cases.py
+draws into the test's own folder, a pair of two 4 um by 1 um diffusions with
+a tail cell beside it, and tests/test_guard_ring.py runs the rule on them.
+The cases are listed in the table below.
+
+.. list-table:: Cases of the rule
+   :header-rows: 1
+   :widths: 50 14 36
+
+   * - case
+     - result
+     - reason given
+   * - p+ ring on VSS round an NMOS pair at 0.5 um, n-tap ring on VDD round a
+       PMOS pair, p+ ring at exactly 1 um
+     - pass
+     -
+   * - good inner ring inside an n-tap ring on VDD
+     - pass
+     -
+   * - gap of 0.3 um in the ring, alone and inside an outer p+ ring
+     - fail
+     - no closed ring, the outer ring encloses the tail
+   * - pair ring deleted, outer p+ ring on VSS round pair and tail
+     - fail
+     - encloses the tail
+   * - n-tap ring on VDD round an NMOS pair, alone and inside a p+ ring on VSS
+     - fail
+     - ring is n-tap, reaches no VSS
+   * - pair and tail in one ring
+     - fail
+     - encloses the tail
+   * - ring 1.1 um away at the bottom, at the left with 0.3 um at the right,
+       and the reverse
+     - fail
+     - 1.100 um on the side named
+   * - gap in the li, no licon, p+ ring tied to VDD, p+ ring left floating,
+       p+ ring round a PMOS pair
+     - fail
+     - the check named
+   * - missing file, garbled file, no tap layer, no supply label, unknown
+       group cell, malformed group, unknown top cell
+     - fail
+     - cannot decide, or the input named
+
+The planted fault guard_ring_deleted leaves the pair's ring out of the delay
+cell generator and remakes the delay cell GDS. Its entry in
+signoff/ring.toml runs the rule on that GDS and must see the outer ring
+enclose the tail and the switch. In ``signoff run signoff/ring.toml --only
+faults -j 2 --out build/signoff/faults_guard`` on commit 559cd02 the entry
+was caught. The rule passed the pair on the clean copy and failed it on the
+patched one, where the cell ring also enclosed delay_cell_switch and
+delay_cell_tail and lay 23.265 um from the pair on its right side. Every one
+of the six fault entries passed, in 55 s of wall time.

@@ -808,9 +808,8 @@ amplifier and the resistor pieces grew for matching. The MOS capacitors are
 drawn as plain rows without end dummies, because a capacitor needs no matched
 edge and the layout generator has no capacitor array of its own. Metal3 and
 metal4 are used across the cell, so the tiler's metal4 straps must pass round
-it or over it on metal5. The rings meet the guard-ring rule (*lewtau
-architecture*, section 4.5) by construction only, because the rule itself
-(lewtau:build:guard_ring_rule) is not built.
+it or over it on metal5. Every MOS row passes the guard-ring rule in its own
+ring (*Sign-off benches*, section 6).
 
 The layout keeps these groups matched and enclosed.
 

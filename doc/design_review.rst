@@ -159,8 +159,9 @@ carries each fix.
        diffusion and reach the right supply by metal. Cases with a gap, an
        n-tap ring on VDD, the pair and tail in one ring, and a ring too far
        away must fail (*lewtau architecture*, section 4.5).
-     - pending: lewtau:build:guard_ring_rule; pending:
-       lewtau:fault:guard_ring_deleted
+     - met: rules/guard_ring.py runs in make check and passes every leaf,
+       its cases fail as required, and the planted fault guard_ring_deleted
+       is caught (*Sign-off benches*, section 6)
    * - R9
      - serious
      - The plan counted runs, not transients. With two transients per drift
