@@ -202,12 +202,16 @@ def hole_regions(polygon):
 
 def check_group(layout, group, diffusion):
     """Reasons why the group fails, empty when it passes, and a note on the ring for a pass."""
+    if not group.cells:
+        return ["the group names no device cells"], ""
     owned = db.Region()
     for cell in group.cells:
         if cell not in diffusion:
             return [f"no diffusion of cell {cell} in the layout"], ""
         owned += diffusion[cell]
     owned.merge()
+    if owned.is_empty():
+        return ["the group's cells hold no diffusion"], ""
     others = db.Region()
     for cell, region in diffusion.items():
         if cell not in group.cells:

@@ -161,6 +161,13 @@ def test_missing_supply_label_fails(tmp_path):
     assert "no VSS label" in text
 
 
+def test_group_without_cells_fails(tmp_path):
+    out = io.StringIO()
+    failures = guard_ring.run(write_case(tmp_path / "case.gds"), lambda top: [guard_ring.Group("pair", [])], out)
+    assert failures == 1
+    assert "names no device cells" in out.getvalue()
+
+
 def test_malformed_group_fails(tmp_path):
     code, text = rule(write_case(tmp_path / "case.gds"), "pair")
     assert code == 1
