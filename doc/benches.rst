@@ -423,8 +423,8 @@ The planted fault guard_ring_deleted leaves the pair's ring out of the delay
 cell generator and remakes the delay cell GDS. Its entry in
 signoff/ring.toml runs the rule on that GDS and must see the outer ring
 enclose the tail and the switch. In ``signoff run signoff/ring.toml --only
-faults -j 2 --out build/signoff/faults_guard`` on commit 559cd02 the entry
+faults -j 2 --out build/signoff/faults_guard`` on commit 571fb26 the entry
 was caught. The rule passed the pair on the clean copy and failed it on the
 patched one, where the cell ring also enclosed delay_cell_switch and
 delay_cell_tail and lay 23.265 um from the pair on its right side. Every one
-of the six fault entries passed, in 55 s of wall time.
+of the six fault entries passed, in 75 s of wall time.
