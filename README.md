@@ -51,7 +51,8 @@ The Makefile targets below build and check the project. Each builds what it need
 | target | what it does |
 |---|---|
 | make | virtual environment, netlists, the leaf layouts and the ring4 layout |
-| make check | netlists, layouts, the floor plan and the sized designs rebuilt from source, pytest, the studies, the predictor tables, `signoff run` whole, and signoff/pending |
+| make check | netlists, layouts, the guard-ring rule, the floor plan and the sized designs rebuilt from source, pytest, the studies, the predictor tables, `signoff run` whole, and signoff/pending |
+| make guard | runs the guard-ring rule (rules/guard_ring.py) on every leaf layout and fails when a protected group's innermost ring is open, encloses another device, lies over 1 um away or misses its supply |
 | make floorplan | prints the ring4 floor plan from the leaf layouts and judges its outline against the area row |
 | make size | sizes the delay cell from ngspice operating points and the MiM record designs/ring4_mim.toml into designs/delay_cell.toml |
 | make mim | runs the osc bench at tt on the extracted ring4, reads the wiring of each ring node and adds the run to designs/ring4_mim.toml; exits 3 when the run misses 100 MHz +/-3% |
