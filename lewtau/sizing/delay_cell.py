@@ -87,6 +87,12 @@ def fit_resistors(corner, folder):
     return fits
 
 
+def load_resistances(fits, load):
+    """(res_xhigh_po piece, whole series load) of one load, from the fitted lines, in Ohm."""
+    r_xhigh = fits["xhigh"].head + fits["xhigh"].per_um * load["xhigh_l"]
+    return r_xhigh, r_xhigh + fits["high"].head + fits["high"].per_um * load["high_l"]
+
+
 # ------------------------------------------------------------------------------
 # Operating point of the cell
 # ------------------------------------------------------------------------------
@@ -346,8 +352,7 @@ def check_headroom(margins):
 
 def headroom(design, corner, fits, folder):
     """Margins at the corner with I_T set for the swing, as the replica loop will set it."""
-    r_load = fits["xhigh"].head + fits["xhigh"].per_um * design["load"]["xhigh_l"] \
-        + fits["high"].head + fits["high"].per_um * design["load"]["high_l"]
+    _, r_load = load_resistances(fits, design["load"])
     tail_current = SWING_V / r_load
     common_mode = corner.vdd - SWING_V / 2
     balanced = cell_operating_point(design, corner, tail_current, common_mode, Path(folder) / "balanced")
@@ -411,8 +416,7 @@ def size(design, folder, log=print, calibrated=NO_CALIBRATION):
             raise LewtauError(f"switch drop stays over {SWITCH_DROP_V * 1e3:.0f} mV up to {SWITCH_LIMIT_UM} um")
 
     # MiM for the frequency, secant on the square side
-    r_xhigh = fits["xhigh"].head + fits["xhigh"].per_um * design["load"]["xhigh_l"]
-    r_total = r_xhigh + fits["high"].head + fits["high"].per_um * design["load"]["high_l"]
+    r_xhigh, r_total = load_resistances(fits, design["load"])
     point = cell_operating_point(design, typical, TAIL_CURRENT_A, typical.vdd - SWING_V / 2, folder / "typical")
     sides, roots = [], []
     for attempt in range(6):
@@ -463,8 +467,7 @@ def typical_stage(design, folder, c_wire=0.0):
     folder = Path(folder)
     typical = kit.corner("tt")
     fits = fit_resistors(typical, folder / "fit_tt")
-    r_xhigh = fits["xhigh"].head + fits["xhigh"].per_um * design["load"]["xhigh_l"]
-    r_total = r_xhigh + fits["high"].head + fits["high"].per_um * design["load"]["high_l"]
+    r_xhigh, r_total = load_resistances(fits, design["load"])
     point = cell_operating_point(design, typical, TAIL_CURRENT_A, typical.vdd - SWING_V / 2, folder / "typical")
     stage = half_circuit(point, r_total, r_xhigh, capacitances(design, typical, folder / "caps"))
     stage.c_wire = c_wire
@@ -554,8 +557,7 @@ def predict(design, corner, folder):
     """Stage figures at a corner, with I_T set for the swing as the replica loop sets it."""
     folder = Path(folder)
     fits = fit_resistors(corner, folder / "fit")
-    r_xhigh = fits["xhigh"].head + fits["xhigh"].per_um * design["load"]["xhigh_l"]
-    r_total = r_xhigh + fits["high"].head + fits["high"].per_um * design["load"]["high_l"]
+    r_xhigh, r_total = load_resistances(fits, design["load"])
     tail_current = SWING_V / r_total
     point = cell_operating_point(design, corner, tail_current, corner.vdd - SWING_V / 2, folder / "op")
     caps = capacitances(design, corner, folder / "caps")
