@@ -5,7 +5,7 @@ Sign-off benches
 1 Benches
 =========
 
-Three ngspice decks in benches/ hold ring4 to its specification rows. Each
+Four ngspice decks in benches/ hold ring4 to its specification rows. Each
 instantiates the ring as ``XDUT VDD 0 EN OUT ring4``, feeds it from {vdd},
 loads OUT with 20 fF and drives EN from an ideal source. The decks write
 their waveforms into the run folder, and ``python -m lewtau.measure.osc BENCH``
@@ -31,6 +31,11 @@ are the run's, except where the bench sets its own as listed below.
      - benches/supply.sp
      - three, at 1.62, 1.80 and 1.98 V by ``alterparam`` and ``reset``
      - kvdd_pct_per_v, the two half-range slopes and the three frequencies
+   * - power_up
+     - benches/power_up.sp
+     - one, VDD from 0 V in 1 us with EN low, from every node at 0 V (uic),
+       8 us at a 1 ns step
+     - bgood_falls, vbn_wander_mv, swing_end_mv and bgood_rise_us
 
 Every transient of the drift and supply benches starts EN at 1 ns and lasts
 seven periods of 14 ns: one period of start-up, the five measured periods and
@@ -75,6 +80,15 @@ one period of the end of the run. The figures are defined in the table below.
    * - supply.kvdd_pct_per_v
      - of the slopes 100 (f(V2) - f(V1)) / (f(1.80) (V2 - V1)) over 1.62 to
        1.80 V and 1.80 to 1.98 V, the one of larger magnitude, with its sign
+   * - power_up.bgood_rise_us
+     - time from the start of the ramp at which BGOOD first exceeds 0.9 VDD
+       once VDD has settled within 0.1% of its final value
+   * - power_up.bgood_falls
+     - crossings of VDD/2 downwards by BGOOD after that rise
+   * - power_up.vbn_wander_mv
+     - peak-to-peak V(VBN) over the last 3 us of the run
+   * - power_up.swing_end_mv
+     - 1000 (VDD - V(VREF)) at the end of the run
 
 The start-up is decided only when the five measured periods follow the
 settling edge, and an OUT edge before EN rises fails it. The drift and supply
@@ -82,6 +96,15 @@ benches measure a frequency only where the start-up is decided. The drift
 bench reads the temperatures of its two analyses from the deck's log and fails
 unless they are the run's and then 27 C. The supply bench fails a transient
 whose VDD is more than 1 mV off its supply. Currents keep their sign.
+
+The power-up bench counts BGOOD from the end of the ramp, since BGOOD can
+follow VDD early in the ramp before any device holds it low. A wobble on the
+rising edge that stays above VDD/2 after BGOOD first exceeds 0.9 VDD is not a
+fall, and a dip below VDD/2 before BGOOD first exceeds 0.9 VDD is part of
+the rise; on the extracted ring4 the rising edge of BGOOD can ring in this
+way. The bench fails a run whose VDD does not start below 5% of its
+final value or ends more than 1 mV off the run's supply, and a BGOOD that
+never exceeds 0.9 VDD after the ramp leaves bgood_falls not measured.
 
 A figure that cannot be measured is left out of the printed lines, with its
 reason on stderr (post.log in the run folder), so that signoff fails its row as

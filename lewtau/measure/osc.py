@@ -338,7 +338,86 @@ def supply_figures(folder, vdd=None, temp=None):
     return found + [("kvdd_low_pct_per_v", low), ("kvdd_high_pct_per_v", high), ("kvdd_pct_per_v", kvdd(measured))]
 
 
-BENCHES = {"osc": osc_figures, "drift": drift_figures, "supply": supply_figures}
+# ------------------------------------------------------------------------------
+# Power-up
+# ------------------------------------------------------------------------------
+
+# The ramp starts below this fraction of the final supply, and VDD counts as
+# settled once it stays within SUPPLY_SETTLED of its final value
+SUPPLY_START = 0.05
+SUPPLY_SETTLED = 1e-3
+
+# BGOOD has risen once it exceeds this fraction of VDD, and falls when it then
+# crosses half of VDD downwards; a rising edge that wobbles below 0.9 VDD is
+# part of the rise
+BGOOD_RISEN = 0.9
+
+# VBN is held still over this last part of the run
+VBN_LATE_S = 3e-6
+
+POWER_TRACES = ("v(vdd)", "v(xdut.bgood)", "v(xdut.vbn)", "v(xdut.vref)")
+
+
+def supply_settled(time, supply, expected=None):
+    """Final supply and the time from which it stays within SUPPLY_SETTLED of it; the ramp starts from 0 V."""
+    time, (supply,) = arrays(time, supply)
+    final = float(supply[-1])
+    if final <= 0:
+        raise LewtauError(f"VDD ends at {final:.4g} V, not positive")
+    if expected is not None and abs(final - expected) > SUPPLY_MATCH_V:
+        raise LewtauError(f"VDD ends at {final:.4g} V where the run asks for {expected:.4g} V")
+    if supply[0] > SUPPLY_START * final:
+        raise LewtauError(f"VDD starts at {supply[0]:.4g} V, not from 0 V")
+    off = np.where(np.abs(supply - final) > SUPPLY_SETTLED * final)[0]
+    return final, float(time[off[-1] + 1])
+
+
+def bgood_after_settling(time, bgood, vdd, settled):
+    """(rise, falls): when BGOOD first exceeds 0.9 VDD once VDD has settled, and its falls through VDD/2 after that.
+
+    BGOOD that is already above 0.9 VDD when VDD settles and never crosses it
+    upwards again has risen at that moment. A fall before the first rise,
+    such as BGOOD following VDD up the ramp, is not counted.
+    """
+    time, (bgood,) = arrays(time, bgood)
+    high = BGOOD_RISEN * vdd
+    up, _ = edges(time, bgood, high)
+    up = up[up > settled]
+    if len(up):
+        rise = float(up[0])
+    elif np.interp(settled, time, bgood) >= high:
+        rise = settled
+    else:
+        raise LewtauError(f"BGOOD never exceeds {high:.4g} V after VDD settles at {settled * 1e6:.4g} us")
+    _, down = edges(time, bgood, vdd / 2)
+    return rise, down[down > rise]
+
+
+def late_wander(time, signal, settled, late=VBN_LATE_S):
+    """Peak-to-peak of signal over the last late seconds of the run, which must start after settled."""
+    time, (signal,) = arrays(time, signal)
+    start = time[-1] - late
+    if start < settled:
+        raise LewtauError(f"the run ends {(time[-1] - settled) * 1e6:.4g} us after VDD settles, under the "
+                          f"{late * 1e6:g} us over which VBN is measured")
+    inside = time > start
+    values = np.concatenate(([np.interp(start, time, signal)], signal[inside]))
+    return float(values.max() - values.min())
+
+
+def power_up_figures(folder, vdd=None, temp=None):
+    """BGOOD rise and falls once VDD has settled, the late movement of VBN and the final swing."""
+    time, (supply, bgood, vbn, vref) = read_raw(Path(folder) / "power_up.raw", POWER_TRACES)
+    vdd, settled = supply_settled(time, supply, vdd)
+    return [
+        attempt("bgood_rise_us", lambda: 1e6 * bgood_after_settling(time, bgood, vdd, settled)[0]),
+        attempt("bgood_falls", lambda: len(bgood_after_settling(time, bgood, vdd, settled)[1])),
+        attempt("vbn_wander_mv", lambda: 1e3 * late_wander(time, vbn, settled)),
+        attempt("swing_end_mv", lambda: 1e3 * (vdd - float(vref[-1]))),
+    ]
+
+
+BENCHES = {"osc": osc_figures, "drift": drift_figures, "supply": supply_figures, "power_up": power_up_figures}
 
 
 def environment_number(name):
