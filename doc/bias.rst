@@ -650,6 +650,55 @@ most over the 120 runs), while VDD is below about 0.8 V and no device can
 hold it low, as the figure shows. This stays below half of either final
 supply.
 
+5.3 After extraction
+--------------------
+
+benches/power_up.sp (*Sign-off benches*, section 1) powers up the extracted
+ring4 from 0 V in 1 us with EN low and every node at 0 V, at every corner
+with its passives, -40 and 125 C, 1.62 and 1.98 V. The own rows power_up_*
+of signoff/ring.toml hold it to no fall of BGOOD after its first rise, VBN
+still within 10 mV over the last 3 us, and a swing at the end within 320 mV
+to 480 mV. The extracted bias does not settle once at every point. The
+points that miss, from ``signoff sim signoff/ring.toml power_up`` at fs, ff
+and tt on 2026-12-26, are given below; the other points of those three
+corners settled with no fall. ss and sf were not run by signoff sim.
+
+.. list-table:: Power-up misses of the extracted ring4
+   :header-rows: 1
+
+   * - corner
+     - T (C)
+     - VDD (V)
+     - BGOOD falls
+     - VBN over the last 3 us (mV)
+     - swing at the end (mV)
+   * - fs
+     - -40
+     - 1.98
+     - 16
+     - 208.7
+     - 731.7
+   * - ff
+     - -40
+     - 1.98
+     - 14
+     - 209.6
+     - 631.0
+   * - tt
+     - -40
+     - 1.98
+     - 1
+     - 0.0004
+     - 412.4
+
+At fs and ff the start-up and the core relax against each other with a
+period of about 0.4 us. The injection raises X1 faster than VG, which swings
+about 1 V on the mirror gates, can follow, so the core overshoots to several
+times its current before the comparator releases. The core then falls into
+the state in which both branches are plain R2, the comparator re-arms, and
+the next injection repeats the overshoot. At tt the core re-arms once and
+then settles. The item stands as lewtau:miss:bias_power_up_fast_m40_198.
+
 6 Replica offset
 ================
 

@@ -67,7 +67,10 @@ carries each fix.
        120 runs reached the working point with one BGOOD rise);
        benches/osc.sp with the own rows bias_swing (320 mV to 480 mV) and
        standby_current (55 uA to 130 uA) at every corner and over 30
-       mismatch samples
+       mismatch samples; benches/power_up.sp (rows power_up_*, extracted
+       ring4, 1 us ramp, every corner, -40 and 125 C, 1.62 and 1.98 V),
+       failing at fs and ff, -40 C, 1.98 V
+       (lewtau:miss:bias_power_up_fast_m40_198)
    * - R3
      - serious
      - EN pulled VBN, the output and dominant pole of the replica loop, to VSS.

@@ -1105,6 +1105,10 @@ The items below stay in signoff/pending.
    * - power-up with EN high in a 100 us ramp
      - OUT rises 7 ns to 8 ns after BGOOD, but the periods settle 0.63 us
        and 1.06 us after it (lewtau:miss:power_up_launch_p125_162_100us*)
+   * - power-up from 0 V in 1 us, EN low
+     - the bias relaxes at fs and ff, -40 C, 1.98 V: BGOOD falls 16 and 14
+       times after its first rise (*Bias*, section 5.3; rows power_up_*,
+       lewtau:miss:bias_power_up_fast_m40_198)
    * - buffer mirror margin at ff, 125 C
      - -0.035 V at the balanced point (lewtau:miss:buffer_ff_p125_*)
    * - jitter bench
