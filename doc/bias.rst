@@ -120,7 +120,8 @@ The ports are given in the table below, in the order of the subcircuit.
    * - BGOOD
      - output
      - CMOS level, high once the delta-VBE branch carries its current and VBN
-       sets at least about 80% of the working tail current
+       sets at least about 80% of the working tail current; valid once VDD
+       has settled
    * - VREF
      - output
      - V_REF = VDD - I_REF R_REF, about VDD - 0.41 V, for a probe of the bias current
@@ -557,7 +558,8 @@ branch current at the lower tap, and its release threshold is estimated
 working point at -40 C. The comparator mirror is 2:1 while the
 start-up runs and 1:1 once released, so the start-up re-arms only below a
 tenth of the branch current. ST is tied to VDD by XMCS during the supply
-ramp, so CGOOD, and with it BGOOD, stays low until the comparator releases.
+ramp, so CGOOD and BGOOD stay low at the end of the ramp until the comparator
+releases; early in the ramp, before the core runs, BGOOD can follow VDD.
 The next figure shows the same seed with the repaired cell.
 
 .. figure:: bias_power_up_after.png
@@ -645,10 +647,13 @@ bring to about 13 MHz, so the next step is a mirror whose gate line is driven
 by more than the diode, not a larger finger. Seed 12 is the worst seed at
 every temperature and supply.
 
-Note that BGOOD still follows VDD to about 0.7 V early in the ramp (0.70 V at
-most over the 120 runs), while VDD is below about 0.8 V and no device can
-hold it low, as the figure shows. This stays below half of either final
-supply.
+In these schematic runs BGOOD follows VDD to about 0.7 V early in the ramp
+(0.70 V at most over the 120 runs), while VDD is below about 0.8 V and no
+device can hold it low, as the figure shows. After extraction at 125 C BGOOD
+was seen following VDD above half the final supply: in the power-up bench of
+section 5.3 at ff, 125 C, 1.62 V it followed VDD to 1.01 V, 0.63 us into the
+ramp, before it fell (``signoff sim signoff/ring.toml power_up`` at ff,
+2026-12-26). BGOOD is therefore valid only once VDD has settled.
 
 5.3 After extraction
 --------------------

@@ -60,7 +60,7 @@ top cell once ring4 is laid out.
      - tail gate line, driven by the replica loop, also in standby
    * - BGOOD
      - bias-good flag of the start-up, high once the delta-VBE branch carries
-       its current
+       its current; valid once VDD has settled
    * - VREF
      - swing reference, VDD - V(VREF) = I_T R_L
 
@@ -561,7 +561,10 @@ because the start-up senses the delta-VBE branch and the replica loop, with
 its dominant pole on VBN, needed about 0.4 us more. The hold's sink is biased
 by VBN, so it held nothing, and the ring settled 421 ns to 531 ns after BGOOD.
 The bias now raises BGOOD only once VBN sets about 80% of the working tail
-current as well (see *Bias*), so the hold is effective when it is released.
+current as well (see *Bias*), so the hold is effective when it is released
+after the ramp. With EN high, BGOOD can also release the hold early in the
+ramp, before VBN rises, since BGOOD can follow VDD there (*Bias*, section
+5.2).
 The ring now settles 0.5 ns to 3.9 ns after BGOOD, as the table shows.
 
 .. list-table:: Power-up with EN high (lewtau study enable --folder build/study/enable --jobs 2 at commit 4da9ed4, 2026-12-26)
