@@ -409,9 +409,12 @@ def power_up_figures(folder, vdd=None, temp=None):
     """BGOOD rise and falls once VDD has settled, the late movement of VBN and the final swing."""
     time, (supply, bgood, vbn, vref) = read_raw(Path(folder) / "power_up.raw", POWER_TRACES)
     vdd, settled = supply_settled(time, supply, vdd)
-    return [
-        attempt("bgood_rise_us", lambda: 1e6 * bgood_after_settling(time, bgood, vdd, settled)[0]),
-        attempt("bgood_falls", lambda: len(bgood_after_settling(time, bgood, vdd, settled)[1])),
+    _, events = attempt("bgood", bgood_after_settling, time, bgood, vdd, settled)
+    if isinstance(events, LewtauError):
+        found = [("bgood_rise_us", events), ("bgood_falls", events)]
+    else:
+        found = [("bgood_rise_us", 1e6 * events[0]), ("bgood_falls", len(events[1]))]
+    return found + [
         attempt("vbn_wander_mv", lambda: 1e3 * late_wander(time, vbn, settled)),
         attempt("swing_end_mv", lambda: 1e3 * (vdd - float(vref[-1]))),
     ]
