@@ -666,7 +666,9 @@ still within 10 mV over the last 3 us, and a swing at the end within 320 mV
 to 480 mV. The extracted bias does not settle once at every point. The
 points that miss, from ``signoff sim signoff/ring.toml power_up`` at fs, ff
 and tt on 2026-12-26, are given below; the other points of those three
-corners settled with no fall. ss and sf were not run by signoff sim.
+corners settled with no fall. ss and sf were not run by signoff sim; in
+the sign-off run of ``.ci/run`` at commit 7d7e281 on 2026-12-26 the rows
+failed only at the three points below, so ss and sf met them at every point.
 
 .. list-table:: Power-up misses of the extracted ring4
    :header-rows: 1
