@@ -78,7 +78,16 @@ below a tenth of the branch current. While the start-up runs, a long PMOS
 low. The gate capacitance XMCS ties ST to VDD during the supply ramp, and XMLK
 (gate at TS) pulls ST up whenever the sense branch carries no current. The
 core-good flag CGOOD is ST inverted (XMIP, XMIN), and it is CGOOD that
-switches XMSU off.
+switches XMSU off. XMIN pulls CGOOD low at once when the start-up re-arms,
+but XMIP is a weak PMOS (0.42 um by 16 um) that charges three nfet_01v8_lvt
+fingers on CGOOD (XMCG0 to XMCG2, 10 um by 5 um, drain, source and bulk at
+VSS), so once the comparator releases, CGOOD rises over about a microsecond
+and the injection fades with it. The kick leaves X1 above its working value
+and the core current several times its working value. An injection stopped
+at once lets the amplifier pull X1 down faster than VG can follow, so that
+the core falls back towards the state with both PNPs off and the start-up
+re-arms. With the fade, the core loop, with its unity gain near 1 MHz,
+follows the injection down to its working point (section 5.3).
 
 BGOOD is CGOOD qualified by VBN. The core is up about 0.4 us before the
 replica loop has charged VBN, and a flag taken from the core alone released
@@ -165,7 +174,7 @@ units, 30% up for forward bias. Without it a fast change of the branch
 current shows V(B) above V(A) for a few nanoseconds while the PNPs are off,
 which is positive feedback.
 
-The resistors and capacitors of the ``lewtau size bias`` run of 2026-12-25
+The resistors and capacitors of the ``lewtau size bias`` run of 2026-12-26
 are listed below. Each resistor is one res_xhigh_po piece 1.41 um wide in
 series with the given number of res_high_po segments 0.69 um wide.
 
@@ -184,7 +193,7 @@ series with the given number of res_high_po segments 0.69 um wide.
      - 19.66
      - 2
    * - R2 top, each branch
-     - 112.47 kOhm
+     - 112.48 kOhm
      - 24.33
      - 31.36
      - 5
@@ -194,19 +203,19 @@ series with the given number of res_high_po segments 0.69 um wide.
      - 31.36
      - 2
    * - R2 bottom, each branch
-     - 104.97 kOhm
+     - 104.98 kOhm
      - 22.71
-     - 36.77
+     - 36.78
      - 4
    * - R_REF (XRR)
-     - 78.62 kOhm
+     - 78.63 kOhm
      - 17.00
      - 36.72
      - 3
    * - sense (XRS)
      - 94.48 kOhm
-     - 20.43
-     - 32.98
+     - 20.44
+     - 32.99
      - 4
    * - X1 capacitor (XMCX0-9)
      - 3.02 pF
@@ -218,6 +227,11 @@ series with the given number of res_high_po segments 0.69 um wide.
      -
      -
      - 8 fingers, 10 um by 5 um
+   * - CGOOD capacitor (XMCG0-2)
+     - 1.12 pF
+     -
+     -
+     - 3 fingers, 10 um by 5 um
    * - node A MiM (XCA)
      - 103 fF
      -
@@ -284,8 +298,8 @@ The transistors are given in the next table, W and L in um.
      - release, pull-up of ST, injection into X1, ST capacitance to VDD
    * - XMIP, XMIN
      - pfet, nfet
-     - 0.84 / 0.15, 0.42 / 0.15
-     - core-good inverter, ST to CGOOD
+     - 0.42 / 16, 0.42 / 0.15
+     - core-good inverter, ST to CGOOD, with a weak pull-up
    * - XMPV, XMNV
      - pfet, nfet
      - 4 / 2, 2 / 16
@@ -294,10 +308,10 @@ The transistors are given in the next table, W and L in um.
      - pfet; nfet
      - 0.84 / 0.15; 0.42 / 0.15
      - detector inverter, NAND of CGOOD and VOK, BGOOD inverter
-   * - XMCX0-9, XMCV0-7
+   * - XMCX0-9, XMCV0-7, XMCG0-2
      - nfet_01v8_lvt
      - 10 / 5
-     - compensation of X1 and VBN
+     - compensation of X1 and VBN; fade of CGOOD
 
 The replica tail is 4 um wide, as the delay cell's tail, and 5 um long for a
 quarter of its current. A tail of W 1 um, L 1 um gave a swing 13% to 26% above
@@ -320,7 +334,7 @@ The figures of the same run at tt, 27 C, 1.8 V are given below.
      - 9.12
      -
    * - VDD - V_REF at -40 C, 27 C, 125 C
-     - 407.8, 409.5, 407.8
+     - 407.7, 409.4, 407.8
      - mV
    * - I_T R_L of a delay cell biased by VBN
      - 399.7
@@ -579,9 +593,10 @@ the subthreshold current of XMGD held ST low.
 -----------
 
 ``make power-up`` (``lewtau study bias --only power-up --seeds 30 --folder
-build/study/power_up_30``) on 2026-12-25 ran all 120 runs on the final tree,
-and every run reached its working point with BGOOD rising once. The results
-by temperature and supply are given below.
+build/study/power_up_30``) on 2026-12-26 ran all 120 runs on the cell with
+the CGOOD capacitor of section 1, and every run reached its working point
+with BGOOD rising once. The results by temperature and supply are given
+below.
 
 .. list-table::
    :header-rows: 1
@@ -599,43 +614,50 @@ by temperature and supply are given below.
      - 1.62
      - 30
      - 0
-     - 393.2
-     - 17.32
-     - 4.40
-     - 2.08 to 2.18
+     - 394.8
+     - 19.17
+     - 4.85
+     - 2.78 to 3.07
    * - -40
      - 1.98
      - 30
      - 0
-     - 400.3
-     - 17.41
-     - 4.35
-     - 1.60 to 1.68
+     - 401.9
+     - 19.29
+     - 4.80
+     - 1.82 to 1.95
    * - 125
      - 1.62
      - 30
      - 0
-     - 396.8
-     - 14.92
-     - 3.76
-     - 1.92 to 2.00
+     - 398.1
+     - 15.97
+     - 4.01
+     - 2.96 to 3.25
    * - 125
      - 1.98
      - 30
      - 0
-     - 401.7
-     - 14.98
-     - 3.73
-     - 1.60 to 1.67
+     - 403.0
+     - 16.04
+     - 3.98
+     - 2.14 to 2.28
 
-The swing spread went from about 11% to 4.4% at -40 C and from 9% to 3.8% at
-125 C. The devices of the bias-good flag of section 1 changed the mismatch
-that each seed draws (seed 2 at -40 C, 1.62 V moved from 411.5 mV to
-399.6 mV), so the fall from 4.8% at -40 C in the run before the flag is a
-new sample and not an improvement. BGOOD now rises about 0.5 us later than
-before the flag, once VBN is up. At -40 C the spread misses the 4% aim, and
-both supplies stand as listed misses (lewtau:miss:bias_swing_spread_m40_162
-and _198). In runs of 60 seeds at
+The start-up repair of section 5.1 took the swing spread from about 11% to
+4.4% at -40 C and from 9% to 3.8% at 125 C (``make power-up``,
+2026-12-25). Each device added to the cell changes the mismatch that every
+seed draws, so each later run is a new sample of the spread and not a
+change of it: the bias-good flag moved seed 2 at -40 C, 1.62 V from
+411.5 mV to 399.6 mV, and the three CGOOD capacitor fingers moved it to
+414.0 mV, which took the sigma from 4.40% to 4.85% at -40 C, 1.62 V and
+from 3.76% to 4.01% at 125 C, 1.62 V. With the fingers left out of the
+netlist, seed 2 gives 399.6 mV again (one power_run of lewtau.measure.bias
+outside the studies, 2026-12-26). The spread misses the 4% aim at -40 C
+and at 125 C, 1.62 V, and over the five seeds of ``lewtau study bias`` also
+at 125 C, 1.98 V (4.48%), so four points stand as listed misses
+(lewtau:miss:bias_swing_spread_m40_162, _m40_198, _p125_162 and
+_p125_198). BGOOD rises 0.2 us to 1.3 us later than in the run of
+2026-12-25, because it waits for the fade of the injection. In runs of 60 seeds at
 -40 C, 1.98 V with one group of devices scaled up by 2 in W and L at a time,
 the sigma fell from 5.5% to 4.0% for the mirror fingers and to 5.0% for the
 amplifier loads, and did not move for the NMOS mirror or the resistors. These
@@ -647,13 +669,12 @@ bring to about 13 MHz, so the next step is a mirror whose gate line is driven
 by more than the diode, not a larger finger. Seed 12 is the worst seed at
 every temperature and supply.
 
-In these schematic runs BGOOD follows VDD to about 0.7 V early in the ramp
-(0.70 V at most over the 120 runs), while VDD is below about 0.8 V and no
-device can hold it low, as the figure shows. After extraction at 125 C BGOOD
-was seen following VDD above half the final supply: in the power-up bench of
-section 5.3 at ff, 125 C, 1.62 V it followed VDD to 1.01 V, 0.63 us into the
-ramp, before it fell (``signoff sim signoff/ring.toml power_up`` at ff,
-2026-12-26). BGOOD is therefore valid only once VDD has settled.
+In these schematic runs BGOOD follows VDD to at most 0.50 V early in the
+ramp, while VDD is below about 0.8 V and no device can hold it low, as the
+figure of section 5.1 shows for an earlier cell (0.70 V at most over the 120
+runs of 2026-12-25). After extraction it rose to at most 0.31 V over the
+ramp in the runs of section 5.3 with the internal nets saved. BGOOD is
+therefore valid only once VDD has settled.
 
 5.3 After extraction
 --------------------
@@ -663,48 +684,52 @@ ring4 from 0 V in 1 us with EN low and every node at 0 V, at every corner
 with its passives, -40 and 125 C, 1.62 and 1.98 V. The own rows power_up_*
 of signoff/ring.toml hold it to no fall of BGOOD after its first rise, VBN
 still within 10 mV over the last 3 us, and a swing at the end within 320 mV
-to 480 mV. The extracted bias does not settle once at every point. The
-points that miss, from ``signoff sim signoff/ring.toml power_up`` at fs, ff
-and tt on 2026-12-26, are given below; the other points of those three
-corners settled with no fall. ss and sf were not run by signoff sim; in
-the sign-off run of ``.ci/run`` at commit 7d7e281 on 2026-12-26 the rows
-failed only at the three points below, so ss and sf met them at every point.
+to 480 mV. The extracted bias settles once at all 20 points. The figures of
+``signoff sim signoff/ring.toml power_up --corner`` at each corner on
+2026-12-26, on the extraction of the layout of section 8, are given below,
+each over the four temperatures and supplies of its corner.
 
-.. list-table:: Power-up misses of the extracted ring4
+.. list-table:: Power-up of the extracted ring4
    :header-rows: 1
 
    * - corner
-     - T (C)
-     - VDD (V)
      - BGOOD falls
+     - first BGOOD rise (us)
      - VBN over the last 3 us (mV)
      - swing at the end (mV)
-   * - fs
-     - -40
-     - 1.98
-     - 16
-     - 208.7
-     - 731.7
-   * - ff
-     - -40
-     - 1.98
-     - 14
-     - 209.6
-     - 631.0
    * - tt
-     - -40
-     - 1.98
-     - 1
-     - 0.0004
-     - 412.4
+     - 0
+     - 2.03 to 3.37
+     - 0.049 at most
+     - 404.9 to 412.1
+   * - ss
+     - 0
+     - 2.14 to 3.83
+     - 0.044 at most
+     - 404.1 to 410.8
+   * - ff
+     - 0
+     - 1.92 to 3.05
+     - 0.046 at most
+     - 405.9 to 413.6
+   * - sf
+     - 0
+     - 2.04 to 3.41
+     - 0.046 at most
+     - 404.5 to 411.9
+   * - fs
+     - 0
+     - 2.01 to 3.36
+     - 0.036 at most
+     - 405.3 to 412.3
 
-At fs and ff the start-up and the core relax against each other with a
-period of about 0.4 us. The injection raises X1 faster than VG, which swings
-about 1 V on the mirror gates, can follow, so the core overshoots to several
-times its current before the comparator releases. The core then falls into
-the state in which both branches are plain R2, the comparator re-arms, and
-the next injection repeats the overshoot. At tt the core re-arms once and
-then settles. The item stands as lewtau:miss:bias_power_up_fast_m40_198.
+The bench reads BGOOD, VBN and VREF only. The same deck was also run with
+ST, TS and SB saved (ngspice runs outside the project's benches, on the same
+extraction with the same model lines, 2026-12-26). At all 20 points ST fell once and
+stayed low, so the start-up released once and never re-armed. The least
+TS - SB after the release, against a re-arm at 0 V, was 59.7 mV to 72.1 mV
+at -40 C, 1.62 V, 96.4 mV to 100.7 mV at -40 C, 1.98 V, and 244.7 mV or
+more at 125 C.
 
 6 Replica offset
 ================
@@ -821,10 +846,11 @@ metal3 and metal4.
 The cell takes its width from the ring4 floor plan (*Ring4*, section 7), so
 that it spans the two folded rows of stages and their side channels, and its
 groups are packed to that width at the least height (section 8.1). It is
-125.15 um by 74.8 um (9361 um2). ``signoff run signoff/ring.toml --only
-drc,lvs,pex --out build/signoff/layout_mim`` on 2026-12-26, at the layouts of
-commit 4da9ed4, passed it in drc (the kit's KLayout deck and Magic's full
-rules), lvs and pex with parasitics "rc". The plan view below was drawn from
+125.15 um by 77.6 um (9712 um2). ``signoff run signoff/ring.toml --only
+drc,lvs,pex --out build/signoff/layout_fade`` on 2026-12-26, at the layouts
+built from the design with the CGOOD capacitor of section 1, passed it in
+drc (the kit's KLayout deck and Magic's full rules), lvs and pex with
+parasitics "rc". The plan view below was drawn from
 the GDS of the same build, with ``doc/figures/plan_view.py build/gds/bias.gds
 doc/bias_plan.png``. It shows the cell as drawn, in the orientation that the
 floor plan places it.
@@ -894,8 +920,8 @@ The layout keeps these groups matched and enclosed.
      - same orientation and pitch as the delay cell loads
 
 The MiM XCA is metal3 and metal4 and may sit over the PNP array and the
-resistors, with routing below it on metal1 and metal2. The compensation
-fingers XMCX0-9 and XMCV0-7 each form a row of their own. VBN
+resistors, with routing below it on metal1 and metal2. The MOS capacitor
+fingers XMCX0-9, XMCV0-7 and XMCG0-2 each form a row of their own. VBN
 leaves the cell as a labelled pin, and VREF and BGOOD are labelled for the
 probes of the osc bench. The PNP collectors are the substrate, so the array
 needs its own p+ ring to VSS and nothing else inside it.
@@ -903,8 +929,8 @@ needs its own p+ ring to VSS and nothing else inside it.
 8.1 Outline
 -----------
 
-The bounding boxes of the placed groups cover 6903 um2 of the 9361 um2 cell,
-so 26.3% of it is channel. Each group takes a slot on the 0.7 um routing grid
+The bounding boxes of the placed groups cover 7211 um2 of the 9712 um2 cell,
+so 25.8% of it is channel. Each group takes a slot on the 0.7 um routing grid
 with a gap of 0.35 um on its right and top, or 1.4 um for a group with an n-well, since
 n-wells must stay 1.27 um apart. The slots are packed bottom-left into the
 given width. The orders tried are the slots by height, width, area and longest
@@ -965,11 +991,20 @@ the bounding boxes of the groups.
      - 125.15 by 74.8
      - 9361
      - 26.3%
+   * - 7
+     - the CGOOD capacitor of the start-up (three MOS capacitor fingers) and
+       XMIP 0.42 um by 16 um, packed at the same width (``make floorplan``,
+       2026-12-26)
+     - 125.15 by 77.6
+     - 9712
+     - 25.8%
 
-The budget is missed by 861 um2 (lewtau:miss:bias_area_budget). The slots
-alone cover about 8300 um2 with their gaps and grid rounding, and at the
-floor plan's width the packing reaches 91% of the height that a perfect fill
-would give, so a packing search cannot reach 8500 um2. Splitting the MOS
+The budget is missed by 1212 um2 (lewtau:miss:bias_area_budget). The slots,
+each group's box with its gap rounded up to the routing grid, add up to
+8442 um2. Packed with no space between them at the floor plan's width, they
+would fill a cell 73.2 um tall (9162 um2), and the packing reaches 94% of
+that height, so a packing search cannot reach 8500 um2 (slot sums of the
+placed groups of the layout of section 8, 2026-12-26). Splitting the MOS
 capacitor rows and the large high_po block into halves was tried on the slot
 sizes at widths of 100 um to 110 um and gave no lower outline. The next
 levers are in the groups themselves: the metal2 track columns of the resistor

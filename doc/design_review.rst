@@ -58,7 +58,9 @@ carries each fix.
        from that state had a swing near 80 mV and did not oscillate.
      - The start-up senses the delta-VBE branch and stays on until that branch
        carries half its nominal current. The same sense gives the bias-good
-       flag. The osc bench prints the swing and the bias current, which own
+       flag. After the release the injection fades over about a
+       microsecond, so the kick does not throw the core back into that
+       state. The osc bench prints the swing and the bias current, which own
        rows hold with both bounds (*lewtau architecture*, sections 2.5
        and 4.2).
      - benches/study/bias_op.sp (a supply ramp from 0 V against a plain .op
@@ -69,8 +71,7 @@ carries each fix.
        standby_current (55 uA to 130 uA) at every corner and over 30
        mismatch samples; benches/power_up.sp (rows power_up_*, extracted
        ring4, 1 us ramp, every corner, -40 and 125 C, 1.62 and 1.98 V),
-       failing at fs and ff, -40 C, 1.98 V
-       (lewtau:miss:bias_power_up_fast_m40_198)
+       met at all 20 points (*Bias*, section 5.3)
    * - R3
      - serious
      - EN pulled VBN, the output and dominant pole of the replica loop, to VSS.
@@ -346,8 +347,9 @@ against the area row in every ``make check``, and tests/test_floorplan.py holds
 the outline just over the row, the bias within 8500 um2 and the outline
 within 12000 um2. The last two are strict expected failures, listed as
 lewtau:miss:bias_area_budget and lewtau:miss:ring4_floorplan_budget, because
-the bias packs to 9361 um2 and the outline to 13941 um2 (``make
-floorplan`` after the MiM was set, 2026-12-26).
+the bias packs to 9712 um2 and the outline to 14306 um2 (``make
+floorplan`` after the CGOOD capacitor was added to the bias start-up,
+2026-12-26).
 
 5 Second review of the plan
 ===========================

@@ -278,8 +278,9 @@ bench yet.
 5.2 Extracted ring4
 -------------------
 
-The same rows were held on the extracted ring4 of section 7, which signoff
-extracts with "rc" (1678 fF of wiring), with the MiM set on it as *Delay
+The same rows were held on the extracted ring4 of the layouts of commit
+4da9ed4, which signoff extracts with "rc" (1678 fF of wiring, against
+1850 fF for the present layout of section 7.3), with the MiM set on it as *Delay
 cell*, section 5 describes. The benches simulate it with its VDD and VSS
 pieces joined into the ports (``lewtau layout ideal-supplies``), because the
 tap rings leave about 35,000 resistors in the supply nets. The signal nets
@@ -362,8 +363,8 @@ where gmin stepping failed the benches' check.
 -----------
 
 The budgets of *lewtau architecture*, section 6, are set against the measured
-figures in the table below. The current and the area come from the run of
-section 5.2, and the CI time from ``.ci/run`` on a clean clone of commit
+figures in the table below. The current comes from the run of section 5.2,
+the area from the sign-off run of section 7.3, and the CI time from ``.ci/run`` on a clean clone of commit
 bb244d1 (2026-12-26) on this 8-core machine.
 
 .. list-table:: Budgets against the extracted ring4
@@ -380,7 +381,7 @@ bb244d1 (2026-12-26) on this 8-core machine.
      - 278.8 uA (ss, 125 C, 1.98 V), under the 300 uA row
    * - block area
      - 12000 um2
-     - 13909 um2 laid out, under the 15000 um2 row
+     - 14272 um2 laid out, under the 15000 um2 row
    * - CI core time
      - 60 minutes on two cores
      - 6096 s of user and system time in make check, about 51 minutes on
@@ -565,9 +566,9 @@ current as well (see *Bias*), so the hold is effective when it is released
 after the ramp. With EN high, BGOOD can also release the hold early in the
 ramp, before VBN rises, since BGOOD can follow VDD there (*Bias*, section
 5.2).
-The ring now settles 0.5 ns to 3.9 ns after BGOOD, as the table shows.
+The ring now settles 0.8 ns to 3.7 ns after BGOOD, as the table shows.
 
-.. list-table:: Power-up with EN high (lewtau study enable --folder build/study/enable --jobs 2 at commit 4da9ed4, 2026-12-26)
+.. list-table:: Power-up with EN high (lewtau study enable --only power-up --jobs 4 on the bias with the CGOOD capacitor, 2026-12-26)
    :header-rows: 1
 
    * - temp (C)
@@ -578,31 +579,31 @@ The ring now settles 0.5 ns to 3.9 ns after BGOOD, as the table shows.
      - VBN at 90%, before BGOOD (ns)
    * - -40
      - 1.62
-     - 2.141
-     - 2.8
-     - 2.8
-     - 88.6
+     - 2.973
+     - 0.5
+     - 0.8
+     - 1032.9
    * - -40
      - 1.98
-     - 1.657
-     - 4.7
-     - 0.5
-     - 90.5
+     - 1.903
+     - 3.7
+     - 3.7
+     - 525.3
    * - 125
      - 1.62
-     - 1.978
-     - 3.9
-     - 3.9
-     - 89.1
+     - 3.145
+     - 3.3
+     - 3.3
+     - 1416.3
    * - 125
      - 1.98
-     - 1.648
-     - 3.7
-     - 3.7
-     - 95.0
+     - 2.226
+     - 2.5
+     - 2.5
+     - 865.3
 
-At -40 C and 1.98 V OUT is already high when BGOOD rises, and its first fall,
-0.5 ns after BGOOD, begins the settled periods.
+BGOOD waits for the fade of the bias start-up's injection, so each run lasts
+3 us after the ramp before its 100 launch periods.
 
 A 100 us ramp at 125 C and 1.62 V is run outside CI, nominal and with
 mismatch seed 33 of the bias review (make power-up-slow). BGOOD still rises
@@ -926,16 +927,17 @@ are the lower left corners of the placed outlines in um.
      - 2.45
      - 32.4
      - 125.15
-     - 74.8
+     - 77.6
      - no
 
-The outline is 130.05 um by 107.2 um, 13941 um2, within the 15000 um2 area
-row by 1059 um2. The budget of 12000 um2 (*lewtau architecture*, section 6)
-is missed by 1941 um2 (lewtau:miss:ring4_floorplan_budget). The bias is
-9361 um2 against its 8500 um2, and the free corners left by the two overhangs
+The outline is 130.05 um by 110.0 um, 14306 um2, within the 15000 um2 area
+row by 694 um2. The budget of 12000 um2 (*lewtau architecture*, section 6)
+is missed by 2306 um2 (lewtau:miss:ring4_floorplan_budget). The bias is
+9712 um2 against its 8500 um2, and the free corners left by the two overhangs
 hold about 860 um2. With the MiM set on the extracted ring4 the delay cell is
 1.05 um narrower than at the first sizing, and the bias, packed 2.1 um
-narrower, grew by 110 um2.
+narrower, grew by 110 um2. The CGOOD capacitor of the bias start-up (*Bias*,
+section 1) then added 351 um2.
 The earlier fold, with the buffer and both far stages abutted in one row,
 gave 12923 um2, but its links ran from 0 um (X3 abutted to X4) to about
 60 um.
@@ -1084,11 +1086,13 @@ below.
 ------------
 
 ``signoff run signoff/ring.toml --only drc,lvs,pex --out
-build/signoff/layout_mim`` on 2026-12-26, at commit 4da9ed4's layouts, passed
-every cell, ring4 among them, in drc (the kit's KLayout deck and Magic's full
-rules), ring4 in lvs with 289 devices and 4 ports matched, and in pex with
-parasitics "rc" at 1678 fF of wiring. Its area figure (ring4.area_um2) is
-13909 um2. The spec rows on the extracted ring4 are given in section 5.2.
+build/signoff/layout_fade`` on 2026-12-26, at the layouts with the CGOOD
+capacitor of the bias start-up (*Bias*, section 1), passed every cell, ring4
+among them, in drc (the kit's KLayout deck and Magic's full rules), ring4 in
+lvs with 292 devices and 4 ports matched, and in pex with parasitics "rc" at
+1850 fF of wiring. Its area figure
+(ring4.area_um2) is 14272 um2. The spec rows on the extracted ring4 are given
+in section 5.2, from the run named there.
 
 8 Open items
 ============
@@ -1108,10 +1112,6 @@ The items below stay in signoff/pending.
    * - power-up with EN high in a 100 us ramp
      - OUT rises 7 ns to 8 ns after BGOOD, but the periods settle 0.63 us
        and 1.06 us after it (lewtau:miss:power_up_launch_p125_162_100us*)
-   * - power-up from 0 V in 1 us, EN low
-     - the bias relaxes at fs and ff, -40 C, 1.98 V: BGOOD falls 16 and 14
-       times after its first rise (*Bias*, section 5.3; rows power_up_*,
-       lewtau:miss:bias_power_up_fast_m40_198)
    * - buffer mirror margin at ff, 125 C
      - -0.035 V at the balanced point (lewtau:miss:buffer_ff_p125_*)
    * - jitter bench

@@ -136,7 +136,9 @@ def test_capacitors_follow_design(rendered, design):
     cards = instances(rendered)
     assert float(cards["XCA"][2]["W"]) == design["caps"]["a"]["w"]
     assert float(cards["XCA"][2]["L"]) == design["caps"]["a"]["l"]
-    for prefix, key, nets in (("XMCX", "x1", ["VSS", "X1", "VSS", "VSS"]), ("XMCV", "vbn", ["VSS", "VBN", "VSS", "VSS"])):
+    for prefix, key, nets in (("XMCX", "x1", ["VSS", "X1", "VSS", "VSS"]),
+                              ("XMCV", "vbn", ["VSS", "VBN", "VSS", "VSS"]),
+                              ("XMCG", "cgood", ["VSS", "CGOOD", "VSS", "VSS"])):
         fingers = [card for name, card in cards.items() if re.fullmatch(prefix + r"\d+", name)]
         assert len(fingers) == design["caps"][key]["fingers"]
         for card in fingers:
@@ -177,6 +179,10 @@ def test_bias_good_waits_for_vbn(rendered, design):
     # the start-up injector keeps the core flag
     assert cards["XMSU"][0] == ["X1", "CGOOD", "VDD", "VDD"]
     assert cards["XMIP"][0][:2] == ["CGOOD", "ST"] and cards["XMIN"][0][:2] == ["CGOOD", "ST"]
+
+    # the weak pull-up on CGOOD sets the fade of the injection after release
+    assert (float(cards["XMIP"][2]["W"]), float(cards["XMIP"][2]["L"])) == (startup["fade_w"], startup["fade_l"])
+    assert float(cards["XMIN"][2]["W"]) == startup["flag_nw"]
 
     # detector: one mirror finger against a sink on VBN
     assert cards["XMPV"][0] == ["VDET", "VG", "VDD", "VDD"]

@@ -222,11 +222,11 @@ def test_ring4_outline_within_the_area_row(committed):
     assert committed.area <= LIMIT
 
 
-@pytest.mark.xfail(strict=True, reason="lewtau:miss:bias_area_budget, the bias packs to about 9360 um2")
+@pytest.mark.xfail(strict=True, reason="lewtau:miss:bias_area_budget, the bias packs to about 9710 um2")
 def test_bias_within_its_budget(committed):
     assert committed.place("XB").area <= floorplan.BIAS_BUDGET
 
 
-@pytest.mark.xfail(strict=True, reason="lewtau:miss:ring4_floorplan_budget, the outline is about 13940 um2")
+@pytest.mark.xfail(strict=True, reason="lewtau:miss:ring4_floorplan_budget, the outline is about 14310 um2")
 def test_ring4_outline_within_its_budget(committed):
     assert committed.area <= floorplan.BUDGET_UM2

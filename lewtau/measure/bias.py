@@ -95,6 +95,7 @@ LOOPS = {
 EXEMPT_PREFIXES = {
     "xmcv": "VBN compensation capacitor, drain and source at VSS",
     "xmcx": "X1 compensation capacitor, drain and source at VSS",
+    "xmcg": "CGOOD capacitor, drain and source at VSS",
 }
 
 

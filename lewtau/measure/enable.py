@@ -44,8 +44,11 @@ TAIL_SHARE = 0.10
 # until EN rises again
 OUT_LOW = 0.1
 
+# BGOOD waits for the fade of the bias start-up's injection, and rose up to
+# 2.83 us after the end of a 1 us ramp on the extracted ring4 (ss, 125 C,
+# 1.62 V), so a power-up run lasts the ramp, this wait and the launch periods
 POWER_RAMP_S    = 1e-6
-BGOOD_WAIT_S    = 1e-6
+BGOOD_WAIT_S    = 3e-6
 LAUNCH_PERIODS  = 100
 VBN_SETTLED     = 0.9
 POWER_TEMPS_C   = (-40.0, 125.0)

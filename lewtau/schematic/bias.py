@@ -24,7 +24,7 @@ RESISTORS = {
 # Start-up device keys of the design file
 STARTUP_KEYS = ("pair_w", "pair_l", "tail_w", "tail_l", "mirror_w", "mirror_l", "hysteresis_w", "hysteresis_l",
                 "release_w", "release_l", "leak_w", "leak_l", "inject_w", "inject_l", "hold_w", "hold_l",
-                "flag_pw", "flag_nw", "flag_l", "detect_w", "detect_l")
+                "fade_w", "fade_l", "flag_pw", "flag_nw", "flag_l", "detect_w", "detect_l")
 
 
 def resistor_lines(name, first, last, prefix, values):
@@ -69,7 +69,7 @@ def context(design, probes=(), source="designs/bias.toml"):
     for part in ("pair", "load", "mirror"):
         replica_amp[f"{part}_diffusion"] = diffusion(replica_amp[f"{part}_w"])
     startup = positive(design, "startup", list(STARTUP_KEYS), OWNER)
-    for part in ("pair", "tail", "mirror", "hysteresis", "release", "leak", "inject", "hold", "detect"):
+    for part in ("pair", "tail", "mirror", "hysteresis", "release", "leak", "inject", "hold", "fade", "detect"):
         startup[f"{part}_diffusion"] = diffusion(startup[f"{part}_w"])
     startup["flag_pdiffusion"] = diffusion(startup["flag_pw"])
     startup["flag_ndiffusion"] = diffusion(startup["flag_nw"])
@@ -87,7 +87,7 @@ def context(design, probes=(), source="designs/bias.toml"):
         whole(values, name, ["segments"])
         resistors.append({"name": name, "pieces": resistor_lines(name, first, last, prefix, values)})
     caps = {"a": positive(design.get("caps", {}), "a", ["w", "l"], OWNER)}
-    for name in ("x1", "vbn"):
+    for name in ("x1", "vbn", "cgood"):
         caps[name] = positive(design.get("caps", {}), name, ["w", "l", "fingers"], OWNER)
         whole(caps[name], f"caps.{name}", ["fingers"])
         caps[name]["diffusion"] = diffusion(caps[name]["w"])

@@ -57,6 +57,12 @@ ITERATIONS         = 12
 # bound, and 11.65 mV with 8.
 FEWEST_FINGERS = {"x1": 1, "vbn": 8}
 
+# CGOOD capacitor fingers, charged by XMIP 0.42/16 once the start-up
+# releases, so that the injection into X1 fades over about a microsecond
+# (Bias, sections 1 and 5.3)
+CGOOD_FINGERS = 3
+CGOOD_GATE_V  = 0.9
+
 # Zero-bias emitter capacitance of one pnp_05v5 W3p40L3p40 unit, from the kit's card
 PNP_CJE_F     = 7.4079e-16 * 3.4 * 3.4 + 9.88e-17 * 4 * 3.4
 FORWARD_SCALE = 1.3
@@ -73,7 +79,8 @@ START = {
     "startup":     {"pair_w": 16.0, "pair_l": 1.0, "tail_w": 4.0, "tail_l": 2.0, "mirror_w": 1.0, "mirror_l": 1.0,
                     "hysteresis_w": 0.42, "hysteresis_l": 0.5, "release_w": 0.42, "release_l": 1.0,
                     "leak_w": 0.42, "leak_l": 10.0, "inject_w": 0.42, "inject_l": 4.0, "hold_w": 4.0, "hold_l": 4.0,
-                    "flag_pw": 0.84, "flag_nw": 0.42, "flag_l": 0.15, "detect_w": 2.0, "detect_l": 16.0},
+                    "fade_w": 0.42, "fade_l": 16.0, "flag_pw": 0.84, "flag_nw": 0.42, "flag_l": 0.15,
+                    "detect_w": 2.0, "detect_l": 16.0},
 }
 
 
@@ -272,8 +279,10 @@ def size(folder, jobs=3, log=print):
     fingers = {"x1": fit_moscap(typical, folder / "fit_cap_x1", "nfet_01v8_lvt", 0.0, X1_GATE_V),
                "vbn": fit_moscap(typical, folder / "fit_cap_vbn", "nfet_01v8_lvt", 0.0, VBN_GATE_V)}
     log(f"fits: compensation fingers {fingers['x1'] * 1e15:.1f} fF on X1 and {fingers['vbn'] * 1e15:.1f} fF on VBN")
+    fingers["cgood"] = fit_moscap(typical, folder / "fit_cap_cgood", "nfet_01v8_lvt", 0.0, CGOOD_GATE_V)
     caps = {"a": {"w": side_a, "l": side_a},
-            **{key: {"w": CAP_FINGER_W_UM, "l": CAP_FINGER_L_UM, "fingers": MOSCAP_LIMIT} for key in ("x1", "vbn")}}
+            **{key: {"w": CAP_FINGER_W_UM, "l": CAP_FINGER_L_UM, "fingers": MOSCAP_LIMIT} for key in ("x1", "vbn")},
+            "cgood": {"w": CAP_FINGER_W_UM, "l": CAP_FINGER_L_UM, "fingers": CGOOD_FINGERS}}
 
     # R1 for the branch current, R2 for a flat swing, R_REF for 0.4 V at 27 C
     history = []
@@ -371,7 +380,7 @@ def size(folder, jobs=3, log=print):
         report[f"{loop}_measured_margin_deg"] = min(row["phase_margin"] for row in loops if row["loop"] == loop)
     side = design["caps"]["a"]["w"]
     design["caps"]["a"]["ff"] = (area * side ** 2 + 4 * edge * side) * 1e15
-    for key in ("x1", "vbn"):
+    for key in ("x1", "vbn", "cgood"):
         design["caps"][key]["ff"] = design["caps"][key]["fingers"] * fingers[key] * 1e15
     design["prediction"] = report
     return design
