@@ -283,11 +283,10 @@ M2, M11 and M12), the reason is given instead.
        high from a 1 us ramp at -40 and 125 C and both supplies, and make
        power-up-slow for a 100 us ramp); tests/test_ring_studies.py. The
        first bias raised BGOOD about 0.4 us before VBN, so the hold held
-       nothing; BGOOD now also waits for VBN, and with the MiM set on the
-       extracted ring4 the ring settles 0.5 ns to 3.9 ns after BGOOD (*Ring4*,
-       section 6.3). In the 100 us ramp the periods settle 0.63 us and 1.06 us
-       after BGOOD, as VDD and VBN rise
-       (lewtau:miss:power_up_launch_p125_162_100us*)
+       nothing; BGOOD now also waits for VBN and for the fade of the
+       start-up's injection, and the ring settles 0.8 ns to 3.7 ns after
+       BGOOD, and 2.0 ns and 1.2 ns in the 100 us ramp (*Ring4*,
+       section 6.3)
    * - M10
      - moderate
      - The proof table could not tell a run that shows no oscillation from a

@@ -606,63 +606,32 @@ BGOOD waits for the fade of the bias start-up's injection, so each run lasts
 3 us after the ramp before its 100 launch periods.
 
 A 100 us ramp at 125 C and 1.62 V is run outside CI, nominal and with
-mismatch seed 33 of the bias review (make power-up-slow). BGOOD still rises
-early in the ramp, at 60.83 us with VDD at 0.985 V (60.63 us and 0.982 V with
-seed 33). VBN is then at 88% of its final value (87%) and passes 90% 73 ns
-later (120 ns), and OUT first rises 8.3 ns after BGOOD (7.4 ns).
+mismatch seed 33 of the bias review (make power-up-slow, with the step held
+under 0.2 ns). BGOOD rises at 69.27 us with VDD at 1.12 V (69.05 us and
+1.12 V with seed 33), when VBN has passed 90% of its final value 8.8 us
+earlier, and the ring settles 2.0 ns after BGOOD (1.2 ns), as the table
+shows. Both runs are ``lewtau study enable --only power-up --temp 125 --vdd
+1.62 --ramp-us 100 --largest-ns 0.2``, the second with ``--seed 33``, on the
+bias with the CGOOD capacitor, 2026-12-26.
 
-The make target held the step under 1 ns, about a ninth of the period, when
-these runs were made, and holds it under 0.2 ns since. At 1 ns the single
-periods scatter by up to 9% about their mean even once
-VDD is flat, and the steady period is 6% to 8% longer than at a finer step, so
-the settling time of those runs is set by the step. The same runs with the
-step held under 0.2 ns give a steady period of 8.810 ns, within 0.2% of the
-1 us ramp at 125 C and 1.62 V above, whose step is 39 ps. In them the first
-periods after BGOOD are more than 10% off the steady one, and the ring settles
-0.63 us after BGOOD (1.06 us with seed 33) as VDD and VBN rise. Both runs
-stand as listed misses (lewtau:miss:power_up_launch_p125_162_100us and
-_seed33).
-
-The runs are ``lewtau study enable --only power-up --temp 125 --vdd 1.62
---ramp-us 100`` with ``--largest-ns 1`` (make power-up-slow then) or
-``--largest-ns 0.2`` (make power-up-slow now), and with ``--seed 33`` where the table shows it, all at
-commit 4da9ed4 on 2026-12-26. The seed 33 run at 1 ns stopped in the study
-with a period still off at the end, so its figures were read from its
-waveform with lewtau.measure. The table gives the figures of the four runs.
-
-.. list-table:: Power-up in a 100 us ramp at 125 C, 1.62 V (lewtau study enable at commit 4da9ed4, 2026-12-26)
+.. list-table:: Power-up in a 100 us ramp at 125 C, 1.62 V (make power-up-slow, 2026-12-26)
    :header-rows: 1
 
-   * - largest step (ns)
-     - seed
+   * - seed
      - BGOOD rises (us)
      - first OUT rise after BGOOD (ns)
      - settled after BGOOD (ns)
      - steady period (ns)
-   * - 1
-     - none
-     - 60.833
-     - 8.3
-     - 40870
-     - 9.472
-   * - 1
-     - 33
-     - 60.635
-     - 7.4
-     - not within the run
-     - 9.252
-   * - 0.2
-     - none
-     - 60.834
-     - 8.3
-     - 627.5
+   * - none
+     - 69.265
+     - 2.0
+     - 2.0
      - 8.810
-   * - 0.2
-     - 33
-     - 60.635
-     - 7.5
-     - 1056.8
-     - 8.693
+   * - 33
+     - 69.052
+     - 6.2
+     - 1.2
+     - 8.652
 
 With EN high, OUT also follows VDD from about 0.8 V until VBN rises, because Y
 is undriven while the converter has no current. No row bounds that.
@@ -1109,9 +1078,6 @@ The items below stay in signoff/pending.
    * - stretch rows after extraction
      - missed: process spread at ss (130.2 MHz), duty cycle at fs, -40 C,
        1.98 V (56.0%) and in 4 of 30 mismatch samples (section 5.2)
-   * - power-up with EN high in a 100 us ramp
-     - OUT rises 7 ns to 8 ns after BGOOD, but the periods settle 0.63 us
-       and 1.06 us after it (lewtau:miss:power_up_launch_p125_162_100us*)
    * - buffer mirror margin at ff, 125 C
      - -0.035 V at the balanced point (lewtau:miss:buffer_ff_p125_*)
    * - jitter bench
