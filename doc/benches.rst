@@ -101,8 +101,7 @@ The power-up bench counts BGOOD from the end of the ramp, since BGOOD can
 follow VDD early in the ramp before any device holds it low. A wobble on the
 rising edge that stays above VDD/2 after BGOOD first exceeds 0.9 VDD is not a
 fall, and a dip below VDD/2 before BGOOD first exceeds 0.9 VDD is part of
-the rise; on the extracted ring4 the rising edge of BGOOD can ring in this
-way. The bench fails a run whose VDD does not start below 5% of its
+the rise, so a ringing edge counts as one rise. The bench fails a run whose VDD does not start below 5% of its
 final value or ends more than 1 mV off the run's supply, and a BGOOD that
 never exceeds 0.9 VDD after the ramp leaves bgood_falls not measured.
 

@@ -541,6 +541,9 @@ the final supply exactly once over the whole run. For each temperature and
 supply the study also gives the mean of VDD - V_REF over the seeds and its
 sample sigma (n - 1), with an aim of at most 4% of the mean. ``lewtau study
 bias`` runs seeds 1 to 5, and ``make power-up`` (``--seeds 30``) the full set.
+These runs are on the schematic cell alone. The extracted bias, in the
+extracted ring4, is powered up at every corner by the sign-off bench of
+section 5.3, and it reaches its working point there with BGOOD rising once.
 
 5.1 Mechanism of the earlier failures
 -------------------------------------
@@ -729,7 +732,9 @@ extraction with the same model lines, 2026-12-26). At all 20 points ST fell once
 stayed low, so the start-up released once and never re-armed. The least
 TS - SB after the release, against a re-arm at 0 V, was 59.7 mV to 72.1 mV
 at -40 C, 1.62 V, 96.4 mV to 100.7 mV at -40 C, 1.98 V, and 244.7 mV or
-more at 125 C.
+more at 125 C. With the kit's mismatch models on, eight more such runs
+(seeds 1 to 4 at fs, 1 and 2 at ff and 1 at ss, -40 C, 1.62 V, and seed 2
+at fs, -40 C, 1.98 V) released once, with TS - SB at least 51.5 mV.
 
 6 Replica offset
 ================
