@@ -27,11 +27,11 @@ save v(vdd) v(en) v(out) i(vdd) v(xdut.vref)
 * operating point
 optran 1 1 0 10n 10u 0
 op
-let wrong = -i(vdd) lt 20u or -i(vdd) gt 400u or v(vdd) - v(xdut.vref) lt 0.3 or v(vdd) - v(xdut.vref) gt 0.5
+let wrong = -i(vdd) lt 20u or -i(vdd) gt 130u or v(vdd) - v(xdut.vref) lt 0.3 or v(vdd) - v(xdut.vref) gt 0.5
 if wrong
   optran 0 0 0 10n 10u 0
   op
-  let wrong = -i(vdd) lt 20u or -i(vdd) gt 400u or v(vdd) - v(xdut.vref) lt 0.3 or v(vdd) - v(xdut.vref) gt 0.5
+  let wrong = -i(vdd) lt 20u or -i(vdd) gt 130u or v(vdd) - v(xdut.vref) lt 0.3 or v(vdd) - v(xdut.vref) gt 0.5
 end
 if wrong
   optran 1 0 1 10n 10u 0

@@ -195,13 +195,19 @@ with one way to the operating point for every deck.
 
 The benches therefore choose the way in their control blocks. Before each
 transient they take the operating point by gmin stepping, check that the
-supply draws 20 uA to 400 uA with EN low (73 uA to 102 uA is expected) and
-that VDD - V(VREF) lies between 0.3 V and 0.5 V, and, where it does not, take
-it again by a transient from zero in 10 ns steps over 10 us and then by
-source stepping. The draw is bounded from above because on the ring4
-schematic at sf, -40 C, 1.98 V gmin stepping found a state that draws 3.3 mA,
-with the load resistor chain of the bias's replica stage at 157 kV, while
-VREF sat at its working value. Source stepping comes last because on the
+supply draws 20 uA to 130 uA with EN low (73 uA to 102 uA is expected, and
+130 uA is the standby row's maximum) and that VDD - V(VREF) lies between
+0.3 V and 0.5 V, and, where it does not, take it again by a transient from
+zero in 10 ns steps over 10 us and then by source stepping. The draw is
+bounded from above because gmin stepping finds spurious states that leave
+VREF at its working value: on the ring4 schematic at sf, -40 C, 1.98 V one
+drew 3.3 mA, with the load resistor chain of the bias's replica stage at
+157 kV, and on the extracted ring4 at tt, -40 C, 1.98 V one drew 160 uA,
+with the load pieces of the second stage at +41 V and -36 V, so that the
+ring did not start (``.ci/run`` at commit e9c1da0, 2026-12-26). The same
+deck with the bound at 130 uA took the transient from zero and gave 84.6 uA
+and a start-up of 7.3 ns, and the drift and supply decks of that point gave
+their figures (ngspice alone, 2026-12-26). Source stepping comes last because on the
 schematic at ss, -40 C, 1.62 V it printed an overflow of the resistor
 equation on its way, an ngspice error that voids the run even though the
 stepping then completed. The transient's own operating
