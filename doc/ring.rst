@@ -278,9 +278,8 @@ bench yet.
 5.2 Extracted ring4
 -------------------
 
-The same rows were held on the extracted ring4 of the layouts of commit
-4da9ed4, which signoff extracts with "rc" (1678 fF of wiring, against
-1850 fF for the present layout of section 7.3), with the MiM set on it as *Delay
+The same rows were held on the extracted ring4 of section 7, which signoff
+extracts with "rc" (1850 fF of wiring), with the MiM set on it as *Delay
 cell*, section 5 describes. The benches simulate it with its VDD and VSS
 pieces joined into the ports (``lewtau layout ideal-supplies``), because the
 tap rings leave about 35,000 resistors in the supply nets. The signal nets
@@ -332,30 +331,30 @@ the first comparison, on the first layout, beside them.
 At tt the supply resistance that the joined netlist leaves out lowers the
 frequency by 0.27%, as it did by 0.26% on the first layout, and moves the
 other figures by under 1%. The other corners were not compared. The runs of
-the present layout used the deck of ``lewtau.sizing.mim.osc_deck`` with
+the layouts of commit 4da9ed4 used the deck of ``lewtau.sizing.mim.osc_deck`` with
 reltol at 1e-4, and the full run shared its core with other runs, so its
 time is an upper figure.
 
-Every binding row is met after extraction. The start-up time is 6.2 ns to
-10.1 ns against 50 ns, the frequency at tt is 100.76 MHz in the 85 MHz to
-115 MHz window and within the 97 MHz to 103 MHz of the own row
-frequency_set, the drift is -6.4% to +4.1% against +/-12%, the supply
-sensitivity is 2.44 %/V to 2.91 %/V against 10 %/V, the supply current is
-189.2 uA to 278.8 uA against 300 uA, and the area is 13909 um2 against
-15000 um2. The own rows are met, the swing at 404 mV to 414 mV and the
-standby current at 73 uA to 102 uA over the corners, and 375 mV to 435 mV and
-77 uA to 94 uA over the 30 mismatch samples. Of the stretch rows, the process
-spread is missed at ss (130.2 MHz against 125 MHz, with ff at 80.0 MHz), the
-duty cycle is missed at fs, -40 C, 1.98 V (56.0% against 55%) and, over the
-mismatch samples, in 4 of 30 (up to 55.8%), and the Monte Carlo sigma(f)/f
-is 0.89% against 2%. Setting the MiM raised the frequency at every corner by
-about 11%, which moved the process spread's miss from ff (72.1 MHz before)
-to ss. The operating points were reached as *Sign-off benches*, section 3
-describes. In that run the benches tried source stepping before the
-transient from zero, and signoff noted no transient fallback. With the
-present order, in ``.ci/run`` at commit bb244d1, every row gave the same
-verdict, and signoff notes the points that the transient from zero reached
-where gmin stepping failed the benches' check.
+Every binding row is met after extraction, in the sign-off run of
+``.ci/run`` on a clean clone of commit d4883c7 (2026-12-26), whose figures
+the tables below give. The start-up time is 6.2 ns to 10.1 ns against 50 ns,
+the frequency at tt is 100.75 MHz in the 85 MHz to 115 MHz window and within
+the 97 MHz to 103 MHz of the own row frequency_set, the drift is -6.4% to
++4.1% against +/-12%, the supply sensitivity is 2.43 %/V to 2.90 %/V against
+10 %/V, the supply current is 189.1 uA to 278.6 uA against 300 uA, and the
+area is 14272 um2 against 15000 um2. The own rows are met, the swing at
+404 mV to 414 mV and the standby current at 73 uA to 102 uA over the
+corners, 373 mV to 448 mV and 78 uA to 94 uA over the 30 mismatch samples,
+and the power-up rows at every corner (*Bias*, section 5.3). Of the stretch
+rows, the process spread is missed at ss (130.2 MHz against 125 MHz, with ff
+at 80.0 MHz), the duty cycle is missed at fs, -40 C, 1.62 V and 1.98 V
+(55.9% and 56.0% against 55%) and, over the mismatch samples, in 4 of 30 (up
+to 55.7%), and the Monte Carlo sigma(f)/f is 0.73% against 2%. Setting the
+MiM raised the frequency at every corner by about 11%, which moved the
+process spread's miss from ff (72.1 MHz before) to ss. The operating points
+were reached as *Sign-off benches*, section 3 describes, and signoff notes
+that each of the osc, drift and supply benches reached an operating point
+only by the transient from zero.
 
 .. include:: ring_extracted.rst
 
@@ -363,9 +362,9 @@ where gmin stepping failed the benches' check.
 -----------
 
 The budgets of *lewtau architecture*, section 6, are set against the measured
-figures in the table below. The current comes from the run of section 5.2,
-the area from the sign-off run of section 7.3, and the CI time from ``.ci/run`` on a clean clone of commit
-bb244d1 (2026-12-26) on this 8-core machine.
+figures in the table below. The current at the worst corner, the area and
+the CI time come from the run of section 5.2 on this 8-core machine, and
+the current at tt, 27 C, 1.8 V from its comparison table.
 
 .. list-table:: Budgets against the extracted ring4
    :header-rows: 1
@@ -378,19 +377,20 @@ bb244d1 (2026-12-26) on this 8-core machine.
      - 229.3 uA
    * - supply current at the worst corner
      - 262 uA
-     - 278.8 uA (ss, 125 C, 1.98 V), under the 300 uA row
+     - 278.6 uA (ss, 125 C, 1.98 V), under the 300 uA row
    * - block area
      - 12000 um2
      - 14272 um2 laid out, under the 15000 um2 row
    * - CI core time
      - 60 minutes on two cores
-     - 6096 s of user and system time in make check, about 51 minutes on
-       two cores if every step ran on both; the wall time here was 1236 s
+     - 9015 s of user and system time in make check, about 75 minutes on
+       two cores if every step ran on both; the wall time here was 2030 s
 
 The current is over the budget by about 6%, which section 6.4 traces
 to the buffer and the bias. The area is over by the bias and the overhangs of
-the fold (section 7.1). The CI time leaves little room on two cores, and the
-spec check on the extracted ring4, now at reltol 1e-4, is most of it.
+the fold (section 7.1). The CI time is over the budget on two cores. The
+spec check on the extracted ring4, at reltol 1e-4 and with the 20 power-up
+runs of 8 us, is most of it (893 s of the 2030 s here).
 
 6 Studies
 =========
@@ -1077,7 +1077,8 @@ The items below stay in signoff/pending.
      - 100.65 um, 11.6 fF more wiring on N1 than on P1 (section 7.2)
    * - stretch rows after extraction
      - missed: process spread at ss (130.2 MHz), duty cycle at fs, -40 C,
-       1.98 V (56.0%) and in 4 of 30 mismatch samples (section 5.2)
+       1.62 V and 1.98 V (55.9% and 56.0%) and in 4 of 30 mismatch samples
+       (section 5.2)
    * - buffer mirror margin at ff, 125 C
      - -0.035 V at the balanced point (lewtau:miss:buffer_ff_p125_*)
    * - jitter bench
