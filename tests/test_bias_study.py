@@ -479,29 +479,23 @@ def test_power_up_cold_seeds(tmp_path, seed, vdd):
     assert row["bgood_rises"] == 1
 
 
-# Swing spread at -40 C over the 30 seeds of make power-up, each supply a
-# listed miss lewtau:miss:bias_swing_spread_m40_162 and _m40_198
-@pytest.mark.xfail(strict=True, reason="listed misses lewtau:miss:bias_swing_spread_m40_*: sigma of VDD - V_REF "
-                   "is about 4.8% of the mean at -40 C, over the 4% aim")
-@pytest.mark.parametrize("vdd", [1.62, 1.98])
-def test_swing_spread_cold_misses(tmp_path, vdd):
-    design = files.read_design("designs/bias.toml")
-    items = [(design, seed, -40.0, vdd, tmp_path / f"s{seed}") for seed in range(1, 31)]
-    runs = common.map_jobs(bench._power_job, common.JOBS, items)
-    assert all(not isinstance(run, str) and bench.power_failures(run) == [] for run in runs)
-    assert bench.spread_failures(-40.0, vdd, [run["swing"] for run in runs]) == []
+# Swing spread over the seeds of make power-up (30) or of lewtau study bias
+# (5), each point a listed miss lewtau:miss:bias_swing_spread_*; at 125 C,
+# 1.98 V the 30 seeds give 3.98%, so that point is held over 5
+COLD_SPREAD = pytest.mark.xfail(strict=True, raises=AssertionError,
+                                reason="listed misses lewtau:miss:bias_swing_spread_m40_*: sigma of VDD - V_REF "
+                                       "is about 4.8% of the mean at -40 C, over the 4% aim")
+HOT_SPREAD = pytest.mark.xfail(strict=True, raises=AssertionError,
+                               reason="listed misses lewtau:miss:bias_swing_spread_p125_*: sigma of VDD - V_REF is "
+                                      "4.01% of the mean at 125 C, 1.62 V over 30 seeds and 4.48% at 1.98 V over 5")
 
 
-# Swing spread at 125 C, listed misses lewtau:miss:bias_swing_spread_p125_162
-# over the 30 seeds of make power-up and _p125_198 over the 5 seeds of
-# lewtau study bias, which at 30 seeds gives 3.98%
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed misses lewtau:miss:bias_swing_spread_p125_*: sigma of VDD - V_REF is 4.01% of the "
-                          "mean at 125 C, 1.62 V over 30 seeds and 4.48% at 1.98 V over 5")
-@pytest.mark.parametrize("vdd, seeds", [(1.62, 30), (1.98, 5)])
-def test_swing_spread_hot_misses(tmp_path, vdd, seeds):
+@pytest.mark.parametrize("temp, vdd, seeds", [
+    pytest.param(-40.0, 1.62, 30, marks=COLD_SPREAD), pytest.param(-40.0, 1.98, 30, marks=COLD_SPREAD),
+    pytest.param(125.0, 1.62, 30, marks=HOT_SPREAD), pytest.param(125.0, 1.98, 5, marks=HOT_SPREAD)])
+def test_swing_spread_misses(tmp_path, temp, vdd, seeds):
     design = files.read_design("designs/bias.toml")
-    items = [(design, seed, 125.0, vdd, tmp_path / f"s{seed}") for seed in range(1, seeds + 1)]
+    items = [(design, seed, temp, vdd, tmp_path / f"s{seed}") for seed in range(1, seeds + 1)]
     runs = common.map_jobs(bench._power_job, common.JOBS, items)
     assert all(not isinstance(run, str) and bench.power_failures(run) == [] for run in runs)
-    assert bench.spread_failures(125.0, vdd, [run["swing"] for run in runs]) == []
+    assert bench.spread_failures(temp, vdd, [run["swing"] for run in runs]) == []
